@@ -1,0 +1,2 @@
+set width(MN) 1.00
+set width(MP) 2.00

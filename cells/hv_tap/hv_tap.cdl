@@ -1,0 +1,2 @@
+.SUBCKT hv_tap VDD VSS
+.ENDS

@@ -1,0 +1,148 @@
+Thick-oxide row template
+========================
+
+All numbers below live in ``template/row.tcl``. The Magic generators, the
+KLayout finishing step and the site LEF generator read them from there. Rule
+names and values are those of the SG13G2 Layout Rules.
+
+Row and site
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - rests on
+   * - site HvCoreSite
+     - 0.48 um wide
+     - the Metal2 pitch of the kit's technology LEF, so pin tracks inside a
+       cell land on Metal2 tracks
+   * - height
+     - 6.30 um
+     - 0.40 + 1.60 + 1.90 + 2.00 + 0.40 (margin, NMOS band, gap, PMOS band,
+       margin), 15 tracks of 0.42 um
+   * - Metal1 rails
+     - 0.44 um, centred on the bottom (VSS) and top (VDD) edges, full width
+     - as wide as the kit's CoreSite rails
+   * - device columns
+     - contacts and gates alternate every 0.48 um
+     - a contact centre lies at least 0.08 + 0.11 + 0.225 = 0.415 um from a
+       gate centre (Cnt.a 0.16, Cnt.f 0.11, Gat.a3 0.45)
+   * - gate length
+     - 0.45 um NMOS, 0.40 um PMOS
+     - Gat.a3 and Gat.a4
+
+Vertical stack
+--------------
+
+The NMOS devices hang from the top of their band and the PMOS devices stand
+on the bottom of theirs, so every gate ends in the gap and a device narrower
+than its band leaves room at the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - from (um)
+     - to (um)
+     - rests on
+   * - NMOS Activ
+     - 0.40
+     - 2.00
+     - Activ at least 0.27 inside the outline (TGO.a), 0.40 chosen so that
+       contact Metal1 stays 0.20 clear of the rail
+   * - routing gap
+     - 2.00
+     - 3.90
+     - NW.d1 0.62 plus NW.c1 0.62 need 1.24, widened to hold five Metal1 rows
+   * - NWell
+     - 2.95
+     - 7.10
+     - NW.d1 (2.95 - 2.00 = 0.95 of NWell space to N+ Activ) and NW.c1
+       (3.90 - 2.95 = 0.95 of enclosure of P+ Activ); 0.80 past the top edge
+       so that the flipped row above merges with it
+   * - pSD
+     - 2.95
+     - 6.30
+     - pSD.i1 0.40 (3.90 - 2.95 = 0.95) and pSD.j1 0.40 (2.95 - 2.00 = 0.95)
+   * - PMOS Activ
+     - 3.90
+     - 5.90
+     - 0.40 of margin to the top edge, TGO.a and TGO.c
+   * - ThickGateOx
+     - 0.00
+     - 6.30
+     - whole outline
+
+The architecture's first choice put the PMOS band at 3.24 with the minimum gap
+of 1.24 um. The first domino cell, dom_or2_std, could not be wired in Metal1
+with two rows of poly contacts, because the dynamic node, the keeper's
+feedback from Y and the clock all cross the gap between NMOS and PMOS
+columns. We spent the 0.66 um of spare height on the gap, which now holds
+five Metal1 rows at a pitch of 0.34 um (M1.a 0.16 plus M1.b 0.18), centred at
+2.24 + 0.34 k for k = 0 to 4.
+
+- A poly contact on row 0 has its cut 2.16 - 2.00 = 0.16 from NMOS Activ, and
+  one on row 4 has 3.90 - 3.68 = 0.22 from PMOS Activ (Cnt.e 0.14).
+- A Metal1 strap under the NMOS devices keeps 0.22 from the VSS rail (M1.e,
+  a line wider than 0.3 um with a parallel run over 1 um). The first
+  dom_or2_std had 0.18 there and failed M1.e in the kit's deck.
+
+Bands drawn by the finishing step
+---------------------------------
+
+Magic derives ThickGateOx and pSD per device, growing hv diffusion by
+0.27 um. The finishing step (``finish/finish.py``) adds both bands across the
+whole cell width, so abutted cells and flipped rows merge into one band and
+TGO.e and TGO.f (0.86) hold at every junction.
+
+- Activ stays at least 0.27 um inside the outline (TGO.a), so Magic's own
+  ThickGateOx never crosses it. A gate over Activ then lies at least 0.40 um
+  inside the outline vertically and 0.735 um horizontally (TGO.c 0.34).
+- The pSD band leaves out each N+ Activ inside it (the ntap of hv_tap) by a
+  full-width hole 0.03 um beyond the tie (pSD.d1). The strips left above and
+  below must stay at least 0.31 um (pSD.a, pSD.b).
+- The step also writes prBoundary over the outline.
+
+Pins
+----
+
+Metal2 tracks cross a cell at x = 0.24 + 0.48 k. Every signal pin is a Metal1
+bar at least 0.29 um wide around one track and at least 0.50 um tall, which
+holds a Via1 (V1.a 0.19) with its endcap enclosure (V1.c1 0.05). Gate columns
+fall between tracks, so an input bar reaches from its poly contact to the
+nearer free track.
+
+Taps
+----
+
+Logic cells have no ties. hv_tap is 1.44 um wide and holds one of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tie
+     - Activ (um)
+     - rests on
+   * - N+ in NWell
+     - x 0.32 to 1.12, y 3.60 to 5.90
+     - NW.e1 0.62 (NWell 0.30 past the side plus 0.32 inside, and
+       3.60 - 2.95 = 0.65 below); the pSD hole ends at 5.93, leaving
+       0.37 of pSD to the top edge
+   * - P+ in PWell
+     - x 0.32 to 1.12, y 0.40 to 1.60
+     - NW.f1 0.62 (2.95 - 1.60 = 1.35); Magic's own ThickGateOx around it
+       stays 0.05 inside the side edges
+
+One hv_tap stands at least every 36 um of row. LU.a and LU.b allow 20 um from
+any diffusion to its tie, and a cell halfway between taps is 18 um from one.
+
+How the numbers were checked
+----------------------------
+
+``make test`` on the commit that added this note ran the kit's KLayout DRC,
+Magic and netgen LVS, LEF and abutment checks through ``signoff run`` on
+hv_inv_x1, hv_tap and dom_or2_std (2026-12-20), with no violation. The
+abutment check placed every pair of these cells side by side in every flip,
+in rows that share rails.

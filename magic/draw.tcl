@@ -1,0 +1,270 @@
+set draw_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $draw_root template numbers.tcl]
+
+# KIT RULES USED BY THE DRAWING
+set rule(cont) 0.16
+set rule(cont_in_activ) 0.07
+set rule(gate_endcap) 0.18
+set rule(poly_over_cont) 0.07
+set rule(metal1_endcap) 0.05
+set rule(metal1_wide_space) 0.22
+set rule(pin_half) 0.145
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc row_value {key} {
+    global row
+    return [dict get $row $key]
+}
+
+proc column {index} {
+    return [expr {$index * [row_value site_width]}]
+}
+
+proc gap_row {index} {
+    if {$index < 0 || $index >= [row_value gap_rows]} {
+        error "gap row $index is outside the routing gap"
+    }
+    return [expr {[row_value gap_first_row] + $index * [row_value gap_row_pitch]}]
+}
+
+# CELL
+proc cell_start {name sites} {
+    global row cell draw_root
+    set row [template_read [file join $draw_root template row.tcl]]
+    set cell(name) $name
+    set cell(width) [expr {$sites * [row_value site_width]}]
+    set cell(ports) 0
+
+    # Start from an empty cell because loading an old layout paints over it
+    file delete -force $name.mag
+    load $name
+    select top cell
+    erase *
+}
+
+proc cell_sizes {name devices} {
+    global env draw_root
+    if {[info exists env(HVLIB_SIZES)]} {
+        set path $env(HVLIB_SIZES)
+    } else {
+        set path [file join $draw_root cells $name sizes.tcl]
+    }
+    return [sizes_read $path $devices]
+}
+
+proc pin {name x1 y1 x2 y2 class use} {
+    global cell
+    rect metal1 $x1 $y1 $x2 $y2
+    box $x1 $y1 $x2 $y2
+    label $name c metal1
+    port make [incr cell(ports)]
+    port class $class
+    port use $use
+}
+
+proc rails {} {
+    global cell
+    set half [expr {[row_value rail_width] / 2.0}]
+    set height [row_value height]
+    pin VSS 0 -$half $cell(width) $half inout ground
+    pin VDD 0 [expr {$height - $half}] $cell(width) [expr {$height + $half}] inout power
+}
+
+proc nwell {} {
+    global cell
+    set side [row_value nwell_beyond_side]
+    set top [expr {[row_value height] + [row_value nwell_above_top]}]
+    rect nwell -$side [row_value nwell_bottom] [expr {$cell(width) + $side}] $top
+}
+
+proc cell_write {} {
+    global env cell
+    set out [expr {[info exists env(HVLIB_OUT)] ? $env(HVLIB_OUT) : "."}]
+    select top cell
+    property FIXED_BBOX "0 0 $cell(width) [row_value height]"
+    property LEFsite HvCoreSite
+    property LEFclass CORE
+    property LEFsymmetry "X Y"
+    drc check
+    drc catchup
+    set errors [drc listall why]
+    foreach {why boxes} $errors {
+        puts stderr "$cell(name): Magic rule error: $why"
+    }
+    gds write [file join $out $cell(name).gds]
+    lef write [file join $out $cell(name).lef]
+    if {[llength $errors] > 0} {
+        quit -noprompt
+    }
+}
+
+# DEVICES
+# A strip of devices of one kind: contacts on columns first, first+2, ...
+# and one gate of the given width between each pair of contacts.
+proc devices {kind first widths} {
+    global rule
+    if {$kind eq "n"} {
+        set diffusion hvndiff
+        set length [row_value gate_nmos]
+    } else {
+        set diffusion hvpdiff
+        set length [row_value gate_pmos]
+    }
+    set outer [expr {$rule(cont) / 2.0 + $rule(cont_in_activ)}]
+    set strip [dict create kind $kind length $length]
+    set index $first
+    foreach width $widths {
+        lassign [band $kind $width] bottom top
+        rect $diffusion [expr {[column $index] - $outer}] $bottom [expr {[column [expr {$index + 2}]] + $outer}] $top
+        set gate [column [expr {$index + 1}]]
+        set half [expr {$length / 2.0}]
+        rect poly [expr {$gate - $half}] [expr {$bottom - $rule(gate_endcap)}] \
+            [expr {$gate + $half}] [expr {$top + $rule(gate_endcap)}]
+        dict set strip gate [expr {$index + 1}] $width
+        foreach side [list $index [expr {$index + 2}]] {
+            set old [expr {[dict exists $strip contact $side] ? [dict get $strip contact $side] : 0}]
+            dict set strip contact $side [expr {max($old, $width)}]
+        }
+        incr index 2
+    }
+    return $strip
+}
+
+# Bottom and top of a device of this width, drawn against the gap
+proc band {kind width} {
+    if {$kind eq "n"} {
+        set top [row_value nmos_top]
+        return [list [expr {$top - $width}] $top]
+    }
+    set bottom [row_value pmos_bottom]
+    return [list $bottom [expr {$bottom + $width}]]
+}
+
+# Contact column with its Metal1, returns the Metal1 box
+proc contact {strip index} {
+    global rule
+    set kind [dict get $strip kind]
+    lassign [band $kind [dict get $strip contact $index]] bottom top
+    set y1 [expr {$bottom + $rule(cont_in_activ)}]
+    set y2 [expr {$top - $rule(cont_in_activ)}]
+    set x [column $index]
+    set half [expr {$rule(cont) / 2.0}]
+    rect [expr {$kind eq "n" ? "hvndc" : "hvpdc"}] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    set box [list [expr {$x - $half}] [expr {$y1 - $rule(metal1_endcap)}] \
+        [expr {$x + $half}] [expr {$y2 + $rule(metal1_endcap)}]]
+    rect metal1 {*}$box
+    return $box
+}
+
+proc to_rail {strip index} {
+    lassign [contact $strip $index] x1 y1 x2 y2
+    if {[dict get $strip kind] eq "n"} {
+        rect metal1 $x1 0 $x2 $y2
+    } else {
+        rect metal1 $x1 $y1 $x2 [row_value height]
+    }
+}
+
+# Metal1 from a contact into the gap, up to gap row index
+proc to_gap {strip index row_index} {
+    global rule
+    lassign [contact $strip $index] x1 y1 x2 y2
+    set y [gap_row $row_index]
+    set half [expr {$rule(cont) / 2.0}]
+    if {[dict get $strip kind] eq "n"} {
+        rect metal1 $x1 $y1 $x2 [expr {$y + $half}]
+    } else {
+        rect metal1 $x1 [expr {$y - $half}] $x2 $y2
+    }
+}
+
+# Contacts joined by a Metal1 strap under the NMOS strip
+proc strap_below {strip indices} {
+    global rule
+    set bottom [expr {[row_value rail_width] / 2.0 + $rule(metal1_wide_space)}]
+    set top [expr {$bottom + $rule(cont)}]
+    set half [expr {$rule(cont) / 2.0}]
+    foreach index $indices {
+        lassign [contact $strip $index] x1 y1 x2 y2
+        rect metal1 $x1 $bottom $x2 $y2
+    }
+    rect metal1 [expr {[column [lindex $indices 0]] - $half}] $bottom \
+        [expr {[column [lindex $indices end]] + $half}] $top
+}
+
+# GAP WIRING
+# Gate poly from its strip into the gap, to cover gap row index
+proc gate_to {strip index row_index} {
+    global rule
+    set half [expr {[dict get $strip length] / 2.0}]
+    set x [column $index]
+    set pad [expr {$rule(cont) / 2.0 + $rule(poly_over_cont)}]
+    set y [gap_row $row_index]
+    if {[dict get $strip kind] eq "n"} {
+        rect poly [expr {$x - $half}] [row_value nmos_top] [expr {$x + $half}] [expr {$y + $pad}]
+    } else {
+        rect poly [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [row_value pmos_bottom]
+    }
+}
+
+proc poly_contact {index row_index} {
+    global rule
+    set x [column $index]
+    set y [gap_row $row_index]
+    set half [expr {$rule(cont) / 2.0}]
+    set pad [expr {$half + $rule(poly_over_cont)}]
+    set endcap [expr {$half + $rule(metal1_endcap)}]
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal1 [expr {$x - $endcap}] [expr {$y - $half}] [expr {$x + $endcap}] [expr {$y + $half}]
+}
+
+proc poly_wire {row_index from to} {
+    global rule
+    set y [gap_row $row_index]
+    set pad [expr {$rule(cont) / 2.0 + $rule(poly_over_cont)}]
+    rect poly [column $from] [expr {$y - $pad}] [column $to] [expr {$y + $pad}]
+}
+
+proc wire {row_index from to} {
+    global rule
+    set y [gap_row $row_index]
+    set half [expr {$rule(cont) / 2.0}]
+    rect metal1 [expr {[column $from] - $half}] [expr {$y - $half}] [expr {[column $to] + $half}] [expr {$y + $half}]
+}
+
+proc riser {index from_row to_row} {
+    global rule
+    set half [expr {$rule(cont) / 2.0}]
+    set x [column $index]
+    rect metal1 [expr {$x - $half}] [expr {[gap_row $from_row] - $half}] [expr {$x + $half}] [expr {[gap_row $to_row] + $half}]
+}
+
+# Pin bar over column index from gap row first to last, widened to the
+# Metal2 track on the given side (-1 or 1) so that a Via1 fits
+proc pin_bar {name index side first last class} {
+    global rule
+    set x [column $index]
+    set track [expr {$x + $side * [row_value track_pitch] / 2.0}]
+    set half [expr {$rule(cont) / 2.0}]
+    set x1 [expr {min($x - $half, $track - $rule(pin_half))}]
+    set x2 [expr {max($x + $half, $track + $rule(pin_half))}]
+    pin $name $x1 [expr {[gap_row $first] - $half}] $x2 [expr {[gap_row $last] + $half}] $class signal
+}
+
+# Output bar joining an NMOS and a PMOS contact on one column
+proc output_bar {name nmos pmos index side} {
+    global rule
+    lassign [contact $nmos $index] x1 y1
+    lassign [contact $pmos $index] - - - y2
+    set x [column $index]
+    set track [expr {$x + $side * [row_value track_pitch] / 2.0}]
+    set half [expr {$rule(cont) / 2.0}]
+    set x1 [expr {min($x - $half, $track - $rule(pin_half))}]
+    set x2 [expr {max($x + $half, $track + $rule(pin_half))}]
+    pin $name $x1 $y1 $x2 $y2 output signal
+}

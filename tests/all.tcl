@@ -1,0 +1,16 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+configure -verbose {error} -testdir [file join $root tests]
+set ::env(PYTHON) [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+
+foreach file [lsort [glob [file join $root tests *.test]]] {
+    source $file
+}
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

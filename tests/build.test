@@ -1,0 +1,60 @@
+set cases [file join $root tests cases]
+set scratch [file join $root build tests]
+file mkdir $scratch
+
+proc build {cell out sizes} {
+    global root
+    set status [catch {exec sh [file join $root magic build.sh] $cell $out $sizes 2>@1} output]
+    return [list $status $output]
+}
+
+proc finish {template raw lef} {
+    global root scratch
+    set status [catch {exec $::env(PYTHON) [file join $root finish finish.py] $template $raw $lef \
+        [file join $scratch finished.gds] 2>@1} output]
+    return [list $status $output]
+}
+
+test build-garbled-sizes "a garbled sizes file stops the generator" -body {
+    build hv_inv_x1 [file join $scratch garbled] [file join $cases sizes_garbled.tcl]
+} -match glob -result "1 *expected 'set width(NAME) NUMBER'*"
+
+test build-missing-sizes "a missing sizes file stops the generator" -body {
+    build hv_inv_x1 [file join $scratch missing] [file join $cases no_such_sizes.tcl]
+} -match glob -result "1 *file missing or unreadable*"
+
+test build-contact-short "a device too narrow for its contacts stops the generator" -body {
+    build hv_inv_x1 [file join $scratch short] [file join $cases sizes_contact_short.tcl]
+} -match glob -result "1 *Magic rule error*"
+
+test build-contact-fits "the narrowest device that holds its contacts builds" -body {
+    build hv_inv_x1 [file join $scratch fits] [file join $cases sizes_contact_fits.tcl]
+} -result {0 {}}
+
+test finish-missing-template "the finishing step fails without a template" -body {
+    finish [file join $cases no_such_row.tcl] [file join $scratch fits hv_inv_x1.gds] [file join $scratch fits hv_inv_x1.lef]
+} -match glob -result "1 *file missing or unreadable*"
+
+test finish-garbled-template "the finishing step fails on a garbled template" -body {
+    finish [file join $cases row_garbled.tcl] [file join $scratch fits hv_inv_x1.gds] [file join $scratch fits hv_inv_x1.lef]
+} -match glob -result "1 *row_garbled.tcl:2: expected*"
+
+test finish-template-key "the finishing step fails on a template without a height" -body {
+    finish [file join $cases row_no_height.tcl] [file join $scratch fits hv_inv_x1.gds] [file join $scratch fits hv_inv_x1.lef]
+} -match glob -result "1 *row(height) is missing*"
+
+test finish-no-size "the finishing step fails on a LEF without SIZE" -body {
+    finish [file join $root template row.tcl] [file join $scratch fits hv_inv_x1.gds] [file join $cases no_size.lef]
+} -match glob -result "1 *no SIZE line*"
+
+test finish-missing-gds "the finishing step fails without the raw layout" -body {
+    finish [file join $root template row.tcl] [file join $scratch no_such.gds] [file join $scratch fits hv_inv_x1.lef]
+} -match glob -result "1 *cannot read*"
+
+test site-lef "the site LEF carries the template's site and height" -body {
+    exec tclsh [file join $root template site_lef.tcl] [file join $scratch site.lef]
+    set channel [open [file join $scratch site.lef]]
+    set text [read $channel]
+    close $channel
+    regexp -inline {SIZE [0-9.]+ BY [0-9.]+} $text
+} -result {{SIZE 0.48 BY 6.30}}

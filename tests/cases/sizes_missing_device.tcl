@@ -1,0 +1,1 @@
+set width(MN) 1.00
