@@ -1,4 +1,4 @@
-CELLS := hv_inv_x1 hv_tap dom_or2_std
+CELLS := hv_inv_x1 hv_tap dom_or2_std dom_or2_hold1 dom_or2_hold2
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWING := magic/draw.tcl magic/build.sh template/row.tcl template/numbers.tcl
 

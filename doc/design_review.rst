@@ -117,3 +117,107 @@ that will carry it and stays open.
      - ceilings scale with drive
      - the standby rows of the specification (bench issue)
      - open
+
+Review of the held-cell change
+------------------------------
+
+The held cells changed after the review above (doc/held_cells.rst, changes
+from the plan): dom_or2_hold2 gained M7 and the foot keeper MFK, and
+dom_or2_hold1 a CLK transition limit. One fresh reviewer saw only the
+statement of work, the locked limits and open items, the plan and a note of
+the change, and probed it with schematic ngspice decks at sizes of their
+own. Findings C1 to C5 were shown by those probes, C6 and C7 by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - a held 0 in hold2 is lost when an input rises with the clock stopped
+       low: the foot rises, M7 discharges X, M5 turns off and M4's leakage
+       pulls the floating Y up (VDD/2 at 62 us at ff, 125 C)
+     - high
+     - M7B in series with M7, gated by Y, so X is discharged only while Y is
+       high
+     - LVS of the drawn dom_or2_hold2 with M7B; a held 0 retention row comes
+       with the retention bench
+     - fixed in the circuit, row open
+   * - C2
+     - a held 0 in hold2 is lost with the inputs low, because MFK latches a
+       slowly leaking foot node to VDD and C1 follows
+     - high
+     - the same M7B
+     - as C1
+     - fixed in the circuit, row open
+   * - C3
+     - the standby bench pins X, which fights M7 in a held 0, and the foot
+       node has two DC states
+     - high
+     - M7B removes the fight; the standby bench sets the foot node by
+       .nodeset to the state the transient reaches (VDD at 125 C)
+     - standby bench (bench issue)
+     - open
+   * - C4
+     - at 125 C the foot node sits at VDD in every idle state of hold2, so the
+       footer carries the full supply and the standby floor rises (8.42 nW
+       against 5 nW at ff in the reviewer's sizes)
+     - medium
+     - the loop scores leakage with the foot at VDD and may narrow the footer
+     - standby rows at every corner (bench and loop issues)
+     - open
+   * - C5
+     - CLK rise to Y fall of hold2 from a held 1 is slow, as M7 is on at the
+       first moment and G rises through the weak MFP (1.32 ns at ss, 100 fF,
+       reviewer's sizes)
+     - medium
+     - M7 at its smallest width, MFP sized by the loop
+     - delay rows at every corner (loop issue)
+     - open
+   * - C6
+     - dom_or4_hold1 and dom_and2_hold1 share the CLK-gated M6 and need their
+       own CLK limits and slow-edge runs
+     - medium
+     - the same rule for every held cell; the CLK slew axis of each table
+       stops at the limit, the worst of the three corners
+     - those cells' Liberty and benches
+     - open
+   * - C7
+     - the retention bench's input drop named no table point
+     - low
+     - the hold_falling value at the slowest CLK slew point of the corner
+     - doc/held_cells.rst, special cases; the retention bench
+     - rule written, bench open
+
+Second review of the plan
+-------------------------
+
+Two more cases came from reading the plan and the specification. We ran a
+schematic probe for each (doc/held_cells.rst, schematic runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 15
+
+   * - case
+     - what the probe showed
+     - fix
+     - status
+   * - 1
+     - with the inputs fallen after the hold time and the clock stopped, the
+       foot node of hold2 floats and leaks toward VSS, after which G turns
+       M6 on and Y is lost
+     - the foot keeper MFK, gated by G; the retention bench drops every
+       input at the hold_falling time
+     - circuit fixed; bench open
+   * - 2
+     - a 1 ns CLK fall leaves X of hold1 at 0.40 V (tt) and 0.41 V (ff) and
+       loses Y at 43 us (tt, floor 100 us) and in 13 ns (ff); 400 ps passes
+     - CLK max_transition of the held cells at the slowest edge that still
+       meets droop and retention; droop and retention benches at that edge
+     - open, in the characteriser and bench issues

@@ -9,6 +9,10 @@ set rule(poly_over_cont) 0.07
 set rule(metal1_endcap) 0.05
 set rule(metal1_wide_space) 0.22
 set rule(pin_half) 0.145
+set rule(via) 0.20
+set rule(via_side) 0.005
+set rule(via_endcap) 0.045
+set rule(metal1_area) 0.095
 
 proc rect {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
@@ -182,18 +186,44 @@ proc to_gap {strip index row_index} {
     }
 }
 
-# Contacts joined by a Metal1 strap under the NMOS strip
-proc strap_below {strip indices} {
+# BOTTOM ROW
+# Under the NMOS devices one Metal1 row runs above the VSS rail
+proc bottom_row {} {
     global rule
-    set bottom [expr {[row_value rail_width] / 2.0 + $rule(metal1_wide_space)}]
-    set top [expr {$bottom + $rule(cont)}]
-    set half [expr {$rule(cont) / 2.0}]
+    return [expr {[row_value rail_width] / 2.0 + $rule(metal1_wide_space) + $rule(cont) / 2.0}]
+}
+
+# Contact column with Metal1 down to the bottom row
+proc to_bottom {strip index} {
+    global rule
+    lassign [contact $strip $index] x1 y1 x2 y2
+    rect metal1 $x1 [expr {[bottom_row] - $rule(cont) / 2.0}] $x2 $y2
+}
+
+# Contacts joined along the bottom row
+proc strap_below {strip indices} {
     foreach index $indices {
-        lassign [contact $strip $index] x1 y1 x2 y2
-        rect metal1 $x1 $bottom $x2 $y2
+        to_bottom $strip $index
     }
-    rect metal1 [expr {[column [lindex $indices 0]] - $half}] $bottom \
-        [expr {[column [lindex $indices end]] + $half}] $top
+    bottom_wire [lindex $indices 0] [lindex $indices end]
+}
+
+proc bottom_wire {from to} {
+    global rule
+    set half [expr {$rule(cont) / 2.0}]
+    set y [bottom_row]
+    rect metal1 [expr {[column $from] - $half}] [expr {$y - $half}] [expr {[column $to] + $half}] [expr {$y + $half}]
+}
+
+# NMOS gate poly down to a poly contact on the bottom row
+proc gate_to_bottom {strip index} {
+    global rule
+    set half [expr {[dict get $strip length] / 2.0}]
+    set x [column $index]
+    set y [bottom_row]
+    set pad [expr {$rule(cont) / 2.0 + $rule(poly_over_cont)}]
+    rect poly [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [row_value nmos_top]
+    poly_contact_at $x $y
 }
 
 # GAP WIRING
@@ -212,9 +242,11 @@ proc gate_to {strip index row_index} {
 }
 
 proc poly_contact {index row_index} {
+    poly_contact_at [column $index] [gap_row $row_index]
+}
+
+proc poly_contact_at {x y} {
     global rule
-    set x [column $index]
-    set y [gap_row $row_index]
     set half [expr {$rule(cont) / 2.0}]
     set pad [expr {$half + $rule(poly_over_cont)}]
     set endcap [expr {$half + $rule(metal1_endcap)}]
@@ -242,6 +274,27 @@ proc riser {index from_row to_row} {
     set half [expr {$rule(cont) / 2.0}]
     set x [column $index]
     rect metal1 [expr {$x - $half}] [expr {[gap_row $from_row] - $half}] [expr {$x + $half}] [expr {[gap_row $to_row] + $half}]
+}
+
+# Metal2 jumper on a gap row between two columns, with a Via1 at each end.
+# Each Metal1 landing pad reaches inward along the jumper to meet M1.d.
+proc jumper {row_index from to} {
+    global rule
+    set y [gap_row $row_index]
+    set half [expr {$rule(via) / 2.0}]
+    set y1 [expr {$y - $half - $rule(via_side)}]
+    set y2 [expr {$y + $half + $rule(via_side)}]
+    set length [expr {$rule(metal1_area) / ($y2 - $y1)}]
+    set direction [expr {$to > $from ? 1 : -1}]
+    foreach index [list $from $to] inward [list $direction [expr {-$direction}]] {
+        set x [column $index]
+        rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        set outer [expr {$x - $inward * ($half + $rule(via_endcap))}]
+        set inner [expr {$outer + $inward * $length}]
+        rect metal1 [expr {min($outer, $inner)}] $y1 [expr {max($outer, $inner)}] $y2
+    }
+    rect metal2 [expr {min([column $from], [column $to]) - $half - $rule(via_endcap)}] [expr {$y - $half}] \
+        [expr {max([column $from], [column $to]) + $half + $rule(via_endcap)}] [expr {$y + $half}]
 }
 
 # Pin bar over column index from gap row first to last, widened to the

@@ -1,0 +1,89 @@
+source [file join [file dirname [info script]] .. .. magic draw.tcl]
+
+set size [cell_sizes dom_or2_hold2 {M1 MK MA MB M3 M4 M5 M6 M7 M7B MFN MFP MFK}]
+proc width {device} {
+    global size
+    return [dict get $size $device]
+}
+cell_start dom_or2_hold2 22
+rails
+nwell
+
+# DEVICES
+set finger [expr {[width M4] / 2.0}]
+set pmos [devices p 1 [list $finger $finger [width M1] [width MK]]]
+set nmos [devices n 3 [list [width M5] [width M3] [width MA] [width MB]]]
+set side_n [devices n 13 [list [width M6] [width M7B] [width M7] [width MFN]]]
+set side_p [devices p 17 [list [width MFK] [width MFP]]]
+foreach index {1 5 9} {
+    to_rail $pmos $index
+}
+to_rail $nmos 5
+to_rail $side_n 19
+to_rail $side_p 19
+
+# FOOT
+strap_below $nmos {7 11}
+bottom_wire 11 18
+gate_to_bottom $side_n 18
+gate_to $side_n 18 0
+poly_contact 18 0
+gate_to $side_n 20 4
+gate_to $side_p 20 4
+poly_contact 20 0
+poly_contact 20 4
+wire 0 18 20
+to_gap $side_p 17 4
+wire 4 17 20
+
+# DYNAMIC NODE
+to_gap $nmos 9 4
+to_gap $pmos 7 4
+to_gap $side_n 13 4
+wire 4 4 13
+gate_to $pmos 2 4
+gate_to $pmos 4 4
+poly_wire 4 2 4
+poly_contact 4 4
+
+# NODE X AND OUTPUT TO THE SIDE DEVICES
+# X and Y cross the output column and the dynamic node on Metal2
+to_gap $side_n 15 0
+gate_to $nmos 4 0
+poly_contact 4 0
+jumper 0 4 15
+gate_to $side_n 16 4
+poly_contact 16 4
+jumper 4 2.5 16
+
+# FOOT INVERTER OUTPUT
+to_gap $side_n 21 2
+to_gap $side_p 21 2
+gate_to $side_n 14 2
+poly_contact 14 2
+gate_to $side_p 18 2
+poly_contact 18 2
+wire 2 14 21
+
+# CLOCK
+gate_to $nmos 6 0
+gate_to $pmos 6 0
+poly_contact 6 0
+pin_bar CLK 6 -1 0 1 input
+
+# INPUTS
+gate_to $nmos 8 0
+poly_contact 8 0
+pin_bar A 8 -1 0 1 input
+gate_to $nmos 10 0
+poly_contact 10 0
+pin_bar B 10 1 0 1 input
+
+# KEEPER AND OUTPUT
+gate_to $pmos 8 3
+poly_contact 8 3
+wire 3 3 8
+output_bar Y $nmos $pmos 3 -1
+
+cell_write
+quit -noprompt

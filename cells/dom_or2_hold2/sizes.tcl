@@ -1,0 +1,13 @@
+set width(M1) 0.50
+set width(MK) 0.40
+set width(MA) 1.00
+set width(MB) 1.00
+set width(M3) 1.20
+set width(M4) 4.00
+set width(M5) 1.20
+set width(M6) 0.40
+set width(M7) 0.30
+set width(M7B) 0.30
+set width(MFN) 1.00
+set width(MFP) 0.50
+set width(MFK) 0.30
