@@ -1,15 +1,25 @@
 CELLS := hv_inv_x1 hv_tap dom_or2_std dom_or2_hold1 dom_or2_hold2
+MODELLED := hv_inv_x1 dom_or2_std dom_or2_hold1 dom_or2_hold2
+CORNERS := tt_3p30V_25C ss_3p00V_125C ff_3p60V_125C
+TYPICAL := tt_3p30V_25C
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWING := magic/draw.tcl magic/build.sh template/row.tcl template/numbers.tcl
+CHARACTERISER := $(wildcard char/*.tcl) benches/options.inc signoff/hvlib.limits.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/hv_site.lef
+LIB := $(CORNERS:%=build/lib/hvlib_%.lib)
+VERILOG := $(foreach cell,$(MODELLED),build/verilog/$(cell)/$(cell).v)
 
-.PHONY: all lef test unit signoff clean
+.PHONY: all layout models views test unit signoff clean
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: $(GDS) $(LEF)
+all: layout models
+
+layout: $(GDS) $(LEF)
+
+models: $(LIB) $(VERILOG)
 
 # LAYOUT
 build/raw/%.gds build/raw/%.lef: cells/$$*/$$*.tcl $$(wildcard cells/$$*/sizes.tcl) $(DRAWING)
@@ -28,9 +38,29 @@ build/lef/hv_site.lef: template/site_lef.tcl template/row.tcl template/numbers.t
 	@mkdir -p build/lef
 	tclsh template/site_lef.tcl $@
 
-# Copy the rebuilt abstracts over the committed ones
-lef: $(LEF)
+# EXTRACTION AND CHARACTERISATION
+build/extracted/done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) signoff/hvlib.toml
+	signoff extract signoff/hvlib.toml $(CELLS)
+	touch $@
+
+# One cell at one corner; the stem is CORNER/CELL
+build/char/%.lib: build/extracted/done lef/$$(*F).lef $(CHARACTERISER)
+	@mkdir -p $(@D)
+	tclsh char/char.tcl $(*D) $(*F) $@
+
+build/lib/hvlib_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib)
+	@mkdir -p build/lib
+	tclsh char/library.tcl $* $@ $^
+
+build/verilog/%.v: cells/%.v build/lib/hvlib_$(TYPICAL).lib char/specify.tcl
+	@mkdir -p $(@D)
+	tclsh char/specify.tcl build/lib/hvlib_$(TYPICAL).lib cells/$*.v $@
+
+# Copy the rebuilt views over the committed ones
+views: $(LEF) $(LIB) $(VERILOG)
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	for cell in $(MODELLED); do cp build/verilog/$$cell/$$cell.v cells/$$cell/; done
 
 # TESTS
 # Both stages run even when the first fails, and each prints its time

@@ -37,9 +37,12 @@ that will carry it and stays open.
      - constraints judged at Y against a baseline run; a bisection fails
        unless its far end passes and its near end fails; the dip is a loop
        figure
-     - characteriser tests, including a bracket whose two ends fail, and
-       signoff's arcs check (characteriser issue)
-     - open
+     - characteriser tests in tests/char.test (a bracket whose two ends
+       fail, a value just past 10% push-out and 10% glitch, judged against a
+       moving baseline); signoff's arcs check of hold_rising; tests/second.test
+       for the setups and hold_falling that signoff does not simulate; the
+       loop's dip figure is not built
+     - constraints covered, dip open
    * - R3
      - standby leakage from a transient window after the clock stops reads
        the recovery of the foot node, X and Y (112 to 268 pW at tt against
@@ -65,8 +68,9 @@ that will carry it and stays open.
      - medium
      - pin power is VDD times the charge drawn on rising edges times the
        frequency
-     - one comparison with C V squared f from the Liberty pin capacitance
-       (characteriser and bench issues)
+     - the Liberty's inverter energy against ngspice's own integral in
+       tests/second.test; the comparison of the paper bench's pin power with
+       C V squared f waits for the bench
      - open
    * - R6
      - the loop scoring at tt alone picks the slowest point, which fails
@@ -92,8 +96,11 @@ that will carry it and stays open.
      - high
      - 5 by 5 delay tables, 3 by 1 constraint tables, 5 ns transients,
        bisection seeded from the neighbouring point, CI stage times printed
-     - .ci/run prints its stage times (built); the run count waits for the
-       characteriser
+     - .ci/run prints its stage times and the characteriser's run count.
+       doc/characterisation.rst gives 797 runs for five cells, about 15 min
+       on 2 cores, so the twelve cells will not fit 15 min as the
+       characteriser stands; transients last one to five phases of 2 to 7 ns,
+       not 5 ns
      - open
    * - R9
      - a loop point of dom_or4_hold1 with 32 standby transients makes a

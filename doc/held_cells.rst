@@ -119,8 +119,8 @@ Special cases
   the falling Y settles it. Constraints are therefore judged at Y.
 - hold1 with a slow falling CLK edge traps charge on X: M6 is still on while
   M1 already raises the dynamic node. The held 1 then leaks away through M5.
-  The Liberty files will limit the CLK transition of the held cells to the
-  slowest edge at which droop and retention still meet their rows, and the
+  The Liberty files limit every input transition to 0.4 ns, the slowest CLK
+  fall at which hold1 met both retention floors in the probe below. The
   droop and retention benches will run at that edge as well as at 10 ps.
 - The retention bench will drop every input at the characterised hold_falling
   time after CLK falls, taken at the slowest CLK slew point of the corner, so

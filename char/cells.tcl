@@ -1,0 +1,8 @@
+# CELLS OF THE LIBRARY AS THE CHARACTERISER SEES THEM
+# static: combinational, no clock. domino: Y = CLK & data, precharged while CLK is low.
+# held: a latch with enable CLK whose Y holds while CLK is low.
+set cells(hv_inv_x1) {kind static inputs {A} function "!A"}
+set cells(hv_tap) {kind tap}
+set cells(dom_or2_std) {kind domino data {A B} function "CLK & (A | B)"}
+set cells(dom_or2_hold1) {kind held data {A B} function "A | B"}
+set cells(dom_or2_hold2) {kind held data {A B} function "A | B" hold_falling 1}

@@ -1,0 +1,210 @@
+# PLANS
+# Each plan is a list of lanes. A lane measures into the global dict found, keyed by cell,
+# figure and table point; the worst over a point's lanes is the one the table states.
+
+proc ns {value} {
+    return [expr {$value * 1e-9}]
+}
+
+proc phase_length {slew load} {
+    return [expr {1.5e-9 + 20e-9 * $load + 2.0 * [ramp_length [ns $slew]]}]
+}
+
+proc start_time {} {
+    global tables
+    return [expr {0.3e-9 + [ramp_length [ns [lindex $tables(slews) end]]]}]
+}
+
+proc lane {cell sources loads measures} {
+    global ports
+    set pins [concat [dict keys $sources] [dict keys $loads]]
+    return [dict create cell $cell ports $ports($cell) pins $pins sources $sources loads $loads measures $measures]
+}
+
+# TIMING ARCS AT ONE TABLE POINT
+proc arc_plan {cell slew load point} {
+    global cells tables
+    set kind [dict get $cells($cell) kind]
+    set s [ns $slew]
+    set q [ns $tables(quick)]
+    set r [ramp_length $s]
+    set period [phase_length $slew $load]
+    set t0 [start_time]
+    set lanes {}
+    set light [expr {$load == [lindex $tables(loads) 0]}]
+    set pin_point [expr {$light && $slew == $tables(quick)}]
+
+    switch -- $kind {
+        static {
+            set input [dict get $cells($cell) inputs]
+            set t1 $t0
+            set t2 [expr {$t1 + $period}]
+            set tstop [expr {$t2 + $period}]
+            set measures [list \
+                [list delay "$input fall" Y fall $t1 $point $r] \
+                [list delay "$input rise" Y rise $t2 $point $r] \
+                [list energy "$input fall" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $point] \
+                [list energy "$input rise" [expr {$t2 - $r}] $tstop $load $point]]
+            if {$pin_point} {
+                lappend measures [list charge "$input rise" $input [expr {$t1 - $r}] [expr {$t2 - $r}]]
+                lappend measures [list charge "$input fall" $input [expr {$t2 - $r}] $tstop]
+            }
+            lappend lanes [lane $cell [dict create $input [list 0 [list [list $t1 1 $s] [list $t2 0 $s]]]] \
+                [dict create Y $load] $measures]
+        }
+        domino {
+            set data [dict get $cells($cell) data]
+            set t1 [expr {$t0 + $period}]
+            set t2 [expr {$t1 + $period}]
+            set tstop [expr {$t2 + $period}]
+
+            # Clock arcs, one lane for each side state
+            foreach side [side_states $data] {
+                set sources [dict create CLK [list 0 [list [list $t1 1 $s] [list $t2 0 $s]]]]
+                foreach pin $data {
+                    dict set sources $pin [list [expr {$pin in $side}] {}]
+                }
+                lappend lanes [lane $cell $sources [dict create Y $load] [list \
+                    [list delay "CLK rise" Y rise $t1 $point $r] \
+                    [list delay "CLK fall" Y fall $t2 $point $r] \
+                    [list energy "CLK rise" [expr {$t1 - $r}] [expr {$t2 - $r}] $load $point] \
+                    [list energy "CLK fall" [expr {$t2 - $r}] $tstop 0 $point]]]
+            }
+
+            # Data arcs with CLK high
+            foreach pin $data {
+                set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
+                foreach other $data {
+                    dict set sources $other [list 0 [expr {$other eq $pin ? [list [list $t1 1 $s]] : {}}]]
+                }
+                lappend lanes [lane $cell $sources [dict create Y $load] [list \
+                    [list delay "$pin rise" Y rise $t1 $point $r] \
+                    [list energy "$pin rise" [expr {$t1 - $r}] $tstop $load $point]]]
+            }
+            lappend lanes {*}[quiet_lanes $cell $data $t0 $t1 $t2 $tstop $s $r $slew $light $pin_point 0]
+        }
+        held {
+            set data [dict get $cells($cell) data]
+            set t2 [expr {$t0 + 2.0 * $period}]
+            set t4 [expr {$t2 + 2.0 * $period}]
+            set tstop [expr {$t4 + $period}]
+
+            # Clock arcs: evaluate a 0, store a 1 through precharge, then evaluate a 0
+            foreach side [side_states $data] {
+                set clock [list [list $t0 1 $q] [list [expr {$t0 + $period}] 0 $q] [list $t2 1 $s] \
+                    [list [expr {$t2 + $period}] 0 $q] [list $t4 1 $s]]
+                set sources [dict create CLK [list 0 $clock]]
+                foreach pin $data {
+                    set edges {}
+                    if {$pin in $side} {
+                        set edges [list [list [expr {$t0 + 1.5 * $period}] 1 $q] [list [expr {$t2 + 1.5 * $period}] 0 $q]]
+                    }
+                    dict set sources $pin [list 0 $edges]
+                }
+                lappend lanes [lane $cell $sources [dict create Y $load] [list \
+                    [list delay "CLK rise" Y rise $t2 $point $r] \
+                    [list delay "CLK fall" Y fall $t4 $point $r] \
+                    [list energy "CLK rise" [expr {$t2 - $r}] [expr {$t2 + $period - $q}] $load $point] \
+                    [list energy "CLK fall" [expr {$t4 - $r}] $tstop 0 $point]]]
+            }
+
+            # Data arcs with CLK high after a 0 was evaluated
+            set t1 [expr {$t0 + $period}]
+            foreach pin $data {
+                set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
+                foreach other $data {
+                    dict set sources $other [list 0 [expr {$other eq $pin ? [list [list $t1 1 $s]] : {}}]]
+                }
+                lappend lanes [lane $cell $sources [dict create Y $load] [list \
+                    [list delay "$pin rise" Y rise $t1 $point $r] \
+                    [list energy "$pin rise" [expr {$t1 - $r}] [expr {$t1 + $period}] $load $point]]]
+            }
+            lappend lanes {*}[quiet_lanes $cell $data $t0 $t2 [expr {$t2 + $period}] [expr {$t2 + 2.0 * $period}] $s $r $slew $light $pin_point 1]
+        }
+    }
+    return [list $lanes $tstop]
+}
+
+# Side states of the data inputs that make the function true: each alone, then all
+proc side_states {data} {
+    set states {}
+    foreach pin $data {
+        lappend states [list $pin]
+    }
+    if {[llength $data] > 1} {
+        lappend states $data
+    }
+    return $states
+}
+
+# Input energy with Y standing, and pin capacitance, at the lightest load.
+# A held cell first evaluates a 0 so that Y stands at 0.
+proc quiet_lanes {cell data t0 t1 t2 tstop s r slew light pin_point held} {
+    global tables
+    if {!$light} {
+        return {}
+    }
+    set q [ns $tables(quick)]
+    set load [lindex $tables(loads) 0]
+    set lanes {}
+    set first [expr {$held ? [list [list $t0 1 $q] [list [expr {$t0 + ($t1 - $t0) / 2.0}] 0 $q]] : {}}]
+
+    set sources [dict create CLK [list 0 [concat $first [list [list $t1 1 $s] [list $t2 0 $s]]]]]
+    foreach pin $data {
+        dict set sources $pin [list 0 {}]
+    }
+    set measures [list \
+        [list energy "CLK quiet rise" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $slew] \
+        [list energy "CLK quiet fall" [expr {$t2 - $r}] $tstop 0 $slew]]
+    if {$pin_point} {
+        lappend measures [list charge "CLK rise" CLK [expr {$t1 - $r}] [expr {$t2 - $r}]]
+        lappend measures [list charge "CLK fall" CLK [expr {$t2 - $r}] $tstop]
+    }
+    lappend lanes [lane $cell $sources [dict create Y $load] $measures]
+
+    foreach pin $data {
+        set sources [dict create CLK [list 0 $first]]
+        foreach other $data {
+            dict set sources $other [list 0 [expr {$other eq $pin ? [list [list $t1 1 $s] [list $t2 0 $s]] : {}}]]
+        }
+        set measures [list \
+            [list energy "$pin quiet rise" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $slew] \
+            [list energy "$pin quiet fall" [expr {$t2 - $r}] $tstop 0 $slew]]
+        if {$pin_point} {
+            lappend measures [list charge "$pin rise" $pin [expr {$t1 - $r}] [expr {$t2 - $r}]]
+            lappend measures [list charge "$pin fall" $pin [expr {$t2 - $r}] $tstop]
+        }
+        lappend lanes [lane $cell $sources [dict create Y $load] $measures]
+    }
+    return $lanes
+}
+
+# Measures of one lane into found
+proc lane_measure {cell lane index waves vdd} {
+    global found
+    foreach measure [dict get $lane measures] {
+        set type [lindex $measure 0]
+        switch -- $type {
+            delay {
+                lassign $measure - key output direction time point ramp
+                set edge [edge_measure $waves "$index:$output" $direction $vdd $time [expr {$time - $ramp}]]
+                dict lappend found [list $cell delay $key {*}$point] [expr {[dict get $edge delay] * 1e9}]
+                dict lappend found [list $cell slew $key {*}$point] [expr {[dict get $edge slew] * 1e9}]
+            }
+            energy {
+                lassign $measure - key from to load point
+                set charge [wave_integral $waves "$index:i:VDD" $from $to]
+                set joules [expr {-$vdd * $charge - $load * 1e-12 * $vdd * $vdd}]
+                dict lappend found [list $cell energy $key {*}$point] [expr {$joules * 1e12}]
+            }
+            charge {
+                lassign $measure - key pin from to
+                set charge [wave_integral $waves "$index:i:$pin" $from $to]
+                dict lappend found [list $cell capacitance $key] [expr {abs($charge) / $vdd * 1e12}]
+            }
+            default {
+                error "unknown measure $type"
+            }
+        }
+    }
+}

@@ -1,0 +1,19 @@
+# TABLE AXES OF THE LIBRARY
+# Input slews stop at the CLK transition limit of the held cells (400 ps).
+set tables(slews) {0.02 0.05 0.1 0.2 0.4}
+set tables(loads) {0.002 0.01 0.03 0.1 0.2}
+set tables(clock_slews) {0.02 0.1 0.4}
+
+# THRESHOLDS, IN PERCENT OF VDD
+set tables(slew_lower) 20
+set tables(slew_upper) 80
+set tables(delay) 50
+
+# CONSTRAINT JUDGEMENT
+set tables(pushout) 0.10
+set tables(glitch) 0.10
+set tables(resolution_ps) 1
+
+# TIMELINES
+# Edges that only lead up to a measurement have the quick slew, in ns.
+set tables(quick) 0.05
