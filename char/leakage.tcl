@@ -116,14 +116,7 @@ proc leakage_deck {folder corner lane index state values pinned} {
         lappend lines "v$node $node 0 [expr {$level * $vdd}]"
         append power " - [expr {$level * $vdd}] * i(v$node)"
     }
-    set connected {}
-    foreach port [dict get $lane ports] {
-        switch -- $port {
-            VDD {lappend connected $supply}
-            VSS {lappend connected 0}
-            default {lappend connected [lane_node $index $port]}
-        }
-    }
+    set connected [lane_ports $lane $index]
     if {$pinned} {
         if {![dict exists $values "x$index.x"]} {
             error "the walk left no voltage on x$index.x"

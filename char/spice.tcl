@@ -51,6 +51,19 @@ proc lane_node {lane pin} {
     return "l${lane}_[string tolower $pin]"
 }
 
+# Nodes of a lane's instance, in the cell's port order
+proc lane_ports {lane index} {
+    set nodes {}
+    foreach port [dict get $lane ports] {
+        switch -- $port {
+            VDD {lappend nodes [lane_node $index vdd]}
+            VSS {lappend nodes 0}
+            default {lappend nodes [lane_node $index $port]}
+        }
+    }
+    return $nodes
+}
+
 # Wave names that deck_write probes for each lane: pins, input source currents and supply current
 proc lane_probes {lanes} {
     set names {}
@@ -101,15 +114,7 @@ proc deck_write {folder corner lanes tstop {extra {}} {maxstep 50e-12} {trtol ""
             set node [lane_node $index $pin]
             lappend lines "v$node $node 0 [pwl $initial $edges $vdd]"
         }
-        set nodes {}
-        foreach port [dict get $lane ports] {
-            switch -- $port {
-                VDD {lappend nodes $supply}
-                VSS {lappend nodes 0}
-                default {lappend nodes [lane_node $index $port]}
-            }
-        }
-        lappend lines "x$index $nodes [dict get $lane cell]"
+        lappend lines "x$index [lane_ports $lane $index] [dict get $lane cell]"
         dict for {pin load} [dict get $lane loads] {
             lappend lines "c[lane_node $index $pin] [lane_node $index $pin] 0 ${load}p"
         }

@@ -269,13 +269,6 @@ proc wire {row_index from to} {
     rect metal1 [expr {[column $from] - $half}] [expr {$y - $half}] [expr {[column $to] + $half}] [expr {$y + $half}]
 }
 
-proc riser {index from_row to_row} {
-    global rule
-    set half [expr {$rule(cont) / 2.0}]
-    set x [column $index]
-    rect metal1 [expr {$x - $half}] [expr {[gap_row $from_row] - $half}] [expr {$x + $half}] [expr {[gap_row $to_row] + $half}]
-}
-
 # Metal2 jumper on a gap row between two columns, with a Via1 at each end.
 # Each Metal1 landing pad reaches inward along the jumper to meet M1.d.
 proc jumper {row_index from to} {
