@@ -160,29 +160,19 @@ proc characterise_constraints {cell corner folder} {
         set round 0
         set baselines [dict create]
         while {1} {
-            set lanes {}
-            set tstop 0
-            set keys {}
+            set trials {}
             dict for {constraint state} $states {
                 if {[dict get $state checked]} {
                     continue
                 }
                 foreach offset [list "" [dict get $state near] [dict get $state far]] {
-                    lassign [constraint_lane $cell $constraint $slew $offset] lane end
-                    lappend lanes $lane
-                    lappend keys [list $constraint $offset]
-                    set tstop [expr {max($tstop, $end)}]
+                    lappend trials [list $constraint $offset]
                 }
             }
-            if {[llength $lanes] == 0} {
+            if {[llength $trials] == 0} {
                 break
             }
-            set outcomes [run_lanes [file join $folder ends_${slew_index}_$round] $corner $lanes $tstop \
-                [list lane_outcome_at $vdd]]
-            set judged [dict create]
-            foreach key $keys outcome $outcomes {
-                dict set judged $key $outcome
-            }
+            set judged [run_trials $cell $corner $slew $trials [file join $folder ends_${slew_index}_$round]]
             dict for {constraint state} $states {
                 if {[dict get $state checked]} {
                     continue
@@ -207,25 +197,17 @@ proc characterise_constraints {cell corner folder} {
         # Bisection rounds
         set round 0
         while {1} {
-            set lanes {}
-            set keys {}
-            set tstop 0
+            set trials {}
             dict for {constraint state} $states {
-                if {[bisect_done $state]} {
-                    continue
+                if {![bisect_done $state]} {
+                    lappend trials [list $constraint [bisect_next $state]]
                 }
-                set offset [bisect_next $state]
-                lassign [constraint_lane $cell $constraint $slew $offset] lane end
-                lappend lanes $lane
-                lappend keys [list $constraint $offset]
-                set tstop [expr {max($tstop, $end)}]
             }
-            if {[llength $lanes] == 0} {
+            if {[llength $trials] == 0} {
                 break
             }
-            set outcomes [run_lanes [file join $folder bisect_${slew_index}_$round] $corner $lanes $tstop \
-                [list lane_outcome_at $vdd]]
-            foreach key $keys outcome $outcomes {
+            set judged [run_trials $cell $corner $slew $trials [file join $folder bisect_${slew_index}_$round]]
+            dict for {key outcome} $judged {
                 lassign $key constraint offset
                 lassign $outcome expect trial
                 set passes [constraint_passes $expect $trial [dict get $baselines $constraint] $vdd]
@@ -244,6 +226,23 @@ proc characterise_constraints {cell corner folder} {
 
 proc lane_outcome_at {vdd lane index waves} {
     return [lane_outcome $lane $index $waves $vdd]
+}
+
+# Outcomes of constraint trials {constraint offset} in one deck, keyed by the trial
+proc run_trials {cell corner slew trials folder} {
+    set lanes {}
+    set tstop 0
+    foreach trial $trials {
+        lassign [constraint_lane $cell [lindex $trial 0] $slew [lindex $trial 1]] lane end
+        lappend lanes $lane
+        set tstop [expr {max($tstop, $end)}]
+    }
+    set outcomes [run_lanes $folder $corner $lanes $tstop [list lane_outcome_at [dict get $corner vdd]]]
+    set judged [dict create]
+    foreach trial $trials outcome $outcomes {
+        dict set judged $trial $outcome
+    }
+    return $judged
 }
 
 # MAIN

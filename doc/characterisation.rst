@@ -76,7 +76,8 @@ violating event. A trial passes when Y ends at the expected rail, with at
 most 10% more delay than the baseline where Y switches, and where Y stands,
 no excursion beyond the baseline's own by more than 10% of VDD. The baseline
 is not still: at every CLK rise after a held 1, charge sharing between X and
-the dynamic node dips Y by up to 16% at 2 fF (finding R2).
+the dynamic node dips Y at the lightest load (finding R2), in some baselines
+by more than 10% of VDD.
 
 - setup: the latest time before CLK rises at which an input may fall. Held
   cells are judged from a held 0 and a held 1, and the worse is stated.

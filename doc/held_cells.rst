@@ -134,9 +134,10 @@ standard gate. Schematic probes at 125 C showed two failures of that circuit,
 and a review of the first fix found a third (doc/design_review.rst, the
 review of the held-cell change).
 
-- X was charged through M6 before G fell and then held 0.4 to 0.5 V, which
-  lost the held 1 within nanoseconds at 125 C. M7 discharges X while the foot
-  node is high.
+- X was charged through M6 before G fell and then stayed partly charged, so
+  M5 lost the held 1 within nanoseconds at 125 C. Our schematic probes that
+  showed it were not kept; the reviewer's probes of the change showed the
+  same (doc/design_review.rst). M7 discharges X while the foot node is high.
 - M7 alone also discharged X in a held 0 once the foot node rose, leaving Y
   floating low and pulled up by M4's leakage. M7B, gated by Y, lets M7 act
   only while Y is high.
