@@ -18,6 +18,7 @@ proc liberty_tables {path cell} {
     set type ""
     set table ""
     set values ""
+    set group ""
     set number 0
     foreach line $lines {
         incr number
@@ -30,6 +31,9 @@ proc liberty_tables {path cell} {
             continue
         }
         if {$table ne ""} {
+            if {$text eq "\}"} {
+                error "$path:$number: $table of $pin has no values"
+            }
             append values " " $text
             if {[string match {*) ;} $text]} {
                 if {![regexp {values \((.*)\) ;} $values -> rows]} {
@@ -46,6 +50,9 @@ proc liberty_tables {path cell} {
                     lappend matrix [lmap value $numbers {string trim $value}]
                 }
                 lappend found [list $pin $related $type $table $matrix]
+                if {$group ne ""} {
+                    dict incr group tables
+                }
                 set table ""
             }
             continue
@@ -61,12 +68,25 @@ proc liberty_tables {path cell} {
             set values ""
             incr depth
             continue
-        } elseif {[string match "timing () \{" $text]} {
+        } elseif {[regexp {^(cell_rise|cell_fall|fall_constraint|rise_constraint)\M} $text -> name]} {
+            error "$path:$number: unreadable start of $name"
+        } elseif {[regexp {^(min_pulse_width_high|min_pulse_width_low|min_period)\M} $text -> name]} {
+            error "$path:$number: no Verilog form for the attribute $name"
+        } elseif {[regexp {^timing\s*\(\s*\)\s*\{$} $text]} {
             set related ""
             set type ""
+            set group [dict create depth $depth tables 0]
         }
         incr depth [regexp -all {\{} $text]
         incr depth -[regexp -all {\}} $text]
+
+        # A timing group with no table read here would lose its check without a word
+        if {$group ne "" && $depth == [dict get $group depth]} {
+            if {[dict get $group tables] == 0} {
+                error "$path:$number: the $type timing of $pin to $related has no table"
+            }
+            set group ""
+        }
         if {$depth == 0} {
             return $found
         }
@@ -95,9 +115,22 @@ proc specify_lines {tables} {
             fall_constraint {
                 switch -- $type {
                     setup_rising - non_seq_setup_rising {lappend lines "    \$setup(negedge $pin, posedge $related, $value);"}
-                    hold_rising {lappend lines "    \$hold(posedge $related, negedge $pin, $value);"}
+                    hold_rising {
+                        lappend lines "    \$hold(posedge $related, negedge $pin, $value);"
+                        if {$related eq "CLK"} {
+                            lappend lines "    \$nochange(posedge $related, negedge $pin, 0, 0);"
+                        }
+                    }
                     hold_falling {lappend lines "    \$hold(negedge $related, negedge $pin, $value);"}
-                    default {error "no Verilog check for $type"}
+                    min_pulse_width {lappend lines "    \$width(negedge $pin, $value);"}
+                    default {error "no Verilog check for the fall_constraint of $type"}
+                }
+            }
+            rise_constraint {
+                switch -- $type {
+                    setup_falling {lappend lines "    \$setup(posedge $pin, negedge $related, $value);"}
+                    min_pulse_width {lappend lines "    \$width(posedge $pin, $value);"}
+                    default {error "no Verilog check for the rise_constraint of $type"}
                 }
             }
             default {

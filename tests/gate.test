@@ -1,0 +1,147 @@
+set cases [file join $root tests cases]
+set scratch [file join $root build tests gate]
+set vdd 3.3
+
+# CLK rises at 2 ns and 12 ns and falls at 7 ns
+set samples {3.25 4.25 6.75 8.25 11.75 13.75}
+set evaluation_fall 2.8
+set precharge_fall 7.8
+
+# Levels of Y by time and the VIOLATION lines of one Verilog run
+proc gate_simulate {cell fall} {
+    global root cases scratch
+    set folder [file join $scratch ${cell}_$fall]
+    file mkdir $folder
+    set program [file join $folder bench.vvp]
+    file delete $program
+    set sources [list [file join $cases gate_bench.v] [file join $root cells $cell $cell.v]]
+    if {[catch {exec iverilog -gspecify -DCELL=$cell -Pgate_bench.fall=$fall -o $program {*}$sources 2>@1} output]} {
+        error "iverilog failed on $cell: $output"
+    }
+    if {[catch {exec vvp -n $program 2>@1} output]} {
+        error "vvp failed on $cell: $output"
+    }
+    set levels {}
+    set reports {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^Y (\S+) ([01xz])$} $line -> time level]} {
+            dict set levels $time $level
+        } elseif {[string match "VIOLATION*" $line]} {
+            lappend reports $line
+        }
+    }
+    if {[dict size $levels] != 28 || "END" ni [split $output "\n"]} {
+        error "the bench of $cell ended early: [string range $output end-300 end]"
+    }
+    return [dict create levels $levels reports $reports]
+}
+
+proc gate_levels {run times} {
+    lmap time $times {dict get $run levels [format %.2f $time]}
+}
+
+# Figures of one ngspice run of the extracted cell, with Y at each sample as sample_N
+proc gate_spice {cell fall times} {
+    global root cases scratch env
+    set folder [file join $scratch ${cell}_${fall}_spice]
+    file mkdir $folder
+    set channel [open [file join $cases gate_fall.sp]]
+    set text [read $channel]
+    close $channel
+    set measures {}
+    foreach time $times {
+        lappend measures ".meas tran sample_[llength $measures] FIND v(Y) AT=${time}n"
+    }
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+    set text [string map [list {{MODELS}} $models {{NETLIST}} [file join $root build extracted $cell.spice] \
+        {{OPTIONS}} [file join $root benches options.inc] {{CELL}} $cell {{FALL}} ${fall}n \
+        {{SAMPLES}} [join $measures "\n"]] $text]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "osdi '[file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]'"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    set wanted [list evaluation_min precharge_min {*}[lmap measure $measures {lindex $measure 2}]]
+    foreach name $wanted {
+        if {$status || ![dict exists $figures $name]} {
+            error "ngspice gave no $name for $cell: [string range $output end-300 end]"
+        }
+    }
+    return $figures
+}
+
+# The model's levels against ngspice's, and the rail that Y must keep
+proc gate_compare {cell held} {
+    global samples evaluation_fall vdd
+    set model [gate_levels [gate_simulate $cell $evaluation_fall] $samples]
+    set figures [gate_spice $cell $evaluation_fall $samples]
+    set problems {}
+    set index 0
+    foreach time $samples level $model {
+        set volts [dict get $figures sample_$index]
+        set spice [expr {$volts > 0.9 * $vdd ? 1 : $volts < 0.1 * $vdd ? 0 : "between"}]
+        if {$spice ne $level} {
+            lappend problems "at $time ns the model gives $level and ngspice [format %.3f $volts] V"
+        }
+        incr index
+    }
+    foreach window [expr {$held ? {evaluation precharge} : {evaluation}}] {
+        set lowest [dict get $figures ${window}_min]
+        if {$lowest <= 0.9 * $vdd} {
+            lappend problems "Y fell to [format %.3f $lowest] V in $window"
+        }
+    }
+    expr {[llength $problems] ? [join $problems "; "] : "agree"}
+}
+
+proc gate_report {cell fall} {
+    set reports [dict get [gate_simulate $cell $fall] reports]
+    set wanted [format "VIOLATION gate_bench.device: A fell at %.3f ns while CLK was high" $fall]
+    if {$reports eq [list $wanted]} {
+        return reported
+    }
+    return "no VIOLATION line for A at $fall ns, only: $reports"
+}
+
+# A FALLING WHILE CLK IS HIGH
+test gate-dom_or2_std-held "dom_or2_std keeps Y at 1 until CLK falls" -body {
+    gate_levels [gate_simulate dom_or2_std $evaluation_fall] $samples
+} -result {1 1 1 0 0 0}
+
+test gate-dom_or2_hold1-held "dom_or2_hold1 keeps Y at 1 until the next evaluation" -body {
+    gate_levels [gate_simulate dom_or2_hold1 $evaluation_fall] $samples
+} -result {1 1 1 1 1 0}
+
+foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+    test gate-$cell-report "$cell reports A falling while CLK is high" -body {
+        gate_report $cell $evaluation_fall
+    } -result reported
+}
+
+# EXTRACTED NETLISTS
+test gate-dom_or2_std-spice "dom_or2_std in ngspice agrees with its model" -body {
+    gate_compare dom_or2_std 0
+} -result agree
+
+test gate-dom_or2_hold1-spice "dom_or2_hold1 in ngspice agrees with its model" -body {
+    gate_compare dom_or2_hold1 1
+} -result agree
+
+# A FALLING IN PRECHARGE
+foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+    test gate-$cell-quiet "$cell reports nothing when A falls after CLK falls" -body {
+        dict get [gate_simulate $cell $precharge_fall] reports
+    } -result {}
+}
