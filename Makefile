@@ -43,10 +43,15 @@ build/extracted/done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) 
 	signoff extract signoff/hvlib.toml $(CELLS)
 	touch $@
 
-# One cell at one corner; the stem is CORNER/CELL
-build/char/%.lib: build/extracted/done lef/$$(*F).lef $(CHARACTERISER)
+# One cell at one corner; the stem is CORNER/CELL. The other corners start their
+# bisections from the typical corner's values.
+build/char/$(TYPICAL)/%.lib: build/extracted/done lef/%.lef $(CHARACTERISER)
 	@mkdir -p $(@D)
-	tclsh char/char.tcl $(*D) $(*F) $@
+	tclsh char/char.tcl $(TYPICAL) $* $@
+
+build/char/%.lib: build/extracted/done lef/$$(*F).lef $(CHARACTERISER) build/char/$(TYPICAL)/$$(*F).lib
+	@mkdir -p $(@D)
+	tclsh char/char.tcl $(*D) $(*F) $@ $(wildcard build/char/$(TYPICAL)/$(*F).seeds)
 
 build/lib/hvlib_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib)
 	@mkdir -p build/lib

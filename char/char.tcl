@@ -2,7 +2,7 @@
 # Characterises one cell at one corner and writes its Liberty cell group. make runs one of
 # these for each cell and corner in parallel, so each runs ngspice one deck at a time.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {tables corners cells waves measure spice plans leakage constraints liberty} {
+foreach part {tables corners cells waves measure spice plans leakage constraints liberty specify} {
     source [file join $root char $part.tcl]
 }
 
@@ -14,52 +14,116 @@ proc jobs {} {
     return 1
 }
 
-# Run lanes in one deck and hand each lane's waves to a command
-proc run_lanes {folder corner lanes tstop command} {
+# DECKS OF LANES
+# Lanes run in decks of their own unless they share every edge time. Each edge forces short
+# steps on every lane of its deck, so a deck of lanes with staggered edges cost twice as much
+# as the same lanes run one by one. With alone set every lane runs by itself, because the
+# steps of a deck, and so a trial's verdict within a picosecond of its limit, depend on the
+# other lanes in it. Returns for each lane a dict of the waves of its deck, its index there,
+# and with nodes set, its node voltages at the end.
+proc run_grouped {folder corner lanes stops options {nodes 0} {alone 0}} {
+    set groups [dict create]
+    set position 0
+    foreach lane $lanes stop $stops {
+        dict lappend groups [expr {$alone ? $position : [lane_signature $lane $stop]}] $position
+        incr position
+    }
     file delete -force $folder
-    set names [deck_write $folder $corner $lanes $tstop]
-    runner::run [list $folder] 1
-    set waves [run_waves $folder $names $tstop]
-    set results {}
-    set index 0
-    foreach lane $lanes {
-        lappend results [{*}$command $lane $index $waves]
-        incr index
+    if {$nodes} {
+        dict lappend options extra "wrnodev nodes.txt"
+    }
+    set decks {}
+    set number 0
+    dict for {key members} $groups {
+        set deck [file join $folder g$number]
+        set stop [tcl::mathfunc::max {*}[lmap member $members {lindex $stops $member}]]
+        set names [deck_write $deck $corner [lmap member $members {lindex $lanes $member}] $stop $options]
+        lappend decks [list $deck $members $names $stop]
+        incr number
+    }
+    runner::run [lmap deck $decks {lindex $deck 0}] [jobs]
+
+    set results [lrepeat [llength $lanes] {}]
+    foreach deck $decks {
+        lassign $deck path members names stop
+        set waves [run_waves $path $names $stop]
+        set saved [expr {$nodes ? [nodes_read [file join $path nodes.txt]] : {}}]
+        set index 0
+        foreach member $members {
+            set result [dict create waves $waves index $index]
+            if {$nodes} {
+                dict set result nodes [dict get $saved $index]
+            }
+            lset results $member $result
+            incr index
+        }
     }
     return $results
+}
+
+proc lane_signature {lane stop} {
+    set start [expr {[dict exists $lane start] ? [dict get $lane start] : 0.0}]
+    set times {}
+    dict for {pin source} [dict get $lane sources] {
+        foreach point [points_from [pwl_points {*}$source 1.0] $start] {
+            lappend times [format %.5e [lindex $point 0]]
+        }
+    }
+    return [list [dict get $lane cell] [dict exists $lane ic] [lsort -unique -real $times] [format %.5e $stop]]
 }
 
 # TIMING ARCS
 proc characterise_arcs {cell corner folder} {
     global tables
-    set runs {}
-    set lanes_of {}
+    set walked [arc_walk $cell $corner [file join $folder arc_walk]]
     set i 0
     foreach slew $tables(slews) {
         set j 0
         foreach load $tables(loads) {
             lassign [arc_plan $cell $slew $load [list $i $j]] lanes tstop
-            set path [file join $folder arc_${i}_$j]
-            file delete -force $path
+            set lanes [lmap lane $lanes {
+                expr {[dict exists $lane walk] ? [dict replace $lane ic [dict get $walked [dict get $lane walk]]] : $lane}
+            }]
+
             # Fast output edges at light loads need short steps for their slews
-            set maxstep [expr {min(50e-12, 10e-12 + 200e-12 * $load)}]
-            set trtol [expr {$load <= 0.01 ? 0.15 : ""}]
-            set names [deck_write $path $corner $lanes $tstop {} $maxstep $trtol]
-            lappend runs [list $path $lanes $names $tstop]
+            set maxstep [expr {min(50e-12, 20e-12 + 200e-12 * $load)}]
+            set trtol [expr {$load <= 0.01 ? 1 : ""}]
+            set options [dict create maxstep $maxstep trtol $trtol]
+            set stops [lmap lane $lanes {expr {$tstop - ([dict exists $lane start] ? [dict get $lane start] : 0.0)}}]
+            set results [run_grouped [file join $folder arc_${i}_$j] $corner $lanes $stops $options]
+            foreach lane $lanes result $results {
+                lane_measure $cell $lane [dict get $result index] [dict get $result waves] [dict get $corner vdd]
+            }
             incr j
         }
         incr i
     }
-    runner::run [lmap run $runs {lindex $run 0}] [jobs]
-    foreach run $runs {
-        lassign $run path lanes names tstop
-        set waves [run_waves $path $names $tstop]
-        set index 0
-        foreach lane $lanes {
-            lane_measure $cell $lane $index $waves [dict get $corner vdd]
-            incr index
+}
+
+# States that lanes marked walk start from, by their walk, reached at the lightest load and
+# quickest slew
+proc arc_walk {cell corner folder} {
+    global tables
+    lassign [arc_plan $cell [lindex $tables(slews) 0] [lindex $tables(loads) 0] {0 0}] lanes
+    set walks {}
+    set walk_lanes {}
+    set stops {}
+    foreach lane $lanes {
+        if {[dict exists $lane walk] && [dict get $lane walk] ni $walks} {
+            lappend walks [dict get $lane walk]
+            lappend walk_lanes [dict remove $lane start walk]
+            lappend stops [dict get $lane start]
         }
     }
+    if {[llength $walks] == 0} {
+        return {}
+    }
+    set results [run_grouped $folder $corner $walk_lanes $stops [dict create probes y] 1]
+    set walked [dict create]
+    foreach walk $walks result $results {
+        dict set walked $walk [dict get $result nodes]
+    }
+    return $walked
 }
 
 # LEAKAGE
@@ -69,7 +133,7 @@ proc characterise_leakage {cell corner folder} {
     lassign [leakage_lanes $cell $states] lanes tstop
     set walk [file join $folder leak_walk]
     file delete -force $walk
-    deck_write $walk $corner $lanes $tstop [list "wrnodev nodes.txt"]
+    deck_write $walk $corner $lanes $tstop [dict create extra [list "wrnodev nodes.txt"]]
     runner::run [list $walk] 1
     set channel [open [file join $walk nodes.txt]]
     set nodes [read $channel]
@@ -135,60 +199,86 @@ proc characterise_leakage {cell corner folder} {
 }
 
 # CONSTRAINTS
-proc characterise_constraints {cell corner folder} {
+# Each bisection tries brackets in turn until both of its ends hold: a 2 ps bracket at the
+# committed Liberty's value, then one about the value predicted from the typical corner or the
+# previous CLK slew, then the widest. Constraints that the Liberty states as one worst value
+# (setups and holds from a held 0 and a held 1) keep the committed value together when every
+# one passes there and one fails 2 ps short of it.
+proc characterise_constraints {cell corner folder seeds committed} {
     global tables found
     set vdd [dict get $corner vdd]
     set constraints [constraint_list $cell]
     if {[llength $constraints] == 0} {
         return
     }
+    set step [expr {$tables(resolution_ps) * 1e-12}]
     set previous {}
     set slew_index 0
     foreach slew $tables(clock_slews) {
         set states {}
+        set forks {}
+        set brackets {}
         foreach constraint $constraints {
-            lassign [constraint_bracket $slew] near far
-            if {[dict exists $previous $constraint]} {
-                set value [dict get $previous $constraint]
-                set near [expr {$value - 32e-12}]
-                set far [expr {$value + 32e-12}]
+            lassign $constraint kind pin
+            lassign [constraint_bracket $kind $slew] near far
+            dict set forks $constraint [constraint_fork $cell $constraint $slew $near $far]
+            set tries {}
+            if {[dict exists $committed [list $kind $pin]]} {
+                set value [lindex [dict get $committed [list $kind $pin]] $slew_index]
+                if {$value - $step > $near && $value < $far} {
+                    lappend tries [list committed [expr {$value - $step}] $value]
+                }
             }
-            dict set states $constraint [bisect_start $near $far]
+            set seed [constraint_seed $constraint $slew_index $previous $seeds $near $far]
+            if {[llength $seed] == 2} {
+                lappend tries [list predicted {*}$seed]
+            }
+            lappend tries [list widest $near $far]
+            dict set brackets $constraint $tries
+            dict set states $constraint [bisect_start {*}[lrange [lindex $tries 0] 1 2]]
         }
+        set starts [fork_run $cell $corner $slew $constraints $forks [file join $folder fork_$slew_index]]
+        set context [dict create cell $cell corner $corner slew $slew forks $forks starts $starts]
 
-        # Baselines and both ends; a seeded bracket that fails falls back to the widest
+        # Baselines and both ends, until every bisection has a bracket
         set round 0
         set baselines [dict create]
         while {1} {
             set trials {}
             dict for {constraint state} $states {
-                if {[dict get $state checked]} {
-                    continue
-                }
-                foreach offset [list "" [dict get $state near] [dict get $state far]] {
-                    lappend trials [list $constraint $offset]
+                if {![dict get $state checked]} {
+                    foreach offset [list "" [dict get $state near] [dict get $state far]] {
+                        lappend trials [list $constraint $offset]
+                    }
                 }
             }
             if {[llength $trials] == 0} {
                 break
             }
-            set judged [run_trials $cell $corner $slew $trials [file join $folder ends_${slew_index}_$round]]
+            set judged [run_trials $context $trials {} [file join $folder ends_${slew_index}_$round]]
+            set ends [dict create]
             dict for {constraint state} $states {
-                if {[dict get $state checked]} {
-                    continue
+                if {![dict get $state checked]} {
+                    dict set baselines $constraint [dict get $judged [list $constraint baseline]]
+                    dict set ends $constraint [list [dict get $judged [list $constraint [dict get $state near]]] \
+                        [dict get $judged [list $constraint [dict get $state far]]]]
                 }
-                lassign [dict get $judged [list $constraint ""]] expect base
-                dict set baselines $constraint $base
-                set near_passes [constraint_passes $expect [lindex [dict get $judged [list $constraint [dict get $state near]]] 1] $base $vdd]
-                set far_passes [constraint_passes $expect [lindex [dict get $judged [list $constraint [dict get $state far]]] 1] $base $vdd]
-                if {[catch {bisect_ends $state $near_passes $far_passes} checked]} {
-                    if {![dict exists $previous $constraint] || $round > 0} {
-                        error "$cell [join $constraint] at CLK slew $slew ns: $checked"
-                    }
-                    lassign [constraint_bracket $slew] near far
-                    dict set states $constraint [bisect_start $near $far]
-                } else {
+            }
+            set kept [committed_kept $brackets $ends]
+            dict for {constraint verdicts} $ends {
+                lassign $verdicts near_passes far_passes
+                set state [dict get $states $constraint]
+                set tries [dict get $brackets $constraint]
+                if {$constraint in $kept} {
+                    dict set states $constraint [dict replace $state checked 1]
+                } elseif {![catch {bisect_ends $state $near_passes $far_passes} checked]} {
                     dict set states $constraint $checked
+                } elseif {[llength $tries] > 1} {
+                    set tries [lrange $tries 1 end]
+                    dict set brackets $constraint $tries
+                    dict set states $constraint [bisect_start {*}[lrange [lindex $tries 0] 1 2]]
+                } else {
+                    error "$cell [join $constraint] at CLK slew $slew ns: $checked"
                 }
             }
             incr round
@@ -206,12 +296,10 @@ proc characterise_constraints {cell corner folder} {
             if {[llength $trials] == 0} {
                 break
             }
-            set judged [run_trials $cell $corner $slew $trials [file join $folder bisect_${slew_index}_$round]]
-            dict for {key outcome} $judged {
-                lassign $key constraint offset
-                lassign $outcome expect trial
-                set passes [constraint_passes $expect $trial [dict get $baselines $constraint] $vdd]
-                dict set states $constraint [bisect_update [dict get $states $constraint] $offset $passes]
+            set judged [run_trials $context $trials $baselines [file join $folder bisect_${slew_index}_$round]]
+            foreach trial $trials {
+                lassign $trial constraint offset
+                dict set states $constraint [bisect_update [dict get $states $constraint] $offset [dict get $judged $trial]]
             }
             incr round
         }
@@ -224,46 +312,162 @@ proc characterise_constraints {cell corner folder} {
     }
 }
 
-proc lane_outcome_at {vdd lane index waves} {
-    return [lane_outcome $lane $index $waves $vdd]
+# Runs of every constraint's baseline up to its fork, returning the node voltages there
+proc fork_run {cell corner slew constraints forks folder} {
+    set lanes {}
+    set stops {}
+    foreach constraint $constraints {
+        set lane [lindex [constraint_lane $cell $constraint $slew ""] 0]
+        lappend lanes $lane
+        lappend stops [dict get $forks $constraint]
+    }
+    set results [run_grouped $folder $corner $lanes $stops [dict create probes y] 1]
+    set starts [dict create]
+    foreach constraint $constraints result $results {
+        dict set starts $constraint [dict get $result nodes]
+    }
+    return $starts
 }
 
-# Outcomes of constraint trials {constraint offset} in one deck, keyed by the trial
-proc run_trials {cell corner slew trials folder} {
+# Verdicts of constraint trials {constraint offset}, each started from its constraint's
+# fork. Offset "" is the baseline, whose outcome is returned under the key
+# {constraint baseline}; trials without their baseline among them are judged against
+# baselines. A trial that holds a value must then keep it through a clock-stopped run.
+proc run_trials {context trials baselines folder} {
+    set cell [dict get $context cell]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
     set lanes {}
-    set tstop 0
+    set stops {}
+    set retain 0
     foreach trial $trials {
-        lassign [constraint_lane $cell [lindex $trial 0] $slew [lindex $trial 1]] lane end
+        lassign $trial constraint offset
+        lassign [constraint_lane $cell $constraint [dict get $context slew] $offset] lane end
+        set fork [dict get $context forks $constraint]
+        dict set lane start $fork
+        dict set lane ic [dict get $context starts $constraint]
         lappend lanes $lane
-        set tstop [expr {max($tstop, $end)}]
+        lappend stops [expr {$end - $fork}]
+        set retain [expr {$retain || [dict get [lindex [dict get $lane measures] 0] retention]}]
     }
-    set outcomes [run_lanes $folder $corner $lanes $tstop [list lane_outcome_at [dict get $corner vdd]]]
+    set results [run_grouped $folder $corner $lanes $stops {} $retain 1]
+
+    set outcomes {}
+    foreach trial $trials lane $lanes result $results {
+        lassign $trial constraint offset
+        set outcome [lane_outcome $lane [dict get $result index] [dict get $result waves] $vdd]
+        if {$offset eq ""} {
+            dict set baselines $constraint [lindex $outcome 1]
+        }
+        lappend outcomes $outcome
+    }
+
     set judged [dict create]
-    foreach trial $trials outcome $outcomes {
-        dict set judged $trial $outcome
+    set kept {}
+    foreach trial $trials lane $lanes outcome $outcomes result $results {
+        lassign $trial constraint offset
+        lassign $outcome expect measured
+        if {$offset eq ""} {
+            dict set judged [list $constraint baseline] $measured
+            continue
+        }
+        set passes [constraint_passes $expect $measured [dict get $baselines $constraint] $vdd]
+        dict set judged $trial $passes
+        if {$passes && [dict get [lindex [dict get $lane measures] 0] retention]} {
+            lappend kept $trial $lane [dict get $result nodes]
+        }
+    }
+    if {[llength $kept] > 0} {
+        set survived [retention_run $corner $kept [file join $folder retention]]
+        dict for {trial held} $survived {
+            dict set judged $trial $held
+        }
     }
     return $judged
 }
 
+# Clock-stopped runs at 125 C out to the retention floor, from the node voltages at the end
+# of each kept trial {trial lane nodes}, with CLK low and the inputs dropped. Returns a dict
+# of trial to whether Y stayed above half of VDD.
+proc retention_run {corner kept folder} {
+    global tables cells
+    set vdd [dict get $corner vdd]
+    set floor [dict get $corner retention_floor]
+    set drop [ns $tables(quick)]
+    set lanes {}
+    set trials {}
+    foreach {trial lane nodes} $kept {
+        set cell [dict get $lane cell]
+        set sources [dict create CLK [list 0 {}]]
+        set end [dict get [lindex [dict get $lane measures] 0] end]
+        foreach pin [dict get $cells($cell) data] {
+            set level [expr {round([points_at [pwl_points {*}[dict get $lane sources $pin] 1.0] $end])}]
+            dict set sources $pin [list $level [expr {$level ? [list [list 1e-9 0 $drop]] : {}}]]
+        }
+        set held [lane $cell $sources [dict get $lane loads] {}]
+        dict set held ic $nodes
+        lappend lanes $held
+        lappend trials $trial
+    }
+    set options [dict create probes y maxstep 100e-9 temp 125]
+    set results [run_grouped $folder $corner $lanes [lrepeat [llength $lanes] $floor] $options 0 1]
+    set survived [dict create]
+    foreach trial $trials result $results {
+        lassign [wave_range [dict get $result waves] "[dict get $result index]:Y" 0 $floor] low
+        dict set survived $trial [expr {$low > $vdd / 2.0}]
+    }
+    return $survived
+}
+
+# Values that the typical corner's run hands to the others
+proc seeds_write {cell path} {
+    global found tables
+    set values [dict create]
+    foreach constraint [constraint_list $cell] {
+        lassign $constraint kind pin
+        set list {}
+        for {set i 0} {$i < [llength $tables(clock_slews)]} {incr i} {
+            lappend list [expr {[worst [dict get $found [list $cell $kind $pin $i]]] * 1e-9}]
+        }
+        dict set values $constraint $list
+    }
+    set channel [open $path w]
+    puts $channel [dict create delay [found_value [list $cell delay "CLK rise" 2 2]] values $values]
+    close $channel
+}
+
 # MAIN
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh char/char.tcl CORNER CELL OUT_FRAGMENT"
+if {[llength $argv] ni {3 4}} {
+    puts stderr "usage: tclsh char/char.tcl CORNER CELL OUT_FRAGMENT ?TYPICAL_SEEDS?"
     exit 2
 }
-lassign $argv corner_name cell out
+lassign $argv corner_name cell out typical_seeds
 set begin [clock milliseconds]
 set found [dict create]
 if {[catch {
-    set corner [corner_find [corners_read [file join $root signoff hvlib.limits.toml]] $corner_name]
+    set limits [file join $root signoff hvlib.limits.toml]
+    set corner [corner_find [corners_read $limits] $corner_name]
     if {![info exists cells($cell)]} {
         error "no cell $cell in char/cells.tcl"
     }
     if {[dict get $cells($cell) kind] ne "tap"} {
         set folder [file join $root build char $corner_name $cell]
         set ports($cell) [netlist_ports [file join $root build extracted $cell.spice] $cell]
+        if {[dict get $cells($cell) kind] eq "held"} {
+            dict set corner retention_floor [retention_floor $limits $cell $corner_name]
+        }
         characterise_arcs $cell $corner $folder
         characterise_leakage $cell $corner $folder
-        characterise_constraints $cell $corner $folder
+        set seeds {}
+        if {$typical_seeds ne "" && [llength [constraint_list $cell]] > 0} {
+            set seeds [seeds_read $typical_seeds]
+            dict set seeds ratio [expr {[found_value [list $cell delay "CLK rise" 2 2]] / [dict get $seeds delay]}]
+        }
+        set committed [committed_constraints [file join $root lib hvlib_$corner_name.lib] $cell]
+        characterise_constraints $cell $corner $folder $seeds $committed
+        if {[llength [constraint_list $cell]] > 0} {
+            seeds_write $cell [file rootname $out].seeds
+        }
     }
     set channel [open $out w]
     puts $channel [join [liberty_cell $cell] "\n"]

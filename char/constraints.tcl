@@ -1,36 +1,44 @@
 # CONSTRAINTS
-# setup_rising: how long before CLK rises an input may fall at the latest.
+# setup: how long before CLK rises an input may fall at the latest.
 # hold_rising: how long after CLK rises an input must stay high.
 # hold_falling (hold2): how long after CLK falls an input must stay high.
-# Each is judged at Y against a baseline run of the same cell with no violating event.
+# setup_falling: how long before CLK falls an input may rise at the latest.
+# pulse_high, pulse_low: the shortest CLK high and low pulses.
 
 proc constraint_list {cell} {
     global cells
     set info $cells($cell)
-    set found {}
     if {![dict exists $info data]} {
         return {}
     }
+    set held [expr {[dict get $info kind] eq "held"}]
+    set found {}
     foreach pin [dict get $info data] {
-        if {[dict get $info kind] eq "domino"} {
+        if {$held} {
+            lappend found [list setup $pin 0] [list setup $pin 1] [list hold_rising $pin 0] [list hold_rising $pin 1]
+            if {[dict exists $info hold_falling]} {
+                lappend found [list hold_falling $pin 1]
+            }
+        } else {
             lappend found [list setup $pin 0] [list hold_rising $pin 0]
-            continue
         }
-        lappend found [list setup $pin 0] [list setup $pin 1] [list hold_rising $pin 0] [list hold_rising $pin 1]
-        if {[dict exists $info hold_falling]} {
-            lappend found [list hold_falling $pin 1]
-        }
+        lappend found [list setup_falling $pin 0]
     }
+    lappend found [list pulse_high CLK 0] [list pulse_low CLK 0]
     return $found
 }
 
 # The widest bracket: a far offset that passes and a near one that fails
-proc constraint_bracket {slew} {
+proc constraint_bracket {kind slew} {
     set period [phase_length $slew [lindex $::tables(loads) 0]]
+    if {$kind in {pulse_high pulse_low}} {
+        return [list 0.0 $period]
+    }
     return [list [expr {-0.25 * $period}] [expr {0.5 * $period}]]
 }
 
-# A lane for one constraint trial; offset "" is the baseline without a violating event
+# A lane for one constraint trial; offset "" is the baseline without a violating event,
+# which for the setups and pulse widths is the far end of the widest bracket
 proc constraint_lane {cell constraint slew offset} {
     global cells tables
     lassign $constraint kind pin previous
@@ -41,10 +49,12 @@ proc constraint_lane {cell constraint slew offset} {
     set r [ramp_length $s]
     set period [phase_length $slew $load]
     set t0 [start_time]
+    set far [lindex [constraint_bracket $kind $slew] 1]
     set baseline [expr {$offset eq ""}]
-    if {$baseline && $kind eq "setup"} {
-        set offset [lindex [constraint_bracket $slew] 1]
+    if {$baseline && $kind in {setup setup_falling pulse_high pulse_low}} {
+        set offset $far
     }
+    set judge [dict create retention 0]
 
     switch -- $kind {
         setup {
@@ -92,33 +102,129 @@ proc constraint_lane {cell constraint slew offset} {
             set clock [list [list $t0 1 $q] [list $event 0 $s]]
             set data [list 1 [expr {$baseline ? {} : [list [list [expr {$event + $offset}] 0 $s]]}]]
             set expect high
-            set end [expr {$event + 2.0 * $period}]
+            set end [expr {$event + 1.25 * $period}]
+        }
+        setup_falling {
+            # Y evaluates a 0 first, then the input rises before CLK falls. The CLK fall moves
+            # and the input stays, so that every trial starts its A to Y delay from the same
+            # state: at slow-hot dom_or2_hold2 was 10% slower from an input that came later
+            # after the CLK rise.
+            set rise [expr {$t0 + 0.5 * $period}]
+            set event [expr {$rise + $offset}]
+            set clock [list [list $t0 1 $q] [list $event 0 $s]]
+            set data [list 0 [list [list $rise 1 $s]]]
+            set expect [expr {$held ? "rise" : "pulse"}]
+            set end [expr {$event + $period}]
+            dict set judge reference $rise
+            dict set judge after [expr {$rise - $r / 2.0}]
+            dict set judge retention $held
+        }
+        pulse_high {
+            # Evaluate with an input already high, from a held 0 in the held cells
+            set event [expr {$t0 + ($held ? 2.0 : 0.0) * $period}]
+            set clock [list [list $event 1 $s] [list [expr {$event + $offset}] 0 $s clip]]
+            set data [list 1 {}]
+            if {$held} {
+                set clock [concat [list [list $t0 1 $q] [list [expr {$t0 + $period}] 0 $q]] $clock]
+                set data [list 0 [list [list [expr {$t0 + 1.5 * $period}] 1 $q]]]
+            }
+            set expect [expr {$held ? "rise" : "pulse"}]
+            set end [expr {$event + $offset + 0.5 * $period}]
+            dict set judge retention $held
+        }
+        pulse_low {
+            # Evaluate a 1, precharge for the pulse with the input dropped halfway, then
+            # evaluate a 0. A held 1 must last to the second evaluation, so in hold2 the
+            # foot node must charge before the input falls.
+            set fall [expr {$t0 + $period}]
+            set event [expr {$fall + $offset}]
+            set clock [list [list $t0 1 $q] [list $fall 0 $s] [list $event 1 $s clip]]
+            set data [list 1 [list [list [expr {$fall + $offset / 2.0}] 0 $q]]]
+            set expect [expr {$held ? "fall" : "low"}]
+            set end [expr {$event + 0.75 * $period}]
+            dict set judge from $event
+            if {$held} {
+                dict set judge kept [list $fall $event]
+            }
         }
         default {
             error "unknown constraint $kind"
         }
     }
+    # A CLK pulse width drives its data on the first input
+    set inputs [dict get $cells($cell) data]
+    set driven [expr {$pin eq "CLK" ? [lindex $inputs 0] : $pin}]
     set sources [dict create CLK [list 0 $clock]]
-    foreach other [dict get $cells($cell) data] {
-        dict set sources $other [expr {$other eq $pin ? $data : [list 0 {}]}]
+    foreach other $inputs {
+        dict set sources $other [expr {$other eq $driven ? $data : [list 0 {}]}]
     }
-    set measure [list judge $expect [expr {$event - $r}] $event $end]
-    return [list [lane $cell $sources [dict create Y $load] [list $measure]] [expr {$end + 0.1e-9}]]
+    if {![dict exists $judge from]} {
+        dict set judge from [expr {$event - $r}]
+    }
+    foreach key {reference after} {
+        if {![dict exists $judge $key]} {
+            dict set judge $key $event
+        }
+    }
+    dict set judge expect $expect
+    dict set judge event $event
+    dict set judge end $end
+    return [list [lane $cell $sources [dict create Y $load] [list $judge]] [expr {$end + 0.1e-9}]]
 }
 
-# Outcome of a judged lane: final level, delay where Y switches, excursion where Y stands
+# Time before which every trial of a constraint sees the same stimulus, so that trials can
+# start from the node voltages of one run up to then
+proc constraint_fork {cell constraint slew near far} {
+    set lanes {}
+    foreach offset [list "" $near $far] {
+        lappend lanes [lindex [constraint_lane $cell $constraint $slew $offset] 0]
+    }
+    set fork inf
+    dict for {pin source} [dict get [lindex $lanes 0] sources] {
+        set first [pwl_points {*}$source 1.0]
+        foreach lane [lrange $lanes 1 end] {
+            set other [pwl_points {*}[dict get $lane sources $pin] 1.0]
+            set fork [expr {min($fork, [points_agree $first $other])}]
+        }
+    }
+    if {$fork == inf || $fork < 0.2e-9} {
+        error "$cell [join $constraint]: its trials share no stimulus to start from"
+    }
+    return [expr {$fork - 0.02e-9}]
+}
+
+# Outcome of a judged lane: final level, delay where Y switches, excursion where Y stands,
+# peak where Y makes a pulse
 proc lane_outcome {lane index waves vdd} {
-    lassign [lindex [dict get $lane measures] 0] - expect from event end
+    set judge [lindex [dict get $lane measures] 0]
+    set start [expr {[dict exists $lane start] ? [dict get $lane start] : 0.0}]
+    foreach key {from event end reference after} {
+        set $key [expr {[dict get $judge $key] - $start}]
+    }
+    set expect [dict get $judge expect]
     set name "$index:Y"
     set final [wave_at $waves $name $end]
     lassign [wave_range $waves $name $from $end] low high
     set delay ""
     set excursion ""
+    set sag ""
+    if {[dict exists $judge kept]} {
+        # A pulse of no width leaves no time step inside the window
+        set kept_from [expr {[lindex [dict get $judge kept] 0] - $start}]
+        set kept_to [expr {[lindex [dict get $judge kept] 1] - $start}]
+        set lowest [expr {min([wave_at $waves $name $kept_from], [wave_at $waves $name $kept_to])}]
+        if {![catch {wave_range $waves $name $kept_from $kept_to} range]} {
+            set lowest [expr {min($lowest, [lindex $range 0])}]
+        }
+        set sag [expr {$vdd - $lowest}]
+    }
+    set middle [expr {$vdd / 2.0}]
     switch -- $expect {
-        rise - fall {
-            set crossing [wave_crossing $waves $name [expr {$vdd / 2.0}] $expect $event]
+        rise - fall - pulse {
+            set direction [expr {$expect eq "fall" ? "fall" : "rise"}]
+            set crossing [wave_crossing $waves $name $middle $direction $after]
             if {$crossing ne ""} {
-                set delay [expr {$crossing - $event}]
+                set delay [expr {max(0.0, $crossing - $reference)}]
             }
         }
         high {
@@ -128,5 +234,101 @@ proc lane_outcome {lane index waves vdd} {
             set excursion $high
         }
     }
-    return [list $expect [dict create final $final delay $delay excursion $excursion]]
+    return [list $expect [dict create final $final delay $delay excursion $excursion peak $high sag $sag]]
 }
+
+# SEEDS
+# Bracket about a value predicted from the previous CLK slew or, for the first slew of another
+# corner, from the typical corner's value scaled by the ratio of CLK to Y delays. Returns {}
+# where there is nothing to start from.
+proc constraint_seed {constraint slew_index previous seeds wide_near wide_far} {
+    set typical [expr {[dict exists $seeds values $constraint] ? [dict get $seeds values $constraint] : {}}]
+    if {[dict exists $previous $constraint]} {
+        set value [dict get $previous $constraint]
+        if {[llength $typical] > $slew_index} {
+            set value [expr {$value + [lindex $typical $slew_index] - [lindex $typical $slew_index-1]}]
+            set half [expr {12e-12 + 0.05 * abs($value)}]
+        } else {
+            # Pulse widths and the rising setup grow by about a third of the longer ramp
+            set longer [expr {[ramp_length [ns [lindex $::tables(clock_slews) $slew_index]]]
+                - [ramp_length [ns [lindex $::tables(clock_slews) $slew_index-1]]]}]
+            set value [expr {$value + 0.15 * $longer}]
+            set half [expr {32e-12 + 0.25 * $longer}]
+        }
+    } elseif {[llength $typical] > 0} {
+        set value [expr {[lindex $typical 0] * [dict get $seeds ratio]}]
+        set half [expr {24e-12 + 0.15 * abs($value)}]
+    } else {
+        return {}
+    }
+    set near [expr {max($wide_near, $value - $half)}]
+    set far [expr {min($wide_far, $value + $half)}]
+    if {$far - $near < 4e-12} {
+        return {}
+    }
+    return [list $near $far]
+}
+
+# Constraints on their committed bracket whose group of one kind and pin keeps the
+# committed value: every member passes at it and one fails 2 ps short of it
+proc committed_kept {brackets ends} {
+    set groups [dict create]
+    dict for {constraint verdicts} $ends {
+        if {[lindex [dict get $brackets $constraint] 0 0] eq "committed"} {
+            dict lappend groups [lrange $constraint 0 1] $constraint
+        }
+    }
+    set kept {}
+    dict for {group members} $groups {
+        set all_far 1
+        set one_near 0
+        foreach constraint $members {
+            lassign [dict get $ends $constraint] near_passes far_passes
+            set all_far [expr {$all_far && $far_passes}]
+            set one_near [expr {$one_near || !$near_passes}]
+        }
+        set whole [expr {[llength $members] == [llength [dict keys $brackets [concat $group *]]]}]
+        if {$all_far && $one_near && $whole} {
+            lappend kept {*}$members
+        }
+    }
+    return $kept
+}
+
+# Constraint values of a cell in a Liberty file, by {kind pin}, in seconds per CLK slew.
+# A file or cell that is missing gives none.
+proc committed_constraints {path cell} {
+    if {![file readable $path] || [catch {liberty_tables $path $cell} entries]} {
+        return {}
+    }
+    set kinds [dict create setup_rising setup non_seq_setup_rising setup hold_rising hold_rising \
+        hold_falling hold_falling setup_falling setup_falling]
+    set values [dict create]
+    foreach entry $entries {
+        lassign $entry pin related type table matrix
+        if {$type eq "min_pulse_width"} {
+            set kind [expr {$table eq "rise_constraint" ? "pulse_high" : "pulse_low"}]
+        } elseif {[dict exists $kinds $type]} {
+            set kind [dict get $kinds $type]
+        } else {
+            continue
+        }
+        dict set values [list $kind $pin] [lmap value [lindex $matrix 0] {expr {$value * 1e-9}}]
+    }
+    return $values
+}
+
+proc seeds_read {path} {
+    if {![file readable $path]} {
+        error "$path: no seeds from the typical corner"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict get $text delay} delay] || ![string is double -strict $delay] || $delay <= 0
+            || [catch {dict get $text values}]} {
+        error "$path: garbled seeds"
+    }
+    return $text
+}
+

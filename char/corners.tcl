@@ -61,3 +61,36 @@ proc corner_find {corners name} {
     }
     error "no corner named $name"
 }
+
+# Retention floor of a held cell at a corner, in seconds: the largest minimum of the
+# cell's retention rows that apply there
+proc retention_floor {path cell corner} {
+    if {![file readable $path]} {
+        error "$path: file missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set floor ""
+    foreach block [lrange [split [string map [list "\[\[spec\]\]" \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list "\n\[" \x02] $block] \x02] 0]
+        if {![regexp -line "^figure\\s*=\\s*\"${cell}_retention\\.retention_us\"\\s*\$" $block]} {
+            continue
+        }
+        if {![regexp -line {^min\s*=\s*([0-9.]+)\s*$} $block -> minimum]} {
+            error "$path: a retention row of $cell has no min"
+        }
+        if {[regexp -line {^corners\s*=\s*\[(.*)\]\s*$} $block -> listed]} {
+            if {[lsearch -exact [regexp -all -inline {[A-Za-z0-9_]+} $listed] $corner] < 0} {
+                continue
+            }
+        }
+        if {$floor eq "" || $minimum > $floor} {
+            set floor $minimum
+        }
+    }
+    if {$floor eq ""} {
+        error "$path: no retention row of $cell applies at $corner"
+    }
+    return [expr {$floor * 1e-6}]
+}

@@ -180,26 +180,37 @@ proc liberty_input {cell pin kind} {
         # so a held cell states the setup of its inputs to CLK rising as a non-sequential check.
         set setup [expr {$kind eq "held" ? "non_seq_setup_rising" : "setup_rising"}]
         foreach {key check} [list setup $setup hold_rising hold_rising hold_falling hold_falling] {
-            lappend lines {*}[liberty_constraint $cell $pin $key $check]
+            lappend lines {*}[liberty_constraint $cell $pin $check [list fall_constraint $key]]
         }
+        lappend lines {*}[liberty_constraint $cell $pin setup_falling [list rise_constraint setup_falling]]
+    }
+    if {$kind ne "static" && $pin eq "CLK"} {
+        lappend lines {*}[liberty_constraint $cell $pin min_pulse_width \
+            [list rise_constraint pulse_high fall_constraint pulse_low]]
     }
     lappend lines "    \}"
     return $lines
 }
 
-proc liberty_constraint {cell pin kind check} {
+# A constraint group of tables {table kind ...} by CLK slew, left out where none was measured
+proc liberty_constraint {cell pin check tables_of} {
     global found tables
-    if {![dict exists $found [list $cell $kind $pin 0]]} {
+    set groups {}
+    foreach {table kind} $tables_of {
+        if {![dict exists $found [list $cell $kind $pin 0]]} {
+            continue
+        }
+        set row {}
+        for {set i 0} {$i < [llength $tables(clock_slews)]} {incr i} {
+            lappend row [number [found_value [list $cell $kind $pin $i]]]
+        }
+        lappend groups {*}[table_group "        " $table constraint_template [list "\"[join $row {, }]\""]]
+    }
+    if {[llength $groups] == 0} {
         return {}
     }
-    set row {}
-    for {set i 0} {$i < [llength $tables(clock_slews)]} {incr i} {
-        lappend row [number [found_value [list $cell $kind $pin $i]]]
-    }
-    set lines [list "      timing () \{" "        related_pin : \"CLK\" ;" "        timing_type : $check ;"]
-    lappend lines {*}[table_group "        " fall_constraint constraint_template [list "\"[join $row {, }]\""]]
-    lappend lines "      \}"
-    return $lines
+    return [list "      timing () \{" "        related_pin : \"CLK\" ;" "        timing_type : $check ;" \
+        {*}$groups "      \}"]
 }
 
 proc liberty_arc {cell pin sense type edges} {

@@ -41,11 +41,12 @@ proc worst {values} {
 }
 
 # CONSTRAINT JUDGEMENT
-# A trial passes when Y ends at the expected rail, with at most the allowed push-out of its
-# delay against the baseline where Y switches, and where Y stands, no excursion beyond the
-# baseline's own by more than the allowed share of VDD. The baseline may move too: a held Y
-# dips at every CLK rise by charge sharing. Trial and baseline are dicts of final, delay (""
-# where Y does not switch) and excursion (volts away from the standing rail).
+# A trial passes when Y ends at the expected rail (a pulse must peak within 10% of it), with
+# at most the allowed push-out of its delay against the baseline where Y switches, and where
+# Y stands, no excursion beyond the baseline's own by more than the allowed share of VDD.
+# The baseline may move too: a held Y dips at every CLK rise by charge sharing. Trial and
+# baseline are dicts of final, delay ("" where Y does not switch), excursion (volts away
+# from the standing rail), peak, and where a held 1 must last until the event, sag.
 proc constraint_passes {expect trial baseline vdd} {
     global tables
     set final [dict get $trial final]
@@ -62,11 +63,20 @@ proc constraint_passes {expect trial baseline vdd} {
                 return 0
             }
         }
+        pulse {
+            if {[dict get $trial peak] <= 0.9 * $vdd} {
+                return 0
+            }
+        }
         default {
             error "unknown expectation '$expect'"
         }
     }
-    if {$expect in {rise fall}} {
+    if {[dict exists $trial sag] && [dict get $trial sag] ne ""
+            && [dict get $trial sag] > [dict get $baseline sag] + $tables(glitch) * $vdd} {
+        return 0
+    }
+    if {$expect in {rise fall pulse}} {
         set delay [dict get $trial delay]
         set base [dict get $baseline delay]
         if {$delay eq "" || $base eq ""} {
@@ -78,8 +88,14 @@ proc constraint_passes {expect trial baseline vdd} {
 }
 
 # BISECTION
-# Offsets are in seconds; the far end must pass and the near end must fail.
+# Offsets are in seconds; the far end must pass and the near end must fail. Trials lie on a
+# grid of the resolution, so that a bracket read back from the committed Liberty is the one
+# the bisection ended on.
 proc bisect_start {near far} {
+    global tables
+    set step [expr {$tables(resolution_ps) * 1e-12}]
+    set near [expr {floor($near / $step + 1e-6) * $step}]
+    set far [expr {ceil($far / $step - 1e-6) * $step}]
     return [dict create near $near far $far checked 0]
 }
 
@@ -96,11 +112,13 @@ proc bisect_ends {state near_passes far_passes} {
 
 proc bisect_done {state} {
     global tables
-    return [expr {abs([dict get $state far] - [dict get $state near]) <= $tables(resolution_ps) * 1e-12}]
+    return [expr {[dict get $state far] - [dict get $state near] < 1.5 * $tables(resolution_ps) * 1e-12}]
 }
 
 proc bisect_next {state} {
-    return [expr {([dict get $state near] + [dict get $state far]) / 2.0}]
+    global tables
+    set step [expr {$tables(resolution_ps) * 1e-12}]
+    return [expr {round(([dict get $state near] + [dict get $state far]) / 2.0 / $step) * $step}]
 }
 
 proc bisect_update {state offset passes} {

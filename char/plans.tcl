@@ -29,6 +29,7 @@ proc arc_plan {cell slew load point} {
     set q [ns $tables(quick)]
     set r [ramp_length $s]
     set period [phase_length $slew $load]
+    set lead [ns $tables(lead)]
     set t0 [start_time]
     set lanes {}
     set light [expr {$load == [lindex $tables(loads) 0]}]
@@ -54,7 +55,7 @@ proc arc_plan {cell slew load point} {
         }
         domino {
             set data [dict get $cells($cell) data]
-            set t1 [expr {$t0 + $period}]
+            set t1 [expr {$t0 + $lead}]
             set t2 [expr {$t1 + $period}]
             set tstop [expr {$t2 + $period}]
 
@@ -84,40 +85,47 @@ proc arc_plan {cell slew load point} {
             lappend lanes {*}[quiet_lanes $cell $data $t0 $t1 $t2 $tstop $s $r $slew $light $pin_point 0]
         }
         held {
+            # Clock and data lanes start from states that one walk at the lightest load reaches
+            # by the fork time, whatever the table point: a held 0 with the side inputs high,
+            # or a 0 evaluated with CLK still high. The operating point with CLK low may hold
+            # a 1, which the walk's first evaluation sheds.
             set data [dict get $cells($cell) data]
-            set t2 [expr {$t0 + 2.0 * $period}]
-            set t4 [expr {$t2 + 2.0 * $period}]
+            set fork [expr {$t0 + 4.0 * $lead}]
+            set t2 [expr {$fork + $r / 2.0 + 0.02e-9}]
+            set t4 [expr {$t2 + $period + 2.0 * $lead}]
             set tstop [expr {$t4 + $period}]
 
             # Clock arcs: evaluate a 0, store a 1 through precharge, then evaluate a 0
             foreach side [side_states $data] {
-                set clock [list [list $t0 1 $q] [list [expr {$t0 + $period}] 0 $q] [list $t2 1 $s] \
+                set clock [list [list $t0 1 $q] [list [expr {$t0 + 3.0 * $lead}] 0 $q] [list $t2 1 $s] \
                     [list [expr {$t2 + $period}] 0 $q] [list $t4 1 $s]]
                 set sources [dict create CLK [list 0 $clock]]
                 foreach pin $data {
                     set edges {}
                     if {$pin in $side} {
-                        set edges [list [list [expr {$t0 + 1.5 * $period}] 1 $q] [list [expr {$t2 + 1.5 * $period}] 0 $q]]
+                        set edges [list [list [expr {$t0 + 3.25 * $lead}] 1 $q] [list [expr {$t2 + $period + $lead}] 0 $q]]
                     }
                     dict set sources $pin [list 0 $edges]
                 }
-                lappend lanes [lane $cell $sources [dict create Y $load] [list \
+                set clocked [lane $cell $sources [dict create Y $load] [list \
                     [list delay "CLK rise" Y rise $t2 $point $r] \
                     [list delay "CLK fall" Y fall $t4 $point $r] \
                     [list energy "CLK rise" [expr {$t2 - $r}] [expr {$t2 + $period - $q}] $load $point] \
                     [list energy "CLK fall" [expr {$t4 - $r}] $tstop 0 $point]]]
+                lappend lanes [dict replace $clocked walk [list side {*}$side] start $fork]
             }
 
             # Data arcs with CLK high after a 0 was evaluated
-            set t1 [expr {$t0 + $period}]
+            set t1 [expr {$fork + $r / 2.0 + 0.02e-9}]
             foreach pin $data {
                 set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
                 foreach other $data {
                     dict set sources $other [list 0 [expr {$other eq $pin ? [list [list $t1 1 $s]] : {}}]]
                 }
-                lappend lanes [lane $cell $sources [dict create Y $load] [list \
+                set rising [lane $cell $sources [dict create Y $load] [list \
                     [list delay "$pin rise" Y rise $t1 $point $r] \
                     [list energy "$pin rise" [expr {$t1 - $r}] [expr {$t1 + $period}] $load $point]]]
+                lappend lanes [dict replace $rising walk evaluated start $fork]
             }
             lappend lanes {*}[quiet_lanes $cell $data $t0 $t2 [expr {$t2 + $period}] [expr {$t2 + 2.0 * $period}] $s $r $slew $light $pin_point 1]
         }
@@ -182,23 +190,29 @@ proc quiet_lanes {cell data t0 t1 t2 tstop s r slew light pin_point held} {
 # Measures of one lane into found
 proc lane_measure {cell lane index waves vdd} {
     global found
+    set start [expr {[dict exists $lane start] ? [dict get $lane start] : 0.0}]
     foreach measure [dict get $lane measures] {
         set type [lindex $measure 0]
         switch -- $type {
             delay {
                 lassign $measure - key output direction time point ramp
+                set time [expr {$time - $start}]
                 set edge [edge_measure $waves "$index:$output" $direction $vdd $time [expr {$time - $ramp}]]
                 dict lappend found [list $cell delay $key {*}$point] [expr {[dict get $edge delay] * 1e9}]
                 dict lappend found [list $cell slew $key {*}$point] [expr {[dict get $edge slew] * 1e9}]
             }
             energy {
                 lassign $measure - key from to load point
+                set from [expr {$from - $start}]
+                set to [expr {$to - $start}]
                 set charge [wave_integral $waves "$index:i:VDD" $from $to]
                 set joules [expr {-$vdd * $charge - $load * 1e-12 * $vdd * $vdd}]
                 dict lappend found [list $cell energy $key {*}$point] [expr {$joules * 1e12}]
             }
             charge {
                 lassign $measure - key pin from to
+                set from [expr {$from - $start}]
+                set to [expr {$to - $start}]
                 set charge [wave_integral $waves "$index:i:$pin" $from $to]
                 dict lappend found [list $cell capacitance $key] [expr {abs($charge) / $vdd * 1e12}]
             }

@@ -12,8 +12,10 @@ set tables(delay) 50
 # CONSTRAINT JUDGEMENT
 set tables(pushout) 0.10
 set tables(glitch) 0.10
-set tables(resolution_ps) 1
+set tables(resolution_ps) 2
 
 # TIMELINES
-# Edges that only lead up to a measurement have the quick slew, in ns.
+# Edges that only lead up to a measurement have the quick slew, in ns, and the phases
+# between them last the lead time, in ns, whatever the load.
 set tables(quick) 0.05
+set tables(lead) 1.0

@@ -29,11 +29,16 @@ The axes live in char/tables.tcl and are given here once.
      - max_transition 0.4 ns on every input, max_capacitance 0.2 pF
 
 The 0.4 ns transition limit is the slowest CLK fall at which dom_or2_hold1
-met both retention floors in the schematic probe of doc/held_cells.rst
-(second review of the plan, case 2).
+met both retention floors in the schematic probe of doc/held_cells.rst.
 
-Arcs
-----
+Models
+------
+
+A domino cell evaluates once per CLK rise. Once its dynamic node has
+discharged, nothing recharges it until CLK falls, so Y takes A | B at the
+CLK rise and can then only rise until CLK falls. The Verilog models follow
+this set-only rule. dom_or2_std returns Y to 0 while CLK is low, and the held
+cells keep the last value.
 
 .. list-table::
    :header-rows: 1
@@ -49,18 +54,65 @@ Arcs
    * - dom_or2_std
      - combinational, Y = CLK & (A | B)
      - CLK to Y rise and fall, A and B to Y rise
-     - setup_rising, hold_rising
+     - setup_rising, hold_rising, setup_falling, min_pulse_width
    * - dom_or2_hold1, dom_or2_hold2
      - latch, enable CLK, data A | B
      - CLK to Y rising_edge (rise and fall), A and B to Y rise
-     - non_seq_setup_rising, hold_rising, and hold_falling in dom_or2_hold2
+     - non_seq_setup_rising, hold_rising, setup_falling, min_pulse_width,
+       and hold_falling in dom_or2_hold2
 
-Each run holds several lanes, one instance of the cell each, so that the
-side states of a table point simulate together. A delay or slew entry is the
+Neither Liberty form can say set-only. A combinational Y falls with its
+inputs, and a latch follows its data while enabled. An input that falls
+while CLK is high is therefore a timing violation. Each domino model reports
+it as ordinary Verilog (instance, pin and time), because Icarus Verilog
+ignores timing checks, and its specify block also carries a $nochange for
+simulators that run them. The Liberty files carry no such check: OpenSTA
+reads a nochange_high_low group without a warning and builds no check from
+it (``report_edges`` from CLK to the pin lists only the setup and hold arcs,
+in a probe with the sta on this machine).
+
+What dom_or2_std's combinational model carries is below. The held cells'
+latch model carries the same checks, and OpenSTA applies all of them there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - in the Liberty
+     - applied by OpenSTA
+     - where it is not, in its place
+   * - setup and hold to CLK rising
+     - setup_rising, hold_rising
+     - yes
+     -
+   * - setup of a rising input to CLK falling
+     - setup_falling
+     - yes, with CLK falling as the check's clock edge
+     -
+   * - CLK pulse widths
+     - min_pulse_width
+     - no: in the same probe, ``report_check_types -min_pulse_width``
+       listed the CLK pin of dom_or2_hold1 and not that of dom_or2_std
+     - $width in the model's specify block, for simulators that run timing
+       checks
+   * - no input falling while CLK is high
+     - none
+     - no
+     - the model's own report, and $nochange
+
+Arcs
+----
+
+Each run holds the lanes, one instance of the cell each, that share every
+edge time, so that the side states of a table point simulate together. Lanes
+with edges at other times run in decks of their own, because every edge
+forces short steps on every lane of its deck. A delay or slew entry is the
 worst (largest) over the side states that make the arc: each data input
 alone and both together. A held cell's CLK to Y fall is measured after a 1
-was evaluated, held through precharge, and its inputs dropped half a phase
-after CLK fell.
+was evaluated, held through precharge, and its inputs dropped 1 ns after
+CLK fell. Phases that only lead up to a measured edge last 1 ns, except the
+first evaluation of a held cell, which lasts a whole phase because the
+operating point with CLK low may hold a 1 that the load must shed.
 
 Energy is drawn from the supply in a window around each edge. A rising Y's
 entry has the load's C V squared taken out, and a falling Y's has nothing
@@ -72,12 +124,12 @@ Constraints
 -----------
 
 A constraint is judged at Y against a baseline run of the same cell with no
-violating event. A trial passes when Y ends at the expected rail, with at
-most 10% more delay than the baseline where Y switches, and where Y stands,
-no excursion beyond the baseline's own by more than 10% of VDD. The baseline
-is not still: at every CLK rise after a held 1, charge sharing between X and
-the dynamic node dips Y at the lightest load (finding R2), in some baselines
-by more than 10% of VDD.
+violating event, at the lightest load. A trial passes when Y ends at the
+expected rail, with at most 10% more delay than the baseline where Y
+switches, and where Y stands, no excursion beyond the baseline's own by more
+than 10% of VDD. The baseline is not still: at every CLK rise after a held 1,
+charge sharing between X and the dynamic node dips Y at the lightest load
+(finding R2), in some baselines by more than 10% of VDD.
 
 - setup: the latest time before CLK rises at which an input may fall. Held
   cells are judged from a held 0 and a held 1, and the worse is stated.
@@ -87,19 +139,66 @@ by more than 10% of VDD.
   after CLK falls, from a held 1. dom_or2_hold1 holds whatever its inputs do
   after CLK falls, so a bisection has no failing end and the cell has no
   such constraint.
+- setup_falling: the latest time before CLK falls at which an input may
+  rise, after a 0 was evaluated. Y must rise with at most 10% more delay
+  from the input than the baseline's. dom_or2_std's Y must peak within 10%
+  of VDD, and a held cell's Y must end at its rail. The trials move the CLK
+  fall and keep the input's rise at a fixed time after the CLK rise, because
+  the A to Y delay of dom_or2_hold2 at slow-hot also grows by about 10% when
+  the input comes later after the CLK rise, which has nothing to do with the
+  CLK fall.
+- min_pulse_width, rise_constraint: the shortest CLK high pulse in which Y
+  rises from an input already high, judged as setup_falling is, with the
+  delay counted from the CLK rise. The held cells start from a held 0.
+- min_pulse_width, fall_constraint: the shortest CLK low pulse between an
+  evaluated 1 and a second evaluation that must give 0, with the input
+  dropped halfway through the pulse. dom_or2_std's Y must stay low after the
+  second CLK rise. A held cell's Y must fall after that rise, and before it
+  must not sag by more than 10% of VDD beyond the baseline's sag, so in
+  dom_or2_hold2 the foot node must have charged by the time the input falls.
+  Without the sag limit, a pulse that ends before a sagging Y reaches half
+  of VDD would pass as well, and the test would not be monotonic in the
+  pulse width.
 
-Each bisection runs to 1 ps. It first checks that its far end passes and its
-near end fails, and stops with an error otherwise. The first CLK slew point
-starts from the widest bracket, and the next points from 32 ps either side of
-the previous point's value.
+In the held cells, a trial of setup_falling or of the high pulse that passes
+at Y must then keep its 1 with the clock stopped. From the node voltages at
+the end of the trial, a second run holds CLK low, drops the inputs, and runs
+at 125 C, whatever the corner, out to the cell's retention floor there (the
+largest minimum of its retention rows in the locked limits file: 100 us at
+tt, 20 us at ss and ff) with a 100 ns largest step. Y must stay above half
+of VDD all the way (finding N1).
 
-OpenSTA finds a setup_rising check inconsistent with the enable of a latch,
-so the held cells state their setup as non_seq_setup_rising. signoff does not
-simulate that kind of check again (its arcs check notes it), and it found no
-input sequence for the constraints of dom_or2_std and the hold_falling of
-dom_or2_hold2. tests/second.test simulates each of these at the middle CLK
-slew of the typical Liberty, 5 ps inside and 30 ps past the stated value, in
-decks written apart from the characteriser.
+Each bisection stops at 2 ps, the arcs check's own resolution. It first
+checks that its far end passes and its near end fails, and tries these
+brackets in turn until both ends hold:
+
+- 2 ps below the committed Liberty's value of that corner. The setups and
+  holds that the Liberty states as one worse value keep it together when
+  every one passes there and one fails 2 ps short of it.
+- About a predicted value: at the first CLK slew of ss and ff, the typical
+  corner's value scaled by the ratio of the CLK to Y delays, and at the
+  other slews the previous slew's value, moved as the typical corner's moved
+  or, without a typical value, by a share of the longer ramp.
+- The widest bracket, from a quarter of a phase after the event to half a
+  phase before it (pulse widths from 0 to a whole phase).
+
+Every trial of a constraint sees the same stimulus up to a time that the
+characteriser finds by comparing the waveforms of the baseline and both ends.
+One run of the baseline up to that time saves its node voltages, and every
+trial starts from them, so that only the part where trials differ is
+simulated again. ngspice holds those nodes for its operating point, because
+starting with uic stalled dom_or2_hold2's foot node in its first
+femtoseconds.
+
+signoff's arcs check re-simulates the held cells' setup_falling and high
+pulse at one grid point, judged at Y without the clock-stopped run. It does
+not simulate non_seq_setup_rising, and it finds no input sequence for the
+constraints of dom_or2_std, the hold_falling of dom_or2_hold2 and the low
+pulse of the held cells. tests/second.test simulates every setup, hold and
+pulse width that signoff leaves out, and the held cells' setup_falling and
+high pulse with the clock-stopped run, each at the middle CLK slew of the
+typical Liberty, 5 ps inside and 30 ps past the stated value, in decks
+written apart from the characteriser.
 
 Leakage
 -------
@@ -114,7 +213,4 @@ list their clock-low states with the held value of Y.
 Runs and time
 -------------
 
-``make -j8 models`` on 2026-12-20 (8 cores) ran 797 ngspice runs for the
-five cells at three corners. Its characteriser processes took 1,799 s
-together, so two cores need about 15 minutes. dom_or2_hold2 takes the longest,
-330 to 350 s a corner, most of it in the bisection rounds.
+RUNS_AND_TIME

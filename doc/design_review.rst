@@ -204,16 +204,18 @@ own. Findings C1 to C5 were shown by those probes, C6 and C7 by reading.
 Second review of the plan
 -------------------------
 
-Two more cases came from reading the plan and the specification. We ran a
-schematic probe for each (doc/held_cells.rst, schematic runs).
+Four more cases came from reading the plan and the specification. We ran a
+schematic probe for each of the first two (doc/held_cells.rst, schematic
+runs). Cases 3 and 4 were answered with the evaluation-window work.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 35 15
+   :widths: 5 30 25 25 15
 
    * - case
-     - what the probe showed
+     - failing case
      - fix
+     - covered by
      - status
    * - 1
      - with the inputs fallen after the hold time and the clock stopped, the
@@ -221,10 +223,92 @@ schematic probe for each (doc/held_cells.rst, schematic runs).
        M6 on and Y is lost
      - the foot keeper MFK, gated by G; the retention bench drops every
        input at the hold_falling time
+     - the schematic retention probe of doc/held_cells.rst; the retention
+       bench (bench issue)
      - circuit fixed; bench open
    * - 2
      - a 1 ns CLK fall leaves X of hold1 at 0.40 V (tt) and 0.41 V (ff) and
        loses Y at 43 us (tt, floor 100 us) and in 13 ns (ff); 400 ps passes
      - CLK max_transition of the held cells at the slowest edge that still
        meets droop and retention; droop and retention benches at that edge
-     - open, in the characteriser and bench issues
+     - the schematic retention probe; the droop and retention benches (bench
+       issue)
+     - limit in the Liberty; benches open
+   * - 3
+     - an input may rise late in evaluation, and nothing ties it to CLK
+       falling or states a CLK pulse width
+     - setup_falling of every input and min_pulse_width of CLK (high and
+       low) characterised at every corner, in the held cells with a
+       clock-stopped run at 125 C out to the retention floor
+     - the Liberty files; signoff's arcs check for the held cells'
+       setup_falling and high pulse; tests/second.test for every new
+       constraint of the three domino cells
+     - fixed
+   * - 4
+     - Y cannot fall while CLK is high, but the models let it fall with an
+       input and the held models store the 0
+     - set-only models; an input falling while CLK is high is reported by
+       the models and by $nochange
+     - tests/gate.test (Icarus Verilog with -gspecify against ngspice on the
+       extracted netlists); the planted fault nochange_check_removed;
+       signoff's logic check
+     - fixed
+
+Review of the next work
+-----------------------
+
+Before the evaluation-window, bench, loop and block work, one fresh reviewer
+saw the statement of work, the plan with its updates, the earlier findings,
+the four work items and the project's notes on the built cells, and ran
+short schematic probes of hold1 with sizes of their own. The plan and the
+work items were fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - N1
+     - an input of hold1 rising 125 ps before CLK falls passes a
+       setup_falling judged at Y after the edge, but leaves X at 0.46 V,
+       and with the clock stopped Y is lost after 12 us at 125 C
+     - high
+     - setup_falling and the high pulse width of the held cells are also
+       judged by a clock-stopped run at 125 C out to the corner's retention
+       floor; the retention bench gets lanes at those limits
+     - the characteriser's retention runs; tests/second.test for both
+       held cells; the retention bench lanes (bench issue)
+     - characteriser fixed; bench open
+   * - N2
+     - Metal2 power straps over logic cells cover the pin tracks
+     - high
+     - no power on Metal2 or Metal3 over logic cells
+     - routed DRC and LVS of the block (block issue)
+     - open
+   * - N3
+     - the block rule check refuses only a held output wired straight into
+       a domino input, not one through an inverter
+     - medium
+     - an allowed list of drivers for every domino input
+     - rule-check cases (block issue)
+     - open
+   * - N4
+     - Icarus Verilog ignores every timing check, so a test that expects
+       $nochange to report a falling input can never fail
+     - medium
+     - the models report the fall as ordinary Verilog beside $nochange
+     - tests/gate.test, compiled with -gspecify, and its planted fault
+       nochange_check_removed, which signoff's faults check runs
+     - fixed
+   * - N5
+     - characterisation already takes the whole budget on 2 cores
+     - high
+     - a cheaper characteriser before more constraints; .ci/run timed on 2
+       cores at every item
+     - doc/characterisation.rst, runs and time; .ci/run stage times
+     - N5_STATUS

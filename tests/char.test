@@ -1,4 +1,4 @@
-foreach part {tables corners waves measure spice constraints} {
+foreach part {tables corners waves measure spice plans constraints} {
     source [file join $root char $part.tcl]
 }
 source [file join $root char specify.tcl]
@@ -42,6 +42,28 @@ test char-glitch-past "a glitch 10.1% of VDD beyond the baseline's fails" -body 
     constraint_passes low [dict create final 0.0 delay "" excursion [expr {0.05 + 0.101 * $vdd}]] $base_stand $vdd
 } -result 0
 
+test char-pulse-inside "a pulse that peaks 0.1% above 90% of VDD passes" -body {
+    constraint_passes pulse [dict create final 0.0 delay 100e-12 excursion "" peak [expr {0.901 * $vdd}]] $base_switch $vdd
+} -result 1
+
+test char-pulse-past "a pulse that peaks 0.1% below 90% of VDD fails" -body {
+    constraint_passes pulse [dict create final 0.0 delay 100e-12 excursion "" peak [expr {0.899 * $vdd}]] $base_switch $vdd
+} -result 0
+
+test char-pulse-late "a full pulse 10.1% later than the baseline fails" -body {
+    constraint_passes pulse [dict create final 0.0 delay 110.1e-12 excursion "" peak $vdd] $base_switch $vdd
+} -result 0
+
+test char-sag-inside "a held 1 that sags 9.9% of VDD more than the baseline's passes" -body {
+    constraint_passes fall [dict create final 0.0 delay 100e-12 excursion "" sag [expr {0.05 + 0.099 * $vdd}]] \
+        [dict create final 0.0 delay 100e-12 excursion "" sag 0.05] $vdd
+} -result 1
+
+test char-sag-past "a held 1 that sags 10.1% of VDD more than the baseline's fails" -body {
+    constraint_passes fall [dict create final 0.0 delay 100e-12 excursion "" sag [expr {0.05 + 0.101 * $vdd}]] \
+        [dict create final 0.0 delay 100e-12 excursion "" sag 0.05] $vdd
+} -result 0
+
 test char-wrong-rail "a Y that ends at the wrong rail fails however fast" -body {
     constraint_passes rise [dict create final 1.0 delay 50e-12 excursion ""] $base_switch $vdd
 } -result 0
@@ -67,7 +89,7 @@ test char-bisect-unchecked "a bisection that skips its ends fails" -body {
     bisect_update [bisect_start 0 1e-9] 0.5e-9 1
 } -returnCodes error -result "the ends of the bisection were not checked"
 
-test char-bisect-converges "a bisection ends within 1 ps on the passing side" -body {
+test char-bisect-converges "a bisection ends within 2 ps on the passing side" -body {
     set boundary 123.4e-12
     set state [bisect_ends [bisect_start -100e-12 400e-12] 0 1]
     while {![bisect_done $state]} {
@@ -75,7 +97,7 @@ test char-bisect-converges "a bisection ends within 1 ps on the passing side" -b
         set state [bisect_update $state $offset [expr {$offset >= $boundary}]]
     }
     set far [dict get $state far]
-    expr {$far >= $boundary && $far - $boundary <= 1e-12}
+    expr {$far >= $boundary && $far - $boundary <= 2e-12}
 } -result 1
 
 # WAVES
@@ -122,3 +144,122 @@ test char-liberty-garbled "a garbled Liberty table stops the specify writer" -bo
 test char-liberty-missing-cell "a Liberty without the cell stops the specify writer" -body {
     liberty_tables [file join $cases liberty_garbled.lib] dom_or2_std
 } -returnCodes error -match glob -result "*no cell dom_or2_std"
+
+# NARROW PULSES AND FORKS
+set tables(slew_lower) 20
+set tables(slew_upper) 80
+
+test char-pulse-clipped "a pulse narrower than its edges peaks where the ramps cross" -body {
+    lmap point [pwl_points 0 {{1e-9 1 0.06e-9} {1.05e-9 0 0.06e-9 clip}} 1.0] {
+        format "%.4g %.3g" [expr {[lindex $point 0] * 1e9}] [lindex $point 1]
+    }
+} -result {{0 0} {0.95 0} {1.025 0.75} {1.1 0}}
+
+test char-pulse-overlap "overlapping edges without clip fail" -body {
+    pwl_points 0 {{1e-9 1 0.06e-9} {1.05e-9 0 0.06e-9}} 1.0
+} -returnCodes error -match glob -result "edges overlap near*"
+
+test char-agree-later "waveforms that part at a later edge agree until its start" -body {
+    points_agree {{0 1} {5 1} {6 0}} {{0 1} {3 1} {4 0}}
+} -result 3
+
+test char-agree-earlier "the same, with the earlier edge first" -body {
+    points_agree {{0 1} {3 1} {4 0}} {{0 1} {5 1} {6 0}}
+} -result 3
+
+test char-agree-still "a still waveform agrees with one that moves until the move" -body {
+    points_agree {{0 1}} {{0 1} {5 1} {6 0}}
+} -result 5
+
+test char-moved "a waveform moved to start at 2 begins with its level there" -body {
+    points_from {{0 0} {1 0} {3 1}} 2
+} -result {{0.0 0.5} {1 1}}
+
+test char-nodes-missing "missing node voltages fail" -body {
+    nodes_read [file join $cases no_such_nodes.txt]
+} -returnCodes error -match glob -result "*no node voltages"
+
+test char-nodes-garbled "a garbled node voltage fails with its line" -body {
+    nodes_read [file join $cases nodes_garbled.txt]
+} -returnCodes error -match glob -result "*nodes_garbled.txt:5: unreadable node voltage*"
+
+test char-nodes-lanes "node voltages sort into lanes" -body {
+    dict get [nodes_read [file join $cases nodes_two_lanes.txt]] 1
+} -result {{pin y} 3.3 {cell dyn} 0.1}
+
+# RETENTION FLOOR
+test char-floor-largest "the largest retention minimum that applies is the floor, typical row last" -body {
+    retention_floor [file join $cases limits_floors.toml] dom_or2_hold1 tt_3p30V_25C
+} -result 9.999999999999999e-5
+
+test char-floor-largest-first "the same with the typical row first" -body {
+    retention_floor [file join $cases limits_floors.toml] dom_or2_hold2 tt_3p30V_25C
+} -result 9.999999999999999e-5
+
+test char-floor-corner "a row for another corner does not apply" -body {
+    retention_floor [file join $cases limits_floors.toml] dom_or2_hold1 ss_3p00V_125C
+} -result 1.9999999999999998e-5
+
+test char-floor-none "a cell without a retention row fails" -body {
+    retention_floor [file join $cases limits_floors.toml] dom_or2_std tt_3p30V_25C
+} -returnCodes error -match glob -result "*no retention row of dom_or2_std applies at tt_3p30V_25C"
+
+test char-floor-no-min "a retention row without a minimum fails" -body {
+    retention_floor [file join $cases limits_floors.toml] dom_or4_hold1 tt_3p30V_25C
+} -returnCodes error -match glob -result "*a retention row of dom_or4_hold1 has no min"
+
+# SEEDS
+test char-committed-read "committed constraints by kind and pin, in seconds" -body {
+    set values [committed_constraints [file join $cases specify_window.lib] dom_window]
+    lmap key {{pulse_high CLK} {pulse_low CLK} {hold_rising A} {setup_falling A}} {
+        format %.3g [expr {[lindex [dict get $values $key] 1] * 1e9}]
+    }
+} -result {0.32 0.42 0.12 0.22}
+
+test char-committed-missing "a Liberty without the cell gives no committed values" -body {
+    committed_constraints [file join $cases specify_window.lib] dom_or2_std
+} -result {}
+
+set pair [dict create {setup A 0} {{committed 0 1}} {setup A 1} {{committed 0 1}}]
+
+test char-kept-second "a group keeps its value when its second member fails 2 ps short" -body {
+    committed_kept $pair [dict create {setup A 0} {1 1} {setup A 1} {0 1}]
+} -result {{setup A 0} {setup A 1}}
+
+test char-kept-first "the same with its first member failing 2 ps short" -body {
+    committed_kept $pair [dict create {setup A 0} {0 1} {setup A 1} {1 1}]
+} -result {{setup A 0} {setup A 1}}
+
+test char-kept-none-short "a group that passes 2 ps short everywhere is bisected again" -body {
+    committed_kept $pair [dict create {setup A 0} {1 1} {setup A 1} {1 1}]
+} -result {}
+
+test char-kept-far-fails "a group with a member failing at the value is bisected again" -body {
+    committed_kept $pair [dict create {setup A 0} {0 1} {setup A 1} {0 0}]
+} -result {}
+
+test char-kept-partial "a group with a member on another bracket is bisected again" -body {
+    committed_kept [dict replace $pair {setup A 1} {{widest -1 1}}] [dict create {setup A 0} {0 1}]
+} -result {}
+
+test char-seed-typical "the first CLK slew of a corner starts about the typical value scaled" -body {
+    set seeds [dict create delay 0.2 ratio 1.5 values [dict create {hold_falling A 1} {360e-12 380e-12 450e-12}]]
+    lmap value [constraint_seed {hold_falling A 1} 0 {} $seeds -1e-9 1e-9] {format %.4g [expr {$value * 1e12}]}
+} -result {435 645}
+
+test char-seed-clamped "a seed is clamped to the widest bracket" -body {
+    set seeds [dict create delay 0.2 ratio 1.5 values [dict create {hold_falling A 1} {360e-12 380e-12 450e-12}]]
+    lmap value [constraint_seed {hold_falling A 1} 0 {} $seeds -1e-9 500e-12] {format %.4g [expr {$value * 1e12}]}
+} -result {435 500}
+
+test char-seed-none "nothing to start from gives no seed" -body {
+    constraint_seed {hold_falling A 1} 0 {} {} -1e-9 1e-9
+} -result {}
+
+test char-seeds-missing "a missing seed file fails" -body {
+    seeds_read [file join $cases no_such.seeds]
+} -returnCodes error -match glob -result "*no seeds from the typical corner"
+
+test char-seeds-garbled "a garbled seed file fails" -body {
+    seeds_read [file join $cases seeds_garbled.seeds]
+} -returnCodes error -match glob -result "*garbled seeds"

@@ -29,6 +29,7 @@ The project needs these on the machine, as the CI script checks.
 | KLayout Python module (`$PYTHON_EXE`) | finishing step that adds the outline-wide ThickGateOx and pSD bands |
 | ngspice | characterisation, and simulation inside `signoff` |
 | tclsh with tcltest | generators' shared code and the tests |
+| Icarus Verilog (`iverilog`) | the gate-level test of the Verilog models |
 | IHP SG13G2 under `$PDK_ROOT` | tech files, device models and rule decks |
 
 Only a run of `signoff run signoff/hvlib.toml` whose last line is SIGNOFF
