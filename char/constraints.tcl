@@ -133,18 +133,23 @@ proc constraint_lane {cell constraint slew offset} {
             dict set judge retention $held
         }
         pulse_low {
-            # Evaluate a 1, precharge for the pulse with the input dropped halfway, then
-            # evaluate a 0. A held 1 must last to the second evaluation, so in hold2 the
-            # foot node must charge before the input falls.
+            # Evaluate a 1, precharge for the pulse, then evaluate a 0 with the input dropped
+            # just before CLK rises. A held 1 must last to the second evaluation, so in hold2
+            # the foot node must charge while the input is still high. The second evaluation
+            # is judged by its result alone, since hold2's CLK to Y fall is up to 13% slower
+            # after some precharge widths than after a long one, and a push-out limit made
+            # the verdict swing with the width.
             set fall [expr {$t0 + $period}]
             set event [expr {$fall + $offset}]
             set clock [list [list $t0 1 $q] [list $fall 0 $s] [list $event 1 $s clip]]
-            set data [list 1 [list [list [expr {$fall + $offset / 2.0}] 0 $q]]]
+            set drop [expr {max($fall - $r / 2.0, $event - [ramp_length $q] / 2.0 - 0.05e-9)}]
+            set data [list 1 [list [list $drop 0 $q]]]
             set expect [expr {$held ? "fall" : "low"}]
             set end [expr {$event + 0.75 * $period}]
             dict set judge from $event
             if {$held} {
                 dict set judge kept [list $fall $event]
+                dict set judge pushout ""
             }
         }
         default {
@@ -234,7 +239,8 @@ proc lane_outcome {lane index waves vdd} {
             set excursion $high
         }
     }
-    return [list $expect [dict create final $final delay $delay excursion $excursion peak $high sag $sag]]
+    set pushout [expr {[dict exists $judge pushout] ? [dict get $judge pushout] : $::tables(pushout)}]
+    return [list $expect [dict create final $final delay $delay excursion $excursion peak $high sag $sag pushout $pushout]]
 }
 
 # SEEDS

@@ -46,7 +46,8 @@ proc worst {values} {
 # Y stands, no excursion beyond the baseline's own by more than the allowed share of VDD.
 # The baseline may move too: a held Y dips at every CLK rise by charge sharing. Trial and
 # baseline are dicts of final, delay ("" where Y does not switch), excursion (volts away
-# from the standing rail), peak, and where a held 1 must last until the event, sag.
+# from the standing rail), peak, where a held 1 must last until the event, sag, and the
+# push-out allowed ("" for none, where only the result counts).
 proc constraint_passes {expect trial baseline vdd} {
     global tables
     set final [dict get $trial final]
@@ -82,7 +83,8 @@ proc constraint_passes {expect trial baseline vdd} {
         if {$delay eq "" || $base eq ""} {
             return 0
         }
-        return [expr {$delay <= (1.0 + $tables(pushout)) * $base}]
+        set pushout [expr {[dict exists $trial pushout] ? [dict get $trial pushout] : $tables(pushout)}]
+        return [expr {$pushout eq "" || $delay <= (1.0 + $pushout) * $base}]
     }
     return [expr {[dict get $trial excursion] <= [dict get $baseline excursion] + $tables(glitch) * $vdd}]
 }

@@ -152,13 +152,15 @@ charge sharing between X and the dynamic node dips Y at the lightest load
   delay counted from the CLK rise. The held cells start from a held 0.
 - min_pulse_width, fall_constraint: the shortest CLK low pulse between an
   evaluated 1 and a second evaluation that must give 0, with the input
-  dropped halfway through the pulse. dom_or2_std's Y must stay low after the
-  second CLK rise. A held cell's Y must fall after that rise, and before it
-  must not sag by more than 10% of VDD beyond the baseline's sag, so in
-  dom_or2_hold2 the foot node must have charged by the time the input falls.
-  Without the sag limit, a pulse that ends before a sagging Y reaches half
-  of VDD would pass as well, and the test would not be monotonic in the
-  pulse width.
+  dropped just before the second CLK rise. dom_or2_std's Y must stay low
+  after that rise. A held cell's Y must fall after it and end at 0, and
+  before it must not sag by more than 10% of VDD beyond the baseline's sag,
+  so in dom_or2_hold2 the foot node must have charged while the input was
+  still high. Only the result of the second evaluation counts here, not its
+  delay, because dom_or2_hold2's CLK to Y fall after some precharge widths is
+  up to 13% slower than after a long one. A push-out limit, or an input
+  dropped halfway through the pulse, made the verdict change more than once
+  as the pulse widened, and the bisection could stop on either change.
 
 In the held cells, a trial of setup_falling or of the high pulse that passes
 at Y must then keep its 1 with the clock stopped. From the node voltages at

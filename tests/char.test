@@ -263,3 +263,11 @@ test char-seeds-missing "a missing seed file fails" -body {
 test char-seeds-garbled "a garbled seed file fails" -body {
     seeds_read [file join $cases seeds_garbled.seeds]
 } -returnCodes error -match glob -result "*garbled seeds"
+
+test char-pushout-none "a switching Y without a push-out limit passes however late" -body {
+    constraint_passes fall [dict create final 0.0 delay 900e-12 excursion "" pushout ""] $base_switch $vdd
+} -result 1
+
+test char-pushout-none-missing "a Y without a push-out limit that never switches fails" -body {
+    constraint_passes fall [dict create final 0.0 delay "" excursion "" pushout ""] $base_switch $vdd
+} -result 0

@@ -92,7 +92,6 @@ proc clears {figures baseline} {
 proc drops {figures baseline} {
     global vdd
     expr {[dict get $figures y_end] < 0.1 * $vdd && [dict get $figures delay_ps] > 0
-        && [dict get $figures delay_ps] <= 1.1 * [dict get $baseline delay_ps]
         && [dict get $figures y_kept] >= [dict get $baseline y_kept] - 0.1 * $vdd}
 }
 

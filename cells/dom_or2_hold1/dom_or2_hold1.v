@@ -40,7 +40,7 @@ module dom_or2_hold1 (A, B, CLK, Y);
     (A => Y) = (0.203979, 0.203979);
     (B => Y) = (0.204004, 0.204004);
     $width(posedge CLK, 0.202);
-    $width(negedge CLK, 0.214);
+    $width(negedge CLK, 0.186);
     $setup(negedge A, posedge CLK, -0.02);
     $hold(posedge CLK, negedge A, 0.146);
     $nochange(posedge CLK, negedge A, 0, 0);

@@ -40,7 +40,7 @@ module dom_or2_hold2 (A, B, CLK, Y);
     (A => Y) = (0.202079, 0.202079);
     (B => Y) = (0.202393, 0.202393);
     $width(posedge CLK, 0.174);
-    $width(negedge CLK, 0.676);
+    $width(negedge CLK, 0.388);
     $setup(negedge A, posedge CLK, -0.058);
     $hold(posedge CLK, negedge A, 0.19);
     $nochange(posedge CLK, negedge A, 0, 0);

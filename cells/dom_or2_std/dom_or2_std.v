@@ -34,7 +34,7 @@ module dom_or2_std (A, B, CLK, Y);
     (A => Y) = (0.196041, 0.196041);
     (B => Y) = (0.196075, 0.196075);
     $width(posedge CLK, 0.126);
-    $width(negedge CLK, 0.23);
+    $width(negedge CLK, 0.234);
     $setup(negedge A, posedge CLK, -0.112);
     $hold(posedge CLK, negedge A, 0.144);
     $nochange(posedge CLK, negedge A, 0, 0);

@@ -10,7 +10,8 @@ dom_or2_std evaluating a 0 after a short CLK low pulse, second simulation
 VDD VDD 0 {vdd}
 VCLK CLK 0 PWL(0 0 {1n-quick/2} 0 {1n+quick/2} {vdd}
 + {t2-ramp/2} {vdd} {t2-ramp/2+drop} {trough} {t2+w+ramp/2-drop} {trough} {t2+w+ramp/2} {vdd})
-VA A 0 PWL(0 {vdd} {t2+w/2-quick/2} {vdd} {t2+w/2+quick/2} 0)
+.param td={max(t2-ramp/2, t2+w-quick/2-50p)}
+VA A 0 PWL(0 {vdd} {td-quick/2} {vdd} {td+quick/2} 0)
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_std
 C1 Y 0 2f
