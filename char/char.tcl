@@ -1,4 +1,4 @@
-# Usage: tclsh char/char.tcl CORNER CELL OUT_FRAGMENT
+# Usage: tclsh char/char.tcl CORNER CELL OUT_FRAGMENT ?TYPICAL_SEEDS?
 # Characterises one cell at one corner and writes its Liberty cell group. make runs one of
 # these for each cell and corner in parallel, so each runs ngspice one deck at a time.
 set root [file normalize [file join [file dirname [info script]] ..]]

@@ -72,7 +72,8 @@ it (``report_edges`` from CLK to the pin lists only the setup and hold arcs,
 in a probe with the sta on this machine).
 
 What dom_or2_std's combinational model carries is below. The held cells'
-latch model carries the same checks, and OpenSTA applies all of them there.
+latch model carries the same, with the setup to CLK rising as
+non_seq_setup_rising, and there OpenSTA applies the pulse widths too.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +111,11 @@ forces short steps on every lane of its deck. A delay or slew entry is the
 worst (largest) over the side states that make the arc: each data input
 alone and both together. A held cell's CLK to Y fall is measured after a 1
 was evaluated, held through precharge, and its inputs dropped 1 ns after
-CLK fell. Phases that only lead up to a measured edge last 1 ns, except the
-first evaluation of a held cell, which lasts a whole phase because the
-operating point with CLK low may hold a 1 that the load must shed.
+CLK fell. Phases that only lead up to a measured edge last 1 ns. The clock
+and data lanes of a held cell start from the node voltages of one walk per
+corner at the lightest load, which reaches a held 0 with the side inputs
+high, or a 0 evaluated with CLK still high, since the operating point with
+CLK low may hold a 1 that a heavy load would take a whole phase to shed.
 
 Energy is drawn from the supply in a window around each edge. A rising Y's
 entry has the load's C V squared taken out, and a falling Y's has nothing
@@ -168,7 +171,11 @@ the end of the trial, a second run holds CLK low, drops the inputs, and runs
 at 125 C, whatever the corner, out to the cell's retention floor there (the
 largest minimum of its retention rows in the locked limits file: 100 us at
 tt, 20 us at ss and ff) with a 100 ns largest step. Y must stay above half
-of VDD all the way (finding N1).
+of VDD all the way (finding N1). In the .ci/run at 25bebc1 this run decided
+every bracket of dom_or2_hold1's setup_falling and high pulse at every
+corner: 2 ps short of the stated value, Y fell below half of VDD within the
+floor (lowest 1.62 V against 1.65 V at tt), and at the value it stayed above
+(1.77 V). dom_or2_hold2 kept Y above 2.7 V in every such run.
 
 Each bisection stops at 2 ps, the arcs check's own resolution. It first
 checks that its far end passes and its near end fails, and tries these
@@ -215,4 +222,34 @@ list their clock-low states with the held value of Y.
 Runs and time
 -------------
 
-RUNS_AND_TIME
+We time the characterisation stage of .ci/run on a clean clone of main under
+``taskset -c 0,1`` (this machine's cores limited to two, CI=true, empty
+HOME), and a from-scratch run of the three Liberty files with lib/ removed,
+so that no bisection starts from a committed value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (2026-12-20, 2 cores)
+     - characterisation
+     - ngspice runs
+     - whole .ci/run
+   * - .ci/run at 9526272, before this characteriser
+     - 970 s
+     - 797
+     - 1,072 s
+   * - .ci/run at 25bebc1
+     - 309 s
+     - 1,892
+     - 462 s
+   * - ``make -j2`` of build/lib at 25bebc1 with lib/ removed
+     - 635 s
+     - 4,485
+     -
+
+The from-scratch run gave every one of the 3,654 table entries within 1% or
+0.5 ps of the committed Liberty. It is what the first run after a change of
+sizes costs, and it is over the 7 minutes that the five cells may take.
+Most of the saving comes from trials that start from saved node voltages and
+run one lane to a deck, and from bisections that start at the committed
+value. The run counts grow because lanes no longer share decks.

@@ -96,12 +96,11 @@ that will carry it and stays open.
      - high
      - 5 by 5 delay tables, 3 by 1 constraint tables, 5 ns transients,
        bisection seeded from the neighbouring point, CI stage times printed
-     - .ci/run prints its stage times and the characteriser's run count.
-       doc/characterisation.rst gives 797 runs for five cells, about 15 min
-       on 2 cores, so the twelve cells will not fit 15 min as the
-       characteriser stands; transients last one to five phases of 2 to 7 ns,
-       not 5 ns
-     - open
+     - .ci/run prints its stage times and the characteriser's run count;
+       doc/characterisation.rst gives the five cells' time on 2 cores,
+       309 s from the committed Liberty and 635 s from scratch; the twelve
+       cells are not built, so their time is not measured
+     - open for twelve cells
    * - R9
      - a loop point of dom_or4_hold1 with 32 standby transients makes a
        full sweep take 94 minutes on 8 cores
@@ -311,4 +310,5 @@ work items were fixed as below.
      - a cheaper characteriser before more constraints; .ci/run timed on 2
        cores at every item
      - doc/characterisation.rst, runs and time; .ci/run stage times
-     - N5_STATUS
+     - five cells within 7 min from the committed Liberty, over it from
+       scratch; open for twelve cells
