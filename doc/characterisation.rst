@@ -242,12 +242,17 @@ so that no bisection starts from a committed value.
      - 309 s
      - 1,892
      - 462 s
+   * - .ci/run at 7150341, with the same characteriser
+     - 370 s
+     - 1,892
+     - 537 s
    * - ``make -j2`` of build/lib at 25bebc1 with lib/ removed
      - 635 s
      - 4,485
      -
 
-The from-scratch run gave every one of the 3,654 table entries within 1% or
+The two .ci/run rows differ only in the load on the machine. The
+from-scratch run gave every one of the 3,654 table entries within 1% or
 0.5 ps of the committed Liberty. It is what the first run after a change of
 sizes costs, and it is over the 7 minutes that the five cells may take.
 Most of the saving comes from trials that start from saved node voltages and

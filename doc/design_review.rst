@@ -98,7 +98,7 @@ that will carry it and stays open.
        bisection seeded from the neighbouring point, CI stage times printed
      - .ci/run prints its stage times and the characteriser's run count;
        doc/characterisation.rst gives the five cells' time on 2 cores,
-       309 s from the committed Liberty and 635 s from scratch; the twelve
+       309 to 370 s from the committed Liberty and 635 s from scratch; the twelve
        cells are not built, so their time is not measured
      - open for twelve cells
    * - R9
