@@ -11,7 +11,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/hv_site.lef
 LIB := $(CORNERS:%=build/lib/hvlib_%.lib)
 VERILOG := $(foreach cell,$(MODELLED),build/verilog/$(cell)/$(cell).v)
 
-.PHONY: all layout models views test unit signoff clean
+.PHONY: all layout models views test unit signoff clean leakage-slow-hot corners
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -19,7 +19,7 @@ all: layout models
 
 layout: $(GDS) $(LEF)
 
-models: $(LIB) $(VERILOG)
+models: $(LIB) $(VERILOG) build/benches/held_timing.inc
 
 # LAYOUT
 build/raw/%.gds build/raw/%.lef: cells/$$*/$$*.tcl $$(wildcard cells/$$*/sizes.tcl) $(DRAWING)
@@ -61,11 +61,28 @@ build/verilog/%.v: cells/%.v build/lib/hvlib_$(TYPICAL).lib char/specify.tcl
 	@mkdir -p $(@D)
 	tclsh char/specify.tcl build/lib/hvlib_$(TYPICAL).lib cells/$*.v $@
 
+# The benches read the CLK timing of the committed Liberty files
+build/benches/held_timing.inc: $(CORNERS:%=lib/hvlib_%.lib) benches/held_timing.tcl char/corners.tcl char/specify.tcl signoff/hvlib.limits.toml
+	@mkdir -p $(@D)
+	tclsh benches/held_timing.tcl signoff/hvlib.limits.toml lib $@
+
 # Copy the rebuilt views over the committed ones
 views: $(LEF) $(LIB) $(VERILOG)
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	for cell in $(MODELLED); do cp build/verilog/$$cell/$$cell.v cells/$$cell/; done
+	tclsh benches/held_timing.tcl signoff/hvlib.limits.toml lib benches/held_timing.inc
+
+# BENCH REPORTS
+PAPER := dom_or2_std_paper dom_or2_hold1_paper dom_or2_hold2_paper
+STANDBY := hv_inv_x1_standby dom_or2_std_standby dom_or2_hold1_standby dom_or2_hold2_standby
+RETENTION := dom_or2_hold1_retention dom_or2_hold2_retention
+
+leakage-slow-hot: all
+	tclsh benches/report.tcl signoff/hvlib.toml build/reports/leakage_slow_hot.md ss_3p00V_125C $(STANDBY)
+
+corners: all
+	tclsh benches/report.tcl signoff/hvlib.toml build/reports/corners.md all $(PAPER) $(STANDBY) $(RETENTION)
 
 # TESTS
 # Both stages run even when the first fails, and each prints its time

@@ -4,5 +4,6 @@
 set cells(hv_inv_x1) {kind static inputs {A} function "!A"}
 set cells(hv_tap) {kind tap}
 set cells(dom_or2_std) {kind domino data {A B} function "CLK & (A | B)"}
-set cells(dom_or2_hold1) {kind held data {A B} function "A | B"}
+# dom_or2_hold1 keeps its held 1 over local mismatch only with CLK edges up to 0.1 ns
+set cells(dom_or2_hold1) {kind held data {A B} function "A | B" clock_limit 0.1}
 set cells(dom_or2_hold2) {kind held data {A B} function "A | B" hold_falling 1}

@@ -153,6 +153,19 @@ proc liberty_cell {cell} {
     return $lines
 }
 
+# Largest transition of an input pin
+proc input_limit {cell pin} {
+    global cells tables
+    if {$pin ne "CLK" || ![dict exists $cells($cell) clock_limit]} {
+        return [lindex $tables(slews) end]
+    }
+    set limit [dict get $cells($cell) clock_limit]
+    if {[lsearch -exact -real $tables(clock_slews) $limit] < 0} {
+        error "the CLK limit $limit of $cell is not a point of the constraint tables"
+    }
+    return $limit
+}
+
 proc liberty_input {cell pin kind} {
     global tables
     set rise [found_value [list $cell capacitance "$pin rise"]]
@@ -160,7 +173,7 @@ proc liberty_input {cell pin kind} {
     set lines [list "    pin ($pin) \{" "      direction : input ;" "      related_power_pin : VDD ;" \
         "      related_ground_pin : VSS ;" "      capacitance : [number [expr {($rise + $fall) / 2.0}]] ;" \
         "      rise_capacitance : [number $rise] ;" "      fall_capacitance : [number $fall] ;" \
-        "      max_transition : [lindex $tables(slews) end] ;"]
+        "      max_transition : [input_limit $cell $pin] ;"]
     if {$pin eq "CLK"} {
         lappend lines "      clock : true ;"
     }

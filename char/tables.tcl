@@ -1,5 +1,6 @@
 # TABLE AXES OF THE LIBRARY
-# Input slews stop at the CLK transition limit of the held cells (400 ps).
+# Input slews stop at the largest transition limit (400 ps). A held cell may set a
+# smaller CLK limit, which must be a point of the constraint tables.
 set tables(slews) {0.02 0.05 0.1 0.2 0.4}
 set tables(loads) {0.002 0.01 0.03 0.1 0.2}
 set tables(clock_slews) {0.02 0.1 0.4}

@@ -26,10 +26,13 @@ The axes live in char/tables.tcl and are given here once.
    * - thresholds
      - slews 20% to 80%, delays at 50%, straight input ramps
    * - limits
-     - max_transition 0.4 ns on every input, max_capacitance 0.2 pF
+     - max_transition 0.4 ns on every input but the CLK of dom_or2_hold1,
+       0.1 ns there, and max_capacitance 0.2 pF
 
-The 0.4 ns transition limit is the slowest CLK fall at which dom_or2_hold1
-met both retention floors in the schematic probe of doc/held_cells.rst.
+A cell may set a smaller CLK limit in char/cells.tcl, which must be a point
+of the constraint tables, and the tables keep their points beyond it. The
+0.1 ns limit of dom_or2_hold1 is the slowest CLK edge at which it keeps its
+held 1 over local mismatch (doc/held_cells.rst, special cases).
 
 Models
 ------

@@ -1,0 +1,60 @@
+dom_or2_std paper bench, 200 MHz clock, 50 MHz data, 100 fF on Y
+.include $ROOT/benches/options.inc
+
+* CLOCK AND DATA
+* CLK rises at 2.5 ns and every 5 ns, and its 50% points are 2.5 ns apart.
+* A rises and falls in the middle of precharge, 1.25 ns from each CLK edge.
+.param period=5n edge=10p tstop=28n
+.param rise_start={2.5n - edge/2}
+.param fast_width={period/2 - edge}
+
+VCLK1 CLK1 0 PULSE(0 {vdd} {rise_start} {edge} {edge} {fast_width} {period})
+VCLKF CLKF 0 PULSE(0 {vdd} {rise_start} {edge} {edge} {fast_width} {period})
+VA1 A1 0 PULSE(0 {vdd} {6.25n - edge/2} {edge} {edge} {10n - edge} 20n)
+VA2 A2 0 PWL(0 0 {7.7n - edge/2} 0 {7.7n + edge/2} {vdd} {11.25n - edge/2} {vdd} {11.25n + edge/2} 0)
+VB B 0 0
+
+* LANES
+* 1 the sequence at 100 fF, with power
+* 2 A rising 200 ps after CLK rises
+X1 A1 B CLK1 Y1 VDD1 VSS dom_or2_std
+X2 A2 B CLKF Y2 VDD VSS dom_or2_std
+C1 Y1 0 100f
+C2 Y2 0 100f
+VDD1 VDD1 0 {vdd}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* ARC WINDOWS
+* Outside its window each event net holds the rail that the arc starts from
+* and crosses only at the end of the bench, so a missing event reads the
+* bench length.
+Bclk_rise clk_rise 0 V = time < 7.5n ? 0 : (time < 10n ? v(Y1) : (time < tstop - 10p ? 0 : vdd))
+Bclk_fall clk_fall 0 V = time < 10n ? vdd : (time < 12.5n ? v(Y1) : (time < tstop - 10p ? vdd : 0))
+Ba_rise a_rise 0 V = time < 7.7n ? 0 : (time < 10n ? v(Y2) : (time < tstop - 10p ? 0 : vdd))
+
+.tran 5p {tstop}
+
+* DELAY
+.meas tran clk_rise_s TRIG v(CLK1) VAL={vdd/2} RISE=2 TARG v(clk_rise) VAL={vdd/2} RISE=1
+.meas tran clk_fall_s TRIG v(CLK1) VAL={vdd/2} FALL=2 TARG v(clk_fall) VAL={vdd/2} FALL=1
+.meas tran a_rise_s TRIG v(A2) VAL={vdd/2} RISE=1 TARG v(a_rise) VAL={vdd/2} RISE=1
+.meas tran clk_rise_ps PARAM='clk_rise_s < 2.5n ? clk_rise_s*1e12 : tstop*1e12'
+.meas tran clk_fall_ps PARAM='clk_fall_s < 2.5n ? clk_fall_s*1e12 : tstop*1e12'
+.meas tran a_rise_ps PARAM='a_rise_s < 2.3n ? a_rise_s*1e12 : tstop*1e12'
+.meas tran delay_ps PARAM='max(max(clk_rise_ps, clk_fall_ps), a_rise_ps)'
+
+* POWER
+* Four clock cycles from 6 ns hold one rise and one fall of A. The charge of
+* a rising pin edge runs from its start to the start of the next fall.
+.meas tran supply_a AVG i(VDD1) FROM=6n TO=26n
+.meas tran clk_q1 INTEG i(VCLK1) FROM={rise_start + 5n} TO={rise_start + 7.5n}
+.meas tran clk_q2 INTEG i(VCLK1) FROM={rise_start + 10n} TO={rise_start + 12.5n}
+.meas tran clk_q3 INTEG i(VCLK1) FROM={rise_start + 15n} TO={rise_start + 17.5n}
+.meas tran clk_q4 INTEG i(VCLK1) FROM={rise_start + 20n} TO={rise_start + 22.5n}
+.meas tran a_q INTEG i(VA1) FROM={6.25n - edge/2} TO={16.25n - edge/2}
+.meas tran supply_uw PARAM='-vdd*supply_a*1e6'
+.meas tran clk_uw PARAM='-vdd*(clk_q1 + clk_q2 + clk_q3 + clk_q4)/20n*1e6'
+.meas tran data_uw PARAM='-vdd*a_q/20n*1e6'
+.meas tran power_uw PARAM='supply_uw + clk_uw + data_uw'
+.end

@@ -1,0 +1,213 @@
+# Usage: tclsh benches/held_timing.tcl LIMITS LIB_DIR OUT
+# Writes the CLK timing of the held cells at their CLK transition limit as
+# ngspice parameters for the benches, for each corner at the temperature of
+# the retention rows.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. char corners.tcl]
+source [file join $here .. char specify.tcl]
+source [file join $here checks.tcl]
+source [file join $here report.tcl]
+
+set held_cells {dom_or2_hold1 dom_or2_hold2}
+
+# Constraint slews and the fraction of a ramp between the slew thresholds
+proc liberty_slews {path} {
+    if {![file readable $path]} {
+        error "$path: file missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {lu_table_template \(constraint_template\) \{[^\}]*index_1 \("([^"]*)"\)} $text -> index]} {
+        error "$path: no constraint_template index"
+    }
+    set slews [lmap value [split $index ,] {string trim $value}]
+    foreach value $slews {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: '$value' in the constraint index is not a slew"
+        }
+    }
+    foreach key {slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall} {
+        if {![regexp "\\m$key : (\[0-9.\]+) ;" $text -> value]} {
+            error "$path: no $key"
+        }
+        dict set found $key $value
+    }
+    set span [expr {[dict get $found slew_upper_threshold_pct_fall] - [dict get $found slew_lower_threshold_pct_fall]}]
+    if {$span <= 0} {
+        error "$path: slew thresholds do not rise"
+    }
+    return [list $slews [expr {$span / 100.0}]]
+}
+
+# Largest value at one slew point of one constraint, with its pin
+proc slowest {tables type table position} {
+    set best ""
+    set pin ""
+    foreach entry $tables {
+        lassign $entry entry_pin related entry_type entry_table matrix
+        if {$entry_type ne $type || $entry_table ne $table} {
+            continue
+        }
+        if {$related ne "CLK"} {
+            error "$type of $entry_pin is related to $related, not CLK"
+        }
+        set value [lindex $matrix 0 $position]
+        if {$value eq ""} {
+            error "$type of $entry_pin has no value at slew point $position"
+        }
+        if {$best eq "" || $value > $best} {
+            set best $value
+            set pin $entry_pin
+        }
+    }
+    return [list $best $pin]
+}
+
+# Values of one cell at one corner at the CLK transition limit, in ns
+proc held_values {path cell} {
+    lassign [liberty_slews $path] slews span
+    set limit [pin_attribute $path $cell CLK max_transition]
+    set position [lsearch -exact -real $slews $limit]
+    if {$position < 0} {
+        error "$path: the CLK limit $limit of $cell is not a constraint slew point"
+    }
+    set tables [liberty_tables $path $cell]
+    lassign [slowest $tables hold_falling fall_constraint $position] hold
+    if {$hold eq ""} {
+        set hold 0
+    }
+    lassign [slowest $tables setup_falling rise_constraint $position] setup pin
+    if {$setup eq ""} {
+        error "$path: $cell has no setup_falling"
+    }
+    set pulse ""
+    foreach entry $tables {
+        lassign $entry entry_pin - type table matrix
+        if {$entry_pin eq "CLK" && $type eq "min_pulse_width" && $table eq "rise_constraint"} {
+            set pulse [lindex $matrix 0 $position]
+        }
+    }
+    if {$pulse eq ""} {
+        error "$path: $cell has no high pulse width on CLK"
+    }
+    return [dict create slow_ramp [format %g [expr {$limit / $span}]] hold_falling $hold setup_falling $setup \
+        setup_on_a [expr {$pin eq "A" ? 1 : 0}] pulse_high $pulse]
+}
+
+# The worst values of one cell over several Liberty files. The input of the
+# longer setup_falling is the one of the file that has it.
+proc held_worst {paths cell} {
+    set worst ""
+    foreach path $paths {
+        set values [held_values $path $cell]
+        if {$worst eq ""} {
+            set worst $values
+            continue
+        }
+        if {[dict get $values slow_ramp] != [dict get $worst slow_ramp]} {
+            error "$path: the CLK limit of $cell differs between corners"
+        }
+        foreach key {hold_falling pulse_high} {
+            dict set worst $key [expr {max([dict get $worst $key], [dict get $values $key])}]
+        }
+        if {[dict get $values setup_falling] > [dict get $worst setup_falling]} {
+            dict set worst setup_falling [dict get $values setup_falling]
+            dict set worst setup_on_a [dict get $values setup_on_a]
+        }
+    }
+    return $worst
+}
+
+# Temperature of the retention rows of the held cells
+proc retention_temperature {limits} {
+    global held_cells
+    set temps {}
+    foreach row [spec_rows $limits] {
+        foreach cell $held_cells {
+            if {[dict get $row figure] eq "${cell}_retention.retention_us"} {
+                lappend temps {*}[dict get $row temps]
+            }
+        }
+    }
+    set temps [lsort -unique -real $temps]
+    if {[llength $temps] != 1} {
+        error "$limits: the retention rows of the held cells give [llength $temps] temperatures, not one"
+    }
+    return [lindex $temps 0]
+}
+
+# One parameter chosen by the supply of the corner, or -1 at any other supply
+proc choice {name pairs} {
+    set text "-1"
+    for {set index [expr {[llength $pairs] - 2}]} {$index >= 0} {incr index -2} {
+        lassign [lrange $pairs $index $index+1] vdd value
+        set text "abs(vdd - $vdd) < 1m ? $value : $text"
+    }
+    return ".param $name = {$text}"
+}
+
+proc held_timing {limits folder out} {
+    global held_cells
+    set corners [corners_read $limits]
+    set supplies {}
+    foreach corner $corners {
+        set vdd [dict get $corner vdd]
+        if {[lsearch -exact -real $supplies $vdd] >= 0} {
+            error "$limits: two corners at $vdd V, so the supply cannot choose the corner"
+        }
+        lappend supplies $vdd
+    }
+
+    # A corner whose Liberty is at another temperature than the retention rows
+    # takes the worst of the corners at that temperature.
+    set temperature [retention_temperature $limits]
+    set hot {}
+    foreach corner $corners {
+        if {[dict get $corner temp] == $temperature} {
+            lappend hot [file join $folder hvlib_[dict get $corner name].lib]
+        }
+    }
+    if {[llength $hot] == 0} {
+        error "$limits: no corner at $temperature C"
+    }
+
+    set params [dict create]
+    foreach corner $corners {
+        set vdd [dict get $corner vdd]
+        set paths [list [file join $folder hvlib_[dict get $corner name].lib]]
+        if {[dict get $corner temp] != $temperature} {
+            set paths $hot
+        }
+        foreach cell $held_cells {
+            dict for {key value} [held_worst $paths $cell] {
+                set unit [expr {$key eq "setup_on_a" ? "" : "n"}]
+                dict lappend params ${cell}_$key $vdd $value$unit
+            }
+        }
+    }
+
+    set lines [list \
+        "* Generated by benches/held_timing.tcl from the Liberty files in $folder" \
+        "* CLK timing of the held cells at their CLK transition limit, chosen by the supply of the corner" \
+        "* A corner whose Liberty is at another temperature than the retention rows ($temperature C) takes the worst of those at it" \
+        "* slow_ramp is the CLK ramp at that limit, and setup_on_a is 1 where A has the longer setup_falling"]
+    dict for {name pairs} $params {
+        lappend lines [choice $name $pairs]
+    }
+    set channel [open $out w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh benches/held_timing.tcl LIMITS LIB_DIR OUT"
+        exit 2
+    }
+    if {[catch {held_timing {*}$argv} message]} {
+        puts stderr "held_timing: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,274 @@
+Benches
+=======
+
+Each row of the specification is measured on a plain ngspice deck in
+benches/. ``signoff run signoff/hvlib.toml`` runs every deck at every corner
+on the extracted netlists, and ``signoff sim signoff/hvlib.toml BENCH`` runs
+one deck while designing. Every deck includes benches/options.inc, the solver
+options that the characteriser shares, and prints its figures as
+``name = number``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - cells
+     - figures
+     - rows
+   * - CELL_paper
+     - dom_or2_std, dom_or2_hold1, dom_or2_hold2
+     - delay_ps, power_uw, droop_pct (held cells)
+     - CELL_delay, CELL_power, CELL_droop
+   * - CELL_standby
+     - hv_inv_x1 and the three domino cells
+     - leak_pw
+     - CELL_standby, CELL_standby_typical
+   * - CELL_retention
+     - dom_or2_hold1, dom_or2_hold2
+     - retention_us, retention0_us (hold2)
+     - CELL_retention, CELL_retention_typical, dom_or2_hold1_retention_mismatch,
+       dom_or2_hold2_retention0 and dom_or2_hold2_retention0_typical
+
+The last two rows are the project's own, in signoff/hvlib.toml, with the
+floors of the locked rows of a held 1.
+
+Paper bench
+-----------
+
+The paper bench uses the settings of the reference paper on domino output
+buffers: a 200 MHz clock at 50% duty with 10 ps edges, 50 MHz data and
+100 fF on Y. CLK rises at 2.5 ns and every 5 ns after. A rises and falls in
+the middle of precharge, 1.25 ns after CLK falls, which is later than the
+hold_falling of hold2 at every corner and slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time (ns)
+     - event
+     - held cells
+     - dom_or2_std
+   * - 2.5
+     - CLK rises, A low
+     - Y evaluates to 0
+     - Y stays 0
+   * - 6.25
+     - A rises in precharge
+     - Y held at 0
+     -
+   * - 7.5
+     - CLK rises
+     - Y rises (CLK to Y rise)
+     - Y rises (CLK to Y rise)
+   * - 10
+     - CLK falls
+     - Y held at 1
+     - Y falls (CLK to Y fall)
+   * - 12.5
+     - CLK rises, A high
+     - Y stays 1
+     - Y rises
+   * - 16.25
+     - A falls in precharge
+     - Y held at 1
+     -
+   * - 17.5
+     - CLK rises, A low
+     - Y falls (CLK to Y fall)
+     - Y stays 0
+
+The lanes of one deck share the time line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane
+     - data
+     - CLK fall
+     - load
+     - measures
+   * - 1
+     - the sequence above
+     - 10 ps
+     - 100 fF
+     - CLK to Y, power, droop
+   * - 2
+     - A rises 200 ps after CLK rises at 7.5 ns
+     - 10 ps
+     - 100 fF
+     - A to Y rise
+   * - 3
+     - the sequence
+     - the CLK limit
+     - 100 fF
+     - droop
+   * - 4
+     - the sequence
+     - the CLK limit
+     - one hv_inv_x1 input
+     - droop
+   * - 5
+     - the sequence
+     - 10 ps
+     - one hv_inv_x1 input
+     - droop
+
+dom_or2_std has lanes 1 and 2 only. The CLK limit is the max_transition of
+the cell's CLK pin in the Liberty of the corner (0.1 ns for dom_or2_hold1,
+0.4 ns for dom_or2_hold2), as a straight ramp whose 20 to 80% time is that
+limit.
+
+- delay_ps is the worst of CLK to Y rise, CLK to Y fall and A to Y rise, each
+  between 50% points. Each arc has a window. Outside it the measured net is
+  held at the rail the arc starts from, and at the end of the bench it
+  crosses, so an arc whose event never comes reads the bench length of
+  28000 ps and fails the row by value.
+- power_uw is the mean power from the cell's supply over the four clock
+  cycles from 6 to 26 ns, plus VDD times the charge that the CLK and A
+  sources deliver from the start of each rising edge to the start of the
+  next fall, divided by the 20 ns. The falling edges are not counted,
+  because an ideal source takes back then most of what it gave. The deck also
+  prints the parts as supply_uw, clk_uw and data_uw.
+- droop_pct is the largest distance of a held Y from its rail in precharge,
+  in percent of VDD, over lanes 1, 3, 4 and 5. Precharge runs from the 50%
+  point of a CLK fall to the 50% point of the next rise. Y is held high in
+  the precharge phases from 10 and 15 ns and held low in those from 5, 20 and
+  25 ns.
+
+Standby bench
+-------------
+
+The standby bench holds CLK low and solves one DC operating point for every
+input state, and for the held cells for both held values of Y, as separate
+lanes of one deck. The power of every source of a lane counts, its supply,
+its input sources at VDD and the sources that pin held nodes. leak_pw is the
+worst lane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - lanes
+     - held 0
+     - held 1
+   * - hv_inv_x1
+     - A low, A high
+     -
+     -
+   * - dom_or2_std
+     - AB = 00, 01, 10, 11
+     -
+     -
+   * - dom_or2_hold1
+     - four input states, each held value
+     - X and Y start at VDD and 0 by .nodeset. M5 holds Y and X follows the
+       dynamic node through M6's leakage
+     - sources pin X at 0 and Y at VDD, because X charges to VDD at DC
+   * - dom_or2_hold2
+     - four input states held 0 with the foot node started at 0, four with
+       it at VDD, four held 1
+     - sources pin X at VDD and Y at 0. With Y low M7B is off, so nothing
+       fights the pin on X (change review C3)
+     - a source pins Y at VDD. X and the foot node start at 0 and VDD by
+       .nodeset, where M7B with M7 and MFK hold them
+
+In every run the foot node of hold2 settled at VDD from either start.
+
+Retention bench
+---------------
+
+The retention bench evaluates once with Y rising into one hv_inv_x1 input,
+stops CLK low with its fall centred on 5 ns and runs 1 ms at 125 C with a
+100 ns largest step. Every input drops at the cell's hold_falling after CLK
+falls, taken at the CLK limit (0 for hold1, which has no hold_falling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane
+     - held value
+     - clock
+     - inputs
+   * - 1
+     - 1
+     - 10 ps edges
+     - A and B high from 1 ns
+   * - 2
+     - 1
+     - fall at the CLK limit
+     - A and B high from 1 ns
+   * - 3
+     - 1
+     - both edges at the CLK limit
+     - the input with the longer setup_falling rises at it (finding N1)
+   * - 4
+     - 1
+     - high for min_pulse_width_high, both edges at the CLK limit
+     - A high from 1 ns (finding N1)
+   * - 5 (hold2)
+     - 0
+     - 10 ps edges
+     - low
+   * - 6 (hold2)
+     - 0
+     - fall at the CLK limit
+     - A rises 1.25 ns after CLK falls (change review C1)
+
+A capacitor of each lane integrates 1 V per microsecond while Y stays on its
+held side of VDD/2 after CLK falls. retention_us is the least of lanes 1 to
+4 and retention0_us the least of lanes 5 and 6. A lane whose Y is still on
+its held side at 1 ms reads 1000, the lower bound, and a lane that never
+reaches the held state reads 0. Under mismatch each lane of a deck is a cell
+with its own draw, so one sample of the deck holds four cells.
+
+CLK timing of the benches
+-------------------------
+
+benches/held_timing.inc is generated by benches/held_timing.tcl from the
+committed Liberty files (``make`` writes build/benches/held_timing.inc, and
+signoff's rebuilt check compares the two). For each held cell it gives the
+CLK ramp at the limit and the hold_falling, setup_falling and
+min_pulse_width_high at the limit's slew point, taking the input with the
+longer value. A deck has only the supply to tell the corner by, so each
+parameter is chosen by vdd, and any other supply gives -1, which makes the
+deck fail.
+
+Checks against a second calculation
+-----------------------------------
+
+tests/bench.test holds these. Each also has a garbled-input and a
+missing-figure case that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second calculation
+     - tolerance
+   * - leak_pw of hv_inv_x1 at tt, each input state
+     - the off sg13_hv_nmos or sg13_hv_pmos alone at the cell's width, VGS = 0,
+       VDS = VDD (tests/cases/second_off_devices.sp)
+     - a factor of 1.5
+   * - clk_uw of the dom_or2_hold1 paper bench at tt
+     - the Liberty's CLK rise_capacitance times VDD squared times 200 MHz
+     - 20%
+   * - CLK to Y rise and fall of the dom_or2_hold1 paper bench at tt
+     - the typical Liberty at its first slew point and 100 fF
+     - 10%, and the rise against the fall table must fail
+   * - delay_ps of cells whose Y never rises
+     - the bench length
+     - exact
+
+The device alone takes pre_layout=0 as the extracted netlist does. With the
+kit's schematic default the PMOS leaks 1.64 pW against 0.88 pW in the cell,
+because the default lengthens the overlap that the model subtracts.
+
+Reports
+-------
+
+``make leakage-slow-hot`` runs the standby benches at ss_3p00V_125C and
+``make corners`` runs every bench at every corner and at the temperatures of
+its rows. Each writes a table of cell, corner, row, figure, limit and margin
+into build/reports/ (benches/report.tcl). The margin is in percent of the
+limit and negative where the row is missed. They run no mismatch samples,
+which only ``signoff run`` runs.

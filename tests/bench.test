@@ -1,0 +1,255 @@
+source [file join $root char corners.tcl]
+source [file join $root char specify.tcl]
+source [file join $root benches checks.tcl]
+source [file join $root benches report.tcl]
+source [file join $root benches held_timing.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests bench]
+set typical [file join $root lib hvlib_tt_3p30V_25C.lib]
+set vdd 3.3
+
+# One bench at the typical corner through signoff sim, as figures
+proc bench_figures {bench} {
+    global root scratch
+    set out [file join $scratch sim_$bench]
+    catch {exec signoff sim [file join $root signoff hvlib.toml] $bench --corner tt_3p30V_25C --out $out 2>@1} output
+    set line [lsearch -inline -glob [split $output "\n"] "$bench tt_3p30V_25C:*"]
+    if {$line eq ""} {
+        error "signoff sim printed no figures for $bench\n$output"
+    }
+    return [sim_figures $line]
+}
+
+# One plain ngspice deck in a folder of its own, as figures
+proc spice_run {folder text} {
+    global env
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "osdi '[file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]'"
+    puts $channel "set num_threads=1"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set figures [spice_figures $output]
+    if {$status || [dict size $figures] == 0} {
+        error "ngspice failed in $folder: [string range $output end-300 end]"
+    }
+    return $figures
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Width and length of a device of the inverter's schematic
+proc cdl_size {device} {
+    global root
+    set text [read_text [file join $root cells hv_inv_x1 hv_inv_x1.cdl]]
+    if {![regexp -line "^$device \\S+ \\S+ \\S+ \\S+ \\S+ W=(\\S+) L=(\\S+)\$" $text -> width length]} {
+        error "no size of $device in the inverter's schematic"
+    }
+    return [list $width $length]
+}
+
+# STANDBY LEAKAGE AGAINST THE OFF DEVICE ALONE
+test bench-leak-inverter {each input state of hv_inv_x1 leaks within a factor of 1.5 of its off device alone} -body {
+    global cases root scratch env
+    set bench [bench_figures hv_inv_x1_standby]
+    lassign [cdl_size MN] nwidth nlength
+    lassign [cdl_size MP] pwidth plength
+    set text [string map [list {{MODELS}} [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib] \
+        {{OPTIONS}} [file join $root benches options.inc] {{NWIDTH}} $nwidth {{NLENGTH}} $nlength \
+        {{PWIDTH}} $pwidth {{PLENGTH}} $plength] [read_text [file join $cases second_off_devices.sp]]]
+    set devices [spice_run [file join $scratch off_devices] $text]
+    within_factor "A low against the off NMOS" [figure $bench state1_pw] [figure $devices nmos_pw] 1.5
+    within_factor "A high against the off PMOS" [figure $bench state2_pw] [figure $devices pmos_pw] 1.5
+    return ok
+} -result ok
+
+test bench-leak-factor-edges {a ratio just past 1.5 fails either way and one just inside passes} -body {
+    set verdicts {}
+    foreach measured {1.51 1.49 0.6623 0.6667} {
+        lappend verdicts [catch {within_factor case $measured 1.0 1.5}]
+    }
+    return $verdicts
+} -result {1 0 1 0}
+
+test bench-leak-garbled {a garbled figure line fails} -body {
+    sim_figures "hv_inv_x1_standby tt_3p30V_25C: state1_pw=0.39x, state2_pw=0.88"
+} -returnCodes error -match glob -result {*not a number*}
+
+test bench-leak-missing {a missing state figure fails} -body {
+    figure [sim_figures "hv_inv_x1_standby tt_3p30V_25C: state1_pw=0.39, leak_pw=0.39"] state2_pw
+} -returnCodes error -result {no figure state2_pw}
+
+test bench-leak-zero {a zero leakage is no agreement} -body {
+    within_factor case 0 1e-12 1.5
+} -returnCodes error -match glob -result {*must be positive*}
+
+# PAPER BENCH AGAINST THE TYPICAL LIBERTY
+# One run of dom_or2_hold1 serves the CLK pin power and the delay checks
+set paper {}
+proc paper_figures {} {
+    global paper
+    if {$paper eq ""} {
+        set paper [bench_figures dom_or2_hold1_paper]
+    }
+    return $paper
+}
+
+test bench-clk-power {CLK pin power of the paper bench is within 20% of C V squared f with the Liberty rise capacitance} -body {
+    global typical vdd
+    set capacitance [pin_attribute $typical dom_or2_hold1 CLK rise_capacitance]
+    set expected [expr {$capacitance * 1e-12 * $vdd * $vdd * 200e6 * 1e6}]
+    within_fraction "CLK pin power" [figure [paper_figures] clk_uw] $expected 0.2
+    return ok
+} -result ok
+
+test bench-clk-power-double {twice the pin capacitance fails} -body {
+    global typical vdd
+    set capacitance [expr {2 * [pin_attribute $typical dom_or2_hold1 CLK rise_capacitance]}]
+    within_fraction "CLK pin power" [figure [paper_figures] clk_uw] [expr {$capacitance * 1e-12 * $vdd * $vdd * 200e6 * 1e6}] 0.2
+} -returnCodes error -match glob -result {*more than 20%*}
+
+test bench-clk-power-garbled {a garbled pin capacitance fails} -body {
+    global cases
+    set path [file join $scratch garbled_capacitance.lib]
+    file mkdir $scratch
+    set channel [open $path w]
+    puts $channel "library (cases) {\n  cell (dom_or2_hold1) {\n    pin (CLK) {\n      rise_capacitance : 0.00x5 ;\n    }\n  }\n}"
+    close $channel
+    pin_attribute $path dom_or2_hold1 CLK rise_capacitance
+} -returnCodes error -match glob -result {*not a number*}
+
+test bench-clk-power-missing {a pin without rise_capacitance fails} -body {
+    pin_attribute [file join $cases held_timing_a_longer.lib] dom_or2_hold2 CLK rise_capacitance
+} -returnCodes error -match glob -result {*has no rise_capacitance*}
+
+test bench-clk-power-missing-figure {a paper run without clk_uw fails} -body {
+    figure [sim_figures "dom_or2_hold1_paper tt_3p30V_25C: power_uw=96.4"] clk_uw
+} -returnCodes error -result {no figure clk_uw}
+
+# The bench's 10 ps edge lies nearest the first slew point and 100 fF is a load point
+test bench-delay {CLK to Y rise and fall of the paper bench lie within 10% of the Liberty at the nearest point} -body {
+    global typical
+    foreach {name table} {clk_rise_ps cell_rise clk_fall_ps cell_fall} {
+        set expected [expr {[liberty_delay $typical dom_or2_hold1 Y CLK $table 0.006 0.1] * 1000}]
+        within_fraction $name [figure [paper_figures] $name] $expected 0.1
+    }
+    return ok
+} -result ok
+
+test bench-delay-swapped {a rise compared with the fall table fails} -body {
+    global typical
+    within_fraction clk_rise_ps [figure [paper_figures] clk_rise_ps] \
+        [expr {[liberty_delay $typical dom_or2_hold1 Y CLK cell_fall 0.006 0.1] * 1000}] 0.1
+} -returnCodes error -match glob -result {*more than 10%*}
+
+test bench-delay-garbled {a garbled table fails} -body {
+    liberty_delay [file join $cases liberty_garbled.lib] hv_inv_x1 Y A cell_rise 0.02 0.1
+} -returnCodes error -match glob -result {*}
+
+test bench-delay-missing {a missing arc fails} -body {
+    global typical
+    liberty_delay $typical dom_or2_hold1 Y B cell_fall 0.006 0.1
+} -returnCodes error -match glob -result {*has no cell_fall from B to Y}
+
+test bench-nearest {the nearest index point is picked from either side} -body {
+    list [nearest {0.02 0.05 0.1} 0.006] [nearest {0.02 0.05 0.1} 0.04] [nearest {0.02 0.05 0.1} 0.3] [nearest {0.1 0.05 0.02} 0.006]
+} -result {0 1 2 2}
+
+# MISSING EVENT
+# Cells whose Y never rises leave every arc of the paper bench without its
+# output event, so delay_ps must read the bench length and fail the row.
+test bench-missing-event {a held cell whose Y never rises reads the bench length} -body {
+    global root cases scratch
+    set text [read_text [file join $root benches dom_or2_hold1_paper.sp]]
+    set text [string map [list {$ROOT} $root] $text]
+    set lines [split $text "\n"]
+    set text [join [linsert $lines 1 ".param vdd=3.3" ".include [file join $cases paper_stuck_cells.sp]"] "\n"]
+    set figures [spice_run [file join $scratch missing_event] $text]
+    lmap name {clk_rise_ps a_rise_ps delay_ps} {expr {round([figure $figures $name])}}
+} -result {28000 28000 28000}
+
+# HELD CELL TIMING FOR THE BENCHES
+test bench-timing-longer-a {the longer setup_falling and hold_falling are taken when A has them} -body {
+    held_values [file join $cases held_timing_a_longer.lib] dom_or2_hold2
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 pulse_high 0.3}
+
+test bench-timing-longer-b {the longer setup_falling and hold_falling are taken when B has them} -body {
+    held_values [file join $cases held_timing_b_longer.lib] dom_or2_hold2
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 0 pulse_high 0.3}
+
+test bench-timing-off-grid {a CLK limit that is no constraint slew point fails} -body {
+    held_values [file join $cases held_timing_off_grid.lib] dom_or2_hold2
+} -returnCodes error -match glob -result {*not a constraint slew point}
+
+test bench-timing-no-template {a Liberty without the constraint template fails} -body {
+    liberty_slews [file join $cases held_timing_no_template.lib]
+} -returnCodes error -match glob -result {*no constraint_template index}
+
+test bench-timing-no-pulse {a held cell without a CLK high pulse width fails} -body {
+    held_values [file join $cases held_timing_no_pulse.lib] dom_or2_hold2
+} -returnCodes error -match glob -result {*has no high pulse width on CLK}
+
+test bench-timing-same-supply {two corners at one supply fail} -body {
+    held_timing [file join $cases limits_same_supply.toml] [file join $root lib] [file join $scratch same_supply.inc]
+} -returnCodes error -match glob -result {*two corners at 3.3 V*}
+
+test bench-timing-choice {an unknown supply chooses -1} -body {
+    choice slow_ramp {3.3 0.6n 3.0 0.7n}
+} -result {.param slow_ramp = {abs(vdd - 3.3) < 1m ? 0.6n : abs(vdd - 3.0) < 1m ? 0.7n : -1}}
+
+# REPORT TABLES
+test bench-report-rows {rows are read with their corners, temperatures and samples} -body {
+    lmap row [spec_rows [file join $cases spec_rows.toml]] {
+        list [dict get $row name] [dict get $row corners] [dict get $row temps] [dict get $row samples]
+    }
+} -result {{hv_inv_x1_standby {} {} 0} {hv_inv_x1_standby_typical tt_3p30V_25C {} 0} {dom_or2_hold1_retention {} 125 0} {dom_or2_hold1_retention_mismatch ff_3p60V_125C {} 20}}
+
+test bench-report-garbled {a garbled row fails} -body {
+    spec_rows [file join $cases spec_garbled.toml]
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test bench-report-margin {a figure just past a limit has a negative margin on either bound} -body {
+    set ceiling [dict create max 10]
+    set floor [dict create min 20]
+    lmap value [list [margin $ceiling 10.01] [margin $ceiling 9.99] [margin $floor 19.99] [margin $floor 20.01]] {
+        expr {$value < 0}
+    }
+} -result {1 0 1 0}
+
+test bench-report-corner {a row is reported only at its corners and never for its samples} -body {
+    set rows [spec_rows [file join $cases spec_rows.toml]]
+    list [llength [report_lines $rows hv_inv_x1_standby ss_3p00V_125C "" {leak_pw 118.4}]] \
+        [llength [report_lines $rows hv_inv_x1_standby tt_3p30V_25C "" {leak_pw 0.88}]] \
+        [llength [report_lines $rows dom_or2_hold1_retention ff_3p60V_125C 125 {retention_us 31}]]
+} -result {1 2 1}
+
+test bench-report-missing {a row whose figure the bench did not print fails} -body {
+    report_lines [spec_rows [file join $cases spec_rows.toml]] hv_inv_x1_standby ss_3p00V_125C "" {state1_pw 26}
+} -returnCodes error -match glob -result {*printed no leak_pw*}
+
+test bench-timing-worst-first {the worst of two corners is taken when the second is slower} -body {
+    held_worst [list [file join $cases held_timing_a_longer.lib] [file join $cases held_timing_slower.lib]] dom_or2_hold2
+} -result {slow_ramp 0.666667 hold_falling 0.7 setup_falling 0.35 setup_on_a 0 pulse_high 0.3}
+
+test bench-timing-worst-second {the worst of two corners is taken when the first is slower} -body {
+    held_worst [list [file join $cases held_timing_slower.lib] [file join $cases held_timing_a_longer.lib]] dom_or2_hold2
+} -result {slow_ramp 0.666667 hold_falling 0.7 setup_falling 0.35 setup_on_a 0 pulse_high 0.3}
+
+test bench-timing-temperature {the retention rows give the temperature of the retention bench} -body {
+    retention_temperature [file join $root signoff hvlib.limits.toml]
+} -result 125
+
+test bench-timing-two-temperatures {retention rows at two temperatures fail} -body {
+    retention_temperature [file join $cases spec_two_temperatures.toml]
+} -returnCodes error -match glob -result {*2 temperatures, not one}

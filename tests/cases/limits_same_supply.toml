@@ -1,0 +1,13 @@
+kind = "cells"
+
+[[corner]]
+name = "tt_3p30V_25C"
+process = "tt"
+vdd = 3.3
+temp = 25
+
+[[corner]]
+name = "ff_3p30V_125C"
+process = "ff"
+vdd = 3.3
+temp = 125
