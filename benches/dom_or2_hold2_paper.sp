@@ -47,13 +47,20 @@ Ba_rise a_rise 0 V = time < 7.7n ? 0 : (time < 10n ? v(Y2) : (time < tstop - 10p
 
 * HELD WINDOWS
 * Y is held high through the precharge phases from 10 and 15 ns and held low
-* through those from 5, 20 and 25 ns.
+* through those from 5, 20 and 25 ns. It keeps its value through the
+* evaluations from 12.5 and 22.5 ns, where M6 shares X with the dynamic node.
 Bheld_high held_high 0 V = (time > 10n && time < 12.5n) || (time > 15n && time < 17.5n) ? 1 : 0
 Bheld_low held_low 0 V = (time > 5n && time < 7.5n) || (time > 20n && time < 22.5n) || (time > 25n && time < 27.5n) ? 1 : 0
 Bdroop1 droop1 0 V = v(held_high)*abs(vdd - v(Y1)) + v(held_low)*abs(v(Y1))
 Bdroop3 droop3 0 V = v(held_high)*abs(vdd - v(Y3)) + v(held_low)*abs(v(Y3))
 Bdroop4 droop4 0 V = v(held_high)*abs(vdd - v(Y4)) + v(held_low)*abs(v(Y4))
 Bdroop5 droop5 0 V = v(held_high)*abs(vdd - v(Y5)) + v(held_low)*abs(v(Y5))
+Bkeep_high keep_high 0 V = time > 12.5n && time < 15n ? 1 : 0
+Bkeep_low keep_low 0 V = time > 22.5n && time < 25n ? 1 : 0
+Bglitch1 glitch1 0 V = v(keep_high)*abs(vdd - v(Y1)) + v(keep_low)*abs(v(Y1))
+Bglitch3 glitch3 0 V = v(keep_high)*abs(vdd - v(Y3)) + v(keep_low)*abs(v(Y3))
+Bglitch4 glitch4 0 V = v(keep_high)*abs(vdd - v(Y4)) + v(keep_low)*abs(v(Y4))
+Bglitch5 glitch5 0 V = v(keep_high)*abs(vdd - v(Y5)) + v(keep_low)*abs(v(Y5))
 
 .tran 5p {tstop}
 
@@ -86,4 +93,11 @@ Bdroop5 droop5 0 V = v(held_high)*abs(vdd - v(Y5)) + v(held_low)*abs(v(Y5))
 .meas tran droop4_v MAX v(droop4) FROM=5n TO=27.5n
 .meas tran droop5_v MAX v(droop5) FROM=5n TO=27.5n
 .meas tran droop_pct PARAM='max(max(droop1_v, droop3_v), max(droop4_v, droop5_v))/vdd*100'
+
+* GLITCH THROUGH AN EVALUATION THAT KEEPS Y
+.meas tran glitch1_v MAX v(glitch1) FROM=12.5n TO=25n
+.meas tran glitch3_v MAX v(glitch3) FROM=12.5n TO=25n
+.meas tran glitch4_v MAX v(glitch4) FROM=12.5n TO=25n
+.meas tran glitch5_v MAX v(glitch5) FROM=12.5n TO=25n
+.meas tran glitch_pct PARAM='max(max(glitch1_v, glitch3_v), max(glitch4_v, glitch5_v))/vdd*100'
 .end

@@ -17,8 +17,8 @@ options that the characteriser shares, and prints its figures as
      - rows
    * - CELL_paper
      - dom_or2_std, dom_or2_hold1, dom_or2_hold2
-     - delay_ps, power_uw, droop_pct (held cells)
-     - CELL_delay, CELL_power, CELL_droop
+     - delay_ps, power_uw, droop_pct and glitch_pct (held cells)
+     - CELL_delay, CELL_power, CELL_droop, CELL_glitch
    * - CELL_standby
      - hv_inv_x1 and the three domino cells
      - leak_pw
@@ -29,8 +29,9 @@ options that the characteriser shares, and prints its figures as
      - CELL_retention, CELL_retention_typical, dom_or2_hold1_retention_mismatch,
        dom_or2_hold2_retention0 and dom_or2_hold2_retention0_typical
 
-The last two rows are the project's own, in signoff/hvlib.toml, with the
-floors of the locked rows of a held 1.
+The retention0 rows are the project's own, in signoff/hvlib.toml, with the
+floors of the locked rows of a held 1. So are the glitch rows, which are
+printed and gate nothing (design review of the bench change, D2).
 
 Paper bench
 -----------
@@ -134,6 +135,11 @@ limit.
   point of a CLK fall to the 50% point of the next rise. Y is held high in
   the precharge phases from 10 and 15 ns and held low in those from 5, 20 and
   25 ns.
+- glitch_pct is the largest distance of Y from its rail through the
+  evaluations from 12.5 and 22.5 ns, which keep a held 1 and a held 0, in
+  percent of VDD over the same lanes. As CLK rises after a held 1, M6 shares
+  X with the dynamic node, and Y dips until about 50 ps after the droop
+  window closes.
 
 Standby bench
 -------------
@@ -232,6 +238,124 @@ min_pulse_width_high at the limit's slew point, taking the input with the
 longer value. A deck has only the supply to tell the corner by, so each
 parameter is chosen by vdd, and any other supply gives -1, which makes the
 deck fail.
+
+The retention rows run at 125 C at every corner, and the typical Liberty is
+at 25 C, where the cell is faster. Its setup_falling of hold1 at 0.1 ns
+(0.198 ns) lost Y in 0.09 us in the 125 C run. The typical corner therefore
+takes the least of the ss_3p00V_125C and ff_3p60V_125C values, the strictest
+test of a design that meets both (design review of the bench change, D4).
+
+Results
+-------
+
+``signoff run signoff/hvlib.toml`` at ef5a092 (2026-12-20) gave these on the
+extracted cells. Delay, power and droop are at the corner's own temperature,
+retention at 125 C. The worst value of each row is in bold where it misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - delay (ps)
+     - power (uW)
+     - droop (%)
+     - leakage (pW)
+     - retention (us)
+   * - dom_or2_std
+     - tt_3p30V_25C
+     - 454
+     - 152.6
+     -
+     - 2.12
+     -
+   * - dom_or2_std
+     - ss_3p00V_125C
+     - 674
+     - 124.9
+     -
+     - 261
+     -
+   * - dom_or2_std
+     - ff_3p60V_125C
+     - 446
+     - 185.1
+     -
+     - 3309
+     -
+   * - dom_or2_hold1
+     - tt_3p30V_25C
+     - 636
+     - 96.4
+     - **11.4**
+     - 2.14
+     - 383
+   * - dom_or2_hold1
+     - ss_3p00V_125C
+     - 1089
+     - 78.0
+     - **10.6**
+     - 260
+     - 1000
+   * - dom_or2_hold1
+     - ff_3p60V_125C
+     - 594
+     - 119.8
+     - 8.6
+     - 3309
+     - 60.5, least of 20 samples 34.4
+   * - dom_or2_hold2
+     - tt_3p30V_25C
+     - 1020
+     - 125.5
+     - 6.6
+     - 2.79
+     - 1000, held 0 863
+   * - dom_or2_hold2
+     - ss_3p00V_125C
+     - **1699**
+     - 101.5
+     - **15.1**
+     - 321
+     - 1000, held 0 1000
+   * - dom_or2_hold2
+     - ff_3p60V_125C
+     - 999
+     - 158.5
+     - 5.8
+     - 4890
+     - 1000, held 0 201
+   * - hv_inv_x1
+     - tt_3p30V_25C
+     -
+     -
+     -
+     - 0.88
+     -
+   * - hv_inv_x1
+     - ss_3p00V_125C
+     -
+     -
+     -
+     - 118
+     -
+   * - hv_inv_x1
+     - ff_3p60V_125C
+     -
+     -
+     -
+     - 1317
+     -
+
+The worst delay of every domino cell is its CLK to Y fall. hold1 draws 0.63
+of std's power at tt (96.4 against 152.6 uW, budget 0.75), because its Y
+does not fall and rise again in every precharge. hold2 draws 0.82. The kit's
+thin-oxide sg13g2_or2_1 leaks 114.9 pW at typ_1p20V_25C and 522.7 pW at
+slow_1p08V_125C (cell_leakage_power, the mean over its states), against 2.1
+to 2.8 pW and 260 to 321 pW for the worst state of our domino cells at
+tt_3p30V_25C and ss_3p00V_125C. hold2's 4890 pW at ff_3p60V_125C is within
+2% of its 5000 pW ceiling, because its foot node sits at VDD in every idle
+state and the footer carries the full supply (change review C4).
 
 Checks against a second calculation
 -----------------------------------

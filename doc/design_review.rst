@@ -25,10 +25,12 @@ that will carry it and stays open.
      - a characterised hold of hold2's inputs to CLK falling; bench data
        edges only in precharge after that hold; hold2 inputs from block
        inputs only
-     - paper bench with a case inside the hold window that must lose Y, the
-       Liberty hold_falling, the block netlist check (held-cell, bench,
-       characteriser and block issues)
-     - open
+     - the paper benches, whose data fall 1.25 ns after CLK; bench-hold-window
+       in tests/bench.test, where hold2 loses Y with its inputs falling
+       200 ps after CLK and keeps it after hold_falling; the Liberty
+       hold_falling in tests/second.test; the block netlist check (block
+       issue)
+     - fixed but the block check
    * - R2
      - setup judged at the dynamic node, which dips 30 to 35% at every CLK
        rise after a held 1 through charge sharing with X, so both ends of a
@@ -50,17 +52,20 @@ that will carry it and stays open.
      - high
      - DC operating points with X and Y pinned at their held values, every
        source's power counted, one shared solver options file
-     - a hand calculation of one off device's leakage against the standby
-       bench, the 1% re-run of chosen points (bench and loop issues)
-     - open
+     - the standby benches (doc/benches.rst) in signoff's spec rows at every
+       corner; bench-leak-inverter in tests/bench.test, each input state of
+       hv_inv_x1 within a factor of 1.5 of its off device alone; the 1% re-run
+       of chosen points is the loop's
+     - bench fixed, re-run open
    * - R4
      - droop measured at 100 fF only misses a hold2 point that droops 52%
        with one hv_inv_x1 input as load
      - high
      - droop is the worse of 100 fF and one hv_inv_x1 input
-     - the paper bench printing both loads, the droop rows of the
-       specification (bench issue)
-     - open
+     - the paper benches (lanes at 100 fF and at one hv_inv_x1 input, each at
+       a 10 ps fall and at the CLK limit) in the droop rows at every corner
+     - bench fixed; dom_or2_hold1 (11.4% at tt) and dom_or2_hold2 (15.1% at
+       ss) miss the row and wait for the loop
    * - R5
      - pin energy from the signed energy of an ideal source returns the
        rising edge's charge on the falling edge and makes the clock look
@@ -69,9 +74,11 @@ that will carry it and stays open.
      - pin power is VDD times the charge drawn on rising edges times the
        frequency
      - the Liberty's inverter energy against ngspice's own integral in
-       tests/second.test; the comparison of the paper bench's pin power with
-       C V squared f waits for the bench
-     - open
+       tests/second.test; bench-clk-power in tests/bench.test, the paper
+       bench's CLK pin power within 20% of the Liberty's CLK
+       rise_capacitance times VDD squared times f, with twice the
+       capacitance failing
+     - fixed
    * - R6
      - the loop scoring at tt alone picks the slowest point, which fails
        delay at slow-hot and power at fast-hot
@@ -87,9 +94,9 @@ that will carry it and stays open.
      - medium
      - a stated data sequence with every edge in precharge, a separate run
        for the A to Y arc, a missing event printing the bench length
-     - a bench test with a missing event that must fail by value (bench
-       issue)
-     - open
+     - bench-missing-event in tests/bench.test, where cells whose Y never
+       rises read the bench length of 28000 ps
+     - fixed
    * - R8
      - characterisation with 12 ns transients or 7 by 7 tables exceeds the
        CI time
@@ -114,9 +121,10 @@ that will carry it and stays open.
      - medium
      - a 100 ns largest step, a 10 ms span printed as a lower bound, a
        100 us floor at tt
-     - the retention rows at every corner, the open-M6 fault (retention
-       issue)
-     - open
+     - the retention benches in the retention rows at every corner, with a
+       1 ms span printing 1000 as the lower bound (finding N5); the planted
+       fault m6_gate_open_retention, which signoff's faults check runs
+     - fixed
    * - R11
      - one 5 nW ceiling for every logic cell fails hv_inv_x4 at fast-hot
      - medium
@@ -151,24 +159,27 @@ own. Findings C1 to C5 were shown by those probes, C6 and C7 by reading.
      - high
      - M7B in series with M7, gated by Y, so X is discharged only while Y is
        high
-     - LVS of the drawn dom_or2_hold2 with M7B; a held 0 retention row comes
-       with the retention bench
-     - fixed in the circuit, row open
+     - LVS of the drawn dom_or2_hold2 with M7B; lane 6 of
+       dom_or2_hold2_retention, where A rises after the clock stops, in the
+       project's rows dom_or2_hold2_retention0 and _typical
+     - fixed
    * - C2
      - a held 0 in hold2 is lost with the inputs low, because MFK latches a
        slowly leaking foot node to VDD and C1 follows
      - high
      - the same M7B
-     - as C1
-     - fixed in the circuit, row open
+     - lane 5 of dom_or2_hold2_retention in the same rows
+     - fixed
    * - C3
      - the standby bench pins X, which fights M7 in a held 0, and the foot
        node has two DC states
      - high
      - M7B removes the fight; the standby bench sets the foot node by
        .nodeset to the state the transient reaches (VDD at 125 C)
-     - standby bench (bench issue)
-     - open
+     - dom_or2_hold2_standby, whose held-0 lanes start the foot node at 0
+       and at VDD by .nodeset and pin X only where M7B is off; the foot
+       settled at VDD from either start in every run
+     - fixed
    * - C4
      - at 125 C the foot node sits at VDD in every idle state of hold2, so the
        footer carries the full supply and the standby floor rises (8.42 nW
@@ -196,9 +207,11 @@ own. Findings C1 to C5 were shown by those probes, C6 and C7 by reading.
    * - C7
      - the retention bench's input drop named no table point
      - low
-     - the hold_falling value at the slowest CLK slew point of the corner
-     - doc/held_cells.rst, special cases; the retention bench
-     - rule written, bench open
+     - the hold_falling value at the slew point of the CLK limit of the
+       corner
+     - benches/held_timing.inc, from the Liberty files; the retention
+       benches
+     - fixed
 
 Second review of the plan
 -------------------------
@@ -222,17 +235,16 @@ runs). Cases 3 and 4 were answered with the evaluation-window work.
        M6 on and Y is lost
      - the foot keeper MFK, gated by G; the retention bench drops every
        input at the hold_falling time
-     - the schematic retention probe of doc/held_cells.rst; the retention
-       bench (bench issue)
-     - circuit fixed; bench open
+     - the retention benches, which drop every input at hold_falling
+     - fixed
    * - 2
      - a 1 ns CLK fall leaves X of hold1 at 0.40 V (tt) and 0.41 V (ff) and
        loses Y at 43 us (tt, floor 100 us) and in 13 ns (ff); 400 ps passes
      - CLK max_transition of the held cells at the slowest edge that still
        meets droop and retention; droop and retention benches at that edge
-     - the schematic retention probe; the droop and retention benches (bench
-       issue)
-     - limit in the Liberty; benches open
+     - the droop and retention benches at the CLK limit; the limit of
+       dom_or2_hold1 is now 0.1 ns, after the mismatch row (doc/held_cells.rst)
+     - fixed
    * - 3
      - an input may rise late in evaluation, and nothing ties it to CLK
        falling or states a CLK pulse width
@@ -281,8 +293,8 @@ work items were fixed as below.
        judged by a clock-stopped run at 125 C out to the corner's retention
        floor; the retention bench gets lanes at those limits
      - the characteriser's retention runs; tests/second.test for both
-       held cells; the retention bench lanes (bench issue)
-     - characteriser fixed; bench open
+       held cells; lanes 3 and 4 of the retention benches
+     - fixed
    * - N2
      - Metal2 power straps over logic cells cover the pin tracks
      - high
@@ -311,4 +323,80 @@ work items were fixed as below.
        cores at every item
      - doc/characterisation.rst, runs and time; .ci/run stage times
      - five cells within 7 min from the committed Liberty, over it from
-       scratch; open for twelve cells
+       scratch; the benches add the spec stage (stage times of .ci/run in
+       doc/benches.rst); open for twelve cells
+
+Review of the bench change
+--------------------------
+
+The bench work changed the plan in two places: the CLK transition limit of
+dom_or2_hold1 went from 0.4 to 0.1 ns after the mismatch row, and the
+typical corner's retention lanes take their constraint values from the
+125 C corners. One fresh reviewer saw only the requirements (the statement
+of work's retention, droop and delay rows and the locked limits) and the plan
+of the change, and ran short ngspice probes of the extracted cells without
+mismatch. We checked each finding against the reviewer's numbers and our
+own runs and fixed the plan as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - D1
+     - the 0.1 ns CLK limit is met by one hv_inv_x1 up to about 9.6 fF at
+       ss (ss Liberty, read), so every hold1 needs its own last inverter,
+       which adds 12.1 um2 and 118 pW of standby leakage at ss
+     - high
+     - sizes of hold1 that keep the held 1 over mismatch at a CLK limit that
+       the library's drivers reach, or hv_inv_x4 as the clock driver with
+       its area and leakage counted beside hold1
+     - the loop (sizing issue) with the mismatch row; the block's clock tree
+     - open
+   * - D2
+     - the droop window ends at the 50% point of the CLK rise, and a held 1
+       that the next evaluation keeps dips until about 50 ps later as M6
+       shares X with the dynamic node (15.5% of VDD at ff with one
+       hv_inv_x1 input in the reviewer's probe)
+     - high
+     - the paper bench prints glitch_pct, the excursion of a held Y through
+       the evaluations from 12.5 and 22.5 ns that keep it, held to 10% by
+       project rows that are printed and gate nothing, as the
+       specification has no such row
+     - dom_or2_hold1_glitch and dom_or2_hold2_glitch in signoff's spec table
+       (doc/benches.rst, results)
+     - measured; hold1 misses (16.9% at ff), sizes for the loop
+   * - D3
+     - a held 0 of hold2 is not a DC state once the foot node has latched
+       high, so X leaks down and Y rises, and the pinned held-0 lanes of
+       the standby bench describe a state the cell leaves
+     - medium
+     - none to the bench. The held-1 lanes measure the state that the cell
+       settles into, and leak_pw is the worse of both. How long a held 0
+       lasts is the retention0 figure
+     - dom_or2_hold2_retention0 and _typical (201 us at ff, 863 us at tt,
+       125 C)
+     - covered
+   * - D4
+     - the larger of the ss and ff constraints at tt is the easier test,
+       as the input rises earlier and the pulse is longer, and the parameters
+       are chosen by supply
+     - medium
+     - the typical corner takes the least of the 125 C corners' values
+       (setup_falling 0.22 ns of hold1, which held Y for 284 us in the
+       reviewer's probe); a second corner at the same supply makes
+       benches/held_timing.tcl fail, so no corner can take another's values
+     - bench-timing-least-first and -second, bench-timing-same-supply in
+       tests/bench.test
+     - fixed
+
+Checked and found sound by the reviewer: a CLK fall driven by an hv_inv_x1
+keeps Y as long as the bench's straight ramp (60.81 us at ff in both), the
+0.1667 ns ramp of a 0.1 ns slew between 20 and 80%, the droop window's start
+at the 50% point of the CLK fall, and the zero power of the pin sources at
+0 V.

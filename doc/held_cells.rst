@@ -118,13 +118,31 @@ Special cases
   The keeper is off while Y is high, so the dip stays until the pull-down or
   the falling Y settles it. Constraints are therefore judged at Y.
 - hold1 with a slow falling CLK edge traps charge on X: M6 is still on while
-  M1 already raises the dynamic node. The held 1 then leaks away through M5.
-  The Liberty files limit every input transition to 0.4 ns, the slowest CLK
-  fall at which hold1 met both retention floors in the probe below. The
-  droop and retention benches will run at that edge as well as at 10 ps.
-- The retention bench will drop every input at the characterised hold_falling
-  time after CLK falls, taken at the slowest CLK slew point of the corner, so
-  that hold2 is judged in the state where only MFK holds the foot node.
+  M1 already raises the dynamic node, and the held 1 then leaks away through
+  M5. The Liberty files limit the CLK transition of hold1 to 0.1 ns, and every
+  other input of the library to 0.4 ns. With 0.4 ns on hold1's CLK, the
+  retention bench at ff_3p60V_125C gave 6 of 20 samples of local mismatch
+  under the 20 us floor (least 15.9 us), all in the lane whose input rises at
+  setup_falling with both CLK edges at 0.4 ns (``signoff sim
+  signoff/hvlib.toml dom_or2_hold1_retention``, 2026-12-20, before the limit
+  changed). With 0.1 ns the least sample is 34.4 us (``signoff run
+  signoff/hvlib.toml`` at ef5a092, 2026-12-20).
+- The retention bench drops every input at the characterised hold_falling
+  time after CLK falls, taken at the slew point of the CLK limit, so that
+  hold2 is judged in the state where only MFK holds the foot node.
+- With one hv_inv_x1 input as load, hold1's Y dips as CLK rises after a held
+  1, because M6 shares X with the dynamic node (finding R2). The dip starts
+  before CLK reaches its 50% point, so the paper bench counts it as droop,
+  11.4% at tt_3p30V_25C against the 10% row (``signoff run`` at ef5a092). It
+  goes on into the evaluation, where the paper bench prints it as
+  glitch_pct, 14.3% at tt and 16.9% at ff (``signoff sim signoff/hvlib.toml
+  dom_or2_hold1_paper``, 2026-12-20). No row of the specification judges
+  the glitch, so its project row gates nothing. The sizes of M6 and M5 are
+  the loop's.
+- hold2's CLK to Y fall at ss_3p00V_125C with 100 fF is 1.70 ns on the paper
+  bench (``signoff run`` at ef5a092), so Y is still at 0.45 V when the next
+  precharge starts, which the paper bench counts as 15.1% droop of a held 0.
+  Both wait for the loop's sizes.
 
 Changes from the plan
 ---------------------
@@ -145,100 +163,42 @@ review of the held-cell change).
   foot node floated and leaked toward VSS (second review of the plan,
   case 1). MFK keeps it at VDD.
 
-Schematic runs
---------------
+Bench figures
+-------------
 
-These are schematic simulations of the CDL files, not of extracted layout.
-
-``signoff sim signoff/hvlib.toml held_probe --corner tt_3p30V_25C --schematic``
-(2026-12-20) runs benches/held_probe.sp: 200 MHz clock with 10 ps edges,
-100 fF on each Y, A rising in precharge at 5.6 ns, held high through the
-precharge phases from 10 to 12.5 ns and from 15 to 17.5 ns, and falling in
-precharge 1.5 ns after CLK falls at 20 ns.
+doc/benches.rst gives every figure of the paper, standby and retention
+benches at the three corners. For the held outputs, ``signoff run
+signoff/hvlib.toml`` at ef5a092 (2026-12-20) gave these on the extracted
+cells.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - dom_or2_std
+     - bench
      - dom_or2_hold1
      - dom_or2_hold2
-   * - CLK rise to Y rise at 7.5 ns (ps)
-     - 344
-     - 347
-     - 373
-   * - lowest Y in the first precharge (V)
-     - 0.0000013 at its end
-     - 3.283
-     - 3.291
-   * - lowest Y in the second precharge (V)
-     - 0.0000013 at its end
-     - 3.283
-     - 3.291
-   * - CLK rise to Y fall at 22.5 ns, A low (ps)
+   * - retention of a held 1 at 125 C, least corner (us)
+     - CELL_retention
+     - 60.5 at ff
+     - 1000 (lower bound) at every corner
+   * - retention of a held 1 at 125 C, tt (us)
+     - CELL_retention
+     - 383
+     - 1000
+   * - least of 20 mismatch samples, ff, 125 C (us)
+     - dom_or2_hold1_retention
+     - 34.4
      -
-     - 599
-     - 817
+   * - retention of a held 0 at 125 C, least corner (us)
+     - dom_or2_hold2_retention
+     -
+     - 201 at ff
+   * - droop, worst corner (% of VDD)
+     - CELL_paper
+     - 11.4 at tt
+     - 15.1 at ss
 
-``signoff sim signoff/hvlib.toml held_retention_probe --corner CORNER
---schematic --at temp=125 --at edge=EDGE`` (2026-12-20) runs
-benches/held_retention_probe.sp: one true evaluation, CLK falling with the
-given edge at 5 ns and then held low, A falling at 7 ns, one hv_inv_x1 input
-on each Y, 200 us at 125 C. Y lost means Y crossed VDD/2.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - CLK fall
-     - hold1 X after the edge (V)
-     - hold1 Y
-     - hold2 X after the edge (V)
-     - hold2 Y at 200 us (V)
-   * - tt, 3.3 V
-     - 10 ps
-     - -0.19
-     - 2.15 V at 200 us
-     - 0.0001
-     - 3.28
-   * - tt, 3.3 V
-     - 400 ps
-     - 0.12
-     - 2.07 V at 200 us
-     - 0.0001
-     - 3.28
-   * - tt, 3.3 V
-     - 1 ns
-     - 0.40
-     - lost at 43 us
-     - 0.0001
-     - 3.28
-   * - ss, 3.0 V
-     - 1 ns
-     - 0.18
-     - 2.57 V at 200 us
-     - 0.0001
-     - 2.99
-   * - ff, 3.6 V
-     - 10 ps
-     - -0.14
-     - lost at 55 us
-     - 0.0000
-     - 3.56
-   * - ff, 3.6 V
-     - 400 ps
-     - 0.26
-     - lost at 37 us
-     - 0.0000
-     - 3.56
-   * - ff, 3.6 V
-     - 1 ns
-     - 0.41
-     - lost at 0.013 us
-     - 0.0000
-     - 3.56
-
-The retention rows ask for 20 us at every corner and 100 us at tt. In this
-probe hold1 meets them up to a 400 ps CLK fall and fails both with a 1 ns
-fall, which is the reason for the CLK transition limit above. hold2 keeps Y
-and its foot node at VDD at every corner and edge tried.
+The earlier schematic probes of this note (held_probe and
+held_retention_probe) are no longer in the configuration. The benches
+replace them.

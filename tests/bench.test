@@ -238,13 +238,13 @@ test bench-report-missing {a row whose figure the bench did not print fails} -bo
     report_lines [spec_rows [file join $cases spec_rows.toml]] hv_inv_x1_standby ss_3p00V_125C "" {state1_pw 26}
 } -returnCodes error -match glob -result {*printed no leak_pw*}
 
-test bench-timing-worst-first {the worst of two corners is taken when the second is slower} -body {
-    held_worst [list [file join $cases held_timing_a_longer.lib] [file join $cases held_timing_slower.lib]] dom_or2_hold2
-} -result {slow_ramp 0.666667 hold_falling 0.7 setup_falling 0.35 setup_on_a 0 pulse_high 0.3}
+test bench-timing-least-first {the least values of two corners are taken when the first is faster} -body {
+    held_least [list [file join $cases held_timing_a_longer.lib] [file join $cases held_timing_slower.lib]] dom_or2_hold2
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 pulse_high 0.3}
 
-test bench-timing-worst-second {the worst of two corners is taken when the first is slower} -body {
-    held_worst [list [file join $cases held_timing_slower.lib] [file join $cases held_timing_a_longer.lib]] dom_or2_hold2
-} -result {slow_ramp 0.666667 hold_falling 0.7 setup_falling 0.35 setup_on_a 0 pulse_high 0.3}
+test bench-timing-least-second {the least values of two corners are taken when the second is faster} -body {
+    held_least [list [file join $cases held_timing_slower.lib] [file join $cases held_timing_a_longer.lib]] dom_or2_hold2
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 pulse_high 0.3}
 
 test bench-timing-temperature {the retention rows give the temperature of the retention bench} -body {
     retention_temperature [file join $root signoff hvlib.limits.toml]
@@ -253,3 +253,27 @@ test bench-timing-temperature {the retention rows give the temperature of the re
 test bench-timing-two-temperatures {retention rows at two temperatures fail} -body {
     retention_temperature [file join $cases spec_two_temperatures.toml]
 } -returnCodes error -match glob -result {*2 temperatures, not one}
+
+# HOLD WINDOW OF DOM_OR2_HOLD2
+# The retention deck over 2 us at tt and 25 C on the extracted cells, with the
+# inputs dropped 200 ps after CLK falls, inside hold_falling (finding R1)
+proc hold_window_run {name drop} {
+    global root scratch env
+    set text [read_text [file join $root benches dom_or2_hold2_retention.sp]]
+    set text [string map [list {$ROOT} $root {span=1m} {span=2u}] $text]
+    if {$drop ne ""} {
+        set text [string map [list "drop=\{stop + hold\}" "drop=\{stop + $drop\}"] $text]
+    }
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+    set header [list ".lib $models mos_tt" ".temp 25" ".param vdd=3.3" \
+        ".include [file join $root build extracted dom_or2_hold2.spice]" \
+        ".include [file join $root build extracted hv_inv_x1.spice]"]
+    set lines [split $text "\n"]
+    return [spice_run [file join $scratch $name] [join [linsert $lines 1 {*}$header] "\n"]]
+}
+
+test bench-hold-window {hold2 loses a held 1 when its inputs fall inside hold_falling and keeps it when they fall after} -body {
+    set inside [hold_window_run hold_window_inside 200p]
+    set after [hold_window_run hold_window_after ""]
+    list [expr {[figure $inside lane1_us] < 0.1}] [expr {round([figure $after retention_us])}]
+} -result {1 1000}
