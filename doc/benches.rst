@@ -248,7 +248,7 @@ test of a design that meets both (design review of the bench change, D4).
 Results
 -------
 
-``signoff run signoff/hvlib.toml`` at ef5a092 (2026-12-20) gave these on the
+``signoff run signoff/hvlib.toml`` at 3c619ad (2026-12-20) gave these on the
 extracted cells. Delay, power and droop are at the corner's own temperature,
 retention at 125 C. The worst value of each row is in bold where it misses.
 
@@ -289,7 +289,7 @@ retention at 125 C. The worst value of each row is in bold where it misses.
      - 96.4
      - **11.4**
      - 2.14
-     - 383
+     - 285
    * - dom_or2_hold1
      - ss_3p00V_125C
      - 1089
@@ -346,6 +346,10 @@ retention at 125 C. The worst value of each row is in bold where it misses.
      -
      - 1317
      -
+
+glitch_pct, printed beside the rows and gating nothing, is 14.3, 13.0 and
+16.9% for hold1 and 7.5, 6.5 and 6.7% for hold2 at tt, ss and ff, from the
+lanes with one hv_inv_x1 input.
 
 The worst delay of every domino cell is its CLK to Y fall. hold1 draws 0.63
 of std's power at tt (96.4 against 152.6 uW, budget 0.75), because its Y

@@ -249,12 +249,19 @@ so that no bisection starts from a committed value.
      - 370 s
      - 1,892
      - 537 s
+   * - .ci/run at ef5a092, with the benches in signoff
+     - 328 s
+     - 1,892
+     - 707 s
    * - ``make -j2`` of build/lib at 25bebc1 with lib/ removed
      - 635 s
      - 4,485
      -
 
-The two .ci/run rows differ only in the load on the machine. The
+The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
+machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
+the paper, standby and retention benches at three corners and 20 mismatch
+samples of dom_or2_hold1's retention. The
 from-scratch run gave every one of the 3,654 table entries within 1% or
 0.5 ps of the committed Liberty. It is what the first run after a change of
 sizes costs, and it is over the 7 minutes that the five cells may take.

@@ -323,8 +323,9 @@ work items were fixed as below.
        cores at every item
      - doc/characterisation.rst, runs and time; .ci/run stage times
      - five cells within 7 min from the committed Liberty, over it from
-       scratch; the benches add the spec stage (stage times of .ci/run in
-       doc/benches.rst); open for twelve cells
+       scratch; the whole .ci/run with the benches 707 s on 2 cores at
+       ef5a092 (doc/characterisation.rst, runs and time); open for twelve
+       cells
 
 Review of the bench change
 --------------------------

@@ -126,21 +126,20 @@ Special cases
   setup_falling with both CLK edges at 0.4 ns (``signoff sim
   signoff/hvlib.toml dom_or2_hold1_retention``, 2026-12-20, before the limit
   changed). With 0.1 ns the least sample is 34.4 us (``signoff run
-  signoff/hvlib.toml`` at ef5a092, 2026-12-20).
+  signoff/hvlib.toml`` at 3c619ad, 2026-12-20).
 - The retention bench drops every input at the characterised hold_falling
   time after CLK falls, taken at the slew point of the CLK limit, so that
   hold2 is judged in the state where only MFK holds the foot node.
 - With one hv_inv_x1 input as load, hold1's Y dips as CLK rises after a held
   1, because M6 shares X with the dynamic node (finding R2). The dip starts
   before CLK reaches its 50% point, so the paper bench counts it as droop,
-  11.4% at tt_3p30V_25C against the 10% row (``signoff run`` at ef5a092). It
+  11.4% at tt_3p30V_25C against the 10% row (``signoff run`` at 3c619ad). It
   goes on into the evaluation, where the paper bench prints it as
-  glitch_pct, 14.3% at tt and 16.9% at ff (``signoff sim signoff/hvlib.toml
-  dom_or2_hold1_paper``, 2026-12-20). No row of the specification judges
-  the glitch, so its project row gates nothing. The sizes of M6 and M5 are
-  the loop's.
+  glitch_pct, 14.3% at tt and 16.9% at ff (``signoff run`` at 3c619ad). No
+  row of the specification judges the glitch, so its project row gates
+  nothing. The sizes of M6 and M5 are the loop's.
 - hold2's CLK to Y fall at ss_3p00V_125C with 100 fF is 1.70 ns on the paper
-  bench (``signoff run`` at ef5a092), so Y is still at 0.45 V when the next
+  bench (``signoff run`` at 3c619ad), so Y is still at 0.45 V when the next
   precharge starts, which the paper bench counts as 15.1% droop of a held 0.
   Both wait for the loop's sizes.
 
@@ -168,7 +167,7 @@ Bench figures
 
 doc/benches.rst gives every figure of the paper, standby and retention
 benches at the three corners. For the held outputs, ``signoff run
-signoff/hvlib.toml`` at ef5a092 (2026-12-20) gave these on the extracted
+signoff/hvlib.toml`` at 3c619ad (2026-12-20) gave these on the extracted
 cells.
 
 .. list-table::
@@ -184,7 +183,7 @@ cells.
      - 1000 (lower bound) at every corner
    * - retention of a held 1 at 125 C, tt (us)
      - CELL_retention
-     - 383
+     - 285
      - 1000
    * - least of 20 mismatch samples, ff, 125 C (us)
      - dom_or2_hold1_retention
