@@ -121,7 +121,7 @@ Special cases
   M1 already raises the dynamic node, and the held 1 then leaks away through
   M5. The Liberty files limit the CLK transition of hold1 to 0.1 ns, and every
   other input of the library to 0.4 ns. With 0.4 ns on hold1's CLK, the
-  retention bench at ff_3p60V_125C gave 6 of 20 samples of local mismatch
+  retention bench at ff_3p60V_125C gave 5 of 20 samples of local mismatch
   under the 20 us floor (least 15.9 us), all in the lane whose input rises at
   setup_falling with both CLK edges at 0.4 ns (``signoff sim
   signoff/hvlib.toml dom_or2_hold1_retention``, 2026-12-20, before the limit
