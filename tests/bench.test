@@ -1,5 +1,6 @@
 source [file join $root char corners.tcl]
 source [file join $root char specify.tcl]
+source [file join $root char spice.tcl]
 source [file join $root benches checks.tcl]
 source [file join $root benches report.tcl]
 source [file join $root benches held_timing.tcl]
@@ -22,14 +23,12 @@ proc bench_figures {bench} {
 
 # One plain ngspice deck in a folder of its own, as figures
 proc spice_run {folder text} {
-    global env
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
     puts $channel $text
     close $channel
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "osdi '[file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]'"
-    puts $channel "set num_threads=1"
+    puts -nonewline $channel [spice_init]
     close $channel
     set here [pwd]
     cd $folder
