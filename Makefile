@@ -11,7 +11,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/hv_site.lef
 LIB := $(CORNERS:%=build/lib/hvlib_%.lib)
 VERILOG := $(foreach cell,$(MODELLED),build/verilog/$(cell)/$(cell).v)
 
-.PHONY: all layout models views test unit signoff clean leakage-slow-hot corners
+.PHONY: all layout models views test unit signoff clean leakage-slow-hot corners loop
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -85,13 +85,16 @@ corners: all
 	tclsh benches/report.tcl signoff/hvlib.toml build/reports/corners.md all $(PAPER) $(STANDBY) $(RETENTION)
 
 # TESTS
-# Both stages run even when the first fails, and each prints its time
+# Every stage runs even when one before it fails, and each prints its time.
+# The loop's re-run test reads the figures of the signoff run before it.
 test: all
 	@status=0; \
 	start=$$(date +%s); tclsh tests/all.tcl || status=1; \
 	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); signoff run signoff/hvlib.toml || status=1; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); tclsh tests/all.tcl -file signoff/rerun.test || status=1; \
+	echo "stage loop re-run: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 unit:
@@ -102,3 +105,11 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# SIZING LOOP
+# make loop CELL=dom_or2_hold1 runs one cell, make loop every domino cell
+DOMINO := dom_or2_std dom_or2_hold1 dom_or2_hold2
+CELL ?= $(DOMINO)
+
+loop: all
+	for cell in $(CELL); do tclsh loop/loop.tcl $$cell || exit 1; done

@@ -248,9 +248,10 @@ test of a design that meets both (design review of the bench change, D4).
 Results
 -------
 
-``signoff run signoff/hvlib.toml`` at 3c619ad (2026-12-20) gave these on the
-extracted cells. Delay, power and droop are at the corner's own temperature,
-retention at 125 C. The worst value of each row is in bold where it misses.
+``signoff run signoff/hvlib.toml`` on 2026-12-20, on the extracted cells with
+the sizes that the sizing loop chose (doc/loop.rst), gave these. Delay,
+power and droop are at the corner's own temperature, retention at 125 C. The
+worst value of each row is in bold where it misses.
 
 .. list-table::
    :header-rows: 1
@@ -264,28 +265,28 @@ retention at 125 C. The worst value of each row is in bold where it misses.
      - retention (us)
    * - dom_or2_std
      - tt_3p30V_25C
-     - 454
-     - 152.6
+     - 696
+     - 144.1
      -
-     - 2.12
+     - 1.05
      -
    * - dom_or2_std
      - ss_3p00V_125C
-     - 674
-     - 124.9
+     - 1066
+     - 114.8
      -
-     - 261
+     - 121
      -
    * - dom_or2_std
      - ff_3p60V_125C
-     - 446
-     - 185.1
+     - 695
+     - 173.9
      -
-     - 3309
+     - 2002
      -
    * - dom_or2_hold1
      - tt_3p30V_25C
-     - 636
+     - 635
      - 96.4
      - **11.4**
      - 2.14
@@ -306,25 +307,25 @@ retention at 125 C. The worst value of each row is in bold where it misses.
      - 60.5, least of 20 samples 34.4
    * - dom_or2_hold2
      - tt_3p30V_25C
-     - 1020
-     - 125.5
-     - 6.6
+     - 715
+     - 134.9
+     - 8.0
      - 2.79
-     - 1000, held 0 863
+     - 1000, held 0 1000
    * - dom_or2_hold2
      - ss_3p00V_125C
-     - **1699**
-     - 101.5
-     - **15.1**
-     - 321
+     - 1196
+     - 108.2
+     - 6.5
+     - 331
      - 1000, held 0 1000
    * - dom_or2_hold2
      - ff_3p60V_125C
-     - 999
-     - 158.5
-     - 5.8
-     - 4890
-     - 1000, held 0 201
+     - 694
+     - 172.9
+     - 7.9
+     - 4800
+     - 1000, held 0 255
    * - hv_inv_x1
      - tt_3p30V_25C
      -
@@ -348,18 +349,24 @@ retention at 125 C. The worst value of each row is in bold where it misses.
      -
 
 glitch_pct, printed beside the rows and gating nothing, is 14.3, 13.0 and
-16.9% for hold1 and 7.5, 6.5 and 6.7% for hold2 at tt, ss and ff, from the
+16.9% for hold1 and 5.1, 5.5 and 4.7% for hold2 at tt, ss and ff, from the
 lanes with one hv_inv_x1 input.
 
-The worst delay of every domino cell is its CLK to Y fall. hold1 draws 0.63
-of std's power at tt (96.4 against 152.6 uW, budget 0.75), because its Y
-does not fall and rise again in every precharge. hold2 draws 0.82. The kit's
-thin-oxide sg13g2_or2_1 leaks 114.9 pW at typ_1p20V_25C and 522.7 pW at
-slow_1p08V_125C (cell_leakage_power, the mean over its states), against 2.1
-to 2.8 pW and 260 to 321 pW for the worst state of our domino cells at
-tt_3p30V_25C and ss_3p00V_125C. hold2's 4890 pW at ff_3p60V_125C is within
-2% of its 5000 pW ceiling, because its foot node sits at VDD in every idle
-state and the footer carries the full supply (change review C4).
+The worst delay of each held cell is its CLK to Y fall, and that of
+dom_or2_std its CLK to Y rise. hold1 draws 0.67 of std's power at tt (96.4
+against 144.1 uW, budget 0.75), because its Y does not fall and rise again
+in every precharge. hold2 draws 0.94. The kit's thin-oxide sg13g2_or2_1
+leaks 114.9 pW at typ_1p20V_25C and 522.7 pW at slow_1p08V_125C
+(cell_leakage_power, the mean over its states), against 1.0 to 2.8 pW and
+121 to 331 pW for the worst state of our domino cells at tt_3p30V_25C and
+ss_3p00V_125C. hold2's 4800 pW at ff_3p60V_125C is within 4% of its
+5000 pW ceiling, because its foot node sits at VDD in every idle state and
+the footer carries the full supply (change review C4).
+
+The figures before the loop (``signoff run`` at 3c619ad) differ for
+dom_or2_std (454, 674 and 446 ps, 152.6 to 185.1 uW, 2.12 to 3309 pW) and
+dom_or2_hold2 (1020, 1699 and 999 ps, 6.6 to 15.1% droop, 2.79 to
+4890 pW). doc/loop.rst gives both sets of sizes.
 
 Checks against a second calculation
 -----------------------------------

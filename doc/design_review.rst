@@ -43,8 +43,9 @@ that will carry it and stays open.
        fail, a value just past 10% push-out and 10% glitch, judged against a
        moving baseline); signoff's arcs check of hold_rising; tests/second.test
        for the setups and hold_falling that signoff does not simulate; the
-       loop's dip figure is not built
-     - constraints covered, dip open
+       loop's dip_pct in every Pareto table, checked against a second
+       simulation by bench-dip-CELL in tests/bench.test
+     - fixed
    * - R3
      - standby leakage from a transient window after the clock stops reads
        the recovery of the foot node, X and Y (112 to 268 pW at tt against
@@ -54,9 +55,11 @@ that will carry it and stays open.
        source's power counted, one shared solver options file
      - the standby benches (doc/benches.rst) in signoff's spec rows at every
        corner; bench-leak-inverter in tests/bench.test, each input state of
-       hv_inv_x1 within a factor of 1.5 of its off device alone; the 1% re-run
-       of chosen points is the loop's
-     - bench fixed, re-run open
+       hv_inv_x1 within a factor of 1.5 of its off device alone; the loop's
+       standby deck and the bench both include benches/options.inc, and
+       tests/signoff/rerun.test holds the committed row of each Pareto table
+       within 1% of signoff's figures at tt
+     - fixed
    * - R4
      - droop measured at 100 fF only misses a hold2 point that droops 52%
        with one hv_inv_x1 input as load
@@ -85,9 +88,12 @@ that will carry it and stays open.
      - high
      - every candidate runs at all three corners against every locked row
        of its cell before it can be chosen
-     - a loop test in which the best tt point fails at slow-hot, the spec
-       rows in signoff (loop issue)
-     - open
+     - loop-slow-hot-decides in tests/loop.test, where the best tt point
+       fails at slow-hot and is not chosen, with the ceiling and
+       corner-not-run cases beside it; the loop runs of doc/loop.rst, whose
+       Pareto tables give each front point's verdict at the three corners;
+       the spec rows in signoff on the chosen sizes
+     - fixed
    * - R7
      - the first paper bench gave a held cell no CLK-rise-to-Y-rise event
        and let dom_or2_std evaluate three times per data period
@@ -113,8 +119,11 @@ that will carry it and stays open.
        full sweep take 94 minutes on 8 cores
      - medium
      - DC leakage, at most 81 coarse and 27 refined points per cell
-     - run time per point and per cell in the loop's report (loop issue)
-     - open
+     - loop-grid-counts, loop-grid-too-many and loop-refine-count in
+       tests/loop.test hold the grids to 81 coarse and 27 refined points;
+       the loop prints the time per point and per cell, and doc/loop.rst
+       gives them for the three runs and for one point alone on one core
+     - fixed
    * - R10
      - the retention floor binds only at fast-hot, and slow-hot needs more
        than 1.6 ms of simulated time

@@ -130,18 +130,25 @@ Special cases
 - The retention bench drops every input at the characterised hold_falling
   time after CLK falls, taken at the slew point of the CLK limit, so that
   hold2 is judged in the state where only MFK holds the foot node.
-- With one hv_inv_x1 input as load, hold1's Y dips as CLK rises after a held
-  1, because M6 shares X with the dynamic node (finding R2). The dip starts
-  before CLK reaches its 50% point, so the paper bench counts it as droop,
-  11.4% at tt_3p30V_25C against the 10% row (``signoff run`` at 3c619ad). It
-  goes on into the evaluation, where the paper bench prints it as
-  glitch_pct, 14.3% at tt and 16.9% at ff (``signoff run`` at 3c619ad). No
-  row of the specification judges the glitch, so its project row gates
-  nothing. The sizes of M6 and M5 are the loop's.
-- hold2's CLK to Y fall at ss_3p00V_125C with 100 fF is 1.70 ns on the paper
-  bench (``signoff run`` at 3c619ad), so Y is still at 0.45 V when the next
-  precharge starts, which the paper bench counts as 15.1% droop of a held 0.
-  Both wait for the loop's sizes.
+- With one hv_inv_x1 input as load, hold1's held 1 rises above VDD in
+  precharge. As the dynamic node precharges, M4 turns off and its gate
+  lifts the floating Y by about 0.3 V, and the CLK rise lifts it further
+  before its 50% point. The paper bench counts the excursion as droop,
+  11.4% at tt_3p30V_25C against the 10% row (``signoff run`` at 3c619ad).
+  We found the direction in the waveforms of the loop's paper deck for the
+  present sizes (Y at 3.595 V through the precharge from 10 ns, 2026-12-20).
+  No point of the loop's grid brings it under 10% (doc/loop.rst).
+- As CLK rises after a held 1 with an input high, M6 joins X to the
+  dynamic node before it discharges (finding R2), so M5 pulls Y down until
+  it does. The paper bench prints this dip as glitch_pct, 14.3% at tt and
+  16.9% at ff (``signoff run`` at 3c619ad). No row of the specification judges the glitch, so its
+  project row gates nothing.
+- With its first sizes, hold2's CLK to Y fall at ss_3p00V_125C with 100 fF
+  was 1.70 ns on the paper bench (``signoff run`` at 3c619ad), so Y was
+  still at 0.45 V when the next precharge started, which the paper bench
+  counted as 15.1% droop of a held 0. The loop's sizes (wider M3, M5, M6
+  and foot inverter, doc/loop.rst) bring the fall to 1196 ps and the droop
+  to 6.5% at ss (``signoff run signoff/hvlib.toml``, 2026-12-20).
 
 Changes from the plan
 ---------------------
@@ -167,8 +174,9 @@ Bench figures
 
 doc/benches.rst gives every figure of the paper, standby and retention
 benches at the three corners. For the held outputs, ``signoff run
-signoff/hvlib.toml`` at 3c619ad (2026-12-20) gave these on the extracted
-cells.
+signoff/hvlib.toml`` on 2026-12-20 with the loop's sizes gave these on the
+extracted cells. hold1 keeps the sizes it had at 3c619ad, and its figures
+are the same.
 
 .. list-table::
    :header-rows: 1
@@ -192,11 +200,11 @@ cells.
    * - retention of a held 0 at 125 C, least corner (us)
      - dom_or2_hold2_retention
      -
-     - 201 at ff
+     - 255 at ff
    * - droop, worst corner (% of VDD)
      - CELL_paper
      - 11.4 at tt
-     - 15.1 at ss
+     - 8.0 at tt
 
 The earlier schematic probes of this note (held_probe and
 held_retention_probe) are no longer in the configuration. The benches

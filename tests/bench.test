@@ -276,3 +276,34 @@ test bench-hold-window {hold2 loses a held 1 when its inputs fall inside hold_fa
     set after [hold_window_run hold_window_after ""]
     list [expr {[figure $inside lane1_us] < 0.1}] [expr {round([figure $after retention_us])}]
 } -result {1 1000}
+
+# DIP OF THE DYNAMIC NODE AGAINST A SECOND SIMULATION
+# The loop's dip of the committed sizes against a deck of its own on the extracted cell
+source [file join $root loop rerun.tcl]
+
+proc second_dip {cell} {
+    global cases root scratch env
+    set text [string map [list {{MODELS}} [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib] \
+        {{OPTIONS}} [file join $root benches options.inc] {{NETLIST}} [file join $root build extracted $cell.spice] \
+        {{CELL}} $cell] [read_text [file join $cases second_dip.sp]]]
+    return [figure [spice_run [file join $scratch dip_$cell] $text] dip_pct]
+}
+
+foreach cell {dom_or2_hold1 dom_or2_hold2} {
+    test bench-dip-$cell "the loop's dip of $cell is within 10% of a second simulation" -body {
+        set loop [dict get [loop_chosen [file join $root doc loop ${cell}_pareto.csv]] dip_pct]
+        within_fraction "dip of $cell" $loop [second_dip $cell] 0.1
+        return ok
+    } -result ok
+}
+
+# dom_or2_std holds no 1 through precharge, and its dynamic node hardly moves
+test bench-dip-dom_or2_std "the loop's dip of dom_or2_std and a second simulation are both under 1%" -body {
+    set loop [dict get [loop_chosen [file join $root doc loop dom_or2_std_pareto.csv]] dip_pct]
+    list [expr {$loop < 1.0}] [expr {[second_dip dom_or2_std] < 1.0}]
+} -result {1 1}
+
+test bench-dip-sense "the dynamic node's level in place of its dip fails" -body {
+    set loop [dict get [loop_chosen [file join $root doc loop dom_or2_hold1_pareto.csv]] dip_pct]
+    within_fraction "dip of dom_or2_hold1" [expr {100.0 - $loop}] [second_dip dom_or2_hold1] 0.1
+} -returnCodes error -match glob -result {*more than 10%*}

@@ -1,9 +1,9 @@
 .SUBCKT dom_or2_std A B CLK Y VDD VSS
 M1 dyn CLK VDD VDD sg13_hv_pmos W=1.00u L=0.40u
-MK dyn Y VDD VDD sg13_hv_pmos W=0.40u L=0.40u
+MK dyn Y VDD VDD sg13_hv_pmos W=0.30u L=0.40u
 MA dyn A foot VSS sg13_hv_nmos W=1.00u L=0.45u
 MB dyn B foot VSS sg13_hv_nmos W=1.00u L=0.45u
-M3 foot CLK VSS VSS sg13_hv_nmos W=1.20u L=0.45u
-M4 Y dyn VDD VDD sg13_hv_pmos W=4.00u L=0.40u
-M5 Y dyn VSS VSS sg13_hv_nmos W=1.20u L=0.45u
+M3 foot CLK VSS VSS sg13_hv_nmos W=0.40u L=0.45u
+M4 Y dyn VDD VDD sg13_hv_pmos W=1.60u L=0.40u
+M5 Y dyn VSS VSS sg13_hv_nmos W=0.60u L=0.45u
 .ENDS

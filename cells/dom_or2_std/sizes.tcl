@@ -1,7 +1,7 @@
 set width(M1) 1.00
-set width(MK) 0.40
+set width(MK) 0.30
 set width(MA) 1.00
 set width(MB) 1.00
-set width(M3) 1.20
-set width(M4) 4.00
-set width(M5) 1.20
+set width(M3) 0.40
+set width(M4) 1.60
+set width(M5) 0.60

@@ -1,0 +1,226 @@
+# THE LOOP'S DECKS
+# Written here from the paper's sequence and the standby states, apart from the decks of
+# benches/, which signoff runs on the committed cells to check the loop's figures.
+
+set paper(period) 5e-9
+set paper(edge) 10e-12
+set paper(tstop) 28e-9
+set paper(step) 5e-12
+set paper(load) 100e-15
+
+proc deck_header {title corner netlists} {
+    global root
+    set lines [list $title]
+    lappend lines ".lib [model_library] mos_[dict get $corner process]"
+    foreach netlist $netlists {
+        lappend lines ".include $netlist"
+    }
+    lappend lines ".include [file join $root benches options.inc]"
+    lappend lines ".temp [dict get $corner temp]"
+    return $lines
+}
+
+# Straight ramps between {time level} points, levels in units of VDD
+proc ramp_source {name node points vdd} {
+    set words {}
+    foreach point $points {
+        lassign $point time level
+        lappend words [format %.6e $time] [format %.4g [expr {$level * $vdd}]]
+    }
+    return "$name $node 0 PWL([join $words])"
+}
+
+# CLK over the bench: rises centred on 2.5 ns and every period, falls centred half a
+# period later with a fall time of its own
+proc clock_points {fall} {
+    global paper
+    set half [expr {$paper(edge) / 2.0}]
+    set points {{0 0}}
+    for {set rise 2.5e-9} {$rise < $paper(tstop)} {set rise [expr {$rise + $paper(period)}]} {
+        set down [expr {$rise + $paper(period) / 2.0}]
+        lappend points [list [expr {$rise - $half}] 0] [list [expr {$rise + $half}] 1]
+        lappend points [list [expr {$down - $fall / 2.0}] 1] [list [expr {$down + $fall / 2.0}] 0]
+    }
+    return $points
+}
+
+# A level that changes at the given times, each change a fast edge centred on it
+proc step_points {times} {
+    global paper
+    set half [expr {$paper(edge) / 2.0}]
+    set points {{0 0}}
+    set level 0
+    foreach time $times {
+        lappend points [list [expr {$time - $half}] $level]
+        set level [expr {1 - $level}]
+        lappend points [list [expr {$time + $half}] $level]
+    }
+    return $points
+}
+
+# PAPER DECK
+# Lane 1 runs the stated sequence at 100 fF on a supply of its own, for power. Lane 2
+# raises A 200 ps after CLK rises. Held cells add the sequence with the cell's slowest
+# CLK fall at 100 fF and at one hv_inv_x1 input, and with fast edges at one input.
+proc paper_deck {cell style corner netlist slow} {
+    global paper root
+    set vdd [dict get $corner vdd]
+    set inverter [file join $root build extracted hv_inv_x1.spice]
+    set lines [deck_header "$cell loop paper deck at [dict get $corner name]" $corner [list $netlist $inverter]]
+
+    # SOURCES
+    lappend lines "* SOURCES"
+    lappend lines [ramp_source vclk_fast clk_fast [clock_points $paper(edge)] $vdd]
+    lappend lines [ramp_source vclk_power clk_power [clock_points $paper(edge)] $vdd]
+    lappend lines [ramp_source va_power a_power [step_points {6.25e-9 16.25e-9 26.25e-9}] $vdd]
+    lappend lines [ramp_source va_sequence a_sequence [step_points {6.25e-9 16.25e-9 26.25e-9}] $vdd]
+    lappend lines [ramp_source va_late a_late [step_points {7.7e-9 11.25e-9}] $vdd]
+    lappend lines "vdd_power vdd_power 0 $vdd" "vdd vdd 0 $vdd"
+
+    # LANES
+    lappend lines "* LANES"
+    lappend lines "x1 a_power 0 clk_power y1 vdd_power 0 $cell" "c1 y1 0 $paper(load)"
+    lappend lines "x2 a_late 0 clk_fast y2 vdd 0 $cell" "c2 y2 0 $paper(load)"
+    set droop_lanes {1}
+    if {$style ne "std"} {
+        lappend lines [ramp_source vclk_slow clk_slow [clock_points $slow] $vdd]
+        lappend lines "x3 a_sequence 0 clk_slow y3 vdd 0 $cell" "c3 y3 0 $paper(load)"
+        lappend lines "x4 a_sequence 0 clk_slow y4 vdd 0 $cell" "xload4 y4 load4 vdd 0 hv_inv_x1"
+        lappend lines "x5 a_sequence 0 clk_fast y5 vdd 0 $cell" "xload5 y5 load5 vdd 0 hv_inv_x1"
+        lappend droop_lanes 3 4 5
+    }
+
+    # ARC WINDOWS
+    # Each event net crosses half VDD only if Y does inside the arc's window, or else at the
+    # end of the run, which the reader takes as no event.
+    set end [format %.6e [expr {$paper(tstop) - 10e-12}]]
+    if {$style eq "std"} {
+        set fall_window {10e-9 12.5e-9 2}
+        set fall_trigger "FALL=2"
+    } else {
+        set fall_window {17.5e-9 20e-9 4}
+        set fall_trigger "RISE=4"
+    }
+    lassign $fall_window fall_from fall_to
+    lappend lines "* ARC WINDOWS"
+    lappend lines "b_rise event_rise 0 V = time < 7.5e-9 ? 0 : (time < 10e-9 ? v(y1) : (time < $end ? 0 : $vdd))"
+    lappend lines "b_fall event_fall 0 V = time < $fall_from ? $vdd : (time < $fall_to ? v(y1) : (time < $end ? $vdd : 0))"
+    lappend lines "b_late event_late 0 V = time < 7.7e-9 ? 0 : (time < 10e-9 ? v(y2) : (time < $end ? 0 : $vdd))"
+
+    lappend lines ".tran [format %.3e $paper(step)] [format %.3e $paper(tstop)]"
+    set half [expr {$vdd / 2.0}]
+    lappend lines "* DELAYS"
+    lappend lines ".meas tran clk_rise_s TRIG v(clk_power) VAL=$half RISE=2 TARG v(event_rise) VAL=$half RISE=1"
+    lappend lines ".meas tran clk_fall_s TRIG v(clk_power) VAL=$half $fall_trigger TARG v(event_fall) VAL=$half FALL=1"
+    lappend lines ".meas tran a_rise_s TRIG v(a_late) VAL=$half RISE=1 TARG v(event_late) VAL=$half RISE=1"
+
+    # POWER
+    # Supply mean over four periods from 6 ns, and the charge of each rising pin edge up to
+    # the next fall
+    lappend lines "* POWER"
+    lappend lines ".meas tran supply_a AVG i(vdd_power) FROM=6e-9 TO=26e-9"
+    set clock {}
+    foreach rise {7.495e-9 12.495e-9 17.495e-9 22.495e-9} {
+        set name "clk_q[expr {[llength $clock] + 1}]"
+        lappend lines ".meas tran $name INTEG i(vclk_power) FROM=$rise TO=[format %.6e [expr {$rise + 2.5e-9}]]"
+        lappend clock $name
+    }
+    lappend lines ".meas tran a_q INTEG i(va_power) FROM=6.245e-9 TO=16.245e-9"
+
+    # HELD OUTPUT
+    # Precharge phases with Y held high from 10 and 15 ns, held low from 5, 20 and 25 ns,
+    # each to the 50% point of the next CLK rise
+    if {$style ne "std"} {
+        lappend lines "* HELD OUTPUT"
+        lappend lines "b_high held_high 0 V = (time > 10e-9 && time < 12.5e-9) || (time > 15e-9 && time < 17.5e-9) ? 1 : 0"
+        lappend lines "b_low held_low 0 V = (time > 5e-9 && time < 7.5e-9) || (time > 20e-9 && time < 22.5e-9) || (time > 25e-9 && time < 27.5e-9) ? 1 : 0"
+        foreach lane $droop_lanes {
+            lappend lines "b_droop$lane droop$lane 0 V = v(held_high)*abs($vdd - v(y$lane)) + v(held_low)*abs(v(y$lane))"
+            lappend lines ".meas tran droop${lane}_v MAX v(droop$lane) FROM=5e-9 TO=27.5e-9"
+        }
+    }
+
+    # DYNAMIC NODE
+    # Lowest point after CLK rises at 17.5 ns with the inputs low, after a held 1 in the
+    # held cells. The window ends before CLK falls at 20 ns, which pulls the dynamic node
+    # down through M1.
+    lappend lines ".meas tran dyn_low MIN v(x1.dyn) FROM=17.5e-9 TO=19.5e-9"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# STANDBY DECK
+# One operating point with CLK low for every input state and held value, each lane on a
+# supply of its own. Pins hold the inner nets that float at DC, and the power of every
+# source counts.
+proc standby_groups {style} {
+    switch -- $style {
+        std {
+            return {{held0 {} {}}}
+        }
+        hold1 {
+            return {{held0 {x 1} {}} {held1 {} {x 0 Y 1}}}
+        }
+        hold2 {
+            return {{held0 {foot 0} {x 1 Y 0}} {held0 {foot 1} {x 1 Y 0}} {held1 {foot 1 x 0} {Y 1}}}
+        }
+    }
+    error "no standby states for style $style"
+}
+
+proc standby_deck {cell style corner netlist} {
+    set vdd [dict get $corner vdd]
+    set lines [deck_header "$cell loop standby deck at [dict get $corner name]" $corner [list $netlist]]
+    set lane 0
+    set lanes {}
+    foreach group [standby_groups $style] {
+        lassign $group held nodesets pins
+        foreach inputs {{0 0} {0 1} {1 0} {1 1}} {
+            incr lane
+            set sources [list "vs$lane"]
+            lappend lines "vs$lane s$lane 0 $vdd"
+            set nodes {}
+            foreach pin {A B} level $inputs {
+                if {$level} {
+                    lappend lines "v[string tolower $pin]$lane [string tolower $pin]$lane 0 $vdd"
+                    lappend sources "v[string tolower $pin]$lane"
+                    lappend nodes [string tolower $pin]$lane
+                } else {
+                    lappend nodes 0
+                }
+            }
+            lappend lines "x$lane $nodes 0 y$lane s$lane 0 $cell"
+            foreach {node level} $nodesets {
+                lappend lines ".nodeset v(x$lane.$node)=[expr {$level * $vdd}]"
+            }
+            foreach {node level} $pins {
+                set net [expr {$node eq "Y" ? "y$lane" : "x$lane.$node"}]
+                lappend lines "vpin${node}$lane $net 0 [expr {$level * $vdd}]"
+                lappend sources "vpin${node}$lane"
+            }
+            lappend lanes [list $lane $held $sources]
+        }
+    }
+
+    lappend lines ".control" "op"
+    foreach entry $lanes {
+        lassign $entry lane held sources
+        set terms {}
+        foreach source $sources {
+            lappend terms "v([lindex [source_nodes $lines $source] 0])*i($source)"
+        }
+        lappend lines "let state${lane}_pw = -([join $terms { + }])*1e12"
+        lappend lines "print state${lane}_pw"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [list "[join $lines \n]\n" $lanes]
+}
+
+proc source_nodes {lines name} {
+    foreach line $lines {
+        if {[lindex $line 0] eq $name} {
+            return [lrange $line 1 2]
+        }
+    }
+    error "no source $name"
+}

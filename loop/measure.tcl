@@ -1,0 +1,99 @@
+# MEASUREMENTS OF A POINT
+# The loop reads the figures that ngspice prints as 'name = number' into its log.
+
+proc log_values {path names} {
+    if {![file readable $path]} {
+        error "$path: measurement file missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)} $line -> name value] && $name in $names} {
+            if {![string is double -strict $value]} {
+                error "$path: $name reads '$value', not a number"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$path: no figure $name"
+        }
+    }
+    return $values
+}
+
+set arc_windows {clk_rise_s 2.5e-9 clk_fall_s 2.5e-9 a_rise_s 2.3e-9}
+
+proc paper_names {style} {
+    set names {clk_rise_s clk_fall_s a_rise_s supply_a clk_q1 clk_q2 clk_q3 clk_q4 a_q dyn_low}
+    if {$style ne "std"} {
+        lappend names droop1_v droop3_v droop4_v droop5_v
+    }
+    return $names
+}
+
+# An arc's delay in ps, or an empty string where Y did not cross inside its window
+proc arc_ps {values name} {
+    global arc_windows
+    set delay [dict get $values $name]
+    if {$delay <= 0 || $delay >= [dict get $arc_windows $name]} {
+        return ""
+    }
+    return [expr {$delay * 1e12}]
+}
+
+# Figures of the paper deck: the worst of the three arcs, the power with the pins' charge
+# of rising edges, the droop of a held Y and the dip of the dynamic node. An arc with no
+# event reads the run's length, and the point's missing list names it.
+proc paper_scores {path style vdd tstop} {
+    set values [log_values $path [paper_names $style]]
+    set rise [arc_ps $values clk_rise_s]
+    set fall [arc_ps $values clk_fall_s]
+    set late [arc_ps $values a_rise_s]
+    set missing {}
+    set delays {}
+    foreach name {clk_rise clk_fall a_rise} delay [list $rise $fall $late] {
+        if {$delay eq ""} {
+            lappend missing $name
+            set delay [expr {$tstop * 1e12}]
+        }
+        lappend delays $delay
+    }
+    lassign $delays rise fall late
+
+    set cycle 20e-9
+    set clock [expr {[dict get $values clk_q1] + [dict get $values clk_q2] + [dict get $values clk_q3] + [dict get $values clk_q4]}]
+    set power [expr {-$vdd * ([dict get $values supply_a] + ($clock + [dict get $values a_q]) / $cycle) * 1e6}]
+
+    set scores [dict create rise_ps $rise fall_ps $fall a_rise_ps $late \
+        delay_ps [expr {max($rise, $fall, $late)}] power_uw $power \
+        dip_pct [expr {($vdd - [dict get $values dyn_low]) / $vdd * 100.0}] missing $missing]
+    if {$style ne "std"} {
+        set droop 0.0
+        foreach lane {1 3 4 5} {
+            set droop [expr {max($droop, [dict get $values droop${lane}_v])}]
+        }
+        dict set scores droop_pct [expr {$droop / $vdd * 100.0}]
+    }
+    return $scores
+}
+
+# Worst state of the standby deck, in pW
+proc standby_scores {path count} {
+    set names {}
+    for {set lane 1} {$lane <= $count} {incr lane} {
+        lappend names state${lane}_pw
+    }
+    set values [log_values $path $names]
+    set worst ""
+    foreach name $names {
+        set value [dict get $values $name]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    return [dict create leak_pw $worst]
+}

@@ -1,0 +1,124 @@
+# Usage: tclsh loop/point.tcl CELL STYLE FOLDER CORNER ...
+# The folder holds the point's sizes.tcl and CDL. One RESULT line is printed for each corner.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root char tables.tcl]
+source [file join $root char cells.tcl]
+source [file join $root char corners.tcl]
+source [file join $root char spice.tcl]
+source [file join $root char liberty.tcl]
+source [file join $root loop decks.tcl]
+source [file join $root loop measure.tcl]
+
+proc run_logged {log args} {
+    global root
+    set here [pwd]
+    cd $root
+    set status [catch {exec {*}$args > $log 2>@1}]
+    cd $here
+    return $status
+}
+
+proc last_lines {path count} {
+    if {![file readable $path]} {
+        return "no log"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    return [join [lrange $lines end-[expr {$count - 1}] end] " | "]
+}
+
+# Cell outline from the abstract that Magic wrote, in um2
+proc outline_area {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
+        error "$path: no SIZE line"
+    }
+    return [expr {$width * $height}]
+}
+
+# LAYOUT AND EXTRACTION
+proc point_build {cell folder} {
+    global root env
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    set raw [file join $folder raw]
+    if {[run_logged [file join $folder build.log] sh magic/build.sh $cell $raw [file join $folder sizes.tcl]]} {
+        return [list failed "layout: [last_lines [file join $folder build.log] 2]"]
+    }
+    if {[run_logged [file join $folder finish.log] $python finish/finish.py template/row.tcl \
+            [file join $raw $cell.gds] [file join $raw $cell.lef] [file join $folder $cell.gds]]} {
+        return [list failed "finishing: [last_lines [file join $folder finish.log] 1]"]
+    }
+    set relative [string range $folder [expr {[string length $root] + 1}] end]
+    if {[run_logged [file join $folder extract.log] signoff extract loop/point.toml -D folder=$relative -j 1 \
+            --out [file join $folder extract] --to $folder $cell]} {
+        return [list failed "match: [last_lines [file join $folder extract.log] 1]"]
+    }
+    return [list area_um2 [outline_area [file join $raw $cell.lef]]]
+}
+
+# DECKS AT ONE CORNER
+proc point_corner {cell style folder corner} {
+    global paper
+    set here [file join $folder [dict get $corner name]]
+    file mkdir $here
+    set netlist [file join $folder $cell.spice]
+    set slow [ramp_length [expr {[input_limit $cell CLK] * 1e-9}]]
+    set channel [open [file join $here paper.sp] w]
+    puts -nonewline $channel [paper_deck $cell $style $corner $netlist $slow]
+    close $channel
+    lassign [standby_deck $cell $style $corner $netlist] text lanes
+    set channel [open [file join $here standby.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set channel [open [file join $here .spiceinit] w]
+    puts -nonewline $channel [spice_init]
+    close $channel
+
+    set figures [dict create]
+    foreach deck {paper standby} {
+        set start [pwd]
+        cd $here
+        set status [catch {exec ngspice -b $deck.sp > $deck.log 2>@1}]
+        cd $start
+        if {$status} {
+            return [list failed "ngspice failed on the $deck deck at [dict get $corner name]: [last_lines [file join $here $deck.log] 1]"]
+        }
+    }
+    if {[catch {
+        set figures [paper_scores [file join $here paper.log] $style [dict get $corner vdd] $paper(tstop)]
+        set figures [dict merge $figures [standby_scores [file join $here standby.log] [llength $lanes]]]
+    } message]} {
+        return [list failed $message]
+    }
+    return $figures
+}
+
+# MAIN
+lassign $argv cell style folder
+set folder [file normalize $folder]
+set corners [corners_read [file join $root signoff hvlib.limits.toml]]
+set built {}
+if {![file exists [file join $folder $cell.spice]] || ![file exists [file join $folder area.txt]]} {
+    set built [point_build $cell $folder]
+    if {![dict exists $built failed]} {
+        set channel [open [file join $folder area.txt] w]
+        puts $channel [dict get $built area_um2]
+        close $channel
+    }
+} else {
+    set channel [open [file join $folder area.txt]]
+    set built [list area_um2 [string trim [read $channel]]]
+    close $channel
+}
+foreach name [lrange $argv 3 end] {
+    if {[dict exists $built failed]} {
+        puts "RESULT $name [list $built]"
+        continue
+    }
+    set figures [point_corner $cell $style $folder [corner_find $corners $name]]
+    puts "RESULT $name [list [dict merge $built $figures]]"
+}

@@ -1,0 +1,2 @@
+set width(M1) 1.00
+set width(MK) one

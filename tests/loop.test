@@ -1,0 +1,303 @@
+source [file join $root template numbers.tcl]
+source [file join $root loop sweep.tcl]
+source [file join $root loop measure.tcl]
+source [file join $root loop choose.tcl]
+source [file join $root loop rerun.tcl]
+set cases [file join $root tests cases]
+set limits [file join $root signoff hvlib.limits.toml]
+set typical tt_3p30V_25C
+set corners {tt_3p30V_25C ss_3p00V_125C ff_3p60V_125C}
+
+# A judged point with the figures that the choice reads
+proc judged {name leak power area {reasons {}} {verdicts {pass pass pass}}} {
+    global corners
+    set point [dict create name $name leak_pw $leak power_uw $power area_um2 $area delay_ps 500 \
+        reasons $reasons pareto [expr {[llength $reasons] == 0}]]
+    foreach corner $corners verdict $verdicts {
+        dict set point verdict $corner $verdict
+    }
+    return $point
+}
+
+proc chosen_name {points} {
+    global corners
+    set point [choose_point [choosable $points $corners]]
+    return [expr {$point eq "" ? "none" : [dict get $point name]}]
+}
+
+# WORST DELAY
+test loop-worst-rise "the worst delay is the rise where the rise is larger" -body {
+    set scores [paper_scores [file join $cases loop_paper_rise_larger.log] std 3.3 28e-9]
+    list [format %.0f [dict get $scores delay_ps]] [dict get $scores missing]
+} -result {700 {}}
+
+test loop-worst-fall "the worst delay is the fall where the fall is larger" -body {
+    set scores [paper_scores [file join $cases loop_paper_fall_larger.log] std 3.3 28e-9]
+    list [format %.0f [dict get $scores delay_ps]] [dict get $scores missing]
+} -result {700 {}}
+
+test loop-arcs-apart "rise and fall are read from their own arcs" -body {
+    set scores [paper_scores [file join $cases loop_paper_fall_larger.log] std 3.3 28e-9]
+    list [format %.0f [dict get $scores rise_ps]] [format %.0f [dict get $scores fall_ps]]
+} -result {500 700}
+
+# Supply 3.3 V x 40 uA, four CLK edges of 10 fC and one A edge of 2 fC in 20 ns
+test loop-power-hand "power is the supply mean plus the rising pins' charge" -body {
+    set scores [paper_scores [file join $cases loop_paper_rise_larger.log] std 3.3 28e-9]
+    format %.3f [dict get $scores power_uw]
+} -result [format %.3f [expr {3.3 * (40e-6 + (4 * 10e-15 + 2e-15) / 20e-9) * 1e6}]]
+
+test loop-dip-hand "the dip is the dynamic node's fall below VDD" -body {
+    set scores [paper_scores [file join $cases loop_paper_rise_larger.log] std 3.3 28e-9]
+    format %.1f [dict get $scores dip_pct]
+} -result 5.0
+
+test loop-standby-worst "the standby figure is the worst state, wherever it stands" -body {
+    dict get [standby_scores [file join $cases loop_standby_unequal.log] 4] leak_pw
+} -result 1.500000e+00
+
+# MISSING EVENT
+test loop-no-event-read "an arc with no event reads the run's length and is named" -body {
+    set scores [paper_scores [file join $cases loop_paper_no_fall.log] std 3.3 28e-9]
+    list [format %.0f [dict get $scores delay_ps]] [dict get $scores missing]
+} -result {28000 clk_fall}
+
+test loop-no-event-never-best "a point with no output event is infeasible and never chosen" -body {
+    lassign [cell_rows [file join $cases loop_limits_leak_above.toml] dom_or2_std] rows
+    set figures [paper_scores [file join $cases loop_paper_no_fall.log] std 3.3 28e-9]
+    set reasons [typical_reasons $figures $rows $typical]
+    set points [list [judged p000 1.0 100 36 $reasons] [judged p001 1.5 110 36]]
+    set flags [pareto_flags $points]
+    list $reasons $flags [chosen_name $points]
+} -result {{{no output event on clk_fall}} {0 1} p001}
+
+test loop-match-fails "a point whose layout does not match its schematic is infeasible" -body {
+    lassign [cell_rows [file join $cases loop_limits_leak_above.toml] dom_or2_std] rows
+    typical_reasons {failed {match: the layout does not match the schematic}} $rows $typical
+} -result {{match: the layout does not match the schematic}}
+
+# CEILINGS
+test loop-ceiling-above "a leakage ceiling just above the point's value passes it" -body {
+    lassign [cell_rows [file join $cases loop_limits_leak_above.toml] dom_or2_std] rows
+    corner_failures $rows ff_3p60V_125C {delay_ps 900 leak_pw 4890}
+} -result {}
+
+test loop-ceiling-below "a leakage ceiling just below the point's value fails it" -body {
+    lassign [cell_rows [file join $cases loop_limits_leak_below.toml] dom_or2_std] rows
+    corner_failures $rows ff_3p60V_125C {delay_ps 900 leak_pw 4890}
+} -result {{dom_or2_std_standby 4890 > 4880}}
+
+test loop-ceiling-at "a point exactly at the ceiling passes" -body {
+    lassign [cell_rows [file join $cases loop_limits_leak_at.toml] dom_or2_std] rows
+    corner_failures $rows ff_3p60V_125C {delay_ps 900 leak_pw 4890}
+} -result {}
+
+test loop-ceiling-flips-choice "the ceiling on either side of the chosen point's leakage flips the choice" -body {
+    set choices {}
+    foreach case {above below} {
+        lassign [cell_rows [file join $cases loop_limits_leak_$case.toml] dom_or2_std] rows
+        set points {}
+        foreach {name tt ff} {p000 2.0 4890 p001 2.5 4000} {
+            set point [judged $name $tt 100 36]
+            foreach corner $corners leak [list $tt 200 $ff] {
+                set failures [corner_failures $rows $corner [list delay_ps 900 leak_pw $leak]]
+                dict set point verdict $corner [expr {[llength $failures] ? "fail" : "pass"}]
+            }
+            lappend points $point
+        }
+        lappend choices [chosen_name $points]
+    }
+    set choices
+} -result {p000 p001}
+
+test loop-ceiling-typical-only "the typical ceiling applies at the typical corner only" -body {
+    lassign [cell_rows [file join $cases loop_limits_leak_above.toml] dom_or2_std] rows
+    list [corner_failures $rows $typical {delay_ps 900 leak_pw 11}] [corner_failures $rows ss_3p00V_125C {delay_ps 900 leak_pw 11}]
+} -result {{{dom_or2_std_standby_typical 11 > 10}} {}}
+
+test loop-ceilings-locked "the loop reads every paper and standby row of a cell from the locked limits" -body {
+    lassign [cell_rows $limits dom_or2_hold1] rows others
+    list [lmap row $rows {lindex $row 0}] $others
+} -result {{dom_or2_hold1_delay dom_or2_hold1_power dom_or2_hold1_droop dom_or2_hold1_standby dom_or2_hold1_standby_typical} {dom_or2_hold1_retention dom_or2_hold1_retention_typical dom_or2_hold1_retention_mismatch}}
+
+test loop-droop-limit "a droop over the row's limit makes a point infeasible" -body {
+    lassign [cell_rows $limits dom_or2_hold1] rows
+    list [typical_reasons {missing {} droop_pct 10.0} $rows $typical] [typical_reasons {missing {} droop_pct 10.01} $rows $typical]
+} -result {{} {{droop 10% over 10%}}}
+
+# CORNERS
+test loop-slow-hot-decides "the best typical point fails at slow-hot and is not chosen" -body {
+    set points [list [judged p000 1.0 100 36 {} {pass {fail: dom_or2_std_delay 1250 > 1200} pass}] [judged p001 1.5 110 36]]
+    chosen_name $points
+} -result p001
+
+test loop-corner-not-run "a point not run at every corner is not chosen" -body {
+    set points [list [judged p000 1.0 100 36 {} {pass {not run} {not run}}] [judged p001 1.5 110 36]]
+    chosen_name $points
+} -result p001
+
+test loop-none-passes "where no point passes every corner, nothing is chosen" -body {
+    chosen_name [list [judged p000 1.0 100 36 {} {pass fail pass}]]
+} -result none
+
+# TIE RULE
+test loop-tie-power-first "leakage within 2% goes to the lower power, lower power first" -body {
+    chosen_name [list [judged p000 1.00 90 36] [judged p001 1.01 100 36]]
+} -result p000
+
+test loop-tie-power-second "leakage within 2% goes to the lower power, lower power second" -body {
+    chosen_name [list [judged p000 1.00 100 36] [judged p001 1.01 90 36]]
+} -result p001
+
+test loop-tie-area-first "leakage and power within 2% go to the smaller area, smaller first" -body {
+    chosen_name [list [judged p000 1.01 100 30] [judged p001 1.00 101 36]]
+} -result p000
+
+test loop-tie-area-second "leakage and power within 2% go to the smaller area, smaller second" -body {
+    chosen_name [list [judged p000 1.00 101 36] [judged p001 1.01 100 30]]
+} -result p001
+
+test loop-tie-order "a full tie goes to the earlier point" -body {
+    chosen_name [list [judged p000 1.01 100 36] [judged p001 1.00 100 36]]
+} -result p000
+
+test loop-no-tie "leakage 3% apart goes to the lower leakage at any power" -body {
+    list [chosen_name [list [judged p000 1.03 90 36] [judged p001 1.00 100 36]]] \
+        [chosen_name [list [judged p000 1.00 100 36] [judged p001 1.03 90 36]]]
+} -result {p001 p000}
+
+# PARETO FRONT
+test loop-pareto "a point worse in every figure is off the front, one better in one is on it" -body {
+    pareto_flags [list [judged p000 1.0 100 36] [judged p001 1.1 110 36] [judged p002 1.2 90 36]]
+} -result {1 0 1}
+
+# GRID
+test loop-grid-counts "every domino cell has at most 81 coarse points" -body {
+    lmap cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {llength [sweep_coarse [sweep_read [file join $root cells $cell sweep.tcl]]]}
+} -result {81 81 81}
+
+test loop-grid-too-many "a grid of more than 81 points fails" -body {
+    sweep_read [file join $cases loop_sweep_too_many.tcl]
+} -returnCodes error -match glob -result "*243 coarse points, more than 81"
+
+test loop-grid-fraction "the one-third fraction keeps index sums that are multiples of 3" -body {
+    set sums {}
+    foreach point [sweep_coarse [sweep_read [file join $root cells dom_or2_hold1 sweep.tcl]]] {
+        lappend sums [expr {[tcl::mathop::+ {*}$point] % 3}]
+    }
+    lsort -unique $sums
+} -result 0
+
+test loop-refine-count "refinement adds at most 27 new points at half steps" -body {
+    set sweep [sweep_read [file join $root cells dom_or2_hold1 sweep.tcl]]
+    set coarse [sweep_coarse $sweep]
+    set added [sweep_refine $sweep {{1 1 1 1 2} {1 1 1 2 1} {1 1 2 1 1}} $coarse]
+    list [llength $added] [lindex $added 0] [lindex $added end]
+} -result {27 {0.5 1 1 1 2} {1 1 2 1 1.5}}
+
+test loop-refine-pair "a half step moves both devices of a pair midway" -body {
+    set sweep [sweep_read [file join $cases loop_sweep_pair.tcl]]
+    sweep_widths $sweep {MK 0.40 M4 4.00 M5 1.20 M6 0.40} {0.5 1.5}
+} -result {MK 0.35 M4 3.60 M5 1.50 M6 0.40}
+
+test loop-refine-edge "no refined point leaves the grid" -body {
+    set sweep [sweep_read [file join $cases loop_sweep_pair.tcl]]
+    sweep_refine $sweep {{0 2}} {{0 2}}
+} -result {{0.5 2} {0 1.5}}
+
+test loop-cdl-widths "the point's CDL takes the point's widths" -body {
+    set widths [sizes_load [file join $root cells dom_or2_std sizes.tcl]]
+    dict set widths M4 2.80
+    set text [cdl_text [file join $root cells dom_or2_std dom_or2_std.cdl] $widths]
+    regexp -inline -line {^M4 .*$} $text
+} -result {{M4 Y dyn VDD VDD sg13_hv_pmos W=2.80u L=0.40u}}
+
+# MISSING AND GARBLED INPUTS
+test loop-sizes-missing "a missing sizes file fails" -body {
+    sizes_load [file join $cases no_such_sizes.tcl]
+} -returnCodes error -match glob -result "*no_such_sizes.tcl: sizes file missing or unreadable"
+
+test loop-sizes-garbled "a garbled sizes file fails" -body {
+    sizes_load [file join $cases loop_sizes_garbled.tcl]
+} -returnCodes error -match glob -result "*loop_sizes_garbled.tcl:2: expected 'set width(NAME) NUMBER', got 'set width(MK) one'"
+
+test loop-sweep-missing "a missing sweep file fails" -body {
+    sweep_read [file join $cases no_such_sweep.tcl]
+} -returnCodes error -match glob -result "*no_such_sweep.tcl: sweep file missing or unreadable"
+
+test loop-sweep-garbled "a garbled sweep file fails" -body {
+    sweep_read [file join $cases loop_sweep_garbled.tcl]
+} -returnCodes error -match glob -result "*loop_sweep_garbled.tcl:3: expected * got 'axis keeper MK 0.30 0.40 0.60'"
+
+test loop-measure-missing "a missing measurement file fails" -body {
+    paper_scores [file join $cases no_such_paper.log] std 3.3 28e-9
+} -returnCodes error -match glob -result "*no_such_paper.log: measurement file missing or unreadable"
+
+test loop-measure-garbled "a garbled measurement fails" -body {
+    paper_scores [file join $cases loop_paper_garbled.log] std 3.3 28e-9
+} -returnCodes error -match glob -result "*loop_paper_garbled.log: clk_fall_s reads '7.0e-10x', not a number"
+
+test loop-measure-short "a measurement file without a state fails" -body {
+    standby_scores [file join $cases loop_standby_short.log] 4
+} -returnCodes error -match glob -result "*loop_standby_short.log: no figure state4_pw"
+
+test loop-limits-garbled "a garbled limits file fails" -body {
+    cell_rows [file join $cases loop_limits_garbled.toml] dom_or2_std
+} -returnCodes error -match glob -result "*loop_limits_garbled.toml:6: unreadable line in a spec row, 'max = twelve hundred'"
+
+test loop-limits-no-rows "a limits file without the cell's rows fails" -body {
+    cell_rows [file join $cases loop_limits_leak_above.toml] dom_or2_hold1
+} -returnCodes error -match glob -result "*no paper or standby row of dom_or2_hold1"
+
+# INDEPENDENT RE-RUN
+test rerun-signoff-typical "signoff's typical figures come from its report and values" -body {
+    signoff_typical [file join $cases rerun] dom_or2_std $typical
+} -result {area_um2 36.288 leak_pw 2.12329 delay_ps 453.627 power_uw 152.569}
+
+test rerun-chosen "the chosen row of a Pareto table, with quoted fields" -body {
+    loop_chosen [file join $cases rerun_pareto.csv]
+} -result {point p001 area_um2 36.288 delay_ps 453.6 power_uw 152.57 leak_pw 2.123 dip_pct 3.37}
+
+test rerun-within "figures within 1% of signoff's agree" -body {
+    rerun_differences {area_um2 36.3 delay_ps 504.9 power_uw 99.1 leak_pw 2.019} {area_um2 36.288 delay_ps 500 power_uw 100 leak_pw 2.0}
+} -result {}
+
+test rerun-past-loop-larger "figures just past 1% over signoff's differ" -body {
+    rerun_differences {area_um2 36.7 delay_ps 505.1 power_uw 101.01 leak_pw 2.021} {area_um2 36.288 delay_ps 500 power_uw 100 leak_pw 2.0}
+} -result {{area_um2 loop 36.7 signoff 36.29} {delay_ps loop 505.1 signoff 500} {power_uw loop 101 signoff 100} {leak_pw loop 2.021 signoff 2}}
+
+test rerun-past-signoff-larger "figures just past 1% under signoff's differ" -body {
+    rerun_differences {area_um2 35.9 delay_ps 494.9 power_uw 98.99 leak_pw 1.979} {area_um2 36.288 delay_ps 500 power_uw 100 leak_pw 2.0}
+} -result {{area_um2 loop 35.9 signoff 36.29} {delay_ps loop 494.9 signoff 500} {power_uw loop 98.99 signoff 100} {leak_pw loop 1.979 signoff 2}}
+
+test rerun-report-missing "a missing signoff report fails" -body {
+    signoff_typical [file join $cases no_such_run] dom_or2_std $typical
+} -returnCodes error -match glob -result "*report.json: signoff report missing or unreadable"
+
+test rerun-report-garbled "a garbled signoff report fails" -body {
+    signoff_typical [file join $cases rerun_garbled] dom_or2_std $typical
+} -returnCodes error -match glob -result "*rerun_garbled/report.json: unreadable report*"
+
+test rerun-report-no-spec "a report without the spec check fails" -body {
+    signoff_typical [file join $cases rerun_no_spec] dom_or2_std $typical
+} -returnCodes error -match glob -result "*no spec check in the report"
+
+test rerun-cell-missing "a cell that the run did not judge fails" -body {
+    signoff_typical [file join $cases rerun] dom_or2_hold1 $typical
+} -returnCodes error -match glob -result "*no figure spec.dom_or2_hold1_standby_typical"
+
+test rerun-kept "the present row stands for the committed sizes where the loop kept them" -body {
+    dict get [loop_chosen [file join $cases rerun_pareto_kept.csv]] point
+} -result p000
+
+test rerun-two-chosen "a table with two chosen rows fails" -body {
+    loop_chosen [file join $cases rerun_pareto_two_chosen.csv]
+} -returnCodes error -match glob -result "*2 chosen rows, one expected"
+
+test rerun-pareto-garbled "a garbled Pareto table fails" -body {
+    loop_chosen [file join $cases rerun_pareto_garbled.csv]
+} -returnCodes error -match glob -result "*rerun_pareto_garbled.csv:4: 9 fields expected*"
+
+test rerun-pareto-missing "a missing Pareto table fails" -body {
+    loop_chosen [file join $cases no_such_pareto.csv]
+} -returnCodes error -match glob -result "*no_such_pareto.csv: CSV file missing or unreadable"
