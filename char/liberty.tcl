@@ -72,9 +72,13 @@ proc table_group {indent group template rows} {
 
 proc cell_area {cell} {
     global root
-    set path [file join $root lef $cell.lef]
+    return [number [lef_area [file join $root lef $cell.lef]]]
+}
+
+# Outline of an abstract, in um2
+proc lef_area {path} {
     if {![file readable $path]} {
-        error "$path: no abstract of $cell"
+        error "$path: no abstract"
     }
     set channel [open $path]
     set text [read $channel]
@@ -82,7 +86,7 @@ proc cell_area {cell} {
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
         error "$path: no SIZE line"
     }
-    return [number [expr {$width * $height}]]
+    return [expr {$width * $height}]
 }
 
 proc liberty_cell {cell} {

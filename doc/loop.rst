@@ -339,8 +339,14 @@ dom_or2_hold2``.
      - M6 0.70 1.00 1.30; M4/M5 2.40/1.40 3.20/1.50 4.00/1.60; MFN/MFP
        0.80/0.80 1.00/1.00 1.40/1.60; MK and M3 as before
      - 89 points, three pass every corner. p083 (M3 1.00, MFP 0.80) gives
-       1196 ps at ss with 4800 pW at ff. A second run of this grid, which
-       gave the committed table, chose the same point with the same figures
+       1196 ps at ss with 4800 pW at ff. Two later runs of this grid, the
+       last of which gave the committed table, chose the same point with
+       the same figures
+
+In the second grid the 27 points with M6 at 1.30 um fail Magic's Metal1
+spacing rule (M1.b) in the generator and stand in the table as infeasible,
+so the widest M6 that the present hold2 drawing holds lies between 1.15 and
+1.30 um. Of the other points, 10 miss the droop row at tt.
 
 So hold2 meets delay at ss_3p00V_125C together with droop (6.5% at ss, 8.0%
 at tt), with 4 ps of delay margin at ss and 200 pW of leakage margin at
@@ -352,5 +358,5 @@ Run time
 One point alone on one core at tt (``taskset -c 0 tclsh loop/point.tcl``
 on the present sizes, 2026-12-20) took 5.7 s for dom_or2_std, 9.6 s for
 dom_or2_hold1 and 13.5 s for dom_or2_hold2, against the 15 s budget. With 8
-workers on 8 cores a point took 8.2, 11.0 and 14.4 s on average, and the
-cells took 141, 193 and 277 s, from the summaries of the runs in Results.
+workers on 8 cores a point took 8.2, 11.0 and 13.1 s on average, and the
+cells took 141, 193 and 252 s, from the summaries of the runs in Results.

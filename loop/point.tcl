@@ -19,25 +19,16 @@ proc run_logged {log args} {
     return $status
 }
 
+# The last lines of a log, with paths from the project's root
 proc last_lines {path count} {
+    global root
     if {![file readable $path]} {
         return "no log"
     }
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    return [join [lrange $lines end-[expr {$count - 1}] end] " | "]
-}
-
-# Cell outline from the abstract that Magic wrote, in um2
-proc outline_area {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        error "$path: no SIZE line"
-    }
-    return [expr {$width * $height}]
+    return [string map [list "$root/" ""] [join [lrange $lines end-[expr {$count - 1}] end] " | "]]
 }
 
 # LAYOUT AND EXTRACTION
@@ -57,7 +48,7 @@ proc point_build {cell folder} {
             --out [file join $folder extract] --to $folder $cell]} {
         return [list failed "match: [last_lines [file join $folder extract.log] 1]"]
     }
-    return [list area_um2 [outline_area [file join $raw $cell.lef]]]
+    return [list area_um2 [lef_area [file join $raw $cell.lef]]]
 }
 
 # DECKS AT ONE CORNER
