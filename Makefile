@@ -1,4 +1,4 @@
-CELLS := hv_inv_x1 hv_tap dom_or2_std dom_or2_hold1 dom_or2_hold2
+CELLS := hv_inv_x1 hv_tap hv_fill1 hv_fill4 dom_or2_std dom_or2_hold1 dom_or2_hold2
 MODELLED := hv_inv_x1 dom_or2_std dom_or2_hold1 dom_or2_hold2
 CORNERS := tt_3p30V_25C ss_3p00V_125C ff_3p60V_125C
 TYPICAL := tt_3p30V_25C
@@ -11,7 +11,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/hv_site.lef
 LIB := $(CORNERS:%=build/lib/hvlib_%.lib)
 VERILOG := $(foreach cell,$(MODELLED),build/verilog/$(cell)/$(cell).v)
 
-.PHONY: all layout models views test unit signoff clean leakage-slow-hot corners loop
+.PHONY: all layout models views test unit signoff clean leakage-slow-hot corners loop block
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -45,11 +45,11 @@ build/extracted/done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) 
 
 # One cell at one corner; the stem is CORNER/CELL. The other corners start their
 # bisections from the typical corner's values.
-build/char/$(TYPICAL)/%.lib: build/extracted/done lef/%.lef $(CHARACTERISER)
+build/char/$(TYPICAL)/%.lib: build/extracted/done build/lef/%.lef $(CHARACTERISER)
 	@mkdir -p $(@D)
 	tclsh char/char.tcl $(TYPICAL) $* $@
 
-build/char/%.lib: build/extracted/done lef/$$(*F).lef $(CHARACTERISER) build/char/$(TYPICAL)/$$(*F).lib
+build/char/%.lib: build/extracted/done build/lef/$$(*F).lef $(CHARACTERISER) build/char/$(TYPICAL)/$$(*F).lib
 	@mkdir -p $(@D)
 	tclsh char/char.tcl $(*D) $(*F) $@ $(wildcard build/char/$(TYPICAL)/$(*F).seeds)
 
@@ -87,7 +87,7 @@ corners: all
 # TESTS
 # Every stage runs even when one before it fails, and each prints its time.
 # The loop's re-run test reads the figures of the signoff run before it.
-test: all
+test: all block
 	@status=0; \
 	start=$$(date +%s); tclsh tests/all.tcl || status=1; \
 	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
@@ -100,7 +100,7 @@ test: all
 unit:
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: all block
 	signoff run signoff/hvlib.toml
 
 clean:
@@ -113,3 +113,22 @@ CELL ?= $(DOMINO)
 
 loop: all
 	for cell in $(CELL); do tclsh loop/loop.tcl $$cell || exit 1; done
+
+# BLOCK
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK_FLOW := $(filter-out block/rules.tcl block/pin_access.tcl block/sta.tcl,$(wildcard block/*.tcl)) block/ctrl_block.v block/ctrl_block.sdc
+
+block: build/block/ctrl_block.gds build/block/sta.rpt
+
+build/block/ctrl_block.odb: $(BLOCK_FLOW) block/rules.tcl $(LEF) build/lib/hvlib_$(TYPICAL).lib template/row.tcl
+	@mkdir -p build/block
+	tclsh block/rules.tcl block/ctrl_block.v
+	openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
+	@grep "^stage " build/block/flow.log
+
+build/block/ctrl_block.gds: build/block/ctrl_block.odb block/merge.py $(GDS)
+	$(PYTHON) block/merge.py build/block/ctrl_block.def $@ $(TECH_LEF) build/lef/hv_site.lef $(CELLS:%=build/lef/%.lef) -- $(GDS)
+
+build/block/sta.rpt: build/block/ctrl_block.odb block/sta.tcl build/lib/hvlib_tt_3p30V_25C.lib build/lib/hvlib_ss_3p00V_125C.lib
+	openroad -no_init -exit block/sta.tcl > build/block/sta.log 2>&1 || { tail -20 build/block/sta.log; exit 1; }
+	@grep -E "^(Startpoint|Endpoint|Path Type|Corner)|slack" $@

@@ -1,8 +1,11 @@
 # CELLS OF THE LIBRARY AS THE CHARACTERISER SEES THEM
 # static: combinational, no clock. domino: Y = CLK & data, precharged while CLK is low.
 # held: a latch with enable CLK whose Y holds while CLK is low.
+# tap, fill: physical only, with area and supply pins and no arcs.
 set cells(hv_inv_x1) {kind static inputs {A} function "!A"}
 set cells(hv_tap) {kind tap}
+set cells(hv_fill1) {kind fill}
+set cells(hv_fill4) {kind fill}
 set cells(dom_or2_std) {kind domino data {A B} function "CLK & (A | B)"}
 # dom_or2_hold1 keeps its held 1 over local mismatch only with CLK edges up to 0.1 ns
 set cells(dom_or2_hold1) {kind held data {A B} function "A | B" clock_limit 0.1}

@@ -450,7 +450,7 @@ if {[catch {
     if {![info exists cells($cell)]} {
         error "no cell $cell in char/cells.tcl"
     }
-    if {[dict get $cells($cell) kind] ne "tap"} {
+    if {[dict get $cells($cell) kind] ni {tap fill}} {
         set folder [file join $root build char $corner_name $cell]
         set ports($cell) [netlist_ports [file join $root build extracted $cell.spice] $cell]
         if {[dict get $cells($cell) kind] eq "held"} {

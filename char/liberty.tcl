@@ -70,9 +70,10 @@ proc table_group {indent group template rows} {
     return $lines
 }
 
+# The rebuilt abstract, so that a new cell needs no committed LEF to be characterised
 proc cell_area {cell} {
     global root
-    return [number [lef_area [file join $root lef $cell.lef]]]
+    return [number [lef_area [file join $root build lef $cell.lef]]]
 }
 
 # Outline of an abstract, in um2
@@ -94,12 +95,12 @@ proc liberty_cell {cell} {
     set info $cells($cell)
     set kind [dict get $info kind]
     set lines [list "  cell ($cell) \{" "    area : [cell_area $cell] ;"]
-    if {$kind eq "tap"} {
+    if {$kind in {tap fill}} {
         lappend lines "    is_physical_only : true ;" "    dont_use : true ;"
     }
     lappend lines "    pg_pin (VDD) \{" "      voltage_name : VDD ;" "      pg_type : primary_power ;" "    \}"
     lappend lines "    pg_pin (VSS) \{" "      voltage_name : VSS ;" "      pg_type : primary_ground ;" "    \}"
-    if {$kind eq "tap"} {
+    if {$kind in {tap fill}} {
         lappend lines "  \}"
         return $lines
     }

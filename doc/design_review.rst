@@ -28,9 +28,11 @@ that will carry it and stays open.
      - the paper benches, whose data fall 1.25 ns after CLK; bench-hold-window
        in tests/bench.test, where hold2 loses Y with its inputs falling
        200 ps after CLK and keeps it after hold_falling; the Liberty
-       hold_falling in tests/second.test; the block netlist check (block
-       issue)
-     - fixed but the block check
+       hold_falling in tests/second.test; block/rules.tcl, whose
+       rules-std-hold2 and rules-held-hold2 cases in tests/rules.test refuse
+       a dom_or2_std Y and a held Y into a hold2 input, and the hold_falling
+       check of the routed block in OpenSTA (doc/block.rst)
+     - fixed
    * - R2
      - setup judged at the dynamic node, which dips 30 to 35% at every CLK
        rise after a held 1 through charge sharing with X, so both ends of a
@@ -308,15 +310,21 @@ work items were fixed as below.
      - Metal2 power straps over logic cells cover the pin tracks
      - high
      - no power on Metal2 or Metal3 over logic cells
-     - routed DRC and LVS of the block (block issue)
-     - open
+     - the Metal4 straps of block/pdn.tcl stand over the hv_tap end
+       columns, so the via stacks put Metal2 and Metal3 only over taps; the
+       routed item of ``signoff run signoff/hvlib.toml`` (2026-12-21) passed
+       the block's DRC and LVS; tests/pinaccess.test runs the router's pin
+       access on every cell in four orientations
+     - fixed
    * - N3
      - the block rule check refuses only a held output wired straight into
        a domino input, not one through an inverter
      - medium
      - an allowed list of drivers for every domino input
-     - rule-check cases (block issue)
-     - open
+     - block/rules.tcl and tests/rules.test: rules-held-domino,
+       rules-std-inverter, rules-held-buffer, rules-std-hold2, rules-block,
+       rules-missing and rules-garbled, each with its case in tests/cases/
+     - fixed
    * - N4
      - Icarus Verilog ignores every timing check, so a test that expects
        $nochange to report a falling input can never fail

@@ -138,6 +138,36 @@ Logic cells have no ties. hv_tap is 1.44 um wide and holds one of each.
 One hv_tap stands at least every 36 um of row. LU.a and LU.b allow 20 um from
 any diffusion to its tie, and a cell halfway between taps is 18 um from one.
 
+Fill cells
+----------
+
+hv_fill1 and hv_fill4 close the gaps that placement leaves in a row. They
+contain the two rails and the NWell band and no device or tie. The finishing
+step adds ThickGateOx, pSD and prBoundary over them as over every other cell,
+so the bands run on unbroken through a filled gap. Their LEF class is
+CORE SPACER, and the Liberty files list them as physical only and dont_use,
+with their area and supply pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+   * - hv_fill1
+     - 1
+     - 0.48
+     - 3.024
+   * - hv_fill4
+     - 4
+     - 1.92
+     - 12.096
+
+On its own, hv_fill1 has a ThickGateOx band only 0.48 um wide and fails
+TGO.f (0.86 um) in the kit's deck. In a row it merges with the band of the
+cell beside it, so we never place it in a row segment one site long.
+
 How the numbers were checked
 ----------------------------
 
@@ -146,3 +176,12 @@ Magic and netgen LVS, LEF and abutment checks through ``signoff run`` on
 hv_inv_x1, hv_tap and dom_or2_std (2026-12-20), with no violation. The
 abutment check placed every pair of these cells side by side in every flip,
 in rows that share rails.
+
+The fill cells were checked on 2026-12-21 by ``signoff run signoff/hvlib.toml
+--only drc,abutment,lvs,pex,lef,original,liberty,logic,arcs``. It found no
+violation in drc and abutment, matched both cells in lvs with no device and
+two ports, passed their LEF and Liberty items and reported the areas in the
+table above. The original check does not compare cells without devices, and
+logic and arcs have nothing to simulate in them. The TGO.f violation of a lone
+hv_fill1 comes from the kit's KLayout deck run by hand on
+``build/gds/hv_fill1.gds`` the same day, with the options that signoff uses.

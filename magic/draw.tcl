@@ -85,13 +85,13 @@ proc nwell {} {
     rect nwell -$side [row_value nwell_bottom] [expr {$cell(width) + $side}] $top
 }
 
-proc cell_write {} {
+proc cell_write {{class CORE}} {
     global env cell
     set out [expr {[info exists env(HVLIB_OUT)] ? $env(HVLIB_OUT) : "."}]
     select top cell
     property FIXED_BBOX "0 0 $cell(width) [row_value height]"
     property LEFsite HvCoreSite
-    property LEFclass CORE
+    property LEFclass $class
     property LEFsymmetry "X Y"
     drc check
     drc catchup

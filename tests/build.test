@@ -58,3 +58,29 @@ test site-lef "the site LEF carries the template's site and height" -body {
     close $channel
     regexp -inline {SIZE [0-9.]+ BY [0-9.]+} $text
 } -result {{SIZE 0.48 BY 6.30}}
+
+# FILL CELLS
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test build-fill-class "a fill cell's LEF has the spacer class" -body {
+    lassign [build hv_fill1 [file join $scratch fill] ""] status
+    list $status [regexp -inline {CLASS [A-Z ]+;} [read_text [file join $scratch fill hv_fill1.lef]]]
+} -result {0 {{CLASS CORE SPACER ;}}}
+
+test build-default-class "a cell that names no class stays CORE" -body {
+    lassign [build hv_tap [file join $scratch tap] ""] status
+    list $status [regexp -inline {CLASS [A-Z ]+;} [read_text [file join $scratch tap hv_tap.lef]]]
+} -result {0 {{CLASS CORE ;}}}
+
+test build-fill-liberty "the Liberty group of hv_fill4 is physical only, with the area of its built LEF" -body {
+    set out [file join $scratch hv_fill4.lib]
+    exec [info nameofexecutable] [file join $root char char.tcl] tt_3p30V_25C hv_fill4 $out
+    set text [read_text $out]
+    list {*}[regexp -all -inline {area : [0-9.]+|is_physical_only : true|dont_use : true} $text] \
+        [regexp {\mpin \(|timing \(} $text]
+} -result {{area : 12.096} {is_physical_only : true} {dont_use : true} 0}

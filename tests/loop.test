@@ -118,7 +118,7 @@ test loop-ceiling-typical-only "the typical ceiling applies at the typical corne
 test loop-ceilings-locked "the loop reads every paper and standby row of a cell from the locked limits" -body {
     lassign [cell_rows $limits dom_or2_hold1] rows others
     list [lmap row $rows {lindex $row 0}] $others
-} -result {{dom_or2_hold1_delay dom_or2_hold1_power dom_or2_hold1_droop dom_or2_hold1_standby dom_or2_hold1_standby_typical} {dom_or2_hold1_retention dom_or2_hold1_retention_typical dom_or2_hold1_retention_mismatch}}
+} -result {{dom_or2_hold1_delay dom_or2_hold1_power dom_or2_hold1_power_typical dom_or2_hold1_droop dom_or2_hold1_standby dom_or2_hold1_standby_typical} {dom_or2_hold1_retention dom_or2_hold1_retention_typical dom_or2_hold1_retention_mismatch}}
 
 test loop-droop-limit "a droop over the row's limit makes a point infeasible" -body {
     lassign [cell_rows $limits dom_or2_hold1] rows

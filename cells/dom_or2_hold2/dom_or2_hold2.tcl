@@ -66,18 +66,19 @@ poly_contact 18 2
 wire 2 14 21
 
 # CLOCK
+# The input bars reach gap row 2, clear of both jumpers, so that each holds a free Via1
 gate_to $nmos 6 0
 gate_to $pmos 6 0
 poly_contact 6 0
-pin_bar CLK 6 -1 0 1 input
+pin_bar CLK 6 -1 0 2 input
 
 # INPUTS
 gate_to $nmos 8 0
 poly_contact 8 0
-pin_bar A 8 -1 0 1 input
+pin_bar A 8 -1 0 2 input
 gate_to $nmos 10 0
 poly_contact 10 0
-pin_bar B 10 1 0 1 input
+pin_bar B 10 1 0 2 input
 
 # KEEPER AND OUTPUT
 gate_to $pmos 8 3

@@ -1,0 +1,35 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root template numbers.tcl]
+set row [template_read [file join $root template row.tcl]]
+
+# DESIGN
+set design ctrl_block
+set netlist [file join $root block ctrl_block.v]
+set sdc [file join $root block ctrl_block.sdc]
+set out [file join $root build block]
+
+# VIEWS
+set tech_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+set site_lef [file join $root build lef hv_site.lef]
+set cells {hv_inv_x1 hv_tap hv_fill1 hv_fill4 dom_or2_std dom_or2_hold1 dom_or2_hold2}
+set liberty [file join $root build lib hvlib_tt_3p30V_25C.lib]
+
+# FLOORPLAN
+# Four rows of 60 sites, with the core 10 sites in from each side
+set site HvCoreSite
+set rows 4
+set row_sites 60
+set margin_sites 10
+set tap hv_tap
+set fill {hv_fill4 hv_fill1}
+
+# POWER
+set rail_width [dict get $row rail_width]
+set strap_layer Metal4
+set strap_width 0.44
+set strap_spacing 0.36
+
+# ROUTING
+set bottom_layer Metal2
+set top_layer Metal5
+set seed 42

@@ -1,0 +1,2 @@
+.SUBCKT hv_fill1 VDD VSS
+.ENDS

@@ -1,0 +1,2 @@
+.SUBCKT hv_fill4 VDD VSS
+.ENDS
