@@ -1,18 +1,22 @@
+source [file join $root block checks.tcl]
 filler_placement $fill
 check_placement -verbose
 
-# Every row must be full from end to end
+# ROW CHECK
+set rows {}
 foreach row_object [[ord::get_db_block] getRows] {
     set box [$row_object getBBox]
-    set length [expr {[$box xMax] - [$box xMin]}]
-    set covered 0
-    foreach instance [[ord::get_db_block] getInsts] {
-        set bounds [$instance getBBox]
-        if {[$bounds yMin] == [$box yMin] && [$bounds xMin] >= [$box xMin] && [$bounds xMax] <= [$box xMax]} {
-            incr covered [expr {[$bounds xMax] - [$bounds xMin]}]
-        }
-    }
-    if {$covered != $length} {
-        error "fill: row [$row_object getName] is [ord::dbu_to_microns $covered] um full of [ord::dbu_to_microns $length] um"
-    }
+    lappend rows [list [$row_object getName] [$box xMin] [$box xMax] [$box yMin]]
+}
+set placed {}
+foreach instance [[ord::get_db_block] getInsts] {
+    set box [$instance getBBox]
+    lappend placed [list [$box xMin] [$box xMax] [$box yMin]]
+}
+foreach gap [row_gaps $rows $placed] {
+    lassign $gap name covered length
+    puts "fill: row $name is [ord::dbu_to_microns $covered] um full of [ord::dbu_to_microns $length] um"
+}
+if {[llength [row_gaps $rows $placed]] > 0} {
+    error "fill: rows left with gaps"
 }

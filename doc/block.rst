@@ -122,7 +122,10 @@ small file per step and prints the time of each.
      - OpenRCX extraction with the kit's rules and OpenSTA at tt and ss
 
 The results go to build/block/ (ctrl_block.odb, .def and .gds, sta.rpt and
-the logs), and none of them is committed.
+the logs), and none of them is committed. The flow's own checks, the count of
+violations in the router's report, the row fill and the GDS merge's use of
+every cell's GDS, live in block/checks.tcl and block/merge.py, with their
+cases in tests/block.test.
 
 Floorplan
 ---------
@@ -211,6 +214,15 @@ gives:
    * - largest CLK slew, u_wake/CLK (limit 0.1 ns)
      - 0.1007 ns
      - 0.1007 ns
+
+Two of these figures were checked by hand at tt. The hold of u_urgent/A is
+the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.470 ns in the
+Liberty at a 0.1 ns CLK edge, so the requests arriving at 3.5 ns keep
+0.53 ns, as OpenSTA gives (0.5295 ns). Taken by mistake from setup_falling
+(0.158 ns), the slack would be 0.84 ns. The CLK net in the SPEF has 56 ohm
+from the port to u_wake/CLK and about 10 fF beyond the branch, an Elmore
+delay of about 0.5 ps, which bounds how much the wire can slow the 0.1 ns
+edge (OpenSTA adds 0.7 ps).
 
 The dom_or2_std outputs reach u_wake during evaluation, so OpenSTA reports
 them as latch paths that borrow 0.21 ns (tt) and 0.30 ns (ss) of the
