@@ -172,6 +172,12 @@ What the router needed from the cells
   router stopped with "No access point for u2/CLK". The input bars of
   hold2 now reach gap row 2, between the jumpers of rows 0 and 4, where a
   Via1 with its Metal2 keeps 0.435 um from both.
+- The Via1 cuts of the cells' jumpers in the LEF. Magic's LEF leaves them
+  out, and after the hold1 and hold2 sizes changed the router set a Via1 on
+  hold2's Y bar beside the jumper's own, so the two cuts merged and the
+  kit's deck found V1.a and M2.c1. magic/draw.tcl now adds every cut that
+  a jumper draws as a Via1 obstruction, which tests/build.test checks
+  against the GDS.
 - hv_tap usable as an end cap, and the fill cells as CORE SPACER.
 
 tests/pinaccess.test keeps a router-level check of this. block/pin_access.tcl
@@ -200,35 +206,35 @@ gives:
      - tt_3p30V_25C
      - ss_3p00V_125C
    * - worst setup slack, held inputs (u_urgent/A)
-     - 1.58 ns
      - 1.61 ns
+     - 1.65 ns
    * - worst setup slack, dom_or2_std inputs
-     - 2.16 ns
-     - 2.21 ns
+     - 1.65 ns
+     - 1.70 ns
    * - worst hold slack (u_urgent/A, hold_falling)
-     - 0.53 ns
-     - 0.31 ns
+     - 0.64 ns
+     - 0.47 ns
    * - outputs, setup at 1.0 ns before CLK rises
-     - 3.49 ns
-     - 3.26 ns
+     - 3.48 ns
+     - 3.25 ns
    * - largest CLK slew, u_wake/CLK (limit 0.1 ns)
-     - 0.1007 ns
-     - 0.1007 ns
+     - 0.1004 ns
+     - 0.1004 ns
 
 Two of these figures were checked by hand at tt. The hold of u_urgent/A is
-the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.470 ns in the
+the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.362 ns in the
 Liberty at a 0.1 ns CLK edge, so the requests arriving at 3.5 ns keep
-0.53 ns, as OpenSTA gives (0.5295 ns). Taken by mistake from setup_falling
-(0.158 ns), the slack would be 0.84 ns. The CLK net in the SPEF has 56 ohm
-from the port to u_wake/CLK and about 10 fF beyond the branch, an Elmore
-delay of about 0.5 ps, which bounds how much the wire can slow the 0.1 ns
-edge (OpenSTA adds 0.7 ps).
+0.64 ns, as OpenSTA gives. Taken by mistake from setup_falling (0.188 ns),
+the slack would be 0.81 ns. The CLK net in the SPEF has 50 ohm from the
+port to u_wake/CLK and about 10 fF beyond the branch, an Elmore delay of
+about 0.4 ps, which bounds how much the wire can slow the 0.1 ns edge
+(OpenSTA adds 0.4 ps).
 
 The dom_or2_std outputs reach u_wake during evaluation, so OpenSTA reports
-them as latch paths that borrow 0.21 ns (tt) and 0.30 ns (ss) of the
-2.35 ns that hold1 allows, with zero slack by definition.
+them as latch paths that borrow 0.20 ns (tt) and 0.28 ns (ss) of the
+time that hold1 allows, with zero slack by definition.
 
-The CLK pin of dom_or2_hold1 sees 0.7 ps more than its 0.1 ns
+The CLK pin of dom_or2_hold1 sees 0.4 ps more than its 0.1 ns
 max_transition, since the port's 0.1 ns edge is slowed by the wire. The
 block has no clock tree yet. The hv_buf_x2 tree of the architecture will
 drive it, and until then the miss stands in the block row of

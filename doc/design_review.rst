@@ -418,3 +418,118 @@ keeps Y as long as the bench's straight ramp (60.81 us at ff in both), the
 0.1667 ns ramp of a 0.1 ns slew between 20 and 80%, the droop window's start
 at the 50% point of the CLK fall, and the zero power of the pin sources at
 0 V.
+
+Review of the droop repair
+--------------------------
+
+Before the hold1 droop repair was committed, one fresh reviewer saw only the
+architecture, the locked limits and a one-page plan of the change (the Y
+wire moved away from the dynamic node, M1 width and length in the loop, the
+precharge figure with its 1.25 ns limit, and the loop run again). The
+reviewer ran schematic ngspice probes of hold1 with sizes of their own and
+the two wiring capacitances as lumped capacitors, which reproduced 11.4% at
+tt and 10.6% at ss at the old M1. The findings and what we did follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G1
+     - the Y wire now passes above the CLK pin bar, CLK to Y grows from
+       0.16 to 0.26 fF, and in the probe the CLK rise gave back the
+       gain of the Y wire
+     - high
+     - kept, because the bench's droop with the old sizes fell from 11.43
+       to 11.15% at tt and from 10.60 to 9.89% at ss on the new drawing;
+       the repair rests on M1
+     - the capacitance table and the bench runs in doc/held_cells.rst;
+       the droop rows of ``signoff run``
+     - measured
+   * - G2
+     - the droop window ends at the 50% point of the CLK rise, and the dip
+       of a held 1 after the rise is judged by no row
+     - high
+     - none in this change, which keeps the bench and the rows as they
+       are; the dip is glitch_pct, printed by a project row that gates
+       nothing
+     - dom_or2_hold1_glitch in signoff's spec table
+     - open
+   * - G3
+     - the 1.25 ns limit might never bind, and a small M1 slows the std's
+       CLK to Y fall past 1200 ps at ss
+     - medium
+     - every candidate is still held to every locked row at all three
+       corners before it can be chosen; the std keeps M1 at 1.00 by
+       0.40 um, and two hold2 points (up to 1.52 ns) were refused by the
+       limit
+     - the ss columns of doc/loop/*_pareto.csv; loop-precharge tests in
+       tests/loop.test
+     - covered
+   * - G4
+     - a smaller M1 in hold2 lengthens its hold_falling
+     - medium
+     - hold2 is characterised again with its new sizes, and the block's
+       hold slack at ss shows the margin
+     - the block's OpenSTA report (doc/block.rst, hold slack 0.47 ns at
+       ss); signoff arcs of hold2's hold_falling are not simulated
+       (constraints:not_simulated)
+     - measured
+   * - G5
+     - the precharge figure takes A high and B low, a 10 ps CLK fall, and
+       could read a node that never discharged
+     - medium
+     - the measure needs the node to cross 90% of VDD on a rise after
+       the fall, so a node that never discharged prints no figure and
+       the point fails; the input state and the edge stay as planned
+     - loop-precharge-failed and loop-precharge-run-failed in
+       tests/loop.test
+     - partly
+   * - G6
+     - retention depends on M1 and on CLK to X, and the loop does not judge it
+     - medium
+     - the chosen points run every retention row in signoff, and the
+       capacitance table gives CLK to X
+     - the retention rows of ``signoff run`` (hold1 least 48.6 us at ff and
+       25.2 us over mismatch, floor 20 us); the m6_gate_open faults
+     - covered
+   * - G7
+     - a fractional grid can alias the M1 axes with interactions
+     - medium
+     - the fractions keep the points whose indices meet up to three
+       equations mod 3, every level and every pair of levels appears
+       equally, and no alias is shorter than four axes
+     - loop-grid-balance and loop-grid-cell-fractions in tests/loop.test
+     - covered
+   * - G8
+     - a droop still over 10% could sit in the pending list
+     - medium
+     - the chosen hold1 meets 10% at every corner and the row is gone
+       from signoff/pending
+     - dom_or2_hold1_droop in ``signoff run``
+     - fixed
+   * - G9
+     - new M1 sizes change the CLK pin capacitance, the constraints and
+       the goals
+     - low
+     - every view is built again and committed, and the goals are judged
+     - signoff rebuilt and goals; the block's OpenSTA report
+     - covered
+   * - G10
+     - a held 1 up to 10% above VDD stresses the gates it drives
+     - low
+     - to be stated in the datasheets
+     - the datasheets item
+     - open
+
+Of the latest review before this change, F1 (constraints judged at the
+smallest load only) and F3 (the CLK low pulse judged by push-out) touch the
+new M1 sizes through hold1's constraints. Both belong to the constraints
+item that follows and stay open. F4 is met, because the block and the fill
+cells came first. F2 is the CLK slew at hold1's pin in the block, which
+stands in the block row of signoff/pending.

@@ -132,12 +132,13 @@ Special cases
   hold2 is judged in the state where only MFK holds the foot node.
 - With one hv_inv_x1 input as load, hold1's held 1 rises above VDD in
   precharge. As the dynamic node precharges, M4 turns off and its gate
-  lifts the floating Y by about 0.3 V, and the CLK rise lifts it further
-  before its 50% point. The paper bench counts the excursion as droop,
-  11.4% at tt_3p30V_25C against the 10% row (``signoff run`` at 3c619ad).
-  We found the direction in the waveforms of the loop's paper deck for the
-  present sizes (Y at 3.595 V through the precharge from 10 ns, 2026-12-20).
-  No point of the loop's grid brings it under 10% (doc/loop.rst).
+  lifts the floating Y, and the CLK rise lifts it further before its 50%
+  point. The paper bench counts the excursion as droop. A slower precharge
+  lets M4 turn off before the gate has risen far, so the loop now sizes M1
+  in width and length, with the precharge time at ss held to 1.25 ns
+  (doc/loop.rst). M1 of 0.35 by 0.52 um brings the droop from 11.4% to 8.4%
+  at tt (table below). The wiring of Y and the dynamic node is the other
+  part, in the next section.
 - As CLK rises after a held 1 with an input high, M6 joins X to the
   dynamic node before it discharges (finding R2), so M5 pulls Y down until
   it does. The paper bench prints this dip as glitch_pct, 14.3% at tt and
@@ -149,6 +150,62 @@ Special cases
   counted as 15.1% droop of a held 0. The loop's sizes (wider M3, M5, M6
   and foot inverter, doc/loop.rst) bring the fall to 1196 ps and the droop
   to 6.5% at ss (``signoff run signoff/hvlib.toml``, 2026-12-20).
+
+Wiring of Y and the dynamic node
+--------------------------------
+
+The held 1 floats while the dynamic node rises, so every wire of the
+dynamic node beside Y couples it up. In dom_or2_hold1 and dom_or2_std the
+wire from Y to the keeper gate ran on gap row 3, beside the dynamic node's
+wire on row 4 for about 2 um at minimum spacing. It now runs on gap row 2,
+and hold1's CLK poly to M6 moves from row 2 to row 1 to make room. Where Y
+must cross the dynamic node (the M4 gate poly under the output bar) and
+CLK (the CLK poly column), it crosses at right angles.
+
+The new Y wire passes 0.18 um above the CLK pin bar, so CLK to Y grows.
+We kept the change because the bench's droop, which includes the CLK rise,
+fell with the old sizes from 11.43 to 11.15% at tt and from 10.60 to 9.89%
+at ss (``tclsh benches/report.tcl`` on the paper bench, 2026-12-21).
+
+Wiring capacitance from ``signoff extract signoff/hvlib.toml`` (fF), before
+at e0aba2d and after with the loop's new sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Y to dynamic node, before
+     - after
+     - CLK to Y, before
+     - after
+     - CLK to X, before
+     - after
+   * - dom_or2_std
+     - 0.723
+     - 0.388
+     - 0.089
+     - 0.174
+     -
+     -
+   * - dom_or2_hold1
+     - 0.740
+     - 0.366
+     - 0.162
+     - 0.256
+     - 0.035
+     - 0.047
+   * - dom_or2_hold2
+     - 0.803
+     - 0.792
+     - 0.182
+     - 0.192
+     - 0.065
+     - 0.066
+
+dom_or2_hold2 is not redrawn. Its Y reaches M7B on a Metal2 jumper along
+gap row 4, over the dynamic node's wire, because its input pins need gap
+rows 0 to 2 for a free Via1 and node X's jumper holds row 0. Its droop is
+9.4% at ss with the loop's sizes.
 
 Changes from the plan
 ---------------------
@@ -174,9 +231,8 @@ Bench figures
 
 doc/benches.rst gives every figure of the paper, standby and retention
 benches at the three corners. For the held outputs, ``signoff run
-signoff/hvlib.toml`` on 2026-12-20 with the loop's sizes gave these on the
-extracted cells. hold1 keeps the sizes it had at 3c619ad, and its figures
-are the same.
+signoff/hvlib.toml`` on 2026-12-21 with the loop's sizes of that day gave
+these on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -187,24 +243,27 @@ are the same.
      - dom_or2_hold2
    * - retention of a held 1 at 125 C, least corner (us)
      - CELL_retention
-     - 60.5 at ff
+     - 48.6 at ff
      - 1000 (lower bound) at every corner
    * - retention of a held 1 at 125 C, tt (us)
      - CELL_retention
-     - 285
+     - 247
      - 1000
    * - least of 20 mismatch samples, ff, 125 C (us)
      - dom_or2_hold1_retention
-     - 34.4
+     - 25.2
      -
    * - retention of a held 0 at 125 C, least corner (us)
      - dom_or2_hold2_retention
      -
-     - 255 at ff
+     - 248 at ff
    * - droop, worst corner (% of VDD)
      - CELL_paper
-     - 11.4 at tt
-     - 8.0 at tt
+     - 8.4 at tt
+     - 9.4 at ss
+
+With its new sizes, hold1's retention at ff fell from 60.5 to 48.6 us and
+its least mismatch sample from 34.4 to 25.2 us, against the 20 us floor.
 
 The earlier schematic probes of this note (held_probe and
 held_retention_probe) are no longer in the configuration. The benches

@@ -2,9 +2,10 @@ Sizing loop
 ===========
 
 The sizing loop (loop/, Tcl) picks the transistor widths of each domino
-cell. For every point of a fixed grid it redraws the cell, extracts it and
-simulates it, and it chooses the point with the least standby leakage among
-those that meet every locked row of the cell at every corner.
+cell and the length of its precharge device M1. For every point of a fixed
+grid it redraws the cell, extracts it and simulates it, and it chooses the
+point with the least standby leakage among those that meet every locked
+row of the cell at every corner.
 
 .. code-block:: sh
 
@@ -15,12 +16,13 @@ those that meet every locked row of the cell at every corner.
 Method
 ------
 
-A point is one set of widths. The loop runs each point in a run folder of
-its own under build/loop/CELL/, one worker per core, sharing only the
-read-only sources.
+A point is one set of widths and lengths. The loop runs each point in a
+run folder of its own under build/loop/CELL/, one worker per core, sharing
+only the read-only sources.
 
 - loop/loop.tcl writes the point's sizes.tcl and the cell's CDL with the
-  point's widths into the folder.
+  point's widths and lengths into the folder. A length is written only for
+  a device whose sizes.tcl gives one (``set length(M1) 0.40``).
 - loop/point.tcl runs the Magic generator and the finishing step there, then
   ``signoff extract loop/point.toml`` on the folder, which also matches the
   layout against the point's CDL.
@@ -46,26 +48,38 @@ The figures of a point are these.
      - the cell outline from the abstract that Magic writes
    * - leak_pw
      - the worst DC operating point with CLK low over every input state and
-       held value, with the power of every source counted
+       held value, with the power of every source counted, solved to an
+       abstol of 1e-16 A because the shared 0.1 pA stops the operating
+       point up to 10% short of these currents
    * - droop_pct
      - held cells, largest excursion of a held Y from its rail in precharge,
        at 100 fF and at one hv_inv_x1 input, with 10 ps and slowest CLK falls
    * - dip_pct
      - fall of the dynamic node below VDD in the 2 ns after CLK rises with
        the inputs low, after a held 1 in the held cells (design review R2)
+   * - precharge_ns
+     - time from the 50% point of the 10 ps CLK fall at 10 ns until the
+       dynamic node (x1.dyn) is back at 90% of VDD, in the power lane of the
+       paper deck after an evaluation that discharged the node, with A
+       still high
 
 The loop runs in four steps.
 
 1. The present sizes (phase present) and the coarse grid run at
    tt_3p30V_25C.
 2. A point is infeasible when its layout, finishing or match fails, when an
-   arc has no output event in its window, or when its droop exceeds the
-   droop row's limit. The Pareto front is taken over the feasible points in
-   delay, power, area and leakage. The front and the present sizes then run
-   at ss_3p00V_125C and ff_3p60V_125C, and every point that ran there gets a
-   verdict at each corner against every locked paper and standby row of its
-   cell (design review R6). The rows, limits and corners are read from
-   signoff/hvlib.limits.toml. A value exactly at its limit passes.
+   arc has no output event in its window, when its droop exceeds the
+   droop row's limit, or when its precharge at ss_3p00V_125C exceeds
+   1.25 ns (half the precharge phase at 200 MHz) or could not be measured
+   there. The precharge limit is the loop's own (loop/choose.tcl), as the
+   locked file has no such row. The Pareto front is taken over the
+   feasible points in delay, power, area and leakage. The front and the
+   present sizes then run at ss_3p00V_125C and ff_3p60V_125C, and every
+   point that ran there gets a verdict at each corner against every locked
+   paper and standby row of its cell (design review R6). The rows, limits and corners are read from
+   signoff/hvlib.limits.toml. A value exactly at its limit passes. A front
+   point whose precharge at ss_3p00V_125C is too slow leaves the front, and
+   the points that it hid run at the other corners in turn.
 3. At most 27 refined points lie half a coarse step from the three best
    points, along one axis at a time. The best points are those that pass
    every corner, in the order of the choice. Where none passes, they are the
@@ -75,7 +89,7 @@ The loop runs in four steps.
    leakage at tt. Leakages within 2% of the least tie and go on to lower
    power, powers within 2% to smaller area, and then the earlier point. The
    loop writes doc/loop/CELL_pareto.csv with every point, and for a chosen
-   point cells/CELL/sizes.tcl and the CDL widths. Where no point passes
+   point cells/CELL/sizes.tcl and the CDL widths and lengths. Where no point passes
    every corner it says so, keeps the present sizes and marks their row as
    kept.
 
@@ -86,12 +100,28 @@ signoff.
 Grids
 -----
 
-Each cell's grid is fixed in cells/CELL/sweep.tcl. Widths are in um, and
+Each cell's grid is fixed in cells/CELL/sweep.tcl. Sizes are in um, and
 every width stays inside the row template's device bands (NMOS 1.6 um,
-PMOS 2.0 um a finger), so the outline, and with it the area, is the same
-for every point of a cell. With five axes the coarse grid is the one-third
-fraction of the full 3 by 3 by 3 by 3 by 3 grid whose level indices add up
-to a multiple of 3 (81 points).
+PMOS 2.0 um a finger), so the widths leave the outline, and with it the
+area, unchanged. Every cell sweeps the width and the length of M1, because
+M1 sets how fast the dynamic node precharges, and with it the droop of a
+held 1.
+
+The coarse grid is a regular fraction of the full grid of three levels on
+every axis. With level indices i(a) on the axes a = 0, 1, 2 and so on, a
+fraction of 3, 9 or 27 keeps the points that satisfy the first one, two or
+three of these equations mod 3:
+
+- the sum of i(a) is 0
+- the sum of (a mod 3) i(a) is 0
+- the sum of (a / 3 mod 3) i(a) is 0, with integer division
+
+The first alone gives the one-third fraction of the earlier five-axis
+grids. dom_or2_std takes 9 on six axes and the held cells take 27 on seven,
+81 points each. In these designs each level of an axis appears 27 times
+and each pair of levels of two axes 9 times. The loop refuses a sweep file
+whose fraction leaves an axis unbalanced, whose axes have other than three
+levels under a fraction, or whose coarse grid exceeds 81 points.
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +131,24 @@ to a multiple of 3 (81 points).
      - devices
      - levels
    * - dom_or2_std
-     - keeper, footer, output PMOS, output NMOS
-     - MK, M3, M4, M5
-     - 0.30 0.40 0.60; 0.60 1.00 1.40; 1.60 2.80 4.00; 0.60 1.00 1.40
+     - keeper, footer, output PMOS, output NMOS, precharge width, precharge
+       length
+     - MK, M3, M4, M5, M1, M1 length
+     - 0.30 0.40 0.60; 0.40 0.80 1.20; 1.00 1.60 2.80; 0.40 0.60 1.00;
+       0.35 0.60 1.00; 0.40 0.50 0.58
    * - dom_or2_hold1
-     - keeper, footer, pass, output PMOS, output NMOS
-     - MK, M3, M6, M4, M5
+     - keeper, footer, pass, output PMOS, output NMOS, precharge width,
+       precharge length
+     - MK, M3, M6, M4, M5, M1, M1 length
      - 0.30 0.40 0.60; 0.80 1.20 1.60; 0.30 0.45 0.60; 2.40 3.20 4.00;
-       0.60 0.90 1.20
+       0.60 0.90 1.20; 0.35 0.60 1.00; 0.40 0.50 0.58
    * - dom_or2_hold2
-     - keeper, footer, pass, output pair, foot inverter
-     - MK, M3, M6, M4 with M5, MFN with MFP
+     - keeper, footer, pass, output pair, foot inverter, precharge width,
+       precharge length
+     - MK, M3, M6, M4 with M5, MFN with MFP, M1, M1 length
      - 0.30 0.40 0.60; 0.80 1.20 1.60; 0.70 1.00 1.30;
-       2.40/1.40 3.20/1.50 4.00/1.60; 0.80/0.80 1.00/1.00 1.40/1.60
+       2.40/1.40 3.20/1.50 4.00/1.60; 0.80/0.80 1.00/1.00 1.40/1.60;
+       0.35 0.60 1.00; 0.40 0.50 0.58
 
 The output pair of dom_or2_std is two axes, as the cell has no M6.
 
@@ -129,9 +164,10 @@ doc/loop/CELL_pareto.csv holds one row per point in sweep order.
      - content
    * - point, phase
      - p000 is the present sizes, then coarse and refine points
-   * - one per device
-     - the point's widths in um
-   * - area_um2 to dip_pct
+   * - one per device, and DEVICE_length
+     - the point's widths in um, and each length that sizes.tcl gives
+       (M1_length)
+   * - area_um2 to precharge_ns
      - figures at tt_3p30V_25C, with the rise, fall and A arcs apart
    * - seconds
      - time of the point at tt on one core, with all workers running
@@ -140,8 +176,9 @@ doc/loop/CELL_pareto.csv holds one row per point in sweep order.
    * - pareto
      - on the front
    * - CORNER figure
-     - delay, power, leakage and droop at ss_3p00V_125C and ff_3p60V_125C,
-       empty where the point did not run there
+     - delay, power, leakage, droop and precharge at ss_3p00V_125C and
+       ff_3p60V_125C, empty where the point did not run there. The
+       precharge that the limit judges is ss_3p00V_125C precharge_ns
    * - CORNER verdict
      - pass, the failed rows, or not run
    * - chosen
@@ -155,8 +192,12 @@ Checks
   tests/cases/: the worst delay on unequal rise and fall in both orders, a
   leakage ceiling just above, just below and at a point's value, the tie
   rule in both orders, a best typical point that fails at slow-hot, a point
-  with no output event, the grid counts and the refinement, and missing and
-  garbled sizes, sweep, limits and measurement files.
+  with no output event, a precharge of 1.26 and 1.24 ns at slow-hot, the
+  grid counts, the balance of every fraction and the refinement, lengths
+  in sizes, sweep and CDL, and missing and garbled sizes, sweep, limits and
+  measurement files, with a precharge that ngspice could not measure.
+- tests/cdl.test compares every cell's CDL with its sizes.tcl, widths
+  always and lengths where sizes.tcl gives them.
 - The planted fault fall_as_rise (tests/faults/fall_as_rise.patch) makes the
   loop read the fall delay where it reads the rise. signoff runs
   tests/loop.test on the patched copy, which must fail loop-worst-rise.
@@ -171,9 +212,17 @@ Checks
 Results
 -------
 
-The committed tables come from one run of each cell with its committed grid,
-starting from the sizes before the loop, on 8 workers on 2026-12-20
-(``tclsh loop/loop.tcl CELL``, as ``make loop CELL=CELL`` runs it).
+We ran every cell twice on 2026-12-21 with the grids that include the two
+M1 axes (``tclsh loop/loop.tcl CELL`` on 8 workers, as ``make loop
+CELL=CELL`` runs it). The drawings of dom_or2_std and dom_or2_hold1 had
+changed (doc/held_cells.rst, wiring of Y and the dynamic node), so every
+cell ran. The first run chose M1 of 0.35 by 0.52 um for hold1, kept the
+std's sizes and chose p083 for hold2. Its hold2 leakage then read 9% under
+the standby bench at tt, as the operating point stopped short at the shared
+abstol (leak_pw above). The second run solved the standby decks to the
+tighter abstol and started from the first run's sizes. It kept them for
+dom_or2_std and dom_or2_hold1 (p000) and chose p097 for dom_or2_hold2. The
+committed tables are those of the second run.
 
 .. list-table::
    :header-rows: 1
@@ -186,126 +235,132 @@ starting from the sizes before the loop, on 8 workers on 2026-12-20
      - pass every corner
      - choice
    * - dom_or2_std
-     - 97 (81, 15)
-     - 97
-     - 24
-     - 30
-     - 22
-     - p005
+     - 109 (81, 27)
+     - 109
+     - 26
+     - 33
+     - 21
+     - p000, present sizes
    * - dom_or2_hold1
-     - 101 (81, 19)
-     - 0
-     - 0
-     - 6
-     - 0
-     - none, present sizes kept
+     - 107 (81, 25)
+     - 79
+     - 24
+     - 27
+     - 14
+     - p000, the first run's p007
    * - dom_or2_hold2
-     - 89 (81, 7)
-     - 52
-     - 17
-     - 19
-     - 3
-     - p083
+     - 109 (81, 27)
+     - 57
+     - 23
+     - 26
+     - 14
+     - p097
 
-The committed sizes and their figures from the loop's decks follow. The
-worst delay of the held cells is the CLK to Y fall at every corner, and
-that of dom_or2_std is its CLK to Y rise (1066 ps at ss against 941 ps for
-the fall), because its output PMOS is now the smallest device of the
-output pair that meets the row.
+The committed sizes and their figures from the loop's decks follow.
+precharge is the loop's own figure, judged at ss_3p00V_125C only.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - widths (um)
+     - sizes (um)
      - corner
      - delay (ps)
      - power (uW)
      - leakage (pW)
      - droop (%)
-   * - dom_or2_std p005
-     - MK 0.30, M3 0.40, M4 1.60, M5 0.60
+     - precharge (ns)
+   * - dom_or2_std p000
+     - M1 1.00 by 0.40, MK 0.30, M3 0.40, M4 1.60, M5 0.60
      - tt_3p30V_25C
-     - 696
-     - 144.1
+     - 684
+     - 142.7
      - 1.05
      -
+     - 0.144
    * -
      -
      - ss_3p00V_125C
-     - 1066
-     - 114.8
+     - 1047
+     - 113.8
      - 121
      -
+     - 0.219
    * -
      -
      - ff_3p60V_125C
-     - 695
-     - 173.9
+     - 682
+     - 172.3
      - 2002
      -
+     - 0.139
    * - dom_or2_hold1 p000
-     - MK 0.40, M3 1.20, M6 0.60, M4 4.00, M5 1.20 (kept)
+     - M1 0.35 by 0.52, MK 0.30, M3 0.80, M4 2.40, M5 1.20, M6 0.60
      - tt_3p30V_25C
-     - 636
-     - 96.5
-     - 2.14
-     - **11.45**
+     - 714
+     - 90.7
+     - 1.44
+     - 8.04
+     - 0.519
    * -
      -
      - ss_3p00V_125C
-     - 1089
-     - 78.0
-     - 260
-     - **10.61**
+     - 1195
+     - 73.6
+     - 169
+     - 7.57
+     - 0.838
    * -
      -
      - ff_3p60V_125C
-     - 594
-     - 119.8
-     - 3309
-     - 8.19
-   * - dom_or2_hold2 p083
-     - MK 0.60, M3 1.00, M6 1.00, M4 4.00, M5 1.60, MFN 0.80, MFP 0.80
+     - 659
+     - 111.6
+     - 2404
+     - 6.79
+     - 0.578
+   * - dom_or2_hold2 p097
+     - M1 1.00 by 0.52, MK 0.60, M3 0.80, M4 3.20, M5 1.50, M6 0.70, MFN 1.20, MFP 1.30
      - tt_3p30V_25C
-     - 715
-     - 134.9
-     - 2.79
-     - 7.98
+     - 702
+     - 135.6
+     - 2.60
+     - 8.64
+     - 0.382
    * -
      -
      - ss_3p00V_125C
-     - 1196
-     - 108.2
-     - 331
-     - 6.51
+     - 1161
+     - 108.5
+     - 311
+     - 9.41
+     - 0.588
    * -
      -
      - ff_3p60V_125C
-     - 694
-     - 172.9
-     - 4800
-     - 7.94
+     - 692
+     - 175.4
+     - 4528
+     - 8.84
+     - 0.400
 
-M1, MA, MB and the other devices keep their widths (cells/CELL/sizes.tcl).
+MA and MB stay at 1.00 um, and the devices of hold2's X discharge and foot
+keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
 
-- dom_or2_std. The least leakage that meets 1200 ps at ss_3p00V_125C comes
-  with the smallest footer and keeper and an output pair of 1.60 and
-  0.60 um. Its leakage at tt falls from 2.12 to 1.05 pW against the present
-  sizes, and its power from 152.6 to 144.1 uW. M4 at 1.00 um gave 1515 ps at
-  ss (p002).
-- dom_or2_hold1. Every point misses the droop row at tt, from 11.06% (p083)
-  to 12.8%, so none can be chosen and the present sizes stay. The
-  excursion is Y rising above VDD in precharge with one hv_inv_x1 input
-  (doc/held_cells.rst), which the widths of the grid move by less than 2%
-  of VDD. The point with the least excess, p083 (MK 0.60, M3 1.00,
-  M6 0.30, M5 1.20), reaches 11.06% at tt and 10.21% at ss. The droop row
-  stays pending with that figure.
-- dom_or2_hold2. See the study below.
+- dom_or2_std. The present sizes keep the least leakage among the points
+  that pass every corner, so its M1 stays at 1.00 by 0.40 um.
+- dom_or2_hold1. The slowest precharge of the grid, M1 at 0.35 by 0.52 um
+  (0.84 ns at ss), brings the droop under 10% at every corner. In the
+  first run the sizes before this change read 11.20% at tt on the new
+  drawing. With the smaller output PMOS (2.40 um), the ss delay of
+  1195 ps leaves 5 ps to the 1200 ps row.
+- dom_or2_hold2. M1 grows from 0.50 by 0.40 to 1.00 by 0.52 um, the foot inverter
+  widens to 1.20 and 1.30 um and the footer narrows to 0.80 um. The ss
+  delay is 1161 ps and the ff leakage falls from 4800 to 4528 pW. Two of
+  its points were refused by the precharge limit (up to 1.52 ns at ss).
 
-Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 96.5 against
-144.1 uW (ratio 0.67, budget 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
-goal 1.35). dom_or2_hold2 draws 134.9 uW (0.94) on 66.5 um2 (1.83).
+Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 90.7 against
+142.7 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
+goal 1.35). dom_or2_hold2 draws 135.6 uW (0.95) on 66.5 um2 (1.83).
 
 Hold2 study
 -----------

@@ -129,6 +129,39 @@ proc typical_reasons {point rows corner} {
     return $reasons
 }
 
+# PRECHARGE
+# The loop's own limit, as the locked file has no precharge row: half the precharge phase
+# at 200 MHz, judged at the slow corner
+set precharge_limit(ns) 1.25
+set precharge_limit(corner) ss_3p00V_125C
+
+proc precharge_corner {corners} {
+    global precharge_limit
+    if {$precharge_limit(corner) ni $corners} {
+        error "the precharge corner $precharge_limit(corner) is not one of $corners"
+    }
+}
+
+# Reasons from a point's figures by corner: a precharge over the limit at the limit's
+# corner, or no precharge where the point failed there. A point not run there yet has no
+# reason.
+proc precharge_reasons {corners} {
+    global precharge_limit
+    set corner $precharge_limit(corner)
+    if {![dict exists $corners $corner]} {
+        return {}
+    }
+    set figures [dict get $corners $corner]
+    if {![dict exists $figures precharge_ns]} {
+        return [list "no precharge figure at $corner"]
+    }
+    set value [dict get $figures precharge_ns]
+    if {$value > $precharge_limit(ns)} {
+        return [list "precharge [format %.4g $value] ns at $corner, above $precharge_limit(ns) ns"]
+    }
+    return {}
+}
+
 # PARETO FLAGS
 # Among the points with no typical reason, a point is on the front when no other point is as
 # good in delay, power, area and leakage and better in one of them.

@@ -145,6 +145,13 @@ proc paper_deck {cell style corner netlist slow} {
     # held cells. The window ends before CLK falls at 20 ns, which pulls the dynamic node
     # down through M1.
     lappend lines ".meas tran dyn_low MIN v(x1.dyn) FROM=17.5e-9 TO=19.5e-9"
+
+    # PRECHARGE
+    # From the 50% point of lane 1's CLK fall at 10 ns until its dynamic node is back at
+    # 90% of VDD. The evaluation from 7.5 ns has discharged the node through MA, and A stays
+    # high until 16.25 ns, so M1 charges the foot node through MA as well. Counting starts
+    # at 9 ns, after the node has fallen.
+    lappend lines ".meas tran precharge_s TRIG v(clk_power) VAL=$half TD=9e-9 FALL=1 TARG v(x1.dyn) VAL=[format %.4g [expr {0.9 * $vdd}]] TD=9e-9 RISE=1"
     lappend lines ".end"
     return "[join $lines \n]\n"
 }
@@ -171,6 +178,11 @@ proc standby_groups {style} {
 proc standby_deck {cell style corner netlist} {
     set vdd [dict get $corner vdd]
     set lines [deck_header "$cell loop standby deck at [dict get $corner name]" $corner [list $netlist]]
+
+    # The leakage currents are a few tenths of a pA, near the shared abstol of 0.1 pA, and
+    # an operating point stops up to 10% short of them there. The bench's DC sweep does
+    # not, so the loop's decks solve to a tighter abstol.
+    lappend lines ".option abstol=1e-16"
     set lane 0
     set lanes {}
     foreach group [standby_groups $style] {

@@ -107,7 +107,7 @@ proc figures_line {figures} {
     if {[dict exists $figures droop_pct]} {
         lappend words "droop [format %.1f [dict get $figures droop_pct]]%"
     }
-    lappend words "dip [format %.1f [dict get $figures dip_pct]]%"
+    lappend words "dip [format %.1f [dict get $figures dip_pct]]%" "precharge [format %.3f [dict get $figures precharge_ns]] ns"
     return [join $words ", "]
 }
 
@@ -116,20 +116,20 @@ proc point_new {index phase indices} {
     global sweep sizes cell root
     set name [format p%03d $index]
     if {$phase eq "present"} {
-        set widths $sizes
+        set point_sizes $sizes
     } else {
-        set widths [sweep_widths $sweep $sizes $indices]
+        set point_sizes [sweep_widths $sweep $sizes $indices]
     }
     set folder [file join $root build loop $cell $name]
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder sizes.tcl] w]
-    puts -nonewline $channel [sizes_text $widths]
+    puts -nonewline $channel [sizes_text $point_sizes]
     close $channel
     set channel [open [file join $folder $cell.cdl] w]
-    puts -nonewline $channel [cdl_text [file join $root cells $cell $cell.cdl] $widths]
+    puts -nonewline $channel [cdl_text [file join $root cells $cell $cell.cdl] $point_sizes]
     close $channel
-    return [dict create name $name phase $phase indices $indices widths $widths folder $folder \
+    return [dict create name $name phase $phase indices $indices sizes $point_sizes folder $folder \
         corners {} verdict {} reasons {} pareto 0 seconds 0 corner_seconds 0]
 }
 
@@ -163,20 +163,23 @@ proc run_points {indices corners} {
     }
 }
 
-# Typical figures, reasons and verdicts of every point, and the front
+# Typical figures, reasons and verdicts of every point, and the front. The precharge
+# reason comes from the slow corner, so a front point that fails it leaves the front once
+# it has run there, and the points that it hid are run in turn.
 proc judge_points {} {
     global points rows typical corner_names
     set judged {}
     foreach point $points {
         set figures [dict get $point corners $typical]
         if {[dict exists $figures failed]} {
-            dict set point reasons [list [dict get $figures failed]]
+            set reasons [list [dict get $figures failed]]
         } else {
             foreach key [dict keys $figures] {
                 dict set point $key [dict get $figures $key]
             }
-            dict set point reasons [typical_reasons $figures $rows $typical]
+            set reasons [typical_reasons $figures $rows $typical]
         }
+        dict set point reasons [concat $reasons [precharge_reasons [dict get $point corners]]]
         foreach corner $corner_names {
             if {![dict exists $point corners $corner]} {
                 dict set point verdict $corner "not run"
@@ -188,7 +191,7 @@ proc judge_points {} {
             } elseif {[llength [dict get $figures missing]] > 0} {
                 dict set point verdict $corner "fail: no output event on [join [dict get $figures missing] {, }]"
             } else {
-                set failures [corner_failures $rows $corner $figures]
+                set failures [concat [corner_failures $rows $corner $figures] [precharge_reasons [list $corner $figures]]]
                 dict set point verdict $corner [expr {[llength $failures] ? "fail: [join $failures {; }]" : "pass"}]
             }
         }
@@ -292,9 +295,10 @@ proc refine_centres {} {
     return $ordered
 }
 
-# Sum of the relative excess of every failed row at the given corners, by default all
+# Sum of the relative excess of every failed row and of the precharge at the given
+# corners, by default all
 proc excess {point {corners ""}} {
-    global rows corner_names
+    global rows corner_names precharge_limit
     if {$corners eq ""} {
         set corners $corner_names
     }
@@ -319,6 +323,9 @@ proc excess {point {corners ""}} {
                 set total [expr {$total + 1.0 - $value / double($limit)}]
             }
         }
+        if {$corner eq $precharge_limit(corner) && [dict get $figures precharge_ns] > $precharge_limit(ns)} {
+            set total [expr {$total + [dict get $figures precharge_ns] / $precharge_limit(ns) - 1.0}]
+        }
     }
     return $total
 }
@@ -340,6 +347,7 @@ set corner_names {}
 foreach corner [corners_read $limits_path] {
     lappend corner_names [dict get $corner name]
 }
+precharge_corner $corner_names
 if {![file exists [file join $root build extracted hv_inv_x1.spice]] || ![file exists [file join $root build gds hv_tap.gds]]} {
     puts stderr "loop: run make first, as the decks load build/extracted/hv_inv_x1.spice and the match needs build/gds/hv_tap.gds"
     exit 1
@@ -404,9 +412,9 @@ if {$chosen eq ""} {
 puts [loop_summary $cell $points $chosen $best $rows $other_rows $corner_names $typical $seconds $jobs]
 if {$chosen ne ""} {
     set channel [open [file join $root cells $cell sizes.tcl] w]
-    puts -nonewline $channel [sizes_text [dict get $chosen widths]]
+    puts -nonewline $channel [sizes_text [dict get $chosen sizes]]
     close $channel
-    set text [cdl_text [file join $root cells $cell $cell.cdl] [dict get $chosen widths]]
+    set text [cdl_text [file join $root cells $cell $cell.cdl] [dict get $chosen sizes]]
     set channel [open [file join $root cells $cell $cell.cdl] w]
     puts -nonewline $channel $text
     close $channel

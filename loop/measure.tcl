@@ -1,5 +1,6 @@
 # MEASUREMENTS OF A POINT
-# The loop reads the figures that ngspice prints as 'name = number' into its log.
+# The loop reads the figures that ngspice prints as 'name = number' into its log. A
+# measurement that ngspice could not make is printed as its .meas line ending in 'failed!'.
 
 proc log_values {path names} {
     if {![file readable $path]} {
@@ -10,8 +11,11 @@ proc log_values {path names} {
     close $channel
     set values [dict create]
     foreach line [split $text "\n"] {
+        if {[regexp {^\s*\.meas\s+\S+\s+([a-z_0-9]+)\s.*failed!\s*$} $line -> name] && $name in $names} {
+            error "$path: ngspice could not measure $name"
+        }
         if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)} $line -> name value] && $name in $names} {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "$path: $name reads '$value', not a number"
             }
             dict set values $name $value
@@ -28,7 +32,7 @@ proc log_values {path names} {
 set arc_windows {clk_rise_s 2.5e-9 clk_fall_s 2.5e-9 a_rise_s 2.3e-9}
 
 proc paper_names {style} {
-    set names {clk_rise_s clk_fall_s a_rise_s supply_a clk_q1 clk_q2 clk_q3 clk_q4 a_q dyn_low}
+    set names {clk_rise_s clk_fall_s a_rise_s supply_a clk_q1 clk_q2 clk_q3 clk_q4 a_q dyn_low precharge_s}
     if {$style ne "std"} {
         lappend names droop1_v droop3_v droop4_v droop5_v
     }
@@ -68,9 +72,15 @@ proc paper_scores {path style vdd tstop} {
     set clock [expr {[dict get $values clk_q1] + [dict get $values clk_q2] + [dict get $values clk_q3] + [dict get $values clk_q4]}]
     set power [expr {-$vdd * ([dict get $values supply_a] + ($clock + [dict get $values a_q]) / $cycle) * 1e6}]
 
+    set precharge [dict get $values precharge_s]
+    if {$precharge <= 0} {
+        error "$path: precharge_s reads $precharge, not a time after the CLK fall"
+    }
+
     set scores [dict create rise_ps $rise fall_ps $fall a_rise_ps $late \
         delay_ps [expr {max($rise, $fall, $late)}] power_uw $power \
-        dip_pct [expr {($vdd - [dict get $values dyn_low]) / $vdd * 100.0}] missing $missing]
+        dip_pct [expr {($vdd - [dict get $values dyn_low]) / $vdd * 100.0}] \
+        precharge_ns [expr {$precharge * 1e9}] missing $missing]
     if {$style ne "std"} {
         set droop 0.0
         foreach lane {1 3 4 5} {

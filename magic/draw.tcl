@@ -10,6 +10,7 @@ set rule(metal1_endcap) 0.05
 set rule(metal1_wide_space) 0.22
 set rule(pin_half) 0.145
 set rule(via) 0.20
+set rule(via_cut) 0.19
 set rule(via_side) 0.005
 set rule(via_endcap) 0.045
 set rule(metal1_area) 0.095
@@ -42,6 +43,7 @@ proc cell_start {name sites} {
     set cell(name) $name
     set cell(width) [expr {$sites * [row_value site_width]}]
     set cell(ports) 0
+    set cell(cuts) {}
 
     # Start from an empty cell because loading an old layout paints over it
     file delete -force $name.mag
@@ -58,6 +60,14 @@ proc cell_sizes {name devices} {
         set path [file join $draw_root cells $name sizes.tcl]
     }
     return [sizes_read $path $devices]
+}
+
+# A device of the sizes as devices takes it, with its length where the sizes give one
+proc sized {size device} {
+    if {[dict exists $size $device.length]} {
+        return [list [dict get $size $device] [dict get $size $device.length]]
+    }
+    return [dict get $size $device]
 }
 
 proc pin {name x1 y1 x2 y2 class use} {
@@ -97,31 +107,66 @@ proc cell_write {{class CORE}} {
     drc catchup
     set errors [drc listall why]
     foreach {why boxes} $errors {
-        puts stderr "$cell(name): Magic rule error: $why"
+        puts stderr "$cell(name): Magic rule error: $why at [lindex $boxes 0]"
     }
     gds write [file join $out $cell(name).gds]
     lef write [file join $out $cell(name).lef]
+    lef_add_cuts [file join $out $cell(name).lef] $cell(cuts)
     if {[llength $errors] > 0} {
         quit -noprompt
     }
 }
 
+# Magic's LEF leaves out the Via1 cuts, so a router could set its own via
+# beside one and merge the two cuts. Each cut is added as a Via1 obstruction.
+proc lef_add_cuts {path cuts} {
+    global rule
+    if {[llength $cuts] == 0} {
+        return
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [list "      LAYER Via1 ;"]
+    set half [expr {$rule(via_cut) / 2.0}]
+    foreach cut $cuts {
+        lassign $cut x y
+        lappend lines [format "        RECT %.3f %.3f %.3f %.3f ;" \
+            [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+    set block [join $lines "\n"]
+    if {[regexp {\n  OBS\n} $text]} {
+        set text [regsub {\n  OBS\n} $text "\n  OBS\n$block\n"]
+    } elseif {![regsub {\nEND ([A-Za-z0-9_]+)\n} $text "\n  OBS\n$block\n  END\nEND \\1\n" text]} {
+        error "$path: no END of the macro to add the Via1 cuts before"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # DEVICES
 # A strip of devices of one kind: contacts on columns first, first+2, ...
-# and one gate of the given width between each pair of contacts.
-proc devices {kind first widths} {
+# and one gate between each pair of contacts. A device is its width, or
+# {width length} for a gate longer than the row's.
+proc devices {kind first devices} {
     global rule
     if {$kind eq "n"} {
         set diffusion hvndiff
-        set length [row_value gate_nmos]
+        set row_length [row_value gate_nmos]
     } else {
         set diffusion hvpdiff
-        set length [row_value gate_pmos]
+        set row_length [row_value gate_pmos]
     }
     set outer [expr {$rule(cont) / 2.0 + $rule(cont_in_activ)}]
-    set strip [dict create kind $kind length $length]
+    set strip [dict create kind $kind length $row_length]
     set index $first
-    foreach width $widths {
+    foreach device $devices {
+        lassign $device width length
+        if {$length eq ""} {
+            set length $row_length
+        }
+        dict set strip gate_length [expr {$index + 1}] $length
         lassign [band $kind $width] bottom top
         rect $diffusion [expr {[column $index] - $outer}] $bottom [expr {[column [expr {$index + 2}]] + $outer}] $top
         set gate [column [expr {$index + 1}]]
@@ -136,6 +181,10 @@ proc devices {kind first widths} {
         incr index 2
     }
     return $strip
+}
+
+proc gate_length {strip index} {
+    return [dict get $strip gate_length $index]
 }
 
 # Bottom and top of a device of this width, drawn against the gap
@@ -218,7 +267,7 @@ proc bottom_wire {from to} {
 # NMOS gate poly down to a poly contact on the bottom row
 proc gate_to_bottom {strip index} {
     global rule
-    set half [expr {[dict get $strip length] / 2.0}]
+    set half [expr {[gate_length $strip $index] / 2.0}]
     set x [column $index]
     set y [bottom_row]
     set pad [expr {$rule(cont) / 2.0 + $rule(poly_over_cont)}]
@@ -230,7 +279,7 @@ proc gate_to_bottom {strip index} {
 # Gate poly from its strip into the gap, to cover gap row index
 proc gate_to {strip index row_index} {
     global rule
-    set half [expr {[dict get $strip length] / 2.0}]
+    set half [expr {[gate_length $strip $index] / 2.0}]
     set x [column $index]
     set pad [expr {$rule(cont) / 2.0 + $rule(poly_over_cont)}]
     set y [gap_row $row_index]
@@ -272,7 +321,7 @@ proc wire {row_index from to} {
 # Metal2 jumper on a gap row between two columns, with a Via1 at each end.
 # Each Metal1 landing pad reaches inward along the jumper to meet M1.d.
 proc jumper {row_index from to} {
-    global rule
+    global rule cell
     set y [gap_row $row_index]
     set half [expr {$rule(via) / 2.0}]
     set y1 [expr {$y - $half - $rule(via_side)}]
@@ -282,6 +331,7 @@ proc jumper {row_index from to} {
     foreach index [list $from $to] inward [list $direction [expr {-$direction}]] {
         set x [column $index]
         rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        lappend cell(cuts) [list $x $y]
         set outer [expr {$x - $inward * ($half + $rule(via_endcap))}]
         set inner [expr {$outer + $inward * $length}]
         rect metal1 [expr {min($outer, $inner)}] $y1 [expr {max($outer, $inner)}] $y2

@@ -1,4 +1,6 @@
-proc numbers_read {path array} {
+# Values of 'set ARRAY(NAME) NUMBER' lines, keyed by NAME for the first array and by
+# NAME.ARRAY for the others
+proc numbers_read {path arrays} {
     if {![file readable $path]} {
         error "$path: file missing or unreadable"
     }
@@ -6,6 +8,8 @@ proc numbers_read {path array} {
     set text [read $channel]
     close $channel
 
+    set pattern "^set ([join $arrays |])\\((\[A-Za-z0-9_\]+)\\) +(\[0-9\]+(\\.\[0-9\]+)?)\$"
+    set expected [join [lmap array $arrays {format "'set %s(NAME) NUMBER'" $array}] " or "]
     set values [dict create]
     set number 0
     foreach line [split $text "\n"] {
@@ -14,11 +18,12 @@ proc numbers_read {path array} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {![regexp "^set ${array}\\((\[A-Za-z0-9_\]+)\\) +(\[0-9\]+(\\.\[0-9\]+)?)\$" $line -> key value]} {
-            error "$path:$number: expected 'set ${array}(NAME) NUMBER', got '$line'"
+        if {![regexp $pattern $line -> array name value]} {
+            error "$path:$number: expected $expected, got '$line'"
         }
+        set key [expr {$array eq [lindex $arrays 0] ? $name : "$name.$array"}]
         if {[dict exists $values $key]} {
-            error "$path:$number: ${array}($key) is set twice"
+            error "$path:$number: ${array}($name) is set twice"
         }
         dict set values $key $value
     }
@@ -44,15 +49,30 @@ proc template_read {path} {
     return $values
 }
 
+# SIZES OF A CELL
+# Widths are keyed by device (M1) and the optional lengths by device and .length (M1.length)
+proc size_split {key} {
+    if {[regexp {^(.+)\.length$} $key -> device]} {
+        return [list $device length]
+    }
+    return [list $key width]
+}
+
+proc size_name {key} {
+    lassign [size_split $key] device kind
+    return "${kind}($device)"
+}
+
 proc sizes_read {path devices} {
-    set values [numbers_read $path width]
+    set values [numbers_read $path {width length}]
     numbers_require $values $path width $devices
-    dict for {device width} $values {
+    dict for {key value} $values {
+        lassign [size_split $key] device kind
         if {$device ni $devices} {
-            error "$path: width($device) names no device of the cell"
+            error "$path: [size_name $key] names no device of the cell"
         }
-        if {$width <= 0} {
-            error "$path: width($device) is not a positive width"
+        if {$value <= 0} {
+            error "$path: [size_name $key] is not a positive $kind"
         }
     }
     return $values

@@ -84,3 +84,22 @@ test build-fill-liberty "the Liberty group of hv_fill4 is physical only, with th
     list {*}[regexp -all -inline {area : [0-9.]+|is_physical_only : true|dont_use : true} $text] \
         [regexp {\mpin \(|timing \(} $text]
 } -result {{area : 12.096} {is_physical_only : true} {dont_use : true} 0}
+
+# VIA1 CUTS IN THE LEF
+test build-lef-cuts "every Via1 cut of dom_or2_hold2's layout is a Via1 obstruction of its LEF" -body {
+    lassign [build dom_or2_hold2 [file join $scratch cuts] ""] status
+    set lef [read_text [file join $scratch cuts dom_or2_hold2.lef]]
+    regexp {LAYER Via1 ;\n((?:\s+RECT[^\n]*\n)+)} $lef -> block
+    set obstructions [lsort [regexp -all -inline {RECT [0-9. ]+;} $block]]
+    set cuts [exec $env(PYTHON) -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+for shape in top.shapes(layout.layer(19, 0)).each():
+    box = shape.dbox
+    print(f"RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;")
+} [file join $scratch cuts dom_or2_hold2.gds]]
+    list $status [llength $obstructions] [expr {$obstructions eq [lsort [split $cuts \n]]}]
+} -result {0 4 1}

@@ -3,6 +3,7 @@ source [file join $root loop sweep.tcl]
 source [file join $root loop measure.tcl]
 source [file join $root loop choose.tcl]
 source [file join $root loop rerun.tcl]
+source [file join $root loop report.tcl]
 set cases [file join $root tests cases]
 set limits [file join $root signoff hvlib.limits.toml]
 set typical tt_3p30V_25C
@@ -180,20 +181,101 @@ test loop-grid-too-many "a grid of more than 81 points fails" -body {
     sweep_read [file join $cases loop_sweep_too_many.tcl]
 } -returnCodes error -match glob -result "*243 coarse points, more than 81"
 
-test loop-grid-fraction "the one-third fraction keeps index sums that are multiples of 3" -body {
+test loop-grid-fraction "every fraction keeps index sums that are multiples of 3" -body {
     set sums {}
-    foreach point [sweep_coarse [sweep_read [file join $root cells dom_or2_hold1 sweep.tcl]]] {
-        lappend sums [expr {[tcl::mathop::+ {*}$point] % 3}]
+    foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+        foreach point [sweep_coarse [sweep_read [file join $root cells $cell sweep.tcl]]] {
+            lappend sums [expr {[tcl::mathop::+ {*}$point] % 3}]
+        }
     }
     lsort -unique $sums
 } -result 0
 
+test loop-grid-third-unchanged "the one-third fraction keeps exactly the points of the earlier grids" -body {
+    set sweep [sweep_read [file join $cases loop_sweep_seven.tcl]]
+    dict set sweep axes [lrange [dict get $sweep axes] 0 4]
+    dict set sweep fraction 1
+    set full [sweep_coarse $sweep]
+    dict set sweep fraction 3
+    set kept [lsearch -all -inline -not [lmap point $full {expr {[tcl::mathop::+ {*}$point] % 3 ? "" : $point}}] {}]
+    list [llength $kept] [expr {[sweep_coarse $sweep] eq $kept}]
+} -result {81 1}
+
+test loop-grid-third-points "the one-third fraction of three axes, point by point" -body {
+    sweep_coarse [sweep_read [file join $cases loop_sweep_three.tcl]]
+} -result {{0 0 0} {0 1 2} {0 2 1} {1 0 2} {1 1 1} {1 2 0} {2 0 1} {2 1 0} {2 2 2}}
+
+test loop-grid-fraction-counts "seven axes keep 2187, 729, 243 and 81 points" -body {
+    set sweep [sweep_read [file join $cases loop_sweep_seven.tcl]]
+    lmap fraction {1 3 9 27} {
+        dict set sweep fraction $fraction
+        llength [sweep_coarse $sweep]
+    }
+} -result {2187 729 243 81}
+
+# Counts of each level on every axis, and of each level pair on every two axes, that are
+# not all equal
+proc grid_imbalance {sweep} {
+    set points [sweep_coarse $sweep]
+    set count [llength [dict get $sweep axes]]
+    set uneven {}
+    for {set first 0} {$first < $count} {incr first} {
+        for {set second $first} {$second < $count} {incr second} {
+            set tally [dict create]
+            foreach point $points {
+                dict incr tally "[lindex $point $first] [lindex $point $second]"
+            }
+            set expected [expr {$first == $second ? 3 : 9}]
+            if {[dict size $tally] != $expected || [llength [lsort -unique [dict values $tally]]] != 1} {
+                lappend uneven [list $first $second]
+            }
+        }
+    }
+    return $uneven
+}
+
+test loop-grid-balance "every level and every level pair is kept equally often in each fraction" -body {
+    set uneven {}
+    foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+        lappend uneven $cell [grid_imbalance [sweep_read [file join $root cells $cell sweep.tcl]]]
+    }
+    set sweep [sweep_read [file join $cases loop_sweep_seven.tcl]]
+    foreach fraction {1 3 9 27} {
+        dict set sweep fraction $fraction
+        lappend uneven $fraction [grid_imbalance $sweep]
+    }
+    set uneven
+} -result {dom_or2_std {} dom_or2_hold1 {} dom_or2_hold2 {} 1 {} 3 {} 9 {} 27 {}}
+
+test loop-grid-cell-fractions "the domino cells take the fractions 9, 27 and 27" -body {
+    lmap cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+        set sweep [sweep_read [file join $root cells $cell sweep.tcl]]
+        list [dict get $sweep fraction] [llength [dict get $sweep axes]]
+    }
+} -result {{9 6} {27 7} {27 7}}
+
+test loop-grid-fraction-unknown "a fraction other than 1, 3, 9 or 27 fails" -body {
+    sweep_read [file join $cases loop_sweep_fraction_two.tcl]
+} -returnCodes error -match glob -result "*loop_sweep_fraction_two.tcl:2: fraction 2 is not one of 1 3 9 27"
+
+test loop-grid-fraction-unbalanced "a fraction that leaves an axis unbalanced fails" -body {
+    sweep_read [file join $cases loop_sweep_fraction_few.tcl]
+} -returnCodes error -match glob -result "*loop_sweep_fraction_few.tcl: fraction 27 does not take every level equally often on axis output_nmos"
+
+test loop-grid-fraction-few-axes "a fraction larger than the axes allow fails" -body {
+    sweep_read [file join $cases loop_sweep_fraction_three_axes.tcl]
+} -returnCodes error -match glob -result "*loop_sweep_fraction_three_axes.tcl: fraction 27 keeps 3 of 27 points, too few axes for it"
+
+test loop-grid-fraction-levels "a fraction with four levels on an axis fails" -body {
+    sweep_read [file join $cases loop_sweep_four_levels.tcl]
+} -returnCodes error -match glob -result "*fraction 3 needs three levels on every axis, and axis footer has 4"
+
 test loop-refine-count "refinement adds at most 27 new points at half steps" -body {
     set sweep [sweep_read [file join $root cells dom_or2_hold1 sweep.tcl]]
     set coarse [sweep_coarse $sweep]
-    set added [sweep_refine $sweep {{1 1 1 1 2} {1 1 1 2 1} {1 1 2 1 1}} $coarse]
+    set added [sweep_refine $sweep {{1 1 1 1 2 1 2} {1 1 1 2 1 2 1} {1 1 2 1 1 1 1}} $coarse]
     list [llength $added] [lindex $added 0] [lindex $added end]
-} -result {27 {0.5 1 1 1 2} {1 1 2 1 1.5}}
+} -result {27 {0.5 1 1 1 2 1 2} {1 0.5 2 1 1 1 1}}
 
 test loop-refine-pair "a half step moves both devices of a pair midway" -body {
     set sweep [sweep_read [file join $cases loop_sweep_pair.tcl]]
@@ -206,11 +288,55 @@ test loop-refine-edge "no refined point leaves the grid" -body {
 } -result {{0.5 2} {0 1.5}}
 
 test loop-cdl-widths "the point's CDL takes the point's widths" -body {
-    set widths [sizes_load [file join $root cells dom_or2_std sizes.tcl]]
-    dict set widths M4 2.80
-    set text [cdl_text [file join $root cells dom_or2_std dom_or2_std.cdl] $widths]
+    set sizes [sizes_load [file join $root cells dom_or2_std sizes.tcl]]
+    dict set sizes M4 2.80
+    set text [cdl_text [file join $root cells dom_or2_std dom_or2_std.cdl] $sizes]
     regexp -inline -line {^M4 .*$} $text
 } -result {{M4 Y dyn VDD VDD sg13_hv_pmos W=2.80u L=0.40u}}
+
+# LENGTHS
+test loop-sizes-length "a length in the sizes file reads as DEVICE.length" -body {
+    set sizes [sizes_load [file join $cases loop_sizes_length.tcl]]
+    list [dict get $sizes M1] [dict get $sizes M1.length]
+} -result {1.00 0.40}
+
+test loop-sizes-length-text "a point's sizes file keeps its lengths" -body {
+    set sizes [sizes_load [file join $cases loop_sizes_length.tcl]]
+    dict set sizes M1.length 0.58
+    lrange [split [sizes_text $sizes] \n] 0 2
+} -result {{set width(M1) 1.00} {set length(M1) 0.58} {set width(MK) 0.30}}
+
+test loop-sizes-length-orphan "a length for a device without a width fails" -body {
+    sizes_load [file join $cases loop_sizes_length_orphan.tcl]
+} -returnCodes error -match glob -result "*loop_sizes_length_orphan.tcl: length(MX) is set for a device without a width"
+
+test loop-cdl-length "the point's CDL takes the point's length of M1 and keeps the others" -body {
+    set sizes [sizes_load [file join $cases loop_sizes_length.tcl]]
+    dict set sizes M1 0.60
+    dict set sizes M1.length 0.58
+    set text [cdl_text [file join $root cells dom_or2_std dom_or2_std.cdl] $sizes]
+    list {*}[regexp -inline -line {^M1 .*$} $text] {*}[regexp -inline -line {^MK .*$} $text]
+} -result {{M1 dyn CLK VDD VDD sg13_hv_pmos W=0.60u L=0.58u} {MK dyn Y VDD VDD sg13_hv_pmos W=0.30u L=0.40u}}
+
+test loop-cdl-length-no-device "a length for a device the CDL lacks fails" -body {
+    set sizes [sizes_load [file join $cases loop_sizes_length.tcl]]
+    dict set sizes MX.length 0.40
+    cdl_text [file join $root cells dom_or2_std dom_or2_std.cdl] $sizes
+} -returnCodes error -match glob -result "*dom_or2_std.cdl: no device MX for its length"
+
+test loop-sweep-length "an axis moves M1's width and length, midway on a half step" -body {
+    set sweep [sweep_read [file join $cases loop_sweep_precharge.tcl]]
+    sweep_widths $sweep {M1 1.00 M1.length 0.40 MK 0.30} {0.5 1.5}
+} -result {M1 0.48 M1.length 0.54 MK 0.30}
+
+test loop-sweep-length-not-held "an axis on a length that the sizes do not give fails" -body {
+    set sweep [sweep_read [file join $cases loop_sweep_precharge.tcl]]
+    sweep_widths $sweep {M1 1.00 MK 0.30} {0 0}
+} -returnCodes error -match glob -result "*axis precharge_length moves length(M1), which the cell's sizes do not hold"
+
+test loop-sweep-length-garbled "an axis on a garbled length name fails" -body {
+    sweep_read [file join $cases loop_sweep_bad_length.tcl]
+} -returnCodes error -match glob -result "*loop_sweep_bad_length.tcl:3: axis precharge_length moves 'M1.len', which is neither a device nor DEVICE.length"
 
 # MISSING AND GARBLED INPUTS
 test loop-sizes-missing "a missing sizes file fails" -body {
@@ -219,7 +345,7 @@ test loop-sizes-missing "a missing sizes file fails" -body {
 
 test loop-sizes-garbled "a garbled sizes file fails" -body {
     sizes_load [file join $cases loop_sizes_garbled.tcl]
-} -returnCodes error -match glob -result "*loop_sizes_garbled.tcl:2: expected 'set width(NAME) NUMBER', got 'set width(MK) one'"
+} -returnCodes error -match glob -result "*loop_sizes_garbled.tcl:2: expected 'set width(NAME) NUMBER' or 'set length(NAME) NUMBER', got 'set width(MK) one'"
 
 test loop-sweep-missing "a missing sweep file fails" -body {
     sweep_read [file join $cases no_such_sweep.tcl]
@@ -248,6 +374,73 @@ test loop-limits-garbled "a garbled limits file fails" -body {
 test loop-limits-no-rows "a limits file without the cell's rows fails" -body {
     cell_rows [file join $cases loop_limits_leak_above.toml] dom_or2_hold1
 } -returnCodes error -match glob -result "*no paper or standby row of dom_or2_hold1"
+
+# PRECHARGE
+set slow ss_3p00V_125C
+
+test loop-precharge-read "the precharge time reads in ns" -body {
+    dict get [paper_scores [file join $cases loop_paper_precharge_inside.log] std 3.0 28e-9] precharge_ns
+} -result 1.24
+
+test loop-precharge-above "a precharge just above 1.25 ns at slow-hot is infeasible" -body {
+    precharge_reasons [list $slow [paper_scores [file join $cases loop_paper_precharge_above.log] std 3.0 28e-9]]
+} -result {{precharge 1.26 ns at ss_3p00V_125C, above 1.25 ns}}
+
+test loop-precharge-inside "a precharge just inside 1.25 ns at slow-hot is feasible" -body {
+    precharge_reasons [list $slow [paper_scores [file join $cases loop_paper_precharge_inside.log] std 3.0 28e-9]]
+} -result {}
+
+test loop-precharge-at "a precharge exactly at 1.25 ns passes" -body {
+    precharge_reasons [list $slow {precharge_ns 1.25}]
+} -result {}
+
+test loop-precharge-slow-only "the precharge is judged at slow-hot only" -body {
+    precharge_reasons [list $typical {precharge_ns 1.26} ff_3p60V_125C {precharge_ns 1.26}]
+} -result {}
+
+test loop-precharge-run-failed "a point that failed at slow-hot has no precharge and is infeasible" -body {
+    precharge_reasons [list $typical {precharge_ns 0.2} $slow {failed {ngspice failed on the paper deck}}]
+} -result {{no precharge figure at ss_3p00V_125C}}
+
+test loop-precharge-failed "a precharge that ngspice could not measure fails" -body {
+    paper_scores [file join $cases loop_paper_precharge_failed.log] std 3.0 28e-9
+} -returnCodes error -match glob -result "*loop_paper_precharge_failed.log: ngspice could not measure precharge_s"
+
+test loop-precharge-garbled "a garbled precharge fails" -body {
+    paper_scores [file join $cases loop_paper_precharge_garbled.log] std 3.0 28e-9
+} -returnCodes error -match glob -result "*loop_paper_precharge_garbled.log: precharge_s reads 'nan', not a number"
+
+test loop-precharge-negative "a precharge that ends before the CLK fall fails" -body {
+    paper_scores [file join $cases loop_paper_precharge_negative.log] std 3.0 28e-9
+} -returnCodes error -match glob -result "*loop_paper_precharge_negative.log: precharge_s reads -1.000000e-11, not a time after the CLK fall"
+
+test loop-precharge-never-best "a point over the precharge limit is off the front and never chosen" -body {
+    set reasons [precharge_reasons [list $slow {precharge_ns 1.26}]]
+    set points [list [judged p000 1.0 100 36 $reasons] [judged p001 1.5 110 36]]
+    list [pareto_flags $points] [chosen_name $points]
+} -result {{0 1} p001}
+
+test loop-precharge-corner "the precharge corner must be a corner of the limits" -body {
+    list [precharge_corner $corners] [catch {precharge_corner {tt_3p30V_25C ff_3p60V_125C}} message] $message
+} -result {{} 1 {the precharge corner ss_3p00V_125C is not one of tt_3p30V_25C ff_3p60V_125C}}
+
+# PARETO TABLE
+test loop-pareto-columns "the table has M1's width and length and the precharge at each corner" -body {
+    set point [judged p001 1.0 100 36]
+    dict set point phase coarse
+    dict set point sizes {M1 0.60 M1.length 0.58 MK 0.30}
+    dict set point seconds 9.0
+    dict set point precharge_ns 0.512
+    dict set point corners $slow {delay_ps 900 power_uw 80 leak_pw 200 precharge_ns 1.1}
+    set table [pareto_csv dom_or2_std [list $point] {M1 1.00 M1.length 0.40 MK 0.30} $corners $typical ""]
+    lassign [lrange [split $table \n] 1 2] header line
+    set row [dict create]
+    foreach key [csv_fields $header] value [csv_fields $line] {
+        dict set row $key $value
+    }
+    list [lrange [dict keys $row] 0 4] [dict get $row M1] [dict get $row M1_length] [dict get $row precharge_ns] \
+        [dict get $row "$slow precharge_ns"] [dict get $row "ff_3p60V_125C precharge_ns"]
+} -result {{point phase M1 M1_length MK} 0.60 0.58 0.512 1.100 {}}
 
 # INDEPENDENT RE-RUN
 test rerun-signoff-typical "signoff's typical figures come from its report and values" -body {

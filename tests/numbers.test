@@ -46,3 +46,25 @@ test numbers-sizes-zero "a zero width fails" -body {
 test numbers-sizes-unknown "a width for a device the cell lacks fails" -body {
     sizes_read [file join $cases sizes_unknown_device.tcl] $devices
 } -returnCodes error -match glob -result "*width(MX) names no device of the cell"
+
+# LENGTHS
+test numbers-sizes-length "a length reads as DEVICE.length beside the widths" -body {
+    set sizes [sizes_read [file join $cases sizes_length.tcl] $devices]
+    list [dict get $sizes MN] [dict get $sizes MN.length] [dict get $sizes MP.length]
+} -result {1.00 0.45 0.40}
+
+test numbers-sizes-length-garbled "a garbled length fails with its line" -body {
+    sizes_read [file join $cases sizes_length_garbled.tcl] $devices
+} -returnCodes error -match glob -result "*sizes_length_garbled.tcl:3: expected 'set width(NAME) NUMBER' or 'set length(NAME) NUMBER', got 'set length(MN) 0.4x'"
+
+test numbers-sizes-length-twice "a length set twice fails" -body {
+    sizes_read [file join $cases sizes_length_twice.tcl] $devices
+} -returnCodes error -match glob -result "*sizes_length_twice.tcl:4: length(MN) is set twice"
+
+test numbers-sizes-length-zero "a zero length fails" -body {
+    sizes_read [file join $cases sizes_length_zero.tcl] $devices
+} -returnCodes error -match glob -result "*length(MN) is not a positive length"
+
+test numbers-sizes-length-unknown "a length for a device the cell lacks fails" -body {
+    sizes_read [file join $cases sizes_length_unknown.tcl] $devices
+} -returnCodes error -match glob -result "*length(MX) names no device of the cell"

@@ -7,7 +7,7 @@ nwell
 
 # DEVICES
 set finger [expr {[dict get $size M4] / 2.0}]
-set pmos [devices p 3 [list $finger $finger [dict get $size M1] [dict get $size MK]]]
+set pmos [devices p 3 [list $finger $finger [sized $size M1] [dict get $size MK]]]
 set nmos [devices n 5 [list [dict get $size M5] [dict get $size M3] [dict get $size MA] [dict get $size MB]]]
 set pass [devices n 1 [list [dict get $size M6]]]
 foreach index {3 7 11} {
@@ -40,8 +40,10 @@ gate_to $nmos 8 0
 gate_to $pmos 8 0
 poly_contact 8 0
 pin_bar CLK 8 -1 0 1 input
-gate_to $pass 2 2
-poly_wire 2 2 8
+gate_to $pass 2 1
+poly_wire 1 2 8
+# Fill the notch where the wire meets the wider NMOS gate under the CLK contact
+rect poly [expr {[column 8] - [row_value gate_nmos] / 2.0}] [gap_row 0] [column 8] [gap_row 1]
 
 # INPUTS
 gate_to $nmos 10 0
@@ -52,9 +54,9 @@ poly_contact 12 0
 pin_bar B 12 1 0 1 input
 
 # KEEPER AND OUTPUT
-gate_to $pmos 10 3
-poly_contact 10 3
-wire 3 5 10
+gate_to $pmos 10 2
+poly_contact 10 2
+wire 2 5 10
 output_bar Y $nmos $pmos 5 -1
 
 cell_write

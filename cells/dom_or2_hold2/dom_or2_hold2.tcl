@@ -11,7 +11,7 @@ nwell
 
 # DEVICES
 set finger [expr {[width M4] / 2.0}]
-set pmos [devices p 1 [list $finger $finger [width M1] [width MK]]]
+set pmos [devices p 1 [list $finger $finger [sized $size M1] [width MK]]]
 set nmos [devices n 3 [list [width M5] [width M3] [width MA] [width MB]]]
 set side_n [devices n 13 [list [width M6] [width M7B] [width M7] [width MFN]]]
 set side_p [devices p 17 [list [width MFK] [width MFP]]]

@@ -7,7 +7,7 @@ nwell
 
 # DEVICES
 set finger [expr {[dict get $size M4] / 2.0}]
-set pmos [devices p 1 [list $finger $finger [dict get $size M1] [dict get $size MK]]]
+set pmos [devices p 1 [list $finger $finger [sized $size M1] [dict get $size MK]]]
 set nmos [devices n 3 [list [dict get $size M5] [dict get $size M3] [dict get $size MA] [dict get $size MB]]]
 foreach index {1 5 9} {
     to_rail $pmos $index
@@ -42,9 +42,9 @@ poly_contact 10 0
 pin_bar B 10 1 0 1 input
 
 # KEEPER AND OUTPUT
-gate_to $pmos 8 3
-poly_contact 8 3
-wire 3 3 8
+gate_to $pmos 8 2
+poly_contact 8 2
+wire 2 3 8
 output_bar Y $nmos $pmos 3 -1
 
 cell_write

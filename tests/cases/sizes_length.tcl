@@ -1,0 +1,4 @@
+set width(MN) 1.00
+set width(MP) 2.00
+set length(MN) 0.45
+set length(MP) 0.40

@@ -1,0 +1,3 @@
+set width(MN) 1.00
+set width(MP) 2.00
+set length(MN) 0.46

@@ -16,6 +16,8 @@ On a fresh machine, from the top of a clone:
 | `make` | builds every view of every built cell: layout in build/gds, abstracts in build/lef, Liberty in build/lib, Verilog in build/verilog |
 | `make test` | builds the block, then runs the project's tests, `signoff run signoff/hvlib.toml` and the loop's re-run test on that run's figures |
 
+A test named in a `misses:` row of signoff/pending still runs under `make test`. Its failure is printed as a miss with the row's reason and does not fail the run, and a listed test that passes fails until its row is removed.
+
 `make` characterises each cell from its rebuilt abstract in build/lef, so a new cell needs no committed view to build. `make views` copies the rebuilt abstracts, Liberty files and Verilog models over the committed ones in lef/, lib/ and cells/, and writes the benches' CLK timing (benches/held_timing.inc) from the Liberty files. There is no separate target for the abstracts alone.
 
 `make block` places and routes the control block of doc/block.rst with OpenROAD after `make`, merges its GDS with KLayout and writes an OpenSTA report at tt and ss, all into build/block/.
