@@ -206,26 +206,26 @@ gives:
      - tt_3p30V_25C
      - ss_3p00V_125C
    * - worst setup slack, held inputs (u_urgent/A)
-     - 1.61 ns
-     - 1.65 ns
+     - 1.56 ns
+     - 1.59 ns
    * - worst setup slack, dom_or2_std inputs
      - 1.65 ns
      - 1.70 ns
    * - worst hold slack (u_urgent/A, hold_falling)
-     - 0.64 ns
-     - 0.47 ns
+     - 0.51 ns
+     - 0.26 ns
    * - outputs, setup at 1.0 ns before CLK rises
-     - 3.48 ns
-     - 3.25 ns
+     - 3.49 ns
+     - 3.26 ns
    * - largest CLK slew, u_wake/CLK (limit 0.1 ns)
      - 0.1004 ns
      - 0.1004 ns
 
 Two of these figures were checked by hand at tt. The hold of u_urgent/A is
-the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.362 ns in the
+the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.494 ns in the
 Liberty at a 0.1 ns CLK edge, so the requests arriving at 3.5 ns keep
-0.64 ns, as OpenSTA gives. Taken by mistake from setup_falling (0.188 ns),
-the slack would be 0.81 ns. The CLK net in the SPEF has 50 ohm from the
+0.51 ns, as OpenSTA gives. Taken by mistake from setup_falling (0.124 ns),
+the slack would be 0.88 ns. The CLK net in the SPEF has 50 ohm from the
 port to u_wake/CLK and about 10 fF beyond the branch, an Elmore delay of
 about 0.4 ps, which bounds how much the wire can slow the 0.1 ns edge
 (OpenSTA adds 0.4 ps).

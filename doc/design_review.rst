@@ -424,7 +424,7 @@ Review of the droop repair
 
 Before the hold1 droop repair was committed, one fresh reviewer saw only the
 architecture, the locked limits and a one-page plan of the change (the Y
-wire moved away from the dynamic node, M1 width and length in the loop, the
+wire moved to gap row 2, M1 width and length in the loop, the
 precharge figure with its 1.25 ns limit, and the loop run again). The
 reviewer ran schematic ngspice probes of hold1 with sizes of their own and
 the two wiring capacitances as lumped capacitors, which reproduced 11.4% at
@@ -445,12 +445,14 @@ tt and 10.6% at ss at the old M1. The findings and what we did follow.
        0.16 to 0.26 fF, and in the probe the CLK rise gave back the
        gain of the Y wire
      - high
-     - kept, because the bench's droop with the old sizes fell from 11.43
-       to 11.15% at tt and from 10.60 to 9.89% at ss on the new drawing;
-       the repair rests on M1
-     - the capacitance table and the bench runs in doc/held_cells.rst;
-       the droop rows of ``signoff run``
-     - measured
+     - in dom_or2_std and dom_or2_hold2, Y leaves the gap and runs on
+       Metal2 under the VDD rail to the keeper gate (and to M7B), so both
+       Y to the dynamic node and CLK to Y fall; hold1 keeps the gap row 2
+       wire, because the loop's choice on its Metal2 drawing could not be
+       characterised at the 0.4 ns CLK slew point (doc/loop.rst)
+     - the capacitance table in doc/held_cells.rst; the droop rows of
+       ``signoff run``
+     - fixed but hold1
    * - G2
      - the droop window ends at the 50% point of the CLK rise, and the dip
        of a held 1 after the rise is judged by no row
@@ -466,8 +468,8 @@ tt and 10.6% at ss at the old M1. The findings and what we did follow.
      - medium
      - every candidate is still held to every locked row at all three
        corners before it can be chosen; the std keeps M1 at 1.00 by
-       0.40 um, and two hold2 points (up to 1.52 ns) were refused by the
-       limit
+       0.40 um, and two hold2 points (1.33 and 1.48 ns) were refused by
+       the limit
      - the ss columns of doc/loop/*_pareto.csv; loop-precharge tests in
        tests/loop.test
      - covered
@@ -476,7 +478,7 @@ tt and 10.6% at ss at the old M1. The findings and what we did follow.
      - medium
      - hold2 is characterised again with its new sizes, and the block's
        hold slack at ss shows the margin
-     - the block's OpenSTA report (doc/block.rst, hold slack 0.47 ns at
+     - the block's OpenSTA report (doc/block.rst, hold slack 0.26 ns at
        ss); signoff arcs of hold2's hold_falling are not simulated
        (constraints:not_simulated)
      - measured

@@ -131,14 +131,13 @@ Special cases
   time after CLK falls, taken at the slew point of the CLK limit, so that
   hold2 is judged in the state where only MFK holds the foot node.
 - With one hv_inv_x1 input as load, hold1's held 1 rises above VDD in
-  precharge. As the dynamic node precharges, M4 turns off and its gate
-  lifts the floating Y, and the CLK rise lifts it further before its 50%
-  point. The paper bench counts the excursion as droop. A slower precharge
-  lets M4 turn off before the gate has risen far, so the loop now sizes M1
-  in width and length, with the precharge time at ss held to 1.25 ns
-  (doc/loop.rst). M1 of 0.35 by 0.52 um brings the droop from 11.4% to 8.4%
-  at tt (table below). The wiring of Y and the dynamic node is the other
-  part, in the next section.
+  precharge. As the dynamic node precharges, M4 turns off and the dynamic
+  node lifts the floating Y through M4's overlap and the wiring between
+  them, and the CLK rise lifts it further before its 50% point. The paper
+  bench counts the excursion as droop, 11.4% at tt_3p30V_25C before this
+  repair. Y now runs clear of the dynamic node's wiring (next section), and
+  the loop sizes M1 in width and length with the precharge time at ss held
+  to 1.25 ns (doc/loop.rst). With both, the droop is 8.4% at tt (table below).
 - As CLK rises after a held 1 with an input high, M6 joins X to the
   dynamic node before it discharges (finding R2), so M5 pulls Y down until
   it does. The paper bench prints this dip as glitch_pct, 14.3% at tt and
@@ -155,17 +154,22 @@ Wiring of Y and the dynamic node
 --------------------------------
 
 The held 1 floats while the dynamic node rises, so every wire of the
-dynamic node beside Y couples it up. In dom_or2_hold1 and dom_or2_std the
-wire from Y to the keeper gate ran on gap row 3, beside the dynamic node's
-wire on row 4 for about 2 um at minimum spacing. It now runs on gap row 2,
-and hold1's CLK poly to M6 moves from row 2 to row 1 to make room. Where Y
-must cross the dynamic node (the M4 gate poly under the output bar) and
-CLK (the CLK poly column), it crosses at right angles.
+dynamic node or of CLK beside Y couples it. In all three domino cells the
+wire from Y to the keeper gate used to run in the routing gap on gap row 3,
+beside the dynamic node's wire on row 4, and in dom_or2_hold2 a Metal2
+jumper carried Y to M7B along row 4 over that wire.
 
-The new Y wire passes 0.18 um above the CLK pin bar, so CLK to Y grows.
-We kept the change because the bench's droop, which includes the CLK rise,
-fell with the old sizes from 11.43 to 11.15% at tt and from 10.60 to 9.89%
-at ss (``tclsh benches/report.tcl`` on the paper bench, 2026-12-21).
+- dom_or2_std and dom_or2_hold2. Y leaves the output column upward and runs
+  on Metal2 just under the VDD rail, above the PMOS devices. It lands on
+  the keeper gate, contacted above MK, and in hold2 on a Metal1 riser down
+  to the gate of M7B. In the gap, Y is then only the output column, which
+  the dynamic node's poly crosses at right angles.
+- dom_or2_hold1. The keeper wire moved to gap row 2 and the CLK poly to M6
+  to row 1. This halves Y to the dynamic node but doubles CLK to Y, as the
+  wire passes 0.18 um above the CLK pin bar (finding G1 of the design
+  review). The Metal2 route was drawn for hold1 too, but the loop's choice
+  on it could not be characterised (doc/loop.rst), so hold1 keeps the gap
+  row 2 route.
 
 Wiring capacitance from ``signoff extract signoff/hvlib.toml`` (fF), before
 at e0aba2d and after with the loop's new sizes:
@@ -182,9 +186,9 @@ at e0aba2d and after with the loop's new sizes:
      - after
    * - dom_or2_std
      - 0.723
-     - 0.388
+     - 0.219
      - 0.089
-     - 0.174
+     - 0.036
      -
      -
    * - dom_or2_hold1
@@ -196,16 +200,11 @@ at e0aba2d and after with the loop's new sizes:
      - 0.047
    * - dom_or2_hold2
      - 0.803
-     - 0.792
+     - 0.210
      - 0.182
-     - 0.192
+     - 0.044
      - 0.065
-     - 0.066
-
-dom_or2_hold2 is not redrawn. Its Y reaches M7B on a Metal2 jumper along
-gap row 4, over the dynamic node's wire, because its input pins need gap
-rows 0 to 2 for a free Via1 and node X's jumper holds row 0. Its droop is
-9.4% at ss with the loop's sizes.
+     - 0.075
 
 Changes from the plan
 ---------------------
@@ -256,11 +255,11 @@ these on the extracted cells.
    * - retention of a held 0 at 125 C, least corner (us)
      - dom_or2_hold2_retention
      -
-     - 248 at ff
+     - 250 at ff
    * - droop, worst corner (% of VDD)
      - CELL_paper
      - 8.4 at tt
-     - 9.4 at ss
+     - 9.7 at tt
 
 With its new sizes, hold1's retention at ff fell from 60.5 to 48.6 us and
 its least mismatch sample from 34.4 to 25.2 us, against the 20 us floor.

@@ -212,22 +212,28 @@ Checks
 Results
 -------
 
-We ran every cell twice on 2026-12-21 with the grids that include the two
-M1 axes (``tclsh loop/loop.tcl CELL`` on 8 workers, as ``make loop
-CELL=CELL`` runs it). The drawings of dom_or2_std and dom_or2_hold1 had
-changed (doc/held_cells.rst, wiring of Y and the dynamic node), so every
-cell ran. The first run chose M1 of 0.35 by 0.52 um for hold1, kept the
-std's sizes and chose p083 for hold2. Its hold2 leakage then read 9% under
-the standby bench at tt, as the operating point stopped short at the shared
-abstol (leak_pw above). The second run solved the standby decks to the
-tighter abstol and started from the first run's sizes. It kept them for
-dom_or2_std and dom_or2_hold1 (p000) and chose p097 for dom_or2_hold2. The
-committed tables are those of the second run.
+Every table comes from a run with the grids that include the two M1 axes,
+on 8 workers on 2026-12-21 (``tclsh loop/loop.tcl CELL``, as ``make loop
+CELL=CELL`` runs it). The drawings had changed (doc/held_cells.rst, wiring
+of Y and the dynamic node), so every cell ran, and then ran again.
+
+- The first run of each cell, on the first redraw of the Y wire, chose M1
+  of 0.35 by 0.52 um for hold1 and showed hold2's leakage 9% under the
+  standby bench at tt, as the operating point stopped short at the shared
+  abstol. The loop's standby decks now solve to 1e-16 A (leak_pw above).
+- The second run, with that fix, kept hold1's sizes (p000, the first run's
+  p007). dom_or2_hold1's committed table is this run's.
+- The third run, on the Metal2 route of Y, gave the committed tables of
+  dom_or2_std and dom_or2_hold2. For hold1 it chose p028 (M1 1.00 by 0.46,
+  MK 0.40, M6 0.30), whose setup_falling the characteriser could not
+  bracket at the 0.4 ns CLK slew point at ff_3p60V_125C ("the far end
+  1438 ps fails"), so hold1 stays on the second run's drawing and sizes.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - run
      - points (coarse, refined)
      - feasible at tt
      - on the front
@@ -235,13 +241,15 @@ committed tables are those of the second run.
      - pass every corner
      - choice
    * - dom_or2_std
+     - third
      - 109 (81, 27)
      - 109
-     - 26
-     - 33
-     - 21
+     - 24
+     - 32
+     - 20
      - p000, present sizes
    * - dom_or2_hold1
+     - second
      - 107 (81, 25)
      - 79
      - 24
@@ -249,12 +257,13 @@ committed tables are those of the second run.
      - 14
      - p000, the first run's p007
    * - dom_or2_hold2
+     - third
      - 109 (81, 27)
-     - 57
-     - 23
-     - 26
-     - 14
-     - p097
+     - 54
+     - 18
+     - 22
+     - 12
+     - p094
 
 The committed sizes and their figures from the loop's decks follow.
 precharge is the loop's own figure, judged at ss_3p00V_125C only.
@@ -273,27 +282,27 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
    * - dom_or2_std p000
      - M1 1.00 by 0.40, MK 0.30, M3 0.40, M4 1.60, M5 0.60
      - tt_3p30V_25C
-     - 684
-     - 142.7
+     - 682
+     - 142.4
      - 1.05
      -
-     - 0.144
+     - 0.142
    * -
      -
      - ss_3p00V_125C
-     - 1047
-     - 113.8
+     - 1044
+     - 113.6
      - 121
      -
-     - 0.219
+     - 0.217
    * -
      -
      - ff_3p60V_125C
-     - 682
-     - 172.3
+     - 680
+     - 171.9
      - 2002
      -
-     - 0.139
+     - 0.138
    * - dom_or2_hold1 p000
      - M1 0.35 by 0.52, MK 0.30, M3 0.80, M4 2.40, M5 1.20, M6 0.60
      - tt_3p30V_25C
@@ -318,30 +327,30 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 2404
      - 6.79
      - 0.578
-   * - dom_or2_hold2 p097
-     - M1 1.00 by 0.52, MK 0.60, M3 0.80, M4 3.20, M5 1.50, M6 0.70, MFN 1.20, MFP 1.30
+   * - dom_or2_hold2 p094
+     - M1 0.60 by 0.52, MK 0.60, M3 1.40, M4 3.20, M5 1.50, M6 1.00, MFN 0.80, MFP 0.80
      - tt_3p30V_25C
-     - 702
-     - 135.6
-     - 2.60
-     - 8.64
-     - 0.382
+     - 679
+     - 132.4
+     - 2.66
+     - 9.66
+     - 0.593
    * -
      -
      - ss_3p00V_125C
-     - 1161
-     - 108.5
-     - 311
-     - 9.41
-     - 0.588
+     - 1132
+     - 106.6
+     - 299
+     - 7.94
+     - 0.929
    * -
      -
      - ff_3p60V_125C
-     - 692
-     - 175.4
-     - 4528
-     - 8.84
-     - 0.400
+     - 657
+     - 168.8
+     - 4663
+     - 9.31
+     - 0.632
 
 MA and MB stay at 1.00 um, and the devices of hold2's X discharge and foot
 keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
@@ -349,18 +358,18 @@ keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
 - dom_or2_std. The present sizes keep the least leakage among the points
   that pass every corner, so its M1 stays at 1.00 by 0.40 um.
 - dom_or2_hold1. The slowest precharge of the grid, M1 at 0.35 by 0.52 um
-  (0.84 ns at ss), brings the droop under 10% at every corner. In the
-  first run the sizes before this change read 11.20% at tt on the new
-  drawing. With the smaller output PMOS (2.40 um), the ss delay of
+  (0.84 ns at ss), brings the droop under 10% at every corner on the gap
+  row 2 drawing. With the smaller output PMOS (2.40 um), the ss delay of
   1195 ps leaves 5 ps to the 1200 ps row.
-- dom_or2_hold2. M1 grows from 0.50 by 0.40 to 1.00 by 0.52 um, the foot inverter
-  widens to 1.20 and 1.30 um and the footer narrows to 0.80 um. The ss
-  delay is 1161 ps and the ff leakage falls from 4800 to 4528 pW. Two of
-  its points were refused by the precharge limit (up to 1.52 ns at ss).
+- dom_or2_hold2. M1 grows from 0.50 by 0.40 to 0.60 by 0.52 um and the
+  footer from 1.00 to 1.40 um, the output pair narrows to 3.20 and 1.50 um.
+  The ss delay is 1132 ps, the droop 9.66% at tt leaves 0.34 points to the
+  row, and the ff leakage falls from 4800 to 4663 pW. Two of its points
+  were refused by the precharge limit (1.33 and 1.48 ns at ss).
 
 Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 90.7 against
-142.7 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
-goal 1.35). dom_or2_hold2 draws 135.6 uW (0.95) on 66.5 um2 (1.83).
+142.4 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
+goal 1.35). dom_or2_hold2 draws 132.4 uW (0.93) on 66.5 um2 (1.83).
 
 Hold2 study
 -----------

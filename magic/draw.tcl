@@ -321,23 +321,33 @@ proc wire {row_index from to} {
 # Metal2 jumper on a gap row between two columns, with a Via1 at each end.
 # Each Metal1 landing pad reaches inward along the jumper to meet M1.d.
 proc jumper {row_index from to} {
+    jumper_at [gap_row $row_index] [list $from $to]
+}
+
+# Metal2 jumper at height y over the given columns, the first and the last at
+# its ends, with a Via1 and a Metal1 landing pad at each. A pad reaches toward
+# the first column, and the first pad toward the second.
+proc jumper_at {y indices} {
     global rule cell
-    set y [gap_row $row_index]
     set half [expr {$rule(via) / 2.0}]
     set y1 [expr {$y - $half - $rule(via_side)}]
     set y2 [expr {$y + $half + $rule(via_side)}]
     set length [expr {$rule(metal1_area) / ($y2 - $y1)}]
-    set direction [expr {$to > $from ? 1 : -1}]
-    foreach index [list $from $to] inward [list $direction [expr {-$direction}]] {
+    set first [lindex $indices 0]
+    set towards [lindex $indices 1]
+    foreach index $indices {
         set x [column $index]
+        set inward [expr {$towards > $index ? 1 : -1}]
+        set towards $first
         rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         lappend cell(cuts) [list $x $y]
         set outer [expr {$x - $inward * ($half + $rule(via_endcap))}]
         set inner [expr {$outer + $inward * $length}]
         rect metal1 [expr {min($outer, $inner)}] $y1 [expr {max($outer, $inner)}] $y2
     }
-    rect metal2 [expr {min([column $from], [column $to]) - $half - $rule(via_endcap)}] [expr {$y - $half}] \
-        [expr {max([column $from], [column $to]) + $half + $rule(via_endcap)}] [expr {$y + $half}]
+    set columns [lmap index $indices {column $index}]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$columns] - $half - $rule(via_endcap)}] \
+        [expr {$y - $half}] [expr {[tcl::mathfunc::max {*}$columns] + $half + $rule(via_endcap)}] [expr {$y + $half}]
 }
 
 # Pin bar over column index from gap row first to last, widened to the

@@ -46,15 +46,12 @@ gate_to $pmos 4 4
 poly_wire 4 2 4
 poly_contact 4 4
 
-# NODE X AND OUTPUT TO THE SIDE DEVICES
-# X and Y cross the output column and the dynamic node on Metal2
+# NODE X
+# X crosses the output column and the dynamic node on Metal2
 to_gap $side_n 15 0
 gate_to $nmos 4 0
 poly_contact 4 0
 jumper 0 4 15
-gate_to $side_n 16 4
-poly_contact 16 4
-jumper 4 2.5 16
 
 # FOOT INVERTER OUTPUT
 to_gap $side_n 21 2
@@ -80,11 +77,23 @@ gate_to $nmos 10 0
 poly_contact 10 0
 pin_bar B 10 1 0 2 input
 
-# KEEPER AND OUTPUT
-gate_to $pmos 8 3
-poly_contact 8 3
-wire 3 3 8
+# OUTPUT
 output_bar Y $nmos $pmos 3 -1
+
+# Y TO THE KEEPER AND M7B
+# Y runs on Metal2 above the PMOS devices, away from the dynamic node's wiring
+# in the gap, and lands on the keeper gate above MK and on a riser to M7B.
+set top [expr {[row_value height] - [row_value rail_width] / 2.0 - $rule(metal1_wide_space) - $rule(via) / 2.0 - $rule(via_side)}]
+set half [expr {$rule(cont) / 2.0}]
+set pad [expr {$rule(via) / 2.0 + $rule(via_endcap)}]
+rect metal1 [expr {[column 3] - $pad}] [row_value pmos_bottom] [expr {[column 3] + $half}] $top
+rect poly [expr {[column 8] - [row_value gate_pmos] / 2.0}] [row_value pmos_bottom] \
+    [expr {[column 8] + [row_value gate_pmos] / 2.0}] $top
+poly_contact_at [column 8] $top
+gate_to $side_n 16 4
+poly_contact 16 4
+rect metal1 [expr {[column 16] - $half}] [gap_row 4] [expr {[column 16] + $half}] $top
+jumper_at $top {3 8 16}
 
 cell_write
 quit -noprompt
