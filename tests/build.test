@@ -102,4 +102,4 @@ for shape in top.shapes(layout.layer(19, 0)).each():
     print(f"RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;")
 } [file join $scratch cuts dom_or2_hold2.gds]]
     list $status [llength $obstructions] [expr {$obstructions eq [lsort [split $cuts \n]]}]
-} -result {0 4 1}
+} -result {0 5 1}
