@@ -3,7 +3,7 @@ file mkdir $out
 set_thread_count 1
 
 proc stage {name} {
-    global root stage_start
+    global root
     set start [clock milliseconds]
     uplevel #0 [list source [file join $root block $name.tcl]]
     puts [format "stage %s: %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]

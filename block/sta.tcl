@@ -1,4 +1,4 @@
-if {![info exists design]} { source [file join [file dirname [info script]] config.tcl] }
+source [file join [file dirname [info script]] config.tcl]
 set report [file join $out sta.rpt]
 set rules [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech librelane openrcx IHP_rcx_patterns.rules]
 

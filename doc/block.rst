@@ -130,6 +130,9 @@ cases in tests/block.test.
 Floorplan
 ---------
 
+The counts below are from the database that ``make block`` wrote on
+2026-12-21 at 9946ee4.
+
 .. list-table::
    :header-rows: 1
 
@@ -170,8 +173,9 @@ What the router needed from the cells
 - A free Via1 on every signal pin. dom_or2_hold2 had its Metal2 jumper of
   node X on gap row 0, across the Via1 places of CLK, A and B, and the
   router stopped with "No access point for u2/CLK". The input bars of
-  hold2 now reach gap row 2, between the jumpers of rows 0 and 4, where a
-  Via1 with its Metal2 keeps 0.435 um from both.
+  hold2 now reach gap row 2, where a Via1 with its Metal2 keeps 0.435 um
+  from node X's jumper. Y, which had a jumper on row 4, now runs above the
+  PMOS devices (doc/held_cells.rst).
 - The Via1 cuts of the cells' jumpers in the LEF. Magic's LEF leaves them
   out, and after the hold1 and hold2 sizes changed the router set a Via1 on
   hold2's Y bar beside the jumper's own, so the two cuts merged and the
@@ -196,7 +200,7 @@ the CLK rise of the cycle that launched the data, so the SDC moves the check
 of the held cells' inputs on by one cycle, with the hold check kept in its
 own cycle. The clock is propagated through the routed parasitics.
 
-OpenSTA (``make block``, 2026-12-21, typical RC from the kit's OpenRCX rules)
+OpenSTA (``make block``, 2026-12-21 at 9946ee4, typical RC from the kit's OpenRCX rules)
 gives:
 
 .. list-table::
@@ -243,7 +247,7 @@ signoff/pending.
 DRC and LVS
 -----------
 
-``signoff run signoff/hvlib.toml`` on 2026-12-21 passed the routed item for
+``signoff run signoff/hvlib.toml`` on 2026-12-21 at 9946ee4 passed the routed item for
 every drawn row cell. The kit's KLayout deck found no violation in
 build/block/ctrl_block.gds, Magic and netgen matched its 43 devices with the
 netlist, and each of hv_inv_x1, hv_tap, hv_fill1, hv_fill4, dom_or2_std,

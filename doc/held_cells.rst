@@ -172,7 +172,7 @@ jumper carried Y to M7B along row 4 over that wire.
   row 2 route.
 
 Wiring capacitance from ``signoff extract signoff/hvlib.toml`` (fF), before
-at e0aba2d and after with the loop's new sizes:
+at e0aba2d and after at 9946ee4 with the loop's new sizes:
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ Bench figures
 
 doc/benches.rst gives every figure of the paper, standby and retention
 benches at the three corners. For the held outputs, ``signoff run
-signoff/hvlib.toml`` on 2026-12-21 with the loop's sizes of that day gave
+signoff/hvlib.toml`` on 2026-12-21 at 9946ee4 with the loop's sizes gave
 these on the extracted cells.
 
 .. list-table::

@@ -350,6 +350,21 @@ proc jumper_at {y indices} {
         [expr {$y - $half}] [expr {[tcl::mathfunc::max {*}$columns] + $half + $rule(via_endcap)}] [expr {$y + $half}]
 }
 
+# Y above the PMOS devices: a Metal1 strip from the output column up to the
+# height of a Metal2 jumper under the VDD rail, and the keeper gate's poly
+# up to a contact there. Returns the jumper's height.
+proc output_to_keeper {output keeper} {
+    global rule
+    set top [expr {[row_value height] - [row_value rail_width] / 2.0 - $rule(metal1_wide_space) \
+        - $rule(via) / 2.0 - $rule(via_side)}]
+    set pad [expr {$rule(via) / 2.0 + $rule(via_endcap)}]
+    rect metal1 [expr {[column $output] - $pad}] [row_value pmos_bottom] [expr {[column $output] + $rule(cont) / 2.0}] $top
+    set half [expr {[row_value gate_pmos] / 2.0}]
+    rect poly [expr {[column $keeper] - $half}] [row_value pmos_bottom] [expr {[column $keeper] + $half}] $top
+    poly_contact_at [column $keeper] $top
+    return $top
+}
+
 # Pin bar over column index from gap row first to last, widened to the
 # Metal2 track on the given side (-1 or 1) so that a Via1 fits
 proc pin_bar {name index side first last class} {

@@ -63,7 +63,7 @@ poly_contact 18 2
 wire 2 14 21
 
 # CLOCK
-# The input bars reach gap row 2, clear of both jumpers, so that each holds a free Via1
+# The input bars reach gap row 2, clear of node X's jumper on row 0, so that each holds a free Via1
 gate_to $nmos 6 0
 gate_to $pmos 6 0
 poly_contact 6 0
@@ -83,15 +83,10 @@ output_bar Y $nmos $pmos 3 -1
 # Y TO THE KEEPER AND M7B
 # Y runs on Metal2 above the PMOS devices, away from the dynamic node's wiring
 # in the gap, and lands on the keeper gate above MK and on a riser to M7B.
-set top [expr {[row_value height] - [row_value rail_width] / 2.0 - $rule(metal1_wide_space) - $rule(via) / 2.0 - $rule(via_side)}]
-set half [expr {$rule(cont) / 2.0}]
-set pad [expr {$rule(via) / 2.0 + $rule(via_endcap)}]
-rect metal1 [expr {[column 3] - $pad}] [row_value pmos_bottom] [expr {[column 3] + $half}] $top
-rect poly [expr {[column 8] - [row_value gate_pmos] / 2.0}] [row_value pmos_bottom] \
-    [expr {[column 8] + [row_value gate_pmos] / 2.0}] $top
-poly_contact_at [column 8] $top
+set top [output_to_keeper 3 8]
 gate_to $side_n 16 4
 poly_contact 16 4
+set half [expr {$rule(cont) / 2.0}]
 rect metal1 [expr {[column 16] - $half}] [gap_row 4] [expr {[column 16] + $half}] $top
 jumper_at $top {3 8 16}
 

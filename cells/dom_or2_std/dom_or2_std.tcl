@@ -47,14 +47,7 @@ output_bar Y $nmos $pmos 3 -1
 # Y TO THE KEEPER
 # Y runs on Metal2 above the PMOS devices, away from the dynamic node and CLK
 # in the gap, and lands on the keeper gate above MK.
-set top [expr {[row_value height] - [row_value rail_width] / 2.0 - $rule(metal1_wide_space) - $rule(via) / 2.0 - $rule(via_side)}]
-set half [expr {$rule(cont) / 2.0}]
-set pad [expr {$rule(via) / 2.0 + $rule(via_endcap)}]
-rect metal1 [expr {[column 3] - $pad}] [row_value pmos_bottom] [expr {[column 3] + $half}] $top
-rect poly [expr {[column 8] - [row_value gate_pmos] / 2.0}] [row_value pmos_bottom] \
-    [expr {[column 8] + [row_value gate_pmos] / 2.0}] $top
-poly_contact_at [column 8] $top
-jumper_at $top {3 8}
+jumper_at [output_to_keeper 3 8] {3 8}
 
 cell_write
 quit -noprompt
