@@ -201,11 +201,12 @@ proc characterise_leakage {cell corner folder} {
 # CONSTRAINTS
 # Each bisection tries brackets in turn until both of its ends hold: a 2 ps bracket at the
 # committed Liberty's value, then one about the value predicted from the typical corner or the
-# previous CLK slew, then the widest. Constraints that the Liberty states as one worst value
-# (setups and holds from a held 0 and a held 1) keep the committed value together when every
-# one passes there and one fails 2 ps short of it.
+# previous CLK slew, then the widest. The CLK low pulse takes the bracket of its scan in place
+# of the last two. Constraints that the Liberty states as one worst value (over held values
+# and loads) keep the committed value together when every one passes there and one fails 2 ps
+# short of it.
 proc characterise_constraints {cell corner folder seeds committed} {
-    global tables found
+    global tables found judged
     set vdd [dict get $corner vdd]
     set constraints [constraint_list $cell]
     if {[llength $constraints] == 0} {
@@ -215,13 +216,24 @@ proc characterise_constraints {cell corner folder seeds committed} {
     set previous {}
     set slew_index 0
     foreach slew $tables(clock_slews) {
-        set states {}
         set forks {}
+        foreach constraint $constraints {
+            lassign $constraint kind pin previous_value load
+            lassign [constraint_bracket $kind $slew $load] near far
+            dict set forks $constraint [constraint_fork $cell $constraint $slew $near $far]
+        }
+        set starts [fork_run $cell $corner $slew $constraints $forks [file join $folder fork_$slew_index]]
+        set context [dict create cell $cell corner $corner slew $slew forks $forks starts $starts]
+        lassign [pulse_scan $context $constraints [file join $folder scan_$slew_index]] scanned baselines
+
+        set states {}
         set brackets {}
         foreach constraint $constraints {
-            lassign $constraint kind pin
-            lassign [constraint_bracket $kind $slew] near far
-            dict set forks $constraint [constraint_fork $cell $constraint $slew $near $far]
+            lassign $constraint kind pin previous_value load
+            lassign [constraint_bracket $kind $slew $load] near far
+            if {[dict exists $scanned $constraint]} {
+                lassign [dict get $scanned $constraint] near far
+            }
             set tries {}
             if {[dict exists $committed [list $kind $pin]]} {
                 set value [lindex [dict get $committed [list $kind $pin]] $slew_index]
@@ -229,20 +241,21 @@ proc characterise_constraints {cell corner folder seeds committed} {
                     lappend tries [list committed [expr {$value - $step}] $value]
                 }
             }
-            set seed [constraint_seed $constraint $slew_index $previous $seeds $near $far]
-            if {[llength $seed] == 2} {
-                lappend tries [list predicted {*}$seed]
+            if {[dict exists $scanned $constraint]} {
+                lappend tries [list scanned $near $far]
+            } else {
+                set seed [constraint_seed $constraint $slew_index $previous $seeds $near $far]
+                if {[llength $seed] == 2} {
+                    lappend tries [list predicted {*}$seed]
+                }
+                lappend tries [list widest $near $far]
             }
-            lappend tries [list widest $near $far]
             dict set brackets $constraint $tries
-            dict set states $constraint [bisect_start {*}[lrange [lindex $tries 0] 1 2]]
+            dict set states $constraint [bracket_start [lindex $tries 0]]
         }
-        set starts [fork_run $cell $corner $slew $constraints $forks [file join $folder fork_$slew_index]]
-        set context [dict create cell $cell corner $corner slew $slew forks $forks starts $starts]
 
         # Baselines and both ends, until every bisection has a bracket
         set round 0
-        set baselines [dict create]
         while {1} {
             set trials {}
             dict for {constraint state} $states {
@@ -255,13 +268,13 @@ proc characterise_constraints {cell corner folder seeds committed} {
             if {[llength $trials] == 0} {
                 break
             }
-            set judged [run_trials $context $trials {} [file join $folder ends_${slew_index}_$round]]
+            set judged_ends [run_trials $context $trials {} [file join $folder ends_${slew_index}_$round]]
             set ends [dict create]
             dict for {constraint state} $states {
                 if {![dict get $state checked]} {
-                    dict set baselines $constraint [dict get $judged [list $constraint baseline]]
-                    dict set ends $constraint [list [dict get $judged [list $constraint [dict get $state near]]] \
-                        [dict get $judged [list $constraint [dict get $state far]]]]
+                    dict set baselines $constraint [dict get $judged_ends [list $constraint baseline]]
+                    dict set ends $constraint [list [dict get $judged_ends [list $constraint [dict get $state near]]] \
+                        [dict get $judged_ends [list $constraint [dict get $state far]]]]
                 }
             }
             set kept [committed_kept $brackets $ends]
@@ -276,7 +289,7 @@ proc characterise_constraints {cell corner folder seeds committed} {
                 } elseif {[llength $tries] > 1} {
                     set tries [lrange $tries 1 end]
                     dict set brackets $constraint $tries
-                    dict set states $constraint [bisect_start {*}[lrange [lindex $tries 0] 1 2]]
+                    dict set states $constraint [bracket_start [lindex $tries 0]]
                 } else {
                     error "$cell [join $constraint] at CLK slew $slew ns: $checked"
                 }
@@ -296,15 +309,16 @@ proc characterise_constraints {cell corner folder seeds committed} {
             if {[llength $trials] == 0} {
                 break
             }
-            set judged [run_trials $context $trials $baselines [file join $folder bisect_${slew_index}_$round]]
+            set judged_round [run_trials $context $trials $baselines [file join $folder bisect_${slew_index}_$round]]
             foreach trial $trials {
                 lassign $trial constraint offset
-                dict set states $constraint [bisect_update [dict get $states $constraint] $offset [dict get $judged $trial]]
+                dict set states $constraint [bisect_update [dict get $states $constraint] $offset [dict get $judged_round $trial]]
             }
             incr round
         }
         dict for {constraint state} $states {
             dict set previous $constraint [dict get $state far]
+            dict lappend judged $constraint [dict get $state far]
             lassign $constraint kind pin
             dict lappend found [list $cell $kind $pin $slew_index] [expr {[dict get $state far] * 1e9}]
         }
@@ -312,8 +326,68 @@ proc characterise_constraints {cell corner folder seeds committed} {
     }
 }
 
+# A bisection state on a bracket {source near far}. The ends of a scanned bracket were
+# judged by the scan.
+proc bracket_start {try} {
+    lassign $try source near far
+    if {$source ne "scanned"} {
+        return [bisect_start $near $far]
+    }
+    return [dict replace [bisect_start $near $far] checked 1]
+}
+
+# CLK LOW PULSE SCAN
+# The CLK to Y delay after a low pulse does not shrink steadily with the width in
+# dom_or2_hold2, so a bisection from the widest bracket could stop on any change of verdict.
+# Widths from the full phase down, in steps of at most 100 ps, run until one fails, which
+# leaves the least width from which every longer width of the scan passes. Returns the
+# bracket {failing passing} of each low pulse constraint and the baselines of the scan.
+proc pulse_scan {context constraints folder} {
+    set widths [dict create]
+    set verdicts [dict create]
+    foreach constraint $constraints {
+        lassign $constraint kind pin previous load
+        if {$kind eq "pulse_low"} {
+            dict set widths $constraint [pulse_scan_widths [dict get $context slew] $load]
+            dict set verdicts $constraint {}
+        }
+    }
+    set scanned [dict create]
+    set baselines [dict create]
+    set round 0
+    while {[dict size $scanned] < [dict size $widths]} {
+        set trials {}
+        dict for {constraint list} $widths {
+            if {![dict exists $scanned $constraint]} {
+                if {$round == 0} {
+                    lappend trials [list $constraint ""]
+                }
+                lappend trials [list $constraint [lindex $list $round]]
+            }
+        }
+        set judged_round [run_trials $context $trials $baselines [file join $folder round_$round]]
+        foreach trial $trials {
+            lassign $trial constraint width
+            if {$width eq ""} {
+                dict set baselines $constraint [dict get $judged_round [list $constraint baseline]]
+                continue
+            }
+            dict lappend verdicts $constraint [dict get $judged_round $trial]
+            if {[catch {scan_bracket [dict get $widths $constraint] [dict get $verdicts $constraint]} bracket]} {
+                error "[dict get $context cell] [join $constraint] at CLK slew [dict get $context slew] ns: $bracket"
+            }
+            if {[llength $bracket] == 2} {
+                dict set scanned $constraint $bracket
+            }
+        }
+        incr round
+    }
+    return [list $scanned $baselines]
+}
+
 # Runs of every constraint's baseline up to its fork, returning the node voltages there
 proc fork_run {cell corner slew constraints forks folder} {
+    global tables
     set lanes {}
     set stops {}
     foreach constraint $constraints {
@@ -321,7 +395,8 @@ proc fork_run {cell corner slew constraints forks folder} {
         lappend lanes $lane
         lappend stops [dict get $forks $constraint]
     }
-    set results [run_grouped $folder $corner $lanes $stops [dict create probes y] 1]
+    set options [dict create probes y maxstep [expr {$tables(trial_step_ps) * 1e-12}]]
+    set results [run_grouped $folder $corner $lanes $stops $options 1]
     set starts [dict create]
     foreach constraint $constraints result $results {
         dict set starts $constraint [dict get $result nodes]
@@ -334,6 +409,7 @@ proc fork_run {cell corner slew constraints forks folder} {
 # {constraint baseline}; trials without their baseline among them are judged against
 # baselines. A trial that holds a value must then keep it through a clock-stopped run.
 proc run_trials {context trials baselines folder} {
+    global tables
     set cell [dict get $context cell]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
@@ -350,7 +426,8 @@ proc run_trials {context trials baselines folder} {
         lappend stops [expr {$end - $fork}]
         set retain [expr {$retain || [dict get [lindex [dict get $lane measures] 0] retention]}]
     }
-    set results [run_grouped $folder $corner $lanes $stops {} $retain 1]
+    set options [dict create maxstep [expr {$tables(trial_step_ps) * 1e-12}]]
+    set results [run_grouped $folder $corner $lanes $stops $options $retain 1]
 
     set outcomes {}
     foreach trial $trials lane $lanes result $results {
@@ -421,15 +498,10 @@ proc retention_run {corner kept folder} {
 
 # Values that the typical corner's run hands to the others
 proc seeds_write {cell path} {
-    global found tables
+    global judged
     set values [dict create]
     foreach constraint [constraint_list $cell] {
-        lassign $constraint kind pin
-        set list {}
-        for {set i 0} {$i < [llength $tables(clock_slews)]} {incr i} {
-            lappend list [expr {[worst [dict get $found [list $cell $kind $pin $i]]] * 1e-9}]
-        }
-        dict set values $constraint $list
+        dict set values $constraint [dict get $judged $constraint]
     }
     set channel [open $path w]
     puts $channel [dict create delay [found_value [list $cell delay "CLK rise" 2 2]] values $values]
@@ -444,6 +516,7 @@ if {[llength $argv] ni {3 4}} {
 lassign $argv corner_name cell out typical_seeds
 set begin [clock milliseconds]
 set found [dict create]
+set judged [dict create]
 if {[catch {
     set limits [file join $root signoff hvlib.limits.toml]
     set corner [corner_find [corners_read $limits] $corner_name]

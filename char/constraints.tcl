@@ -4,6 +4,27 @@
 # hold_falling (hold2): how long after CLK falls an input must stay high.
 # setup_falling: how long before CLK falls an input may rise at the latest.
 # pulse_high, pulse_low: the shortest CLK high and low pulses.
+# A constraint is {kind pin previous load}. Each is judged at the lightest load and at
+# max_capacitance, since the keeper is gated by Y and a slow Y keeps it on longer, and the
+# Liberty states the worse.
+
+proc constraint_loads {cell} {
+    global tables
+    return [list [lindex $tables(loads) 0] [output_limit $cell]]
+}
+
+# Largest load on Y, a point of the delay tables
+proc output_limit {cell} {
+    global cells tables
+    if {![dict exists $cells($cell) load_limit]} {
+        return [lindex $tables(loads) end]
+    }
+    set limit [dict get $cells($cell) load_limit]
+    if {[lsearch -exact -real $tables(loads) $limit] < 0} {
+        error "the load limit $limit of $cell is not a point of the delay tables"
+    }
+    return $limit
+}
 
 proc constraint_list {cell} {
     global cells
@@ -12,44 +33,94 @@ proc constraint_list {cell} {
         return {}
     }
     set held [expr {[dict get $info kind] eq "held"}]
-    set found {}
+    set kinds {}
     foreach pin [dict get $info data] {
         if {$held} {
-            lappend found [list setup $pin 0] [list setup $pin 1] [list hold_rising $pin 0] [list hold_rising $pin 1]
+            lappend kinds [list setup $pin 0] [list setup $pin 1] [list hold_rising $pin 0] [list hold_rising $pin 1]
             if {[dict exists $info hold_falling]} {
-                lappend found [list hold_falling $pin 1]
+                lappend kinds [list hold_falling $pin 1]
             }
         } else {
-            lappend found [list setup $pin 0] [list hold_rising $pin 0]
+            lappend kinds [list setup $pin 0] [list hold_rising $pin 0]
         }
-        lappend found [list setup_falling $pin 0]
+        lappend kinds [list setup_falling $pin 0]
     }
-    lappend found [list pulse_high CLK 0] [list pulse_low CLK 0]
+    lappend kinds [list pulse_high CLK 0] [list pulse_low CLK 0]
+    set found {}
+    foreach load [constraint_loads $cell] {
+        foreach kind $kinds {
+            lappend found [concat $kind $load]
+        }
+    }
     return $found
 }
 
-# The widest bracket: a far offset that passes and a near one that fails
-proc constraint_bracket {kind slew} {
-    set period [phase_length $slew [lindex $::tables(loads) 0]]
+# The widest bracket: a far offset that passes and a near one that fails. Y rises into
+# max_capacitance at slow-hot for more than half a phase, so setup_falling may take a
+# whole one, as the high pulse does.
+proc constraint_bracket {kind slew load} {
+    set period [phase_length $slew $load]
     if {$kind in {pulse_high pulse_low}} {
         return [list 0.0 $period]
     }
+    if {$kind eq "setup_falling"} {
+        return [list [expr {-0.25 * $period}] $period]
+    }
     return [list [expr {-0.25 * $period}] [expr {0.5 * $period}]]
+}
+
+# Widths of the CLK low pulse scan, longest first, in steps of at most 100 ps from the
+# full phase down to none
+proc pulse_scan_widths {slew load} {
+    global tables
+    set period [phase_length $slew $load]
+    set step [expr {$tables(resolution_ps) * 1e-12}]
+    set count [expr {int(ceil($period / ($tables(scan_ps) * 1e-12) - 1e-9))}]
+    set widths {}
+    for {set k $count} {$k >= 0} {incr k -1} {
+        lappend widths [expr {round($k * $period / $count / $step) * $step}]
+    }
+    return $widths
+}
+
+# Bracket {failing passing} of a scan over widths, longest first, from the verdicts so far,
+# or {} while every width has passed and some are left. The full phase must pass, and a scan
+# in which every width passes down to none has no failing width, so 2 ps below none stands in.
+proc scan_bracket {widths verdicts} {
+    set count [llength $verdicts]
+    if {$count == 0 || $count > [llength $widths]} {
+        error "[llength $verdicts] verdicts for [llength $widths] widths"
+    }
+    foreach verdict $verdicts {
+        if {$verdict ni {0 1}} {
+            error "verdict '$verdict' is neither 0 nor 1"
+        }
+    }
+    if {![lindex $verdicts 0]} {
+        error "the full phase [format %.4g [expr {[lindex $widths 0] * 1e12}]] ps fails"
+    }
+    set last [lindex $verdicts end]
+    if {!$last} {
+        return [list [lindex $widths $count-1] [lindex $widths $count-2]]
+    }
+    if {$count == [llength $widths]} {
+        return [list [expr {[lindex $widths end] - $::tables(resolution_ps) * 1e-12}] [lindex $widths end]]
+    }
+    return {}
 }
 
 # A lane for one constraint trial; offset "" is the baseline without a violating event,
 # which for the setups and pulse widths is the far end of the widest bracket
 proc constraint_lane {cell constraint slew offset} {
     global cells tables
-    lassign $constraint kind pin previous
+    lassign $constraint kind pin previous load
     set held [expr {[dict get $cells($cell) kind] eq "held"}]
-    set load [lindex $tables(loads) 0]
     set s [ns $slew]
     set q [ns $tables(quick)]
     set r [ramp_length $s]
     set period [phase_length $slew $load]
     set t0 [start_time]
-    set far [lindex [constraint_bracket $kind $slew] 1]
+    set far [lindex [constraint_bracket $kind $slew $load] 1]
     set baseline [expr {$offset eq ""}]
     if {$baseline && $kind in {setup setup_falling pulse_high pulse_low}} {
         set offset $far
@@ -135,21 +206,25 @@ proc constraint_lane {cell constraint slew offset} {
         pulse_low {
             # Evaluate a 1, precharge for the pulse, then evaluate a 0 with the input dropped
             # just before CLK rises. A held 1 must last to the second evaluation, so in hold2
-            # the foot node must charge while the input is still high. The second evaluation
-            # is judged by its result alone, since hold2's CLK to Y fall is up to 13% slower
-            # after some precharge widths than after a long one, and a push-out limit made
-            # the verdict swing with the width.
+            # the foot node must charge while the input is still high, and the held Y must
+            # then fall with at most the allowed push-out of its CLK to Y delay. The Y of
+            # dom_or2_std falls with CLK, so its delay counts from the CLK fall, and Y must
+            # then stay low through the second evaluation.
             set fall [expr {$t0 + $period}]
             set event [expr {$fall + $offset}]
             set clock [list [list $t0 1 $q] [list $fall 0 $s] [list $event 1 $s clip]]
             set drop [expr {max($fall - $r / 2.0, $event - [ramp_length $q] / 2.0 - 0.05e-9)}]
             set data [list 1 [list [list $drop 0 $q]]]
-            set expect [expr {$held ? "fall" : "low"}]
+            set expect fall
             set end [expr {$event + 0.75 * $period}]
-            dict set judge from $event
             if {$held} {
+                dict set judge from $event
                 dict set judge kept [list $fall $event]
-                dict set judge pushout ""
+            } else {
+                dict set judge from [expr {$fall - $r / 2.0}]
+                dict set judge reference $fall
+                dict set judge after [expr {$fall - $r / 2.0}]
+                dict set judge rebound 1
             }
         }
         default {
@@ -239,8 +314,12 @@ proc lane_outcome {lane index waves vdd} {
             set excursion $high
         }
     }
-    set pushout [expr {[dict exists $judge pushout] ? [dict get $judge pushout] : $::tables(pushout)}]
-    return [list $expect [dict create final $final delay $delay excursion $excursion peak $high sag $sag pushout $pushout]]
+    set rebound ""
+    if {[dict exists $judge rebound] && $delay ne ""} {
+        set rebound [wave_rebound $waves $name [expr {$reference + $delay}] $end]
+    }
+    return [list $expect [dict create final $final delay $delay excursion $excursion peak $high sag $sag \
+        rebound $rebound]]
 }
 
 # SEEDS

@@ -130,7 +130,7 @@ proc liberty_cell {cell} {
     set function [expr {$kind eq "held" ? "IQ" : [dict get $info function]}]
     lappend lines "    pin (Y) \{" "      direction : output ;" "      function : \"$function\" ;" \
         "      related_power_pin : VDD ;" "      related_ground_pin : VSS ;" \
-        "      max_capacitance : [lindex $tables(loads) end] ;"
+        "      max_capacitance : [output_limit $cell] ;"
     switch -- $kind {
         static {
             set pin [dict get $info inputs]

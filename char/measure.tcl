@@ -46,8 +46,8 @@ proc worst {values} {
 # Y stands, no excursion beyond the baseline's own by more than the allowed share of VDD.
 # The baseline may move too: a held Y dips at every CLK rise by charge sharing. Trial and
 # baseline are dicts of final, delay ("" where Y does not switch), excursion (volts away
-# from the standing rail), peak, where a held 1 must last until the event, sag, and the
-# push-out allowed ("" for none, where only the result counts).
+# from the standing rail), peak, sag (how far a held 1 fell before the event) and rebound
+# (the largest rise of a falling Y after its crossing).
 proc constraint_passes {expect trial baseline vdd} {
     global tables
     set final [dict get $trial final]
@@ -73,9 +73,14 @@ proc constraint_passes {expect trial baseline vdd} {
             error "unknown expectation '$expect'"
         }
     }
-    if {[dict exists $trial sag] && [dict get $trial sag] ne ""
-            && [dict get $trial sag] > [dict get $baseline sag] + $tables(glitch) * $vdd} {
-        return 0
+    foreach key {sag rebound} {
+        if {![dict exists $trial $key] || [dict get $trial $key] eq ""} {
+            continue
+        }
+        if {![dict exists $baseline $key] || [dict get $baseline $key] eq ""
+                || [dict get $trial $key] > [dict get $baseline $key] + $tables(glitch) * $vdd} {
+            return 0
+        }
     }
     if {$expect in {rise fall pulse}} {
         set delay [dict get $trial delay]
@@ -83,8 +88,7 @@ proc constraint_passes {expect trial baseline vdd} {
         if {$delay eq "" || $base eq ""} {
             return 0
         }
-        set pushout [expr {[dict exists $trial pushout] ? [dict get $trial pushout] : $tables(pushout)}]
-        return [expr {$pushout eq "" || $delay <= (1.0 + $pushout) * $base}]
+        return [expr {$delay <= (1.0 + $tables(pushout)) * $base}]
     }
     return [expr {[dict get $trial excursion] <= [dict get $baseline excursion] + $tables(glitch) * $vdd}]
 }

@@ -14,6 +14,10 @@ set tables(delay) 50
 set tables(pushout) 0.10
 set tables(glitch) 0.10
 set tables(resolution_ps) 2
+set tables(scan_ps) 100
+# Constraint trials step at most 10 ps. With 50 ps steps Y crossed VDD/2 5 ps late at 100 fF,
+# which moved the low pulse of dom_or2_hold2 by 3 ps.
+set tables(trial_step_ps) 10
 
 # TIMELINES
 # Edges that only lead up to a measurement have the quick slew, in ns, and the phases

@@ -98,6 +98,25 @@ proc wave_range {waves name from to} {
     return [list $low $high]
 }
 
+# Largest rise of a wave above its lowest value so far, between two times
+proc wave_rebound {waves name from to} {
+    set lowest ""
+    set rebound 0.0
+    foreach time [dict get $waves time] value [dict get $waves $name] {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {$lowest eq "" || $value < $lowest} {
+            set lowest $value
+        }
+        set rebound [expr {max($rebound, $value - $lowest)}]
+    }
+    if {$lowest eq ""} {
+        error "wave $name has no point between $from and $to"
+    }
+    return $rebound
+}
+
 # Trapezoid integral between two times
 proc wave_integral {waves name from to} {
     set sum 0.0

@@ -200,8 +200,9 @@ the CLK rise of the cycle that launched the data, so the SDC moves the check
 of the held cells' inputs on by one cycle, with the hold check kept in its
 own cycle. The clock is propagated through the routed parasitics.
 
-OpenSTA (``make block``, 2026-12-21 at 9946ee4, typical RC from the kit's OpenRCX rules)
-gives:
+OpenSTA (``make block``, 2026-12-21, with the Liberty files whose constraints
+are judged at 2 fF and at max_capacitance, typical RC from the kit's OpenRCX
+rules) gives:
 
 .. list-table::
    :header-rows: 1
@@ -210,14 +211,17 @@ gives:
      - tt_3p30V_25C
      - ss_3p00V_125C
    * - worst setup slack, held inputs (u_urgent/A)
-     - 1.56 ns
-     - 1.59 ns
+     - 1.53 ns
+     - 1.50 ns
    * - worst setup slack, dom_or2_std inputs
      - 1.65 ns
      - 1.70 ns
-   * - worst hold slack (u_urgent/A, hold_falling)
-     - 0.51 ns
+   * - worst hold slack of the block (u_urgent/A, hold_falling)
+     - 0.50 ns
      - 0.26 ns
+   * - worst hold slack to CLK rising (u_wake/B, hold_rising)
+     - 2.39 ns
+     - 2.35 ns
    * - outputs, setup at 1.0 ns before CLK rises
      - 3.49 ns
      - 3.26 ns
@@ -225,14 +229,20 @@ gives:
      - 0.1004 ns
      - 0.1004 ns
 
+The hold_rising values grew with the judgement at 0.1 pF, from 0.15 to
+0.29 ns at tt and from 0.19 to 0.41 ns at ss for dom_or2_hold1, but the
+dom_or2_std outputs that reach u_wake fall only with CLK, so that slack
+stays above 2 ns. The worst hold of the block is still hold_falling of
+dom_or2_hold2, which the load does not move.
+
 Two of these figures were checked by hand at tt. The hold of u_urgent/A is
-the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.494 ns in the
+the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.496 ns in the
 Liberty at a 0.1 ns CLK edge, so the requests arriving at 3.5 ns keep
-0.51 ns, as OpenSTA gives. Taken by mistake from setup_falling (0.124 ns),
-the slack would be 0.88 ns. The CLK net in the SPEF has 50 ohm from the
-port to u_wake/CLK and about 10 fF beyond the branch, an Elmore delay of
-about 0.4 ps, which bounds how much the wire can slow the 0.1 ns edge
-(OpenSTA adds 0.4 ps).
+0.50 ns, as OpenSTA gives. Taken by mistake from setup_falling (0.482 ns),
+the slack would be 0.52 ns, and from hold_rising (0.332 ns) 0.67 ns. The CLK
+net in the SPEF has 50 ohm from the port to u_wake/CLK and about 10 fF
+beyond the branch, an Elmore delay of about 0.4 ps, which bounds how much
+the wire can slow the 0.1 ns edge (OpenSTA adds 0.4 ps).
 
 The dom_or2_std outputs reach u_wake during evaluation, so OpenSTA reports
 them as latch paths that borrow 0.20 ns (tt) and 0.28 ns (ss) of the

@@ -27,12 +27,15 @@ The axes live in char/tables.tcl and are given here once.
      - slews 20% to 80%, delays at 50%, straight input ramps
    * - limits
      - max_transition 0.4 ns on every input but the CLK of dom_or2_hold1,
-       0.1 ns there, and max_capacitance 0.2 pF
+       0.1 ns there, and max_capacitance 0.1 pF on the Y of the domino
+       cells, 0.2 pF on hv_inv_x1
 
-A cell may set a smaller CLK limit in char/cells.tcl, which must be a point
-of the constraint tables, and the tables keep their points beyond it. The
-0.1 ns limit of dom_or2_hold1 is the slowest CLK edge at which it keeps its
-held 1 over local mismatch (doc/held_cells.rst, special cases).
+A cell may set a smaller CLK limit or load limit in char/cells.tcl, which
+must be a point of the constraint or delay tables, and the tables keep their
+points beyond it. The 0.1 ns limit of dom_or2_hold1 is the slowest CLK edge
+at which it keeps its held 1 over local mismatch (Held-output domino cells,
+Special cases). The 0.1 pF load limit of the domino cells is the load that the loop
+sizes them for (Constraints, below).
 
 Models
 ------
@@ -130,12 +133,40 @@ Constraints
 -----------
 
 A constraint is judged at Y against a baseline run of the same cell with no
-violating event, at the lightest load. A trial passes when Y ends at the
-expected rail, with at most 10% more delay than the baseline where Y
-switches, and where Y stands, no excursion beyond the baseline's own by more
-than 10% of VDD. The baseline is not still: at every CLK rise after a held 1,
-charge sharing between X and the dynamic node dips Y at the lightest load
-(finding R2), in some baselines by more than 10% of VDD.
+violating event. A trial passes when Y ends at the expected rail, with at
+most 10% more delay than the baseline where Y switches, and where Y stands,
+no excursion beyond the baseline's own by more than 10% of VDD. The baseline
+is not still: at every CLK rise after a held 1, charge sharing between X and
+the dynamic node dips Y at the lightest load (finding R2), in some baselines
+by more than 10% of VDD.
+
+Every constraint is judged at two loads on Y, and the Liberty states the
+worse value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - loads
+   * - dom_or2_std, dom_or2_hold1, dom_or2_hold2
+     - 2 fF, the lightest point of the delay tables, and 0.1 pF, the
+       max_capacitance of Y
+
+The keeper is gated by Y. A heavy load keeps Y low for longer, so the keeper
+stays on and restores a dynamic node that a short input pulse only began to
+discharge, and Y needs longer to reach its rail before CLK falls. Liberty
+constraint tables have no load axis, so the value of the heavier load stands
+for every instance (finding F1).
+
+We lowered max_capacitance of the domino cells from 0.2 pF to 0.1 pF, the
+load that the loop and the paper bench size them for. At 0.2 pF the values
+that grow with the rise of Y nearly double again, and every instance would
+carry them. We ran ``tclsh char/char.tcl tt_3p30V_25C CELL`` on 2026-12-21
+with the second load at 0.2 pF and at 0.1 pF, still with 50 ps steps. The
+CLK high pulse of dom_or2_std at the 20 ps CLK slew was 2.25 ns, against
+1.20 ns at 0.1 pF and 0.18 ns at 2 fF alone, and hold_rising of
+dom_or2_hold1 at the 0.1 ns CLK slew was 0.57 ns, against 0.29 ns and
+0.15 ns. A net above 0.1 pF takes a driver after the domino cell.
 
 - setup: the latest time before CLK rises at which an input may fall. Held
   cells are judged from a held 0 and a held 1, and the worse is stated.
@@ -158,15 +189,23 @@ charge sharing between X and the dynamic node dips Y at the lightest load
   delay counted from the CLK rise. The held cells start from a held 0.
 - min_pulse_width, fall_constraint: the shortest CLK low pulse between an
   evaluated 1 and a second evaluation that must give 0, with the input
-  dropped just before the second CLK rise. dom_or2_std's Y must stay low
-  after that rise. A held cell's Y must fall after it and end at 0, and
-  before it must not sag by more than 10% of VDD beyond the baseline's sag,
-  so in dom_or2_hold2 the foot node must have charged while the input was
-  still high. Only the result of the second evaluation counts here, not its
-  delay, because dom_or2_hold2's CLK to Y fall after some precharge widths is
-  up to 13% slower than after a long one. A push-out limit, or an input
-  dropped halfway through the pulse, made the verdict change more than once
-  as the pulse widened, and the bisection could stop on either change.
+  dropped just before the second CLK rise. A held cell's Y must fall after
+  that rise with at most 10% more CLK to Y delay than after a full phase,
+  end at 0, and before it not sag by more than 10% of VDD beyond the
+  baseline's sag, so in dom_or2_hold2 the foot node must have charged while
+  the input was still high. dom_or2_std's Y falls with CLK, so its delay is
+  counted from the CLK fall, and after its crossing Y must not rise again by
+  more than 10% of VDD beyond the baseline's rise (finding F3).
+
+The CLK to Y delay after a low pulse does not shrink steadily with the width
+in dom_or2_hold2, so a bisection from the widest bracket could stop on any
+change of verdict. A scan runs first, over widths from the full phase down
+to none in steps of at most 100 ps (the full phase over the least whole
+number of steps), and stops at the first width that fails. That leaves the
+least width of the scan from which every longer width passes, and the
+bisection runs between it and the width below. The full phase is the
+characteriser's phase at the load (1.87 ns at the middle CLK slew and 2 fF,
+3.87 ns at 0.1 pF), so a scan takes at most one run for each 100 ps of it.
 
 In the held cells, a trial of setup_falling or of the high pulse that passes
 at Y must then keep its 1 with the clock stopped. From the node voltages at
@@ -184,15 +223,26 @@ Each bisection stops at 2 ps, the arcs check's own resolution. It first
 checks that its far end passes and its near end fails, and tries these
 brackets in turn until both ends hold:
 
-- 2 ps below the committed Liberty's value of that corner. The setups and
-  holds that the Liberty states as one worse value keep it together when
-  every one passes there and one fails 2 ps short of it.
+- 2 ps below the committed Liberty's value of that corner. The constraints
+  that the Liberty states as one worse value (over held values and loads)
+  keep it together when every one passes there and one fails 2 ps short of
+  it.
 - About a predicted value: at the first CLK slew of ss and ff, the typical
   corner's value scaled by the ratio of the CLK to Y delays, and at the
   other slews the previous slew's value, moved as the typical corner's moved
   or, without a typical value, by a share of the longer ramp.
 - The widest bracket, from a quarter of a phase after the event to half a
-  phase before it (pulse widths from 0 to a whole phase).
+  phase before it (a whole phase for setup_falling, since Y rises into
+  0.1 pF at ss for more than half of one, and high pulse widths from 0 to a
+  whole phase). The phase grows with the load.
+
+The low pulse tries the committed bracket only where it lies inside the
+scan's bracket, and the scan's bracket in place of the other two.
+
+Trials and the runs up to their start take steps of at most 10 ps. With
+the 50 ps steps of the delay tables, Y crossed VDD/2 5 ps late at 0.1 pF,
+which moved the low pulse of dom_or2_hold2 by 3 ps against the second
+simulation below.
 
 Every trial of a constraint sees the same stimulus up to a time that the
 characteriser finds by comparing the waveforms of the baseline and both ends.
@@ -202,15 +252,27 @@ simulated again. ngspice holds those nodes for its operating point, because
 starting with uic stalled dom_or2_hold2's foot node in its first
 femtoseconds.
 
-signoff's arcs check re-simulates the held cells' setup_falling and high
-pulse at one grid point, judged at Y without the clock-stopped run. It does
-not simulate non_seq_setup_rising, and it finds no input sequence for the
-constraints of dom_or2_std, the hold_falling of dom_or2_hold2 and the low
-pulse of the held cells. tests/second.test simulates every setup, hold and
-pulse width that signoff leaves out, and the held cells' setup_falling and
-high pulse with the clock-stopped run, each at the middle CLK slew of the
-typical Liberty, 5 ps inside and 30 ps past the stated value, in decks
-written apart from the characteriser.
+signoff's arcs check re-simulates the held cells' setup_falling, hold_rising
+and high pulse at one grid point with 2 fF on Y, judged at Y without the
+clock-stopped run, and wants the cell disturbed 30% short of the stated
+value. The Liberty states the worse of 2 fF and 0.1 pF, so at 2 fF the cell
+still works 30% short, and signoff calls those values too much. Its
+``models.differs`` key would leave these constraints out of the check
+altogether, the half that shows that the cell works at the value as well, so
+they stay failing on the pending list with a reason that starts with
+'tool:'. signoff does not simulate non_seq_setup_rising, and it finds no
+input sequence for the constraints of dom_or2_std, the hold_falling of
+dom_or2_hold2 and the low pulse of the held cells.
+
+tests/second.test stands in, in decks written apart from the characteriser.
+Each setup, hold and pulse width of the three domino cells is simulated at
+the middle CLK slew of the typical Liberty, at 2 fF and at max_capacitance.
+It must pass at both loads 5 ps inside the stated value and fail at one of
+them 30 ps past it, and the held cells' setup_falling and high pulse include
+the clock-stopped run. At ss, hold_rising of dom_or2_std and dom_or2_hold1
+is simulated at 100 fF (max_capacitance) at the stated value and 30 ps short
+of it. The low pulse of each domino cell is simulated at tt and ss at both
+loads, at the stated value and 30 ps under it.
 
 Leakage
 -------

@@ -535,3 +535,52 @@ new M1 sizes through hold1's constraints. Both belong to the constraints
 item that follows and stay open. F4 is met, because the block and the fill
 cells came first. F2 is the CLK slew at hold1's pin in the block, which
 stands in the block row of signoff/pending.
+
+Constraints at the largest load
+-------------------------------
+
+Findings F1 and F3 come from the review held before the droop repair, in
+which one fresh reviewer saw the statement of work, the plan and the next
+four work items. The change below follows the plan that review fixed, so no
+new reviewer was asked. Every constraint of the domino cells is judged at the
+lightest load and at max_capacitance, and the CLK low pulse is judged by
+push-out after a scan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - hold1's hold_rising was judged at 2 fF, and at ss with A falling at
+       that value Y kept its 1 at 2 fF but lost it with 30, 100 and
+       200 fF; the held Y stuck under VDD/2 at setup_falling and at the
+       high pulse with 100 fF
+     - high
+     - every constraint, with the clock-stopped run of the held cells, is
+       judged at 2 fF and at max_capacitance and the worse is written;
+       max_capacitance of the domino cells is lowered to 0.1 pF, the load
+       that the loop sizes them for
+     - tests/second.test, every setup, hold and pulse point at both loads
+       at tt, and hold_rising of dom_or2_std and dom_or2_hold1 at ss with
+       100 fF (max_capacitance); the block's hold slack at tt and ss
+       (doc/block.rst)
+     - fixed
+   * - F3
+     - the CLK low pulse was judged by function only, and at ss the CLK
+       to Y fall after hold1's stated low pulse was 1528 ps against
+       1089 ps after a full phase
+     - medium
+     - the low pulse is judged by a 10% push-out of the CLK to Y delay at
+       both loads, found by a scan of 100 ps steps from the full phase
+       down and a 2 ps bisection below the least width from which every
+       longer one passes; the scan's runs count in the total that .ci/run
+       prints
+     - the low-pulse points of tests/second.test at tt and ss, both
+       loads; char-scan tests in tests/char.test
+     - fixed

@@ -264,10 +264,78 @@ test char-seeds-garbled "a garbled seed file fails" -body {
     seeds_read [file join $cases seeds_garbled.seeds]
 } -returnCodes error -match glob -result "*garbled seeds"
 
-test char-pushout-none "a switching Y without a push-out limit passes however late" -body {
-    constraint_passes fall [dict create final 0.0 delay 900e-12 excursion "" pushout ""] $base_switch $vdd
+# FALLING Y AFTER A CLK LOW PULSE
+set base_fall [dict create final 0.0 delay 100e-12 excursion "" rebound 0.05]
+
+test char-rebound-inside "a Y that rises 9.9% of VDD more than the baseline's after falling passes" -body {
+    constraint_passes fall [dict create final 0.0 delay 100e-12 excursion "" rebound [expr {0.05 + 0.099 * $vdd}]] \
+        $base_fall $vdd
 } -result 1
 
-test char-pushout-none-missing "a Y without a push-out limit that never switches fails" -body {
-    constraint_passes fall [dict create final 0.0 delay "" excursion "" pushout ""] $base_switch $vdd
+test char-rebound-past "a Y that rises 10.1% of VDD more than the baseline's after falling fails" -body {
+    constraint_passes fall [dict create final 0.0 delay 100e-12 excursion "" rebound [expr {0.05 + 0.101 * $vdd}]] \
+        $base_fall $vdd
 } -result 0
+
+test char-rebound-no-baseline "a baseline that never fell fails every trial" -body {
+    constraint_passes fall [dict create final 0.0 delay 100e-12 excursion "" rebound 0.0] \
+        [dict create final 3.3 delay "" excursion "" rebound ""] $vdd
+} -result 0
+
+test char-low-pulse-pushout "a held Y that falls 10.1% later than after a full phase fails" -body {
+    constraint_passes fall [dict create final 0.0 delay 110.1e-12 excursion "" sag 0.0] \
+        [dict create final 0.0 delay 100e-12 excursion "" sag 0.0] $vdd
+} -result 0
+
+set rebound_waves [dict create time {0 1 2 3 4 5} y {3.0 2.0 0.5 0.2 0.9 0.4}]
+
+test char-wave-rebound "the largest rise of a wave above its lowest value so far" -body {
+    format %.3g [wave_rebound $rebound_waves y 0 5]
+} -result 0.7
+
+test char-wave-rebound-window "a rise before the window does not count" -body {
+    format %.3g [wave_rebound $rebound_waves y 4 5]
+} -result 0
+
+test char-wave-rebound-empty "a window without a point fails" -body {
+    wave_rebound $rebound_waves y 6 7
+} -returnCodes error -match glob -result "*has no point between*"
+
+# LOADS AND THE CLK LOW PULSE SCAN
+test char-constraint-loads "every constraint is judged at the lightest load and at max_capacitance" -body {
+    set cells(dom_test) {kind held data {A} function "A"}
+    lsort -unique [lmap constraint [constraint_list dom_test] {lindex $constraint 3}]
+} -result {0.002 0.2}
+
+test char-scan-widths "scan widths fall from the full phase to none in steps of at most 100 ps" -body {
+    set widths [pulse_scan_widths 0.1 0.002]
+    set steps [lmap longer [lrange $widths 0 end-1] shorter [lrange $widths 1 end] {expr {$longer - $shorter}}]
+    list [expr {abs([lindex $widths 0] - [phase_length 0.1 0.002]) <= 1.001e-12}] [lindex $widths end] \
+        [expr {[tcl::mathfunc::max {*}$steps] <= 100.001e-12}] [expr {[tcl::mathfunc::min {*}$steps] > 0}]
+} -result {1 0.0 1 1}
+
+set scan_widths {400e-12 300e-12 200e-12 100e-12 0.0}
+
+test char-scan-going "a scan in which every width so far passed goes on" -body {
+    scan_bracket $scan_widths {1 1}
+} -result {}
+
+test char-scan-first-fail "the first failing width and the one above it bracket the value" -body {
+    scan_bracket $scan_widths {1 1 0}
+} -result {200e-12 300e-12}
+
+test char-scan-all-pass "a scan that passes down to no width brackets none" -body {
+    lmap value [scan_bracket $scan_widths {1 1 1 1 1}] {format %.3g [expr {$value * 1e12}]}
+} -result {-2 0}
+
+test char-scan-full-fails "a full phase that fails is an error" -body {
+    scan_bracket $scan_widths {0}
+} -returnCodes error -match glob -result "*the full phase 400 ps fails"
+
+test char-scan-garbled "a verdict that is neither 0 nor 1 fails" -body {
+    scan_bracket $scan_widths {1 maybe}
+} -returnCodes error -result "verdict 'maybe' is neither 0 nor 1"
+
+test char-scan-too-many "more verdicts than widths fail" -body {
+    scan_bracket {100e-12 0.0} {1 1 1}
+} -returnCodes error -result "3 verdicts for 2 widths"

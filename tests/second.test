@@ -40,31 +40,38 @@ proc second_deck {folder case cell places} {
     return $figures
 }
 
-# One deck at an offset or width in ps
-proc second_run {case cell value} {
-    global scratch
-    set folder [file join $scratch [file rootname $case]_$value]
-    return [second_deck $folder $case $cell [list {{OFFSET}} ${value}p {{WIDTH}} ${value}p]]
+# CORNERS
+set corners [dict create \
+    tt [dict create liberty $typical places [list {{PROCESS}} mos_tt {{TEMP}} 25 {{VDD}} 3.3] vdd 3.3] \
+    ss [dict create liberty [file join $root lib hvlib_ss_3p00V_125C.lib] \
+        places [list {{PROCESS}} mos_ss {{TEMP}} 125 {{VDD}} 3.0] vdd 3.0]]
+
+# One deck at an offset or width in ps, with a load on Y in F, at a corner
+proc second_run {case cell value {load 2e-15} {corner tt}} {
+    global scratch corners
+    set folder [file join $scratch [file rootname $case]_${corner}_[format %.0f [expr {$load * 1e15}]]f_$value]
+    set places [list {{OFFSET}} ${value}p {{WIDTH}} ${value}p {{LOAD}} $load {*}[dict get $corners $corner places]]
+    return [second_deck $folder $case $cell $places]
 }
 
 # Clock stopped at 125 C from the end state
-proc second_retention {case cell value} {
+proc second_retention {case cell value {load 2e-15}} {
     global scratch
-    set folder [file join $scratch [file rootname $case]_$value]
+    set folder [file join $scratch [file rootname $case]_tt_[format %.0f [expr {$load * 1e15}]]f_$value]
     set state [file join $folder state.ic]
     file delete $state
-    set figures [second_run $case $cell $value]
+    set figures [second_run $case $cell $value $load]
     if {![file exists $state]} {
         error "$case wrote no node state"
     }
-    set places [list {{STATE}} $state {{CELL}} $cell]
+    set places [list {{STATE}} $state {{CELL}} $cell {{LOAD}} $load]
     return [dict merge $figures [second_deck [file join $folder retention] second_held_retention.sp $cell $places]]
 }
 
 # Middle CLK slew point of a constraint, in ps
-proc constraint_ps {cell pin type {table ""}} {
-    global typical
-    foreach entry [liberty_tables $typical $cell] {
+proc constraint_ps {cell pin type {table ""} {corner tt}} {
+    global corners
+    foreach entry [liberty_tables [dict get $corners $corner liberty] $cell] {
         lassign $entry found related kind name matrix
         if {$found eq $pin && $kind eq $type && ($table eq "" || $name eq $table)} {
             return [expr {[lindex $matrix 0 1] * 1000.0}]
@@ -73,26 +80,47 @@ proc constraint_ps {cell pin type {table ""}} {
     error "no $type $table of $pin in $cell"
 }
 
+# The loads at which the characteriser judges constraints, in F: the lightest and max_capacitance
+proc judged_loads {cell {corner tt}} {
+    global corners
+    set channel [open [dict get $corners $corner liberty]]
+    set text [read $channel]
+    close $channel
+    if {![regexp "cell \\($cell\\).*?max_capacitance : (\\S+) ;" $text -> limit]} {
+        error "no max_capacitance of $cell"
+    }
+    return [list 2e-15 [expr {$limit * 1e-12}]]
+}
+
+proc every {verdicts} {
+    expr {[llength $verdicts] > 0 && 0 ni $verdicts}
+}
+
+proc some {verdicts} {
+    expr {1 in $verdicts}
+}
+
 # Pass rules against a baseline
-proc rises {figures level baseline} {
-    global vdd
+proc rises {figures level baseline {vdd 3.3}} {
     expr {[dict get $figures $level] >= 0.9 * $vdd && [dict get $figures delay_ps] <= 1.1 * $baseline}
 }
 
 proc keeps {figures baseline} {
-    global vdd
-    expr {[rises $figures y_after $baseline] && [dict get $figures y_retained] > $vdd / 2}
+    expr {[rises $figures y_after $baseline] && [dict get $figures y_retained] > 3.3 / 2}
 }
 
 proc clears {figures baseline} {
-    global vdd
-    expr {[dict get $figures y_peak] <= $baseline + 0.1 * $vdd && [dict get $figures y_end] < 0.1 * $vdd}
+    expr {[dict get $figures y_peak] <= $baseline + 0.1 * 3.3 && [dict get $figures y_end] < 0.1 * 3.3}
 }
 
-proc drops {figures baseline} {
-    global vdd
-    expr {[dict get $figures y_end] < 0.1 * $vdd && [dict get $figures delay_ps] > 0
-        && [dict get $figures y_kept] >= [dict get $baseline y_kept] - 0.1 * $vdd}
+# A Y that falls within 10% of its delay after a full phase and ends low, and for the held
+# cells, a held 1 that does not sag by 10% of VDD more than after a full phase
+proc falls {figures baseline vdd} {
+    if {![dict exists $figures delay_ps] || [dict get $figures y_end] >= 0.1 * $vdd
+            || [dict get $figures delay_ps] > 1.1 * [dict get $baseline delay_ps]} {
+        return 0
+    }
+    expr {![dict exists $figures y_kept] || [dict get $figures y_kept] >= [dict get $baseline y_kept] - 0.1 * $vdd}
 }
 
 # The first grid point of the inverter's energy tables is slew 20 ps and load 2 fF
@@ -107,104 +135,144 @@ test second-inverter-energy "inverter energy in the Liberty against ngspice's ow
     expr {abs($liberty_fj - $measured) <= 0.05 * $measured ? "agree" : "Liberty $liberty_fj fJ, ngspice $measured fJ"}
 } -result agree
 
+# CONSTRAINTS AT BOTH JUDGED LOADS
+# The Liberty states the worse of the lightest load and max_capacitance, so each point must
+# hold at both loads and fail 30 ps past the value at one of them at least.
+
 test second-std-setup "dom_or2_std stays low with A falling just within setup_rising, not 30 ps past it" -body {
     set setup [constraint_ps dom_or2_std A setup_rising]
-    set inside [dict get [second_run second_std_setup.sp dom_or2_std [expr {round($setup + 5)}]] y_peak]
-    set outside [dict get [second_run second_std_setup.sp dom_or2_std [expr {round($setup - 30)}]] y_peak]
-    list [expr {$inside < 0.1 * $vdd}] [expr {$outside > 0.1 * $vdd}]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_std] {
+        lappend inside [expr {[dict get [second_run second_std_setup.sp dom_or2_std [expr {round($setup + 5)}] $load] y_peak] < 0.1 * $vdd}]
+        lappend outside [expr {[dict get [second_run second_std_setup.sp dom_or2_std [expr {round($setup - 30)}] $load] y_peak] > 0.1 * $vdd}]
+    }
+    list [every $inside] [some $outside]
 } -result {1 1}
 
 test second-std-hold "dom_or2_std rises with A held just past hold_rising, not 30 ps short of it" -body {
     set hold [constraint_ps dom_or2_std A hold_rising]
-    set inside [dict get [second_run second_std_hold.sp dom_or2_std [expr {round($hold + 5)}]] y_end]
-    set outside [dict get [second_run second_std_hold.sp dom_or2_std [expr {round($hold - 30)}]] y_end]
-    list [expr {$inside > 0.9 * $vdd}] [expr {$outside < 0.9 * $vdd}]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_std] {
+        lappend inside [expr {[dict get [second_run second_std_hold.sp dom_or2_std [expr {round($hold + 5)}] $load] y_end] > 0.9 * $vdd}]
+        lappend outside [expr {[dict get [second_run second_std_hold.sp dom_or2_std [expr {round($hold - 30)}] $load] y_end] < 0.9 * $vdd}]
+    }
+    list [every $inside] [some $outside]
 } -result {1 1}
 
+# The held 1 dips at the CLK fall by itself, so Y is judged against a baseline whose A
+# falls 4 ns after CLK, as the characteriser judges it
 test second-hold2-hold-falling "dom_or2_hold2 keeps a 1 with A held just past hold_falling, not 30 ps short of it" -body {
     set hold [constraint_ps dom_or2_hold2 A hold_falling]
-    set inside [dict get [second_run second_hold2_hold_falling.sp dom_or2_hold2 [expr {round($hold + 5)}]] y_low]
-    set outside [dict get [second_run second_hold2_hold_falling.sp dom_or2_hold2 [expr {round($hold - 30)}]] y_low]
-    list [expr {$inside > 0.9 * $vdd}] [expr {$outside < 0.9 * $vdd}]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_hold2] {
+        set floor [expr {[dict get [second_run second_hold2_hold_falling.sp dom_or2_hold2 4000 $load] y_low] - 0.1 * $vdd}]
+        lappend inside [expr {[dict get [second_run second_hold2_hold_falling.sp dom_or2_hold2 [expr {round($hold + 5)}] $load] y_low] >= $floor}]
+        lappend outside [expr {[dict get [second_run second_hold2_hold_falling.sp dom_or2_hold2 [expr {round($hold - 30)}] $load] y_low] < $floor}]
+    }
+    list [every $inside] [some $outside]
 } -result {1 1}
 
 test second-hold1-setup "dom_or2_hold1 drops a held 1 in time with A falling just within its setup, late 30 ps past it" -body {
     set setup [constraint_ps dom_or2_hold1 A non_seq_setup_rising]
-    set baseline [dict get [second_run second_hold1_setup.sp dom_or2_hold1 1000] fall_ps]
-    set inside [dict get [second_run second_hold1_setup.sp dom_or2_hold1 [expr {round($setup + 5)}]] fall_ps]
-    set outside [dict get [second_run second_hold1_setup.sp dom_or2_hold1 [expr {round($setup - 30)}]] fall_ps]
-    list [expr {$inside <= 1.1 * $baseline}] [expr {$outside > 1.1 * $baseline}]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_hold1] {
+        set baseline [dict get [second_run second_hold1_setup.sp dom_or2_hold1 1000 $load] fall_ps]
+        lappend inside [expr {[dict get [second_run second_hold1_setup.sp dom_or2_hold1 [expr {round($setup + 5)}] $load] fall_ps] <= 1.1 * $baseline}]
+        lappend outside [expr {[dict get [second_run second_hold1_setup.sp dom_or2_hold1 [expr {round($setup - 30)}] $load] fall_ps] > 1.1 * $baseline}]
+    }
+    list [every $inside] [some $outside]
 } -result {1 1}
 
 test second-std-setup-falling "dom_or2_std rises in time with A rising just within setup_falling, not 30 ps past it" -body {
     set setup [constraint_ps dom_or2_std A setup_falling rise_constraint]
-    set baseline [dict get [second_run second_std_setup_falling.sp dom_or2_std 1000] delay_ps]
-    set inside [second_run second_std_setup_falling.sp dom_or2_std [expr {round($setup + 5)}]]
-    set outside [second_run second_std_setup_falling.sp dom_or2_std [expr {round($setup - 30)}]]
-    list [rises $inside y_peak $baseline] [expr {![rises $outside y_peak $baseline]}]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_std] {
+        set baseline [dict get [second_run second_std_setup_falling.sp dom_or2_std 3000 $load] delay_ps]
+        lappend inside [rises [second_run second_std_setup_falling.sp dom_or2_std [expr {round($setup + 5)}] $load] y_peak $baseline]
+        lappend outside [expr {![rises [second_run second_std_setup_falling.sp dom_or2_std [expr {round($setup - 30)}] $load] y_peak $baseline]}]
+    }
+    list [every $inside] [some $outside]
 } -result {1 1}
 
-test second-hold1-setup-falling "dom_or2_hold1 keeps a 1 with A rising just within setup_falling, not 30 ps past it" -body {
-    set setup [constraint_ps dom_or2_hold1 A setup_falling rise_constraint]
-    set baseline [dict get [second_run second_hold1_setup_falling.sp dom_or2_hold1 1000] delay_ps]
-    set inside [second_retention second_hold1_setup_falling.sp dom_or2_hold1 [expr {round($setup + 5)}]]
-    set outside [second_retention second_hold1_setup_falling.sp dom_or2_hold1 [expr {round($setup - 30)}]]
-    list [keeps $inside $baseline] [expr {![keeps $outside $baseline]}]
-} -result {1 1}
-
-test second-hold2-setup-falling "dom_or2_hold2 keeps a 1 with A rising just within setup_falling, not 30 ps past it" -body {
-    set setup [constraint_ps dom_or2_hold2 A setup_falling rise_constraint]
-    set baseline [dict get [second_run second_hold2_setup_falling.sp dom_or2_hold2 1000] delay_ps]
-    set inside [second_retention second_hold2_setup_falling.sp dom_or2_hold2 [expr {round($setup + 5)}]]
-    set outside [second_retention second_hold2_setup_falling.sp dom_or2_hold2 [expr {round($setup - 30)}]]
-    list [keeps $inside $baseline] [expr {![keeps $outside $baseline]}]
-} -result {1 1}
+foreach cell {dom_or2_hold1 dom_or2_hold2} short {hold1 hold2} {
+    test second-$short-setup-falling "$cell keeps a 1 with A rising just within setup_falling, not 30 ps past it" -body {
+        set setup [constraint_ps $cell A setup_falling rise_constraint]
+        set inside {}
+        set outside {}
+        foreach load [judged_loads $cell] {
+            set baseline [dict get [second_run second_${short}_setup_falling.sp $cell 3000 $load] delay_ps]
+            lappend inside [keeps [second_retention second_${short}_setup_falling.sp $cell [expr {round($setup + 5)}] $load] $baseline]
+            lappend outside [expr {![keeps [second_retention second_${short}_setup_falling.sp $cell [expr {round($setup - 30)}] $load] $baseline]}]
+        }
+        list [every $inside] [some $outside]
+    } -result {1 1}
+}
 
 test second-std-pulse-high "dom_or2_std evaluates a 1 in a CLK pulse just over its min_pulse_width, not 30 ps under it" -body {
     set width [constraint_ps dom_or2_std CLK min_pulse_width rise_constraint]
-    set baseline [dict get [second_run second_std_pulse_high.sp dom_or2_std 1500] delay_ps]
-    set inside [second_run second_std_pulse_high.sp dom_or2_std [expr {round($width + 5)}]]
-    set outside [second_run second_std_pulse_high.sp dom_or2_std [expr {round($width - 30)}]]
-    list [rises $inside y_peak $baseline] [expr {![rises $outside y_peak $baseline]}]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_std] {
+        set baseline [dict get [second_run second_std_pulse_high.sp dom_or2_std 3000 $load] delay_ps]
+        lappend inside [rises [second_run second_std_pulse_high.sp dom_or2_std [expr {round($width + 5)}] $load] y_peak $baseline]
+        lappend outside [expr {![rises [second_run second_std_pulse_high.sp dom_or2_std [expr {round($width - 30)}] $load] y_peak $baseline]}]
+    }
+    list [every $inside] [some $outside]
 } -result {1 1}
 
-test second-hold1-pulse-high "dom_or2_hold1 keeps a 1 from a CLK pulse just over its min_pulse_width, not 30 ps under it" -body {
-    set width [constraint_ps dom_or2_hold1 CLK min_pulse_width rise_constraint]
-    set baseline [dict get [second_run second_hold1_pulse_high.sp dom_or2_hold1 1500] delay_ps]
-    set inside [second_retention second_hold1_pulse_high.sp dom_or2_hold1 [expr {round($width + 5)}]]
-    set outside [second_retention second_hold1_pulse_high.sp dom_or2_hold1 [expr {round($width - 30)}]]
-    list [keeps $inside $baseline] [expr {![keeps $outside $baseline]}]
-} -result {1 1}
+foreach cell {dom_or2_hold1 dom_or2_hold2} short {hold1 hold2} {
+    test second-$short-pulse-high "$cell keeps a 1 from a CLK pulse just over its min_pulse_width, not 30 ps under it" -body {
+        set width [constraint_ps $cell CLK min_pulse_width rise_constraint]
+        set inside {}
+        set outside {}
+        foreach load [judged_loads $cell] {
+            set baseline [dict get [second_run second_${short}_pulse_high.sp $cell 3000 $load] delay_ps]
+            lappend inside [keeps [second_retention second_${short}_pulse_high.sp $cell [expr {round($width + 5)}] $load] $baseline]
+            lappend outside [expr {![keeps [second_retention second_${short}_pulse_high.sp $cell [expr {round($width - 30)}] $load] $baseline]}]
+        }
+        list [every $inside] [some $outside]
+    } -result {1 1}
+}
 
-test second-hold2-pulse-high "dom_or2_hold2 keeps a 1 from a CLK pulse just over its min_pulse_width, not 30 ps under it" -body {
-    set width [constraint_ps dom_or2_hold2 CLK min_pulse_width rise_constraint]
-    set baseline [dict get [second_run second_hold2_pulse_high.sp dom_or2_hold2 1500] delay_ps]
-    set inside [second_retention second_hold2_pulse_high.sp dom_or2_hold2 [expr {round($width + 5)}]]
-    set outside [second_retention second_hold2_pulse_high.sp dom_or2_hold2 [expr {round($width - 30)}]]
-    list [keeps $inside $baseline] [expr {![keeps $outside $baseline]}]
-} -result {1 1}
+# HOLD AT SS INTO 100 fF AND MAX_CAPACITANCE
+# The loads are the same point while max_capacitance is 100 fF.
+foreach cell {dom_or2_std dom_or2_hold1} short {std hold1} {
+    set slow_loads [lsort -unique -real [list 100e-15 [lindex [judged_loads $cell ss] 1]]]
+    foreach load $slow_loads {
+        set femto [format %.0f [expr {$load * 1e15}]]
+        test second-$short-hold-ss-${femto}f "$cell at ss with $femto fF keeps an evaluated 1 with A falling at hold_rising, not 30 ps sooner" -body {
+            set hold [constraint_ps $cell A hold_rising "" ss]
+            set verdicts {}
+            foreach offset [list [expr {round($hold)}] [expr {round($hold - 30)}]] {
+                set figures [second_run second_${short}_hold.sp $cell $offset $load ss]
+                set levels [dict values [dict filter $figures key y_*]]
+                lappend verdicts [expr {[tcl::mathfunc::min {*}$levels] > 0.9 * 3.0}]
+            }
+            set verdicts
+        } -result {1 0}
+    }
+}
 
-# The 2 ns baseline stays over 1 ns clear of every CLK low limit
-test second-std-pulse-low "dom_or2_std evaluates a 0 after a CLK low pulse just over its min_pulse_width, not 30 ps under it" -body {
-    set width [constraint_ps dom_or2_std CLK min_pulse_width fall_constraint]
-    set baseline [dict get [second_run second_std_pulse_low.sp dom_or2_std 2000] y_peak]
-    set inside [second_run second_std_pulse_low.sp dom_or2_std [expr {round($width + 5)}]]
-    set outside [second_run second_std_pulse_low.sp dom_or2_std [expr {round($width - 30)}]]
-    list [clears $inside $baseline] [expr {![clears $outside $baseline]}]
-} -result {1 1}
-
-test second-hold1-pulse-low "dom_or2_hold1 drops a held 1 after a CLK low pulse just over its min_pulse_width, not 30 ps under it" -body {
-    set width [constraint_ps dom_or2_hold1 CLK min_pulse_width fall_constraint]
-    set baseline [second_run second_hold1_pulse_low.sp dom_or2_hold1 2000]
-    set inside [second_run second_hold1_pulse_low.sp dom_or2_hold1 [expr {round($width + 5)}]]
-    set outside [second_run second_hold1_pulse_low.sp dom_or2_hold1 [expr {round($width - 30)}]]
-    list [drops $inside $baseline] [expr {![drops $outside $baseline]}]
-} -result {1 1}
-
-test second-hold2-pulse-low "dom_or2_hold2 drops a held 1 after a CLK low pulse just over its min_pulse_width, not 30 ps under it" -body {
-    set width [constraint_ps dom_or2_hold2 CLK min_pulse_width fall_constraint]
-    set baseline [second_run second_hold2_pulse_low.sp dom_or2_hold2 2000]
-    set inside [second_run second_hold2_pulse_low.sp dom_or2_hold2 [expr {round($width + 5)}]]
-    set outside [second_run second_hold2_pulse_low.sp dom_or2_hold2 [expr {round($width - 30)}]]
-    list [drops $inside $baseline] [expr {![drops $outside $baseline]}]
-} -result {1 1}
+# CLK LOW PULSE
+# The 4 ns full phase is longer than the characteriser's phase at max_capacitance.
+foreach corner {tt ss} {
+    set corner_vdd [dict get $corners $corner vdd]
+    foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} short {std hold1 hold2} {
+        test second-$short-pulse-low-$corner "$cell at $corner brings Y to 0 within 10% of its full-phase delay after a CLK low pulse of its min_pulse_width, not 30 ps under it" -body {
+            set width [constraint_ps $cell CLK min_pulse_width fall_constraint $corner]
+            set inside {}
+            set outside {}
+            foreach load [judged_loads $cell $corner] {
+                set baseline [second_run second_${short}_pulse_low.sp $cell 4000 $load $corner]
+                lappend inside [falls [second_run second_${short}_pulse_low.sp $cell [expr {round($width)}] $load $corner] $baseline $corner_vdd]
+                lappend outside [expr {![falls [second_run second_${short}_pulse_low.sp $cell [expr {round($width - 30)}] $load $corner] $baseline $corner_vdd]}]
+            }
+            list [every $inside] [some $outside]
+        } -result {1 1}
+    }
+}

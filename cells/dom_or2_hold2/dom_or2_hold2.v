@@ -39,17 +39,17 @@ module dom_or2_hold2 (A, B, CLK, Y);
     (posedge CLK => (Y +: 1'b1)) = (0.278527, 0.36239);
     (A => Y) = (0.234594, 0.234594);
     (B => Y) = (0.234789, 0.234789);
-    $width(posedge CLK, 0.17);
-    $width(negedge CLK, 0.39);
-    $setup(negedge A, posedge CLK, -0.062);
-    $hold(posedge CLK, negedge A, 0.2);
+    $width(posedge CLK, 0.526);
+    $width(negedge CLK, 0.622);
+    $setup(negedge A, posedge CLK, -0.04);
+    $hold(posedge CLK, negedge A, 0.332);
     $nochange(posedge CLK, negedge A, 0, 0);
-    $hold(negedge CLK, negedge A, 0.494);
-    $setup(posedge A, negedge CLK, 0.124);
-    $setup(negedge B, posedge CLK, -0.062);
-    $hold(posedge CLK, negedge B, 0.2);
+    $hold(negedge CLK, negedge A, 0.496);
+    $setup(posedge A, negedge CLK, 0.482);
+    $setup(negedge B, posedge CLK, -0.028);
+    $hold(posedge CLK, negedge B, 0.33);
     $nochange(posedge CLK, negedge B, 0, 0);
-    $hold(negedge CLK, negedge B, 0.494);
-    $setup(posedge B, negedge CLK, 0.124);
+    $hold(negedge CLK, negedge B, 0.496);
+    $setup(posedge B, negedge CLK, 0.482);
   endspecify
 endmodule

@@ -33,15 +33,15 @@ module dom_or2_std (A, B, CLK, Y);
     (CLK => Y) = (0.361282, 0.335422);
     (A => Y) = (0.322147, 0.322147);
     (B => Y) = (0.321845, 0.321845);
-    $width(posedge CLK, 0.212);
-    $width(negedge CLK, 0.186);
+    $width(posedge CLK, 1.198);
+    $width(negedge CLK, 0.17);
     $setup(negedge A, posedge CLK, -0.15);
-    $hold(posedge CLK, negedge A, 0.178);
+    $hold(posedge CLK, negedge A, 0.546);
     $nochange(posedge CLK, negedge A, 0, 0);
-    $setup(posedge A, negedge CLK, 0.176);
+    $setup(posedge A, negedge CLK, 1.162);
     $setup(negedge B, posedge CLK, -0.15);
-    $hold(posedge CLK, negedge B, 0.178);
+    $hold(posedge CLK, negedge B, 0.548);
     $nochange(posedge CLK, negedge B, 0, 0);
-    $setup(posedge B, negedge CLK, 0.176);
+    $setup(posedge B, negedge CLK, 1.162);
   endspecify
 endmodule

@@ -10,7 +10,7 @@ VCLK CLK 0 0
 VA A 0 PWL(0 {vdd} {1n-quick/2} {vdd} {1n+quick/2} 0)
 VB B 0 0
 X1 A B CLK Y VDD 0 {CELL}
-C1 Y 0 2f
+C1 Y 0 {LOAD}
 .tran 10p 100u 0 100n
 .meas tran y_retained MIN v(Y) FROM=0 TO=100u
 .end

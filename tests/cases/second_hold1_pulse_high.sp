@@ -3,7 +3,7 @@ dom_or2_hold1 evaluating a 1 in a short CLK pulse after a 0, second simulation
 .include {NETLIST}
 .include {OPTIONS}
 .temp 25
-.param vdd=3.3 t1=4n ramp={0.1n/0.6} quick={0.05n/0.6} w={WIDTH} after={t1+w+1n}
+.param vdd=3.3 t1=4n ramp={0.1n/0.6} quick={0.05n/0.6} w={WIDTH} after={t1+w+1.5n}
 
 * RAMPS CLIPPED WHERE THEY CROSS
 .param climb={min(ramp, (w+ramp)/2)} crest={vdd*climb/ramp}
@@ -13,7 +13,7 @@ VCLK CLK 0 PWL(0 0 {1n-quick/2} 0 {1n+quick/2} {vdd} {2.5n-quick/2} {vdd} {2.5n+
 VA A 0 PWL(0 0 {3n-quick/2} 0 {3n+quick/2} {vdd})
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_hold1
-C1 Y 0 2f
+C1 Y 0 {LOAD}
 .tran 1p {after+0.1n} 0 10p
 .meas tran y_after FIND v(Y) AT={after}
 .meas tran delay_s TRIG v(CLK) VAL={vdd/2} RISE=2 TARG v(Y) VAL={vdd/2} RISE=1 TD=3n

@@ -3,7 +3,9 @@ dom_or2_hold1 keeping a 1 with A rising before CLK falls, second simulation
 .include {NETLIST}
 .include {OPTIONS}
 .temp 25
-.param vdd=3.3 ta=1.9n ramp={0.1n/0.6} quick={0.05n/0.6} off={OFFSET}
+* A rises half of the characteriser's phase after CLK rises, since the A to Y delay grows with a later input
+.param vdd=3.3 ramp={0.1n/0.6} quick={0.05n/0.6} off={OFFSET}
+.param ta={1n + 0.5*(1.5n + 2e4*{LOAD} + 2*ramp)}
 .param tc={ta+off}
 .param after={tc+1.5n}
 VDD VDD 0 {vdd}
@@ -11,7 +13,7 @@ VCLK CLK 0 PWL(0 0 {1n-quick/2} 0 {1n+quick/2} {vdd} {tc-ramp/2} {vdd} {tc+ramp/
 VA A 0 PWL(0 0 {ta-ramp/2} 0 {ta+ramp/2} {vdd})
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_hold1
-C1 Y 0 2f
+C1 Y 0 {LOAD}
 .tran 1p {after+0.1n} 0 10p
 .meas tran y_after FIND v(Y) AT={after}
 .meas tran delay_s TRIG v(A) VAL={vdd/2} RISE=1 TARG v(Y) VAL={vdd/2} RISE=1

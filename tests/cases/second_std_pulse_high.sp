@@ -12,9 +12,9 @@ VCLK CLK 0 PWL(0 0 {t1-ramp/2} 0 {t1-ramp/2+climb} {crest} {t1+w+ramp/2-climb} {
 VA A 0 {vdd}
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_std
-C1 Y 0 2f
-.tran 1p 5n 0 10p
-.meas tran y_peak MAX v(Y) FROM={t1} TO=5n
+C1 Y 0 {LOAD}
+.tran 1p {t1+w+2n} 0 10p
+.meas tran y_peak MAX v(Y) FROM={t1} TO={t1+w+2n}
 .meas tran delay_s TRIG v(CLK) VAL={vdd/2} RISE=1 TARG v(Y) VAL={vdd/2} RISE=1
 .meas tran delay_ps PARAM='delay_s*1e12'
 .end

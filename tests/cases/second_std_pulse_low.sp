@@ -1,9 +1,9 @@
-dom_or2_std evaluating a 0 after a short CLK low pulse, second simulation
-.lib {MODELS} mos_tt
+dom_or2_std falling in a CLK low pulse and evaluating a 0 after it, second simulation
+.lib {MODELS} {PROCESS}
 .include {NETLIST}
 .include {OPTIONS}
-.temp 25
-.param vdd=3.3 t2=2.5n ramp={0.1n/0.6} quick={0.05n/0.6} w={WIDTH} finish={t2+w+2n}
+.temp {TEMP}
+.param vdd={VDD} t2=3n ramp={0.1n/0.6} quick={0.05n/0.6} w={WIDTH} finish={t2+w+3n}
 
 * RAMPS CLIPPED WHERE THEY CROSS
 .param drop={min(ramp, (w+ramp)/2)} trough={vdd*(1-drop/ramp)}
@@ -14,8 +14,9 @@ VCLK CLK 0 PWL(0 0 {1n-quick/2} 0 {1n+quick/2} {vdd}
 VA A 0 PWL(0 {vdd} {td-quick/2} {vdd} {td+quick/2} 0)
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_std
-C1 Y 0 2f
+C1 Y 0 {LOAD}
 .tran 1p {finish+0.1n} 0 10p
-.meas tran y_peak MAX v(Y) FROM={t2+w} TO={finish}
+.meas tran delay_s TRIG AT={t2} TARG v(Y) VAL={vdd/2} FALL=1 TD={t2-ramp/2}
+.meas tran delay_ps PARAM='delay_s*1e12'
 .meas tran y_end FIND v(Y) AT={finish}
 .end

@@ -9,7 +9,7 @@ VCLK CLK 0 PWL(0 0 {tc-ramp/2} 0 {tc+ramp/2} {vdd})
 VA A 0 PWL(0 {vdd} {tc-off-ramp/2} {vdd} {tc-off+ramp/2} 0)
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_std
-C1 Y 0 2f
+C1 Y 0 {LOAD}
 .tran 1p 4n 0 10p
 .meas tran y_peak MAX v(Y) FROM={tc-ramp} TO=3.9n
 .end

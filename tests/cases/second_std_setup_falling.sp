@@ -3,16 +3,18 @@ dom_or2_std with A rising before CLK falls, second simulation
 .include {NETLIST}
 .include {OPTIONS}
 .temp 25
-.param vdd=3.3 ta=1.9n ramp={0.1n/0.6} quick={0.05n/0.6} off={OFFSET}
+* A rises half of the characteriser's phase after CLK rises, since the A to Y delay grows with a later input
+.param vdd=3.3 ramp={0.1n/0.6} quick={0.05n/0.6} off={OFFSET}
+.param ta={1n + 0.5*(1.5n + 2e4*{LOAD} + 2*ramp)}
 .param tc={ta+off}
 VDD VDD 0 {vdd}
 VCLK CLK 0 PWL(0 0 {1n-quick/2} 0 {1n+quick/2} {vdd} {tc-ramp/2} {vdd} {tc+ramp/2} 0)
 VA A 0 PWL(0 0 {ta-ramp/2} 0 {ta+ramp/2} {vdd})
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_std
-C1 Y 0 2f
-.tran 1p 5n 0 10p
-.meas tran y_peak MAX v(Y) FROM={tc-off-ramp/2} TO=5n
+C1 Y 0 {LOAD}
+.tran 1p {tc+2n} 0 10p
+.meas tran y_peak MAX v(Y) FROM={tc-off-ramp/2} TO={tc+2n}
 .meas tran delay_s TRIG v(A) VAL={vdd/2} RISE=1 TARG v(Y) VAL={vdd/2} RISE=1
 .meas tran delay_ps PARAM='delay_s*1e12'
 .end
