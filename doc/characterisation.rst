@@ -295,7 +295,7 @@ so that no bisection starts from a committed value.
 .. list-table::
    :header-rows: 1
 
-   * - run (2026-12-20, 2 cores)
+   * - run (2 cores)
      - characterisation
      - ngspice runs
      - whole .ci/run
@@ -319,6 +319,15 @@ so that no bisection starts from a committed value.
      - 635 s
      - 4,485
      -
+   * - .ci/run at 6db7ab0, constraints at 2 fF only (2026-12-21)
+     - 283 s
+     - 1,892
+     - 718 s
+   * - .ci/run at 3f81174, constraints at both loads and the low pulse
+       scan (2026-12-21)
+     - 911 s
+     - 4,700
+     - 1,556 s
 
 The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
 machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
@@ -330,3 +339,12 @@ sizes costs, and it is over the 7 minutes that the five cells may take.
 Most of the saving comes from trials that start from saved node voltages and
 run one lane to a deck, and from bisections that start at the committed
 value. The run counts grow because lanes no longer share decks.
+
+The runs before 6db7ab0 are from 2026-12-20. Judging every constraint at a
+second load doubles the constraint runs, the low pulse scan runs on every
+characterisation, since it cannot start from the committed value, and the
+10 ps steps of the trials make each run slower. At 3f81174 the five cells
+took 4,700 runs and 911 s, against the 5,000 runs and 15 minutes that the
+twelve cells may take, so the domino cells still to come do not fit that
+budget as things stand. Two helpers were building cells on the machine's
+other cores during that run.
