@@ -1,5 +1,15 @@
-CELLS := hv_inv_x1 hv_tap hv_fill1 hv_fill4 dom_or2_std dom_or2_hold1 dom_or2_hold2
-MODELLED := hv_inv_x1 dom_or2_std dom_or2_hold1 dom_or2_hold2
+# CELLS
+# The cell list of the locked limits file, for the cells that have a folder with a cell.tcl
+cell_list = $(or $(shell tclsh char/cells.tcl $(1) || echo FAILED),$(error char/cells.tcl $(1) printed nothing))
+CELLS := $(call cell_list,cells)
+MODELLED := $(call cell_list,modelled)
+DOMINO := $(call cell_list,domino held)
+PAPER := $(call cell_list,benches paper)
+STANDBY := $(call cell_list,benches standby)
+RETENTION := $(call cell_list,benches retention)
+ifneq ($(filter FAILED,$(CELLS) $(MODELLED) $(DOMINO) $(PAPER) $(STANDBY) $(RETENTION)),)
+$(error char/cells.tcl could not read a cell descriptor)
+endif
 CORNERS := tt_3p30V_25C ss_3p00V_125C ff_3p60V_125C
 TYPICAL := tt_3p30V_25C
 PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -45,11 +55,11 @@ build/extracted/done: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) 
 
 # One cell at one corner; the stem is CORNER/CELL. The other corners start their
 # bisections from the typical corner's values.
-build/char/$(TYPICAL)/%.lib: build/extracted/done build/lef/%.lef $(CHARACTERISER)
+build/char/$(TYPICAL)/%.lib: build/extracted/done build/lef/%.lef cells/%/cell.tcl $(CHARACTERISER)
 	@mkdir -p $(@D)
 	tclsh char/char.tcl $(TYPICAL) $* $@
 
-build/char/%.lib: build/extracted/done build/lef/$$(*F).lef $(CHARACTERISER) build/char/$(TYPICAL)/$$(*F).lib
+build/char/%.lib: build/extracted/done build/lef/$$(*F).lef cells/$$(*F)/cell.tcl $(CHARACTERISER) build/char/$(TYPICAL)/$$(*F).lib
 	@mkdir -p $(@D)
 	tclsh char/char.tcl $(*D) $(*F) $@ $(wildcard build/char/$(TYPICAL)/$(*F).seeds)
 
@@ -74,9 +84,6 @@ views: $(LEF) $(LIB) $(VERILOG)
 	tclsh benches/held_timing.tcl signoff/hvlib.limits.toml lib benches/held_timing.inc
 
 # BENCH REPORTS
-PAPER := dom_or2_std_paper dom_or2_hold1_paper dom_or2_hold2_paper
-STANDBY := hv_inv_x1_standby dom_or2_std_standby dom_or2_hold1_standby dom_or2_hold2_standby
-RETENTION := dom_or2_hold1_retention dom_or2_hold2_retention
 
 leakage-slow-hot: all
 	tclsh benches/report.tcl signoff/hvlib.toml build/reports/leakage_slow_hot.md ss_3p00V_125C $(STANDBY)
@@ -108,7 +115,6 @@ clean:
 
 # SIZING LOOP
 # make loop CELL=dom_or2_hold1 runs one cell, make loop every domino cell
-DOMINO := dom_or2_std dom_or2_hold1 dom_or2_hold2
 CELL ?= $(DOMINO)
 
 loop: all

@@ -8,8 +8,9 @@ source [file join $here .. char corners.tcl]
 source [file join $here .. char specify.tcl]
 source [file join $here checks.tcl]
 source [file join $here report.tcl]
+source [file join $here .. char cells.tcl]
 
-set held_cells {dom_or2_hold1 dom_or2_hold2}
+set held_cells [cells_of [cells_load [file join $here ..]] held]
 
 # Constraint slews and the fraction of a ramp between the slew thresholds
 proc liberty_slews {path} {

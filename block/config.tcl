@@ -11,7 +11,8 @@ set out [file join $root build block]
 # VIEWS
 set tech_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 set site_lef [file join $root build lef hv_site.lef]
-set cells {hv_inv_x1 hv_tap hv_fill1 hv_fill4 dom_or2_std dom_or2_hold1 dom_or2_hold2}
+source [file join $root char cells.tcl]
+set library_cells [cells_load $root]
 set liberty [file join $root build lib hvlib_tt_3p30V_25C.lib]
 
 # FLOORPLAN

@@ -1,6 +1,6 @@
 read_lef $tech_lef
 read_lef $site_lef
-foreach cell $cells {
+foreach cell $library_cells {
     read_lef [file join $root build lef $cell.lef]
 }
 read_liberty $liberty

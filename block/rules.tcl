@@ -1,14 +1,30 @@
 # CELLS
-# A clock pin is an input that the domino input rules leave alone.
-set rules_cells {
-    hv_inv_x1      {kind static    pins {A input Y output}}
-    hv_tap         {kind physical  pins {}}
-    hv_fill1       {kind physical  pins {}}
-    hv_fill4       {kind physical  pins {}}
-    dom_or2_std    {kind domino    pins {A input B input CLK clock Y output}}
-    dom_or2_hold1  {kind held1     pins {A input B input CLK clock Y output}}
-    dom_or2_hold2  {kind held2     pins {A input B input CLK clock Y output}}
+# A clock pin is an input that the domino input rules leave alone. Taps and fill cells are
+# physical, and a held cell's kind names its output stage.
+source [file join [file dirname [file normalize [info script]]] .. char cells.tcl]
+
+proc rules_cell_table {} {
+    global cells
+    set table [dict create]
+    foreach name [cells_load $::cells_root] {
+        set info $cells($name)
+        set kinds {tap physical fill physical static static tie tie domino domino held held}
+        set kind [dict get $kinds [dict get $info kind]]
+        if {$kind eq "held"} {
+            set kind [dict get {hold1 held1 hold2 held2} [dict get $info stage]]
+        }
+        set pins [dict map {pin role} [dict get $info pins] {expr {$role eq "data" ? "input" : $role}}]
+        dict set table $name [dict create kind $kind pins $pins]
+
+        # The outputs of a tie cell that hold 0
+        if {$kind eq "tie"} {
+            dict set table $name low [dict keys [dict filter [dict get $info function] value 0]]
+        }
+    }
+    return $table
 }
+
+set rules_cells [rules_cell_table]
 
 set rules_identifier {[A-Za-z_][A-Za-z0-9_$]*}
 
@@ -203,7 +219,7 @@ proc rules_kind {cell} {
         return ""
     }
     set kind [dict get $rules_cells $cell kind]
-    if {$kind ni {static physical domino held1 held2}} {
+    if {$kind ni {static physical tie domino held1 held2}} {
         error "cell table: $cell has kind '$kind'"
     }
     return $kind
@@ -322,7 +338,7 @@ proc rules_breaks {netlist} {
         if {[dict get $fields kind] ne "domino"} continue
         set cell
     }]
-    set domino_sources "a block input or a [join $domino_cells { or }] Y"
+    set domino_sources "a block input, a tie low or a [join $domino_cells { or }] Y"
     dict for {instance fields} [dict get $netlist instances] {
         set cell [dict get $fields cell]
         set kind [rules_kind $cell]
@@ -336,8 +352,17 @@ proc rules_breaks {netlist} {
             }
             if {$direction eq "input" && [llength [dict get $drivers $net]] == 1} {
                 set driver [lindex [dict get $drivers $net] 0]
-                set source [lindex $driver 0]
+                lassign $driver source source_pin
                 if {$source eq ""} {
+                    continue
+                }
+
+                # An unused input is tied low through a tie cell, never high
+                set source_cell [dict get $netlist instances $source cell]
+                if {[rules_kind $source_cell] eq "tie"} {
+                    if {$source_pin ni [dict get $rules_cells $source_cell low]} {
+                        lappend breaks "$instance/$pin: tied high by [rules_end $netlist $driver]"
+                    }
                     continue
                 }
                 if {$kind eq "held2"} {

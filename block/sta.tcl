@@ -22,8 +22,11 @@ foreach corner $corners {
 }
 set_propagated_clock [all_clocks]
 
-# REPORT
-file delete $report
+# REPORTS
+# The electrical report puts each corner's max slew and max capacitance under a line of its
+# own, for the check that fails the block on any pin past its limit.
+set electrical [file join $out electrical.rpt]
+file delete $report $electrical
 foreach corner $corners {
     puts "corner $corner"
     foreach delay {max min} {
@@ -31,5 +34,9 @@ foreach corner $corners {
     }
     report_checks -corner $corner -path_delay max -fields {slew cap} -digits 3 >> $report
     report_check_types -corner $corner -max_slew -max_capacitance -digits 4 >> $report
+    set channel [open $electrical a]
+    puts $channel "corner $corner"
+    close $channel
+    report_check_types -corner $corner -max_slew -max_capacitance -digits 4 >> $electrical
 }
 

@@ -1,14 +1,208 @@
-# CELLS OF THE LIBRARY AS THE CHARACTERISER SEES THEM
-# static: combinational, no clock. domino: Y = CLK & data, precharged while CLK is low.
-# held: a latch with enable CLK whose Y holds while CLK is low.
-# tap, fill: physical only, with area and supply pins and no arcs.
-set cells(hv_inv_x1) {kind static inputs {A} function "!A"}
-set cells(hv_tap) {kind tap}
-set cells(hv_fill1) {kind fill}
-set cells(hv_fill4) {kind fill}
-# The domino cells drive at most the 100 fF that the loop sizes them for, since their
-# constraints, judged at max_capacitance, grow with the time Y takes to rise.
-set cells(dom_or2_std) {kind domino data {A B} function "CLK & (A | B)" load_limit 0.1}
-# dom_or2_hold1 keeps its held 1 over local mismatch only with CLK edges up to 0.1 ns
-set cells(dom_or2_hold1) {kind held data {A B} function "A | B" clock_limit 0.1 load_limit 0.1}
-set cells(dom_or2_hold2) {kind held data {A B} function "A | B" hold_falling 1 load_limit 0.1}
+# Usage: tclsh char/cells.tcl cells|modelled|KIND...|benches BENCH
+# Prints the cells of the locked limits file that have a folder, in its order: every one,
+# the ones with a Liberty function, those of the given kinds, or the bench names of one sort.
+
+# DESCRIPTORS
+# cells/CELL/cell.tcl holds one command a line: kind, stage, pins, function, benches and the
+# optional limits. It runs in an interpreter that knows no other command, so a stray one is an
+# error and not an effect.
+set cell_kinds {tap fill static tie domino held}
+set pin_roles {input data clock output}
+set bench_sorts {paper standby retention}
+
+proc cell_read {path} {
+    global cell_kinds pin_roles bench_sorts
+    if {![file readable $path]} {
+        error "$path: no cell descriptor"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set reader [interp create -safe]
+    foreach command [interp eval $reader {info commands}] {
+        interp hide $reader $command
+    }
+    set ::cell_fields [dict create]
+    foreach key {kind stage pins function benches clock_limit load_limit hold_falling} {
+        interp alias $reader $key {} cell_field $key
+    }
+    set failed [catch {interp eval $reader $text} message]
+    interp delete $reader
+    if {$failed} {
+        error "$path: $message"
+    }
+    set found $::cell_fields
+
+    if {![dict exists $found kind] || [dict get $found kind] ni $cell_kinds} {
+        error "$path: kind must be one of $cell_kinds"
+    }
+    set kind [dict get $found kind]
+    set pins [expr {[dict exists $found pins] ? [dict get $found pins] : {}}]
+    if {[llength $pins] % 2} {
+        error "$path: pins must pair each pin with its role"
+    }
+    dict for {pin role} $pins {
+        if {$role ni $pin_roles} {
+            error "$path: pin $pin has role '$role', not one of $pin_roles"
+        }
+    }
+    set roles [lsort -unique [dict values $pins]]
+    set needed [dict get {tap {} fill {} static {input output} tie {output} domino {clock data output}
+        held {clock data output}} $kind]
+    foreach role $needed {
+        if {$role ni $roles} {
+            error "$path: a $kind cell needs a pin of role $role"
+        }
+    }
+    if {$kind in {tap fill} && [llength $pins] > 0} {
+        error "$path: a $kind cell has no signal pins"
+    }
+    if {$kind ni {tap fill} && ![dict exists $found function]} {
+        error "$path: a $kind cell needs a function"
+    }
+    if {$kind in {domino held} && ![dict exists $found stage]} {
+        error "$path: a $kind cell needs its output stage"
+    }
+    foreach bench [expr {[dict exists $found benches] ? [dict get $found benches] : {}}] {
+        if {$bench ni $bench_sorts} {
+            error "$path: bench '$bench' is not one of $bench_sorts"
+        }
+    }
+    foreach key {clock_limit load_limit} {
+        if {[dict exists $found $key] && ![string is double -strict [dict get $found $key]]} {
+            error "$path: $key '[dict get $found $key]' is not a number"
+        }
+    }
+
+    # The characteriser's view: inputs of a static cell, data pins of a domino cell
+    dict set found pins $pins
+    foreach {role key} {input inputs data data output outputs} {
+        dict set found $key [dict keys [dict filter $pins value $role]]
+    }
+    if {![dict exists $found benches]} {
+        dict set found benches {}
+    }
+    return $found
+}
+
+proc cell_field {key args} {
+    if {[llength $args] != 1} {
+        error "$key takes one value"
+    }
+    if {[dict exists $::cell_fields $key]} {
+        error "$key is given twice"
+    }
+    dict set ::cell_fields $key [lindex $args 0]
+}
+
+# LIBRARY
+# The cell list of the locked limits file, from its [library] table
+proc library_cells {path} {
+    if {![file readable $path]} {
+        error "$path: file missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "$path: no cell list in \[library\]"
+    }
+    set names {}
+    foreach item [split $list ,] {
+        set item [string trim $item]
+        if {![regexp {^"([A-Za-z0-9_]+)"$} $item -> name]} {
+            error "$path: '$item' in the cell list is not a quoted name"
+        }
+        lappend names $name
+    }
+    return $names
+}
+
+# Descriptors of the listed cells that have a folder, into the array cells
+proc cells_load {root} {
+    global cells
+    set names {}
+    foreach name [library_cells [file join $root signoff hvlib.limits.toml]] {
+        set folder [file join $root cells $name]
+        if {![file isdirectory $folder]} {
+            continue
+        }
+        set cells($name) [cell_read [file join $folder cell.tcl]]
+        lappend names $name
+    }
+    return $names
+}
+
+# Disagreements between the [[cell]] entries of a configuration and the cell folders
+proc cells_agree {config folders} {
+    if {![file readable $config]} {
+        error "$config: file missing or unreadable"
+    }
+    set channel [open $config]
+    set text [read $channel]
+    close $channel
+    set entries {}
+    foreach {match name} [regexp -all -inline {\[\[cell\]\]\s*\nname\s*=\s*"([^"]*)"} $text] {
+        lappend entries $name
+    }
+    if {[regexp -all {\[\[cell\]\]} $text] != [llength $entries]} {
+        error "$config: a \[\[cell\]\] entry does not begin with its name"
+    }
+    set found {}
+    foreach name $entries {
+        if {$name ni $folders} {
+            lappend found "$name has a \[\[cell\]\] entry and no folder"
+        }
+    }
+    foreach name $folders {
+        if {$name ni $entries} {
+            lappend found "$name has a folder and no \[\[cell\]\] entry"
+        }
+    }
+    return $found
+}
+
+proc cells_of {names kinds} {
+    global cells
+    return [lmap name $names {expr {[dict get $cells($name) kind] in $kinds ? $name : [continue]}}]
+}
+
+set cells_root [file normalize [file join [file dirname [info script]] ..]]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set names [cells_load $cells_root]
+        switch -- [lindex $argv 0] {
+            cells {
+                set found $names
+            }
+            modelled {
+                set found [cells_of $names {static tie domino held}]
+            }
+            benches {
+                set sort [lindex $argv 1]
+                if {$sort ni $bench_sorts} {
+                    error "bench sort must be one of $bench_sorts"
+                }
+                set found [lmap name $names {
+                    expr {$sort in [dict get $cells($name) benches] ? "${name}_$sort" : [continue]}
+                }]
+            }
+            "" {
+                error "usage: tclsh char/cells.tcl cells|modelled|KIND...|benches BENCH"
+            }
+            default {
+                foreach kind $argv {
+                    if {$kind ni $cell_kinds} {
+                        error "kind '$kind' is not one of $cell_kinds"
+                    }
+                }
+                set found [cells_of $names $argv]
+            }
+        }
+    } message]} {
+        puts stderr "cells: $message"
+        exit 1
+    }
+    puts [join $found " "]
+}

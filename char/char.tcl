@@ -520,8 +520,8 @@ set judged [dict create]
 if {[catch {
     set limits [file join $root signoff hvlib.limits.toml]
     set corner [corner_find [corners_read $limits] $corner_name]
-    if {![info exists cells($cell)]} {
-        error "no cell $cell in char/cells.tcl"
+    if {$cell ni [cells_load $root]} {
+        error "no cell $cell with a folder in the cell list of $limits"
     }
     if {[dict get $cells($cell) kind] ni {tap fill}} {
         set folder [file join $root build char $corner_name $cell]

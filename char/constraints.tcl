@@ -29,7 +29,7 @@ proc output_limit {cell} {
 proc constraint_list {cell} {
     global cells
     set info $cells($cell)
-    if {![dict exists $info data]} {
+    if {[dict get $info kind] ni {domino held}} {
         return {}
     }
     set held [expr {[dict get $info kind] eq "held"}]

@@ -30,7 +30,7 @@ The axes live in char/tables.tcl and are given here once.
        0.1 ns there, and max_capacitance 0.1 pF on the Y of the domino
        cells, 0.2 pF on hv_inv_x1
 
-A cell may set a smaller CLK limit or load limit in char/cells.tcl, which
+A cell may set a smaller CLK limit or load limit in its descriptor, which
 must be a point of the constraint or delay tables, and the tables keep their
 points beyond it. The 0.1 ns limit of dom_or2_hold1 is the slowest CLK edge
 at which it keeps its held 1 over local mismatch (Held-output domino cells,

@@ -24,8 +24,9 @@ only the read-only sources.
   point's widths and lengths into the folder. A length is written only for
   a device whose sizes.tcl gives one (``set length(M1) 0.40``).
 - loop/point.tcl runs the Magic generator and the finishing step there, then
-  ``signoff extract loop/point.toml`` on the folder, which also matches the
-  layout against the point's CDL.
+  writes a configuration of the cell and the tap cell (point.toml, ports from
+  the cell's descriptor) and runs ``signoff extract`` on it, which also
+  matches the layout against the point's CDL.
 - It writes the loop's own paper and standby decks (loop/decks.tcl) and runs
   each with one ngspice thread. These decks share only the solver options
   (benches/options.inc) with the decks of benches/, which signoff runs.

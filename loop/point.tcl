@@ -9,6 +9,7 @@ source [file join $root char spice.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root loop decks.tcl]
 source [file join $root loop measure.tcl]
+cells_load $root
 
 proc run_logged {log args} {
     global root
@@ -32,6 +33,29 @@ proc last_lines {path count} {
 }
 
 # LAYOUT AND EXTRACTION
+# The extraction's configuration holds the cell from the point's folder and the tap cell
+# that the match needs, with ports in the order of the cell's descriptor.
+proc point_config {cell folder relative} {
+    global cells
+    set tap [lindex [cells_of [array names cells] tap] 0]
+    if {$tap eq ""} {
+        error "no tap cell has a folder"
+    }
+    set lines [list {kind = "cells"} {kit = "ihp-sg13g2"} "" {[library]} "cells = \[\"$cell\", \"$tap\"\]" \
+        "layout = \"$relative/{cell}.gds\"" "schematic = \"$relative/{cell}.cdl\"" "tap = \"$tap\""]
+    lappend lines "" {[[cell]]} "name = \"$cell\"" "ports = \"[dict keys [dict get $cells($cell) pins]] VDD VSS\""
+    if {[dict get $cells($cell) kind] in {domino held}} {
+        lappend lines {precharge = "!CLK"}
+    }
+    lappend lines "" {[[cell]]} "name = \"$tap\"" {ports = "VDD VSS"} "layout = \"build/gds/$tap.gds\"" \
+        "schematic = \"cells/$tap/$tap.cdl\""
+    set path [file join $folder point.toml]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
 proc point_build {cell folder} {
     global root env
     set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
@@ -44,7 +68,8 @@ proc point_build {cell folder} {
         return [list failed "finishing: [last_lines [file join $folder finish.log] 1]"]
     }
     set relative [string range $folder [expr {[string length $root] + 1}] end]
-    if {[run_logged [file join $folder extract.log] signoff extract loop/point.toml -D folder=$relative -j 1 \
+    set config [point_config $cell $folder $relative]
+    if {[run_logged [file join $folder extract.log] signoff extract $config -j 1 \
             --out [file join $folder extract] --to $folder $cell]} {
         return [list failed "match: [last_lines [file join $folder extract.log] 1]"]
     }

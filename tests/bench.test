@@ -289,7 +289,7 @@ proc second_dip {cell} {
     return [figure [spice_run [file join $scratch dip_$cell] $text] dip_pct]
 }
 
-foreach cell {dom_or2_hold1 dom_or2_hold2} {
+foreach cell $held_cells {
     test bench-dip-$cell "the loop's dip of $cell is within 10% of a second simulation" -body {
         set loop [dict get [loop_chosen [file join $root doc loop ${cell}_pareto.csv]] dip_pct]
         within_fraction "dip of $cell" $loop [second_dip $cell] 0.1

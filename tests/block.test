@@ -66,3 +66,30 @@ test merge-no-gds "a placed cell with no GDS fails" -body {
 test merge-missing-def "a missing DEF fails" -body {
     merge [file join $cases no_such.def] [list [file join $root build gds hv_inv_x1.gds]]
 } -match glob -result {1 {merge.py: *no_such.def: file missing}}
+
+# ELECTRICAL LIMITS
+set electrical_corners {tt_3p30V_25C ss_3p00V_125C}
+
+test block-electrical-met "a report with every slew and load inside its limit passes" -body {
+    electrical_violations [file join $cases electrical_met.rpt] $electrical_corners
+} -result {}
+
+test block-electrical-slew-past "a CLK pin 0.1 ps past its max_transition at ss fails" -body {
+    electrical_violations [file join $cases electrical_slew_past.rpt] $electrical_corners
+} -result {{ss_3p00V_125C slew u_wake/CLK 0.1000 0.1001}}
+
+test block-electrical-cap-past "an output 0.2 fF past its max_capacitance at tt fails" -body {
+    electrical_violations [file join $cases electrical_cap_past.rpt] $electrical_corners
+} -result {{tt_3p30V_25C capacitance u_wake/Y 0.1000 0.1002}}
+
+test block-electrical-missing "a missing report fails" -body {
+    electrical_violations [file join $cases no_such.rpt] $electrical_corners
+} -returnCodes error -match glob -result "*no electrical report"
+
+test block-electrical-corner-missing "a report without the ss corner fails" -body {
+    electrical_violations [file join $cases electrical_one_corner.rpt] $electrical_corners
+} -returnCodes error -match glob -result "*no max slew of ss_3p00V_125C"
+
+test block-electrical-garbled "a row whose slew is no number fails" -body {
+    electrical_violations [file join $cases electrical_garbled.rpt] $electrical_corners
+} -returnCodes error -match glob -result "*:6: unexpected line*"

@@ -1,5 +1,7 @@
+source [file join $root char cells.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests gate]
+set clocked [cells_of [cells_load $root] {domino held}]
 set vdd 3.3
 
 # CLK rises at 2 ns and 12 ns and falls at 7 ns
@@ -124,7 +126,7 @@ test gate-dom_or2_hold1-held "dom_or2_hold1 keeps Y at 1 until the next evaluati
     gate_levels [gate_simulate dom_or2_hold1 $evaluation_fall] $samples
 } -result {1 1 1 1 1 0}
 
-foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+foreach cell $clocked {
     test gate-$cell-report "$cell reports A falling while CLK is high" -body {
         gate_report $cell $evaluation_fall
     } -result reported
@@ -140,7 +142,7 @@ test gate-dom_or2_hold1-spice "dom_or2_hold1 in ngspice agrees with its model" -
 } -result agree
 
 # A FALLING IN PRECHARGE
-foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+foreach cell $clocked {
     test gate-$cell-quiet "$cell reports nothing when A falls after CLK falls" -body {
         dict get [gate_simulate $cell $precharge_fall] reports
     } -result {}

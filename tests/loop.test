@@ -4,6 +4,8 @@ source [file join $root loop measure.tcl]
 source [file join $root loop choose.tcl]
 source [file join $root loop rerun.tcl]
 source [file join $root loop report.tcl]
+source [file join $root char cells.tcl]
+set sized [cells_of [cells_load $root] {domino held}]
 set cases [file join $root tests cases]
 set limits [file join $root signoff hvlib.limits.toml]
 set typical tt_3p30V_25C
@@ -174,7 +176,7 @@ test loop-pareto "a point worse in every figure is off the front, one better in 
 
 # GRID
 test loop-grid-counts "every domino cell has at most 81 coarse points" -body {
-    lmap cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {llength [sweep_coarse [sweep_read [file join $root cells $cell sweep.tcl]]]}
+    lmap cell $sized {llength [sweep_coarse [sweep_read [file join $root cells $cell sweep.tcl]]]}
 } -result {81 81 81}
 
 test loop-grid-too-many "a grid of more than 81 points fails" -body {
@@ -183,7 +185,7 @@ test loop-grid-too-many "a grid of more than 81 points fails" -body {
 
 test loop-grid-fraction "every fraction keeps index sums that are multiples of 3" -body {
     set sums {}
-    foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+    foreach cell $sized {
         foreach point [sweep_coarse [sweep_read [file join $root cells $cell sweep.tcl]]] {
             lappend sums [expr {[tcl::mathop::+ {*}$point] % 3}]
         }
@@ -236,7 +238,7 @@ proc grid_imbalance {sweep} {
 
 test loop-grid-balance "every level and every level pair is kept equally often in each fraction" -body {
     set uneven {}
-    foreach cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+    foreach cell $sized {
         lappend uneven $cell [grid_imbalance [sweep_read [file join $root cells $cell sweep.tcl]]]
     }
     set sweep [sweep_read [file join $cases loop_sweep_seven.tcl]]
@@ -248,7 +250,7 @@ test loop-grid-balance "every level and every level pair is kept equally often i
 } -result {dom_or2_std {} dom_or2_hold1 {} dom_or2_hold2 {} 1 {} 3 {} 9 {} 27 {}}
 
 test loop-grid-cell-fractions "the domino cells take the fractions 9, 27 and 27" -body {
-    lmap cell {dom_or2_std dom_or2_hold1 dom_or2_hold2} {
+    lmap cell $sized {
         set sweep [sweep_read [file join $root cells $cell sweep.tcl]]
         list [dict get $sweep fraction] [llength [dict get $sweep axes]]
     }

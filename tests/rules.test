@@ -21,15 +21,15 @@ test rules-held-domino "a held Y straight into a domino input fails" -body {
     rules_check [file join $cases rules_held_domino.v]
 } -result [list \
     "u_held/Y: held output drives u_load/A of dom_or2_std, not a static cell input or a block output" \
-    "u_load/A: driven by u_held/Y of dom_or2_hold1, not a block input or a dom_or2_std Y"]
+    "u_load/A: driven by u_held/Y of dom_or2_hold1, not a block input, a tie low or a dom_or2_std Y"]
 
 test rules-std-inverter "an inverter between two domino stages fails" -body {
     rules_check [file join $cases rules_std_inverter.v]
-} -result [list "u_second/A: driven by u_inv/Y of hv_inv_x1, not a block input or a dom_or2_std Y"]
+} -result [list "u_second/A: driven by u_inv/Y of hv_inv_x1, not a block input, a tie low or a dom_or2_std Y"]
 
 test rules-held-buffer "a held Y through two inverters into a domino input fails" -body {
     rules_check [file join $cases rules_held_buffer.v]
-} -result [list "u_load/A: driven by u_inv2/Y of hv_inv_x1, not a block input or a dom_or2_std Y"]
+} -result [list "u_load/A: driven by u_inv2/Y of hv_inv_x1, not a block input, a tie low or a dom_or2_std Y"]
 
 test rules-std-hold2 "a dom_or2_std Y into a hold2 input fails" -body {
     rules_check [file join $cases rules_std_hold2.v]
@@ -48,7 +48,7 @@ test rules-held-mixed "a held Y into an inverter and a domino input names only t
     rules_check [file join $cases rules_held_mixed.v]
 } -result [list \
     "u_held/Y: held output drives u_load/B of dom_or2_std, not a static cell input or a block output" \
-    "u_load/B: driven by u_held/Y of dom_or2_hold1, not a block input or a dom_or2_std Y"]
+    "u_load/B: driven by u_held/Y of dom_or2_hold1, not a block input, a tie low or a dom_or2_std Y"]
 
 test rules-held-hold2 "a held Y into a hold2 input breaks both rules" -body {
     rules_check [file join $cases rules_held_hold2.v]
@@ -102,3 +102,4 @@ test rules-script-breaks "the script prints each break and a count with status 1
 test rules-script-missing "the script fails a missing netlist with status 1" -body {
     rules_run [file join $cases rules_no_such.v]
 } -match glob -result "1 {rules: *rules_no_such.v: file missing or unreadable}"
+

@@ -1,0 +1,2 @@
+kind static
+pins {A input Y output}

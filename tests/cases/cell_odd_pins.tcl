@@ -1,0 +1,3 @@
+kind static
+pins {A input Y}
+function "!A"

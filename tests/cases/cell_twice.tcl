@@ -1,0 +1,4 @@
+kind static
+kind static
+pins {A input Y output}
+function "!A"

@@ -1,0 +1,3 @@
+kind static
+pins {A input Y output
+function "!A"

@@ -1,0 +1,4 @@
+kind static
+pins {A input Y output}
+function "!A"
+set size 4

@@ -1,0 +1,3 @@
+kind analog
+pins {A input Y output}
+function "!A"

@@ -1,0 +1,3 @@
+[[cell]]
+ports = "A Y VDD VSS"
+name = "hv_inv_x1"

@@ -24,15 +24,17 @@ A test named in a `misses:` row of signoff/pending still runs under `make test`.
 
 ## Adding a cell
 
-A new cell gets its folder cells/CELL/ with the CDL, the Magic generator CELL.tcl, and for logic cells sizes.tcl and the Verilog model CELL.v. It is then listed in these places:
+The cell list is the one of the locked limits file, and every tool takes from it the cells that have a folder. A new cell needs these files and nothing else:
 
-| file | entry |
-|---|---|
-| Makefile | `CELLS`, and `MODELLED` when it has a Verilog model |
-| char/cells.tcl | its kind, inputs and function for the characteriser |
-| signoff/hvlib.toml | a `[[cell]]` entry with its ports |
-| block/rules.tcl | its kind and pins for the netlist rules |
-| block/config.tcl | `cells`, once the block uses it |
+1. cells/CELL/cell.tcl, its descriptor: `kind` (tap, fill, static, tie, domino, held), `pins` with their roles (input, data, clock, output) in port order, the Liberty `function`, the `benches` it has (paper, standby, retention), and for domino and held cells the output `stage` (std, hold1, hold2). A cell may add `clock_limit`, `load_limit` or `hold_falling`.
+2. cells/CELL/CELL.cdl, the schematic by hand.
+3. cells/CELL/CELL.tcl, the Magic generator, and for logic cells cells/CELL/sizes.tcl.
+4. cells/CELL/CELL.v, the Verilog model, for every kind but tap and fill. `make views` adds its specify block.
+5. cells/CELL/sweep.tcl, the loop's grid, for domino and held cells.
+6. A `[[cell]]` entry with the ports in signoff/hvlib.toml (with `precharge = "!CLK"` for domino and held cells), and a `[[bench]]` entry for each bench of the descriptor.
+7. benches/CELL_BENCH.sp, the deck of each such bench.
+
+Then run `make`, `make views` and `make test`, and drop the cell's rows from signoff/pending as they pass. tests/cells.test fails while a `[[cell]]` entry and a folder disagree.
 
 After `make`, two targets run the benches of doc/benches.rst through `signoff sim` and write a table of each figure against its limit into build/reports/.
 
@@ -76,7 +78,7 @@ signoff/pending, which lists what is not built or not met yet.
 |---|---|
 | template/ | the row template numbers and their readers |
 | magic/ | drawing procedures shared by the generators, and the build script |
-| cells/CELL/ | schematic (CDL), sizes, Magic generator and, for domino cells, the loop's grid (sweep.tcl) of each cell |
+| cells/CELL/ | descriptor (cell.tcl), schematic (CDL), sizes, Magic generator, Verilog model and, for domino cells, the loop's grid (sweep.tcl) of each cell |
 | finish/ | the KLayout finishing step |
 | char/ | the Tcl characteriser and the specify writer |
 | loop/ | the Tcl sizing loop, its decks and its per-point extraction configuration |
