@@ -62,7 +62,7 @@ build/verilog/%.v: cells/%.v build/lib/hvlib_$(TYPICAL).lib char/specify.tcl
 	tclsh char/specify.tcl build/lib/hvlib_$(TYPICAL).lib cells/$*.v $@
 
 # The benches read the CLK timing of the committed Liberty files
-build/benches/held_timing.inc: $(CORNERS:%=lib/hvlib_%.lib) benches/held_timing.tcl char/corners.tcl char/specify.tcl signoff/hvlib.limits.toml
+build/benches/held_timing.inc: $(CORNERS:%=lib/hvlib_%.lib) benches/held_timing.tcl benches/checks.tcl benches/report.tcl char/limits.tcl char/specify.tcl signoff/hvlib.limits.toml
 	@mkdir -p $(@D)
 	tclsh benches/held_timing.tcl signoff/hvlib.limits.toml lib $@
 

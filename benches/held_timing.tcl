@@ -4,7 +4,7 @@
 # the retention rows.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. char corners.tcl]
+source [file join $here .. char limits.tcl]
 source [file join $here .. char specify.tcl]
 source [file join $here checks.tcl]
 source [file join $here report.tcl]

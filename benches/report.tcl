@@ -3,7 +3,7 @@
 # specification rows and writes one table of figures against their limits.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. char corners.tcl]
+source [file join $here .. char limits.tcl]
 
 # Specification rows of a configuration and the file that it includes
 proc spec_rows {config} {
@@ -19,14 +19,7 @@ proc spec_rows {config} {
     }
     set rows {}
     foreach path $files {
-        if {![file readable $path]} {
-            error "$path: file missing or unreadable"
-        }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        foreach block [lrange [split [string map [list "\[\[spec\]\]" \x01] $text] \x01] 1 end] {
-            set block [lindex [split [string map [list "\n\[" \x02] $block] \x02] 0]
+        foreach block [toml_blocks $path spec] {
             lappend rows [spec_row $path $block]
         }
     }
@@ -35,35 +28,29 @@ proc spec_rows {config} {
 
 proc spec_row {path block} {
     set row [dict create corners {} temps {} samples 0 unit ""]
-    foreach line [split $block "\n"] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^(name|figure|unit)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            dict set row $key $value
-        } elseif {[regexp {^(min|max|samples)\s*=\s*(-?[0-9.]+(e-?[0-9]+)?)$} $line -> key value]} {
-            dict set row $key $value
-        } elseif {[regexp {^corners\s*=\s*\[(.*)\]$} $line -> listed]} {
-            dict set row corners [regexp -all -inline {[A-Za-z0-9_]+} $listed]
-        } elseif {[regexp {^at\s*=\s*\{\s*temp\s*=\s*\[([-0-9., ]*)\]\s*\}$} $line -> listed]} {
-            dict set row temps [regexp -all -inline -- {-?[0-9.]+} $listed]
-        } elseif {[regexp {^at\s*=} $line]} {
-            error "$path: only temperatures are read from at, not '$line'"
-        } elseif {![regexp {^(reason|about|statistic|stretch|cell)\s*=} $line]} {
-            error "$path: unreadable line in a spec row, '$line'"
+    foreach key {name figure unit min max samples corners} {
+        if {[dict exists $block $key]} {
+            dict set row $key [dict get $block $key]
         }
     }
-    foreach key {name figure} {
-        if {![dict exists $row $key]} {
-            error "$path: a spec row has no $key"
+    set name [dict get $row name]
+    if {[dict exists $block at]} {
+        set at [dict get $block at]
+        if {[dict keys $at] ne "temp"} {
+            error "$path:[dict get $block line]: only temperatures are read from at, not '$at' of row $name"
         }
+        foreach temp [dict get $at temp] {
+            if {![string is double -strict $temp]} {
+                error "$path:[dict get $block line]: temperature '$temp' of row $name is not a number"
+            }
+        }
+        dict set row temps [dict get $at temp]
     }
     if {![dict exists $row min] && ![dict exists $row max]} {
-        error "$path: row [dict get $row name] has neither min nor max"
+        error "$path: row $name has neither min nor max"
     }
     if {![regexp {^[A-Za-z0-9_]+\.[A-Za-z0-9_]+$} [dict get $row figure]]} {
-        error "$path: row [dict get $row name] has no BENCH.NAME figure"
+        error "$path: row $name has no BENCH.NAME figure"
     }
     return $row
 }

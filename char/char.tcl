@@ -2,7 +2,7 @@
 # Characterises one cell at one corner and writes its Liberty cell group. make runs one of
 # these for each cell and corner in parallel, so each runs ngspice one deck at a time.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {tables corners cells waves measure spice plans leakage constraints liberty specify} {
+foreach part {tables limits cells waves measure spice plans leakage constraints liberty specify} {
     source [file join $root char $part.tcl]
 }
 

@@ -1,7 +1,7 @@
 # Usage: tclsh char/library.tcl CORNER OUT_LIB FRAGMENT ...
 # Writes one Liberty library from the cell groups that char/char.tcl wrote.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {tables corners liberty} {
+foreach part {tables limits liberty} {
     source [file join $root char $part.tcl]
 }
 

@@ -4,54 +4,13 @@
 
 set judged_figures {paper.delay_ps delay_ps paper.power_uw power_uw paper.droop_pct droop_pct standby.leak_pw leak_pw}
 
-proc spec_blocks {path} {
-    if {![file readable $path]} {
-        error "$path: limits file missing or unreadable"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set blocks {}
-    set current ""
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$current ne ""} {
-                lappend blocks $current
-            }
-            set current [expr {$line eq "\[\[spec\]\]" ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^([a-z_]+)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            dict set current $key $value
-        } elseif {[regexp {^(max|min|samples)\s*=\s*(-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?)$} $line -> key value]} {
-            dict set current $key $value
-        } elseif {[regexp {^corners\s*=\s*\[(.*)\]$} $line -> list]} {
-            dict set current corners [regexp -all -inline {[A-Za-z0-9_]+} $list]
-        } elseif {[regexp {^(stretch|at|out_of_reach)\s*=} $line -> key]} {
-            dict set current $key [string range $line [expr {[string first = $line] + 1}] end]
-        } else {
-            error "$path:$number: unreadable line in a spec row, '$line'"
-        }
-    }
-    if {$current ne ""} {
-        lappend blocks $current
-    }
-    return $blocks
-}
-
 # Rows {name figure bound limit corners} that the loop judges, and the names of the others
 proc cell_rows {path cell} {
     global judged_figures
     set rows {}
     set others {}
-    foreach block [spec_blocks $path] {
-        if {![dict exists $block figure] || ![string match "${cell}_*" [dict get $block figure]]} {
+    foreach block [toml_blocks $path spec] {
+        if {![string match "${cell}_*" [dict get $block figure]]} {
             continue
         }
         set name [dict get $block name]

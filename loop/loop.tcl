@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root template numbers.tcl]
-source [file join $root char corners.tcl]
+source [file join $root char limits.tcl]
 source [file join $root loop sweep.tcl]
 source [file join $root loop choose.tcl]
 source [file join $root loop report.tcl]

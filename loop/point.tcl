@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char tables.tcl]
 source [file join $root char cells.tcl]
-source [file join $root char corners.tcl]
+source [file join $root char limits.tcl]
 source [file join $root char spice.tcl]
 source [file join $root char liberty.tcl]
 source [file join $root loop decks.tcl]

@@ -1,4 +1,5 @@
 source [file join $root template numbers.tcl]
+source [file join $root char limits.tcl]
 source [file join $root loop sweep.tcl]
 source [file join $root loop measure.tcl]
 source [file join $root loop choose.tcl]
@@ -369,7 +370,7 @@ test loop-measure-short "a measurement file without a state fails" -body {
 
 test loop-limits-garbled "a garbled limits file fails" -body {
     cell_rows [file join $cases loop_limits_garbled.toml] dom_or2_std
-} -returnCodes error -match glob -result "*loop_limits_garbled.toml:6: unreadable line in a spec row, 'max = twelve hundred'"
+} -returnCodes error -match glob -result "*loop_limits_garbled.toml:6: unreadable line in a \\\[\\\[spec\\\]\\\] block, 'max = twelve hundred'"
 
 test loop-limits-no-rows "a limits file without the cell's rows fails" -body {
     cell_rows [file join $cases loop_limits_leak_above.toml] dom_or2_hold1

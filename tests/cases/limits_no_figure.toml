@@ -1,0 +1,5 @@
+kind = "cells"
+
+[[spec]]
+name = "dom_or2_std_delay"
+max = 1200

@@ -1,0 +1,47 @@
+source [file join $root char limits.tcl]
+source [file join $root loop choose.tcl]
+source [file join $root benches report.tcl]
+set cases [file join $root tests cases]
+
+# LIMITS FILE
+test readers-limits-unknown-key "a key that a spec block does not take fails with its line" -body {
+    toml_blocks [file join $cases limits_unknown_key.toml] spec
+} -returnCodes error -match glob -result "*limits_unknown_key.toml:7: a \\\[\\\[spec\\\]\\\] block takes no key margin"
+
+test readers-limits-twice "a key given twice in one block fails" -body {
+    cell_rows [file join $cases limits_twice.toml] dom_or2_std
+} -returnCodes error -match glob -result "*limits_twice.toml:7: max is given twice*"
+
+test readers-limits-quoted-number "a quoted limit is no number" -body {
+    cell_rows [file join $cases limits_quoted_number.toml] dom_or2_std
+} -returnCodes error -match glob -result "*limits_quoted_number.toml:6: max of a * block must be a number, not '\"1200\"'"
+
+test readers-limits-no-figure "a spec block without its figure fails at its header" -body {
+    cell_rows [file join $cases limits_no_figure.toml] dom_or2_std
+} -returnCodes error -match glob -result "*limits_no_figure.toml:3: a * block has no figure"
+
+test readers-limits-bad-header "a garbled table header fails" -body {
+    spec_rows [file join $cases limits_bad_header.toml]
+} -returnCodes error -match glob -result "*limits_bad_header.toml:3: unreadable table header '\\\[\\\[spec\\\]'"
+
+test readers-limits-open-array "an array that never closes fails at its first line" -body {
+    retention_floor [file join $cases limits_open_array.toml] dom_or2_hold1 tt_3p30V_25C
+} -returnCodes error -match glob -result "*limits_open_array.toml:7: unreadable line in a * block, 'corners = \\\[\"tt_3p30V_25C\",'"
+
+test readers-limits-corner-key "a corner key that the characteriser does not model fails" -body {
+    corners_read [file join $cases limits_corner_unknown_key.toml]
+} -returnCodes error -match glob -result "*limits_corner_unknown_key.toml:8: a \\\[\\\[corner\\\]\\\] block takes no key res"
+
+test readers-limits-negative-floor "a negative retention floor fails" -body {
+    retention_floor [file join $cases limits_negative_floor.toml] dom_or2_hold1 tt_3p30V_25C
+} -returnCodes error -match glob -result "*a retention row of dom_or2_hold1 has a negative min"
+
+test readers-limits-long-lines "arrays over several lines and end-of-line comments are read" -body {
+    set block [lindex [toml_blocks [file join $cases limits_long_lines.toml] spec] 0]
+    list [dict get $block corners] [dict get $block at] [dict get $block stretch] [dict get $block line] \
+        [corners_read [file join $cases limits_long_lines.toml]]
+} -result {{tt_3p30V_25C ff_3p60V_125C} {temp 125} true 15 {{name tt_3p30V_25C process tt vdd 3.3 temp 25}}}
+
+test readers-limits-temperature-word "a temperature that is no number fails the report" -body {
+    spec_rows [file join $cases spec_hot_word.toml]
+} -returnCodes error -match glob -result "*temperature 'hot' of row dom_or2_hold1_retention is not a number"
