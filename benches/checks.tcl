@@ -1,19 +1,5 @@
 # Checks of bench figures against a second calculation
 
-# Figures printed by ngspice as "name = number", as a dict
-proc spice_figures {text} {
-    set figures [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> name value]} {
-            if {![string is double -strict $value]} {
-                error "figure $name is '$value', not a number"
-            }
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 proc figure {figures name} {
     if {![dict exists $figures $name]} {
         error "no figure $name"

@@ -2,7 +2,7 @@
 # Characterises one cell at one corner and writes its Liberty cell group. make runs one of
 # these for each cell and corner in parallel, so each runs ngspice one deck at a time.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {tables limits cells waves measure spice plans leakage constraints liberty specify} {
+foreach part {tables limits figures cells waves measure spice plans leakage constraints liberty specify} {
     source [file join $root char $part.tcl]
 }
 
@@ -166,7 +166,7 @@ proc characterise_leakage {cell corner folder} {
         foreach point $folders {
             set index [file tail $point]
             set state [lindex $states $index]
-            set figures [log_figures [file join $point run.log]]
+            set figures [figures_read [file join $point run.log]]
             foreach key [list leak "v([lane_node $index y])"] {
                 if {![dict exists $figures $key]} {
                     error "$point: ngspice printed no $key"

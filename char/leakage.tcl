@@ -151,26 +151,6 @@ proc leakage_deck {folder corner lane index state values pinned} {
     close $channel
 }
 
-# Printed figures of a run's log, as name = number
-proc log_figures {path} {
-    if {![file readable $path]} {
-        error "$path: no log"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "$path: $name = '$value' is not a number"
-            }
-            dict set figures [string tolower $name] $value
-        }
-    }
-    return $figures
-}
-
 # The cell's netlist with X brought out as a last port
 proc pinned_netlist {netlist cell out} {
     set channel [open $netlist]

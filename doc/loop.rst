@@ -29,7 +29,8 @@ only the read-only sources.
 - It writes the loop's own paper and standby decks (loop/decks.tcl) and runs
   each with one ngspice thread. These decks share only the solver options
   (benches/options.inc) with the decks of benches/, which signoff runs.
-- loop/measure.tcl reads the figures that ngspice prints.
+- loop/measure.tcl makes the point's figures from those that ngspice prints,
+  which char/figures.tcl reads as it does for the characteriser.
 
 The figures of a point are these.
 

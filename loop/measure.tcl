@@ -1,34 +1,4 @@
 # MEASUREMENTS OF A POINT
-# The loop reads the figures that ngspice prints as 'name = number' into its log. A
-# measurement that ngspice could not make is printed as its .meas line ending in 'failed!'.
-
-proc log_values {path names} {
-    if {![file readable $path]} {
-        error "$path: measurement file missing or unreadable"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*\.meas\s+\S+\s+([a-z_0-9]+)\s.*failed!\s*$} $line -> name] && $name in $names} {
-            error "$path: ngspice could not measure $name"
-        }
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)} $line -> name value] && $name in $names} {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "$path: $name reads '$value', not a number"
-            }
-            dict set values $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$path: no figure $name"
-        }
-    }
-    return $values
-}
-
 set arc_windows {clk_rise_s 2.5e-9 clk_fall_s 2.5e-9 a_rise_s 2.3e-9}
 
 proc paper_names {style} {
@@ -53,7 +23,7 @@ proc arc_ps {values name} {
 # of rising edges, the droop of a held Y and the dip of the dynamic node. An arc with no
 # event reads the run's length, and the point's missing list names it.
 proc paper_scores {path style vdd tstop} {
-    set values [log_values $path [paper_names $style]]
+    set values [figures_read $path [paper_names $style]]
     set rise [arc_ps $values clk_rise_s]
     set fall [arc_ps $values clk_fall_s]
     set late [arc_ps $values a_rise_s]
@@ -97,7 +67,7 @@ proc standby_scores {path count} {
     for {set lane 1} {$lane <= $count} {incr lane} {
         lappend names state${lane}_pw
     }
-    set values [log_values $path $names]
+    set values [figures_read $path $names]
     set worst ""
     foreach name $names {
         set value [dict get $values $name]

@@ -1,4 +1,5 @@
 source [file join $root char limits.tcl]
+source [file join $root char figures.tcl]
 source [file join $root char specify.tcl]
 source [file join $root char spice.tcl]
 source [file join $root benches checks.tcl]

@@ -1,3 +1,4 @@
+source [file join $root char figures.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests gate]
 set vdd 3.3
@@ -67,17 +68,12 @@ proc gate_spice {cell fall times} {
     cd $folder
     set status [catch {exec ngspice -b deck.sp 2>@1} output]
     cd $here
-    set figures {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
     set wanted [list evaluation_min precharge_min {*}[lmap measure $measures {lindex $measure 2}]]
-    foreach name $wanted {
-        if {$status || ![dict exists $figures $name]} {
-            error "ngspice gave no $name for $cell: [string range $output end-300 end]"
-        }
+    if {$status} {
+        error "ngspice failed for $cell: [string range $output end-300 end]"
+    }
+    if {[catch {spice_figures $output $wanted} figures]} {
+        error "$cell: $figures: [string range $output end-300 end]"
     }
     return $figures
 }

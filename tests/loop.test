@@ -1,5 +1,6 @@
 source [file join $root template numbers.tcl]
 source [file join $root char limits.tcl]
+source [file join $root char figures.tcl]
 source [file join $root loop sweep.tcl]
 source [file join $root loop measure.tcl]
 source [file join $root loop choose.tcl]

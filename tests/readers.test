@@ -1,4 +1,5 @@
 source [file join $root char limits.tcl]
+source [file join $root char figures.tcl]
 source [file join $root loop choose.tcl]
 source [file join $root benches report.tcl]
 set cases [file join $root tests cases]
@@ -45,3 +46,20 @@ test readers-limits-long-lines "arrays over several lines and end-of-line commen
 test readers-limits-temperature-word "a temperature that is no number fails the report" -body {
     spec_rows [file join $cases spec_hot_word.toml]
 } -returnCodes error -match glob -result "*temperature 'hot' of row dom_or2_hold1_retention is not a number"
+
+# NGSPICE FIGURES
+test readers-figures-failed-named "a named figure that reads failed is a failed measurement" -body {
+    figures_read [file join $cases figures_failed_value.log] {y_end delay_ps}
+} -returnCodes error -match glob -result "*figures_failed_value.log: ngspice could not measure delay_ps"
+
+test readers-figures-failed-all "without names, a failed figure is left out and the others are read" -body {
+    figures_read [file join $cases figures_failed_value.log]
+} -result {y_end 3.290000e+00}
+
+test readers-figures-nan "a figure that reads nan fails without names too" -body {
+    figures_read [file join $cases loop_paper_precharge_garbled.log]
+} -returnCodes error -match glob -result "*precharge_s reads 'nan', not a number"
+
+test readers-figures-missing "a missing log fails" -body {
+    figures_read [file join $cases no_such_run.log]
+} -returnCodes error -match glob -result "*no_such_run.log: measurement file missing or unreadable"

@@ -1,5 +1,6 @@
 source [file join $root char specify.tcl]
 source [file join $root template numbers.tcl]
+source [file join $root char figures.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests second]
 set typical [file join $root lib hvlib_tt_3p30V_25C.lib]
@@ -28,13 +29,7 @@ proc second_deck {folder case cell places} {
     set channel [open [file join $folder deck.log] w]
     puts $channel $output
     close $channel
-    set figures {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    if {$status || [dict size $figures] == 0} {
+    if {$status || [catch {spice_figures $output} figures] || [dict size $figures] == 0} {
         error "ngspice failed on $case: [string range $output end-300 end]"
     }
     return $figures
