@@ -57,12 +57,12 @@ build/lib/hvlib_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib)
 	@mkdir -p build/lib
 	tclsh char/library.tcl $* $@ $^
 
-build/verilog/%.v: cells/%.v build/lib/hvlib_$(TYPICAL).lib char/specify.tcl
+build/verilog/%.v: cells/%.v build/lib/hvlib_$(TYPICAL).lib char/specify.tcl char/liberty_reader.tcl
 	@mkdir -p $(@D)
 	tclsh char/specify.tcl build/lib/hvlib_$(TYPICAL).lib cells/$*.v $@
 
 # The benches read the CLK timing of the committed Liberty files
-build/benches/held_timing.inc: $(CORNERS:%=lib/hvlib_%.lib) benches/held_timing.tcl benches/checks.tcl benches/report.tcl char/limits.tcl char/specify.tcl signoff/hvlib.limits.toml
+build/benches/held_timing.inc: $(CORNERS:%=lib/hvlib_%.lib) benches/held_timing.tcl benches/checks.tcl benches/report.tcl char/limits.tcl char/liberty_reader.tcl signoff/hvlib.limits.toml
 	@mkdir -p $(@D)
 	tclsh benches/held_timing.tcl signoff/hvlib.limits.toml lib $@
 

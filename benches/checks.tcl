@@ -36,36 +36,6 @@ proc within_fraction {what measured reference fraction} {
     return $difference
 }
 
-# Index values of a Liberty table template
-proc liberty_index {path template} {
-    if {![file readable $path]} {
-        error "$path: file missing or unreadable"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pattern [format {lu_table_template \(%s\) \{([^\}]*)\}} $template]
-    if {![regexp $pattern $text -> body]} {
-        error "$path: no template $template"
-    }
-    set index {}
-    foreach key {index_1 index_2} {
-        if {[regexp [format {%s \("([^"]*)"\)} $key] $body -> values]} {
-            set numbers [lmap value [split $values ,] {string trim $value}]
-            foreach value $numbers {
-                if {![string is double -strict $value]} {
-                    error "$path: '$value' in $key of $template is not a number"
-                }
-            }
-            lappend index $numbers
-        }
-    }
-    if {[llength $index] == 0} {
-        error "$path: template $template has no index"
-    }
-    return $index
-}
-
 # Position of the index value nearest to a value
 proc nearest {values value} {
     set best 0
@@ -87,38 +57,4 @@ proc liberty_delay {path cell pin related table slew load} {
         }
     }
     error "$path: $cell has no $table from $related to $pin"
-}
-
-# One attribute of one pin, as a number
-proc pin_attribute {path cell pin attribute} {
-    if {![file readable $path]} {
-        error "$path: file missing or unreadable"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set start [string first "cell ($cell) \{" $text]
-    if {$start < 0} {
-        error "$path: no cell $cell"
-    }
-    set start [string first "pin ($pin) \{" $text $start]
-    if {$start < 0} {
-        error "$path: $cell has no pin $pin"
-    }
-    # The pin's own attributes come before its first timing group and the next pin
-    set end [string length $text]
-    foreach mark [list "timing () \{" "pin ("] {
-        set found [string first $mark $text [expr {$start + 1}]]
-        if {$found >= 0 && $found < $end} {
-            set end $found
-        }
-    }
-    set group [string range $text $start $end]
-    if {![regexp [format {\m%s : ([^ ;]+) ;} $attribute] $group -> value]} {
-        error "$path: pin $pin of $cell has no $attribute"
-    }
-    if {![string is double -strict $value]} {
-        error "$path: $attribute of $pin is '$value', not a number"
-    }
-    return $value
 }

@@ -5,7 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. char limits.tcl]
-source [file join $here .. char specify.tcl]
+source [file join $here .. char liberty_reader.tcl]
 source [file join $here checks.tcl]
 source [file join $here report.tcl]
 
@@ -13,28 +13,13 @@ set held_cells {dom_or2_hold1 dom_or2_hold2}
 
 # Constraint slews and the fraction of a ramp between the slew thresholds
 proc liberty_slews {path} {
-    if {![file readable $path]} {
-        error "$path: file missing or unreadable"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {lu_table_template \(constraint_template\) \{[^\}]*index_1 \("([^"]*)"\)} $text -> index]} {
-        error "$path: no constraint_template index"
-    }
-    set slews [lmap value [split $index ,] {string trim $value}]
+    set slews [lindex [liberty_index $path constraint_template] 0]
     foreach value $slews {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {$value <= 0} {
             error "$path: '$value' in the constraint index is not a slew"
         }
     }
-    foreach key {slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall} {
-        if {![regexp "\\m$key : (\[0-9.\]+) ;" $text -> value]} {
-            error "$path: no $key"
-        }
-        dict set found $key $value
-    }
-    set span [expr {[dict get $found slew_upper_threshold_pct_fall] - [dict get $found slew_lower_threshold_pct_fall]}]
+    set span [expr {[liberty_number $path slew_upper_threshold_pct_fall] - [liberty_number $path slew_lower_threshold_pct_fall]}]
     if {$span <= 0} {
         error "$path: slew thresholds do not rise"
     }

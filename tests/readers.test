@@ -1,5 +1,6 @@
 source [file join $root char limits.tcl]
 source [file join $root char figures.tcl]
+source [file join $root char liberty_reader.tcl]
 source [file join $root loop choose.tcl]
 source [file join $root benches report.tcl]
 set cases [file join $root tests cases]
@@ -63,3 +64,29 @@ test readers-figures-nan "a figure that reads nan fails without names too" -body
 test readers-figures-missing "a missing log fails" -body {
     figures_read [file join $cases no_such_run.log]
 } -returnCodes error -match glob -result "*no_such_run.log: measurement file missing or unreadable"
+
+# LIBERTY
+test readers-liberty-open-group "a group that never closes fails" -body {
+    liberty_tables [file join $cases liberty_open_group.lib] hv_inv_x1
+} -returnCodes error -match glob -result "*cell (hv_inv_x1) of line 2 does not end"
+
+test readers-liberty-stray-brace "a brace that closes no group fails with its line" -body {
+    pin_attribute [file join $cases liberty_stray_brace.lib] hv_inv_x1 A capacitance
+} -returnCodes error -match glob -result "*liberty_stray_brace.lib:8: a \} closes no group"
+
+test readers-liberty-open-comment "a comment that never ends fails" -body {
+    liberty_tables [file join $cases liberty_open_comment.lib] hv_inv_x1
+} -returnCodes error -match glob -result "*a comment does not end"
+
+test readers-liberty-pin-own-cell "a pin is read from its own cell and never from the next" -body {
+    list [pin_attribute [file join $cases liberty_two_cells.lib] second B capacitance] \
+        [catch {pin_attribute [file join $cases liberty_two_cells.lib] first B capacitance} message] $message
+} -match glob -result {0.002 1 {*first has no pin B}}
+
+test readers-liberty-no-index-1 "a template without index_1 fails" -body {
+    liberty_index [file join $cases liberty_index_2_only.lib] delay_template
+} -returnCodes error -match glob -result "*delay_template has no index_1"
+
+test readers-liberty-no-threshold "a missing library attribute fails" -body {
+    liberty_number [file join $cases liberty_two_cells.lib] slew_lower_threshold_pct_fall
+} -returnCodes error -match glob -result "*no slew_lower_threshold_pct_fall"

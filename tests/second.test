@@ -78,12 +78,7 @@ proc constraint_ps {cell pin type {table ""} {corner tt}} {
 # The loads at which the characteriser judges constraints, in F: the lightest and max_capacitance
 proc judged_loads {cell {corner tt}} {
     global corners
-    set channel [open [dict get $corners $corner liberty]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "cell \\($cell\\).*?max_capacitance : (\\S+) ;" $text -> limit]} {
-        error "no max_capacitance of $cell"
-    }
+    set limit [pin_attribute [dict get $corners $corner liberty] $cell Y max_capacitance]
     return [list 2e-15 [expr {$limit * 1e-12}]]
 }
 
@@ -120,11 +115,10 @@ proc falls {figures baseline vdd} {
 
 # The first grid point of the inverter's energy tables is slew 20 ps and load 2 fF
 test second-inverter-energy "inverter energy in the Liberty against ngspice's own integral" -body {
-    set channel [open $typical]
-    set text [read $channel]
-    close $channel
-    regexp {cell \(hv_inv_x1\).*?rise_power \(energy_template\) \{\s*values \("([-0-9.e]+),} $text -> rise
-    regexp {cell \(hv_inv_x1\).*?fall_power \(energy_template\) \{\s*values \("([-0-9.e]+),} $text -> fall
+    set pin [lindex [liberty_groups [liberty_cell_group $typical hv_inv_x1] pin Y] 0]
+    set power [lindex [liberty_groups $pin internal_power] 0]
+    set rise [lindex [liberty_matrix $typical [lindex [liberty_groups $power rise_power] 0] Y] 0 0]
+    set fall [lindex [liberty_matrix $typical [lindex [liberty_groups $power fall_power] 0] Y] 0 0]
     set liberty_fj [expr {($rise + $fall) * 1000.0 + 2.0 * $vdd * $vdd}]
     set measured [dict get [second_run second_inverter_energy.sp hv_inv_x1 0] energy_fj]
     expr {abs($liberty_fj - $measured) <= 0.05 * $measured ? "agree" : "Liberty $liberty_fj fJ, ngspice $measured fJ"}

@@ -1,0 +1,5 @@
+library (broken) {
+  /* the cell below
+  cell (hv_inv_x1) {
+  }
+}
