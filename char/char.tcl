@@ -2,7 +2,7 @@
 # Characterises one cell at one corner and writes its Liberty cell group. make runs one of
 # these for each cell and corner in parallel, so each runs ngspice one deck at a time.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {tables limits figures cells waves measure spice plans leakage constraints liberty specify} {
+foreach part {tables limits figures pool cells waves measure spice plans leakage constraints liberty specify} {
     source [file join $root char $part.tcl]
 }
 
@@ -41,7 +41,7 @@ proc run_grouped {folder corner lanes stops options {nodes 0} {alone 0}} {
         lappend decks [list $deck $members $names $stop]
         incr number
     }
-    runner::run [lmap deck $decks {lindex $deck 0}] [jobs]
+    spice_runs [lmap deck $decks {lindex $deck 0}] [jobs]
 
     set results [lrepeat [llength $lanes] {}]
     foreach deck $decks {
@@ -134,7 +134,7 @@ proc characterise_leakage {cell corner folder} {
     set walk [file join $folder leak_walk]
     file delete -force $walk
     deck_write $walk $corner $lanes $tstop [dict create extra [list "wrnodev nodes.txt"]]
-    runner::run [list $walk] 1
+    spice_runs [list $walk] 1
     set channel [open [file join $walk nodes.txt]]
     set nodes [read $channel]
     close $channel
@@ -161,7 +161,7 @@ proc characterise_leakage {cell corner folder} {
             }
             incr index
         }
-        runner::run $folders [jobs]
+        spice_runs $folders [jobs]
         set moved {}
         foreach point $folders {
             set index [file tail $point]
@@ -551,6 +551,6 @@ if {[catch {
 }
 set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
 set channel [open [file rootname $out].runs w]
-puts $channel "$runner::count [format %.1f $seconds]"
+puts $channel "$pool::started [format %.1f $seconds]"
 close $channel
-puts "char $corner_name $cell: $runner::count ngspice runs in [format %.0f $seconds] s"
+puts "char $corner_name $cell: $pool::started ngspice runs in [format %.0f $seconds] s"

@@ -278,62 +278,17 @@ proc model_library {} {
     return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
 }
 
-# RUNNER
-# Runs ngspice in each folder, at most jobs at once, one thread each
-namespace eval runner {
-    variable queue {}
-    variable active 0
-    variable failed {}
-    variable count 0
-}
-
-proc runner::launch {} {
-    variable queue
-    variable active
-    variable count
-    set folder [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    set here [pwd]
-    cd $folder
-    set channel [open "|ngspice -b deck.sp 2>@1" r]
-    cd $here
-    set log [open [file join $folder run.log] w]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list runner::drain $channel $log $folder]
-    incr active
-    incr count
-}
-
-proc runner::drain {channel log folder} {
-    variable active
-    variable failed
-    variable queue
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failed "$folder: ngspice failed ($message)"
-    }
-    close $log
-    if {[llength $queue] > 0} {
-        launch
-    }
-    incr active -1
-}
-
-proc runner::run {folders jobs} {
-    variable queue
-    variable active
-    variable failed
-    set queue $folders
+# RUNS
+# Runs ngspice in each folder, at most jobs at once, one thread each, with its output in run.log
+proc spice_runs {folders jobs} {
+    set batch [lmap folder $folders {
+        dict create command {ngspice -b deck.sp} folder $folder log [file join $folder run.log]
+    }]
     set failed {}
-    while {$active < $jobs && [llength $queue] > 0} {
-        launch
-    }
-    while {$active > 0} {
-        vwait ::runner::active
+    foreach folder $folders result [pool::run $batch $jobs] {
+        if {[dict get $result status]} {
+            lappend failed "$folder: ngspice failed ([dict get $result message])"
+        }
     }
     if {[llength $failed] > 0} {
         error "[llength $failed] ngspice runs failed, first: [lindex $failed 0]"

@@ -18,7 +18,8 @@ Method
 
 A point is one set of widths and lengths. The loop runs each point in a
 run folder of its own under build/loop/CELL/, one worker per core, sharing
-only the read-only sources.
+only the read-only sources. The workers run in the job pool of char/pool.tcl,
+which also runs the characteriser's ngspice decks.
 
 - loop/loop.tcl writes the point's sizes.tcl and the cell's CDL with the
   point's widths and lengths into the folder. A length is written only for

@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root template numbers.tcl]
 source [file join $root char limits.tcl]
+source [file join $root char pool.tcl]
 source [file join $root loop sweep.tcl]
 source [file join $root loop choose.tcl]
 source [file join $root loop report.tcl]
@@ -11,77 +12,23 @@ set limits_path [file join $root signoff hvlib.limits.toml]
 set typical tt_3p30V_25C
 
 # WORKERS
-# Each point runs as its own tclsh in its own run folder, at most jobs at once
-namespace eval workers {
-    variable queue {}
-    variable active 0
-    variable done {}
-    variable total 0
-    variable finished 0
-}
-
-proc workers::launch {} {
-    variable queue
-    variable active
-    global root cell style
-    set job [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    lassign $job index folder corners
-    set channel [open "|tclsh [file join $root loop point.tcl] $cell $style $folder $corners 2>@1" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list workers::drain $channel $index [clock milliseconds] ""]
-    incr active
-}
-
-proc workers::drain {channel index start text} {
-    variable active
-    variable done
-    variable queue
-    variable finished
-    variable total
-    append text [read $channel]
-    if {![eof $channel]} {
-        fileevent $channel readable [list workers::drain $channel $index $start $text]
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+# Each point runs as its own tclsh in its own run folder, at most jobs at once, and
+# prints one RESULT line for each corner
+proc point_results {result} {
     set results [dict create]
-    foreach line [split $text "\n"] {
+    foreach line [split [dict get $result output] "\n"] {
         if {[regexp {^RESULT (\S+) (.*)$} $line -> corner figures]} {
             dict set results $corner [lindex $figures 0]
         }
     }
-    if {$status || [dict size $results] == 0} {
-        set results [dict create error "worker stopped: [string range [string trim $text] end-300 end]"]
+    if {[dict get $result status] || [dict size $results] == 0} {
+        set results [dict create error "worker stopped: [string range [string trim [dict get $result output]] end-300 end]"]
     }
-    incr finished
-    lappend done [list $index $results $seconds]
-    progress $index $results $seconds $finished $total
-    if {[llength $queue] > 0} {
-        launch
-    }
-    incr active -1
+    return $results
 }
 
-proc workers::run {jobs count} {
-    variable queue
-    variable active
-    variable done
-    variable total
-    variable finished
-    set queue $jobs
-    set done {}
-    set total [llength $jobs]
-    set finished 0
-    while {$active < $count && [llength $queue] > 0} {
-        launch
-    }
-    while {$active > 0} {
-        vwait ::workers::active
-    }
-    return $done
+proc point_ended {indices position result finished total} {
+    progress [lindex $indices $position] [point_results $result] [dict get $result seconds] $finished $total
 }
 
 proc progress {index results seconds finished total} {
@@ -135,13 +82,15 @@ proc point_new {index phase indices} {
 
 # Runs the given points at the given corners and stores their figures
 proc run_points {indices corners} {
-    global points jobs typical
-    set queue {}
+    global points jobs typical root cell style
+    set batch {}
     foreach index $indices {
-        lappend queue [list $index [dict get [lindex $points $index] folder] $corners]
+        lappend batch [dict create command [list tclsh [file join $root loop point.tcl] $cell $style \
+            [dict get [lindex $points $index] folder] {*}$corners]]
     }
-    foreach result [workers::run $queue $jobs] {
-        lassign $result index results seconds
+    foreach index $indices result [pool::run $batch $jobs [list point_ended $indices]] {
+        set results [point_results $result]
+        set seconds [dict get $result seconds]
         set point [lindex $points $index]
         if {[dict exists $results error]} {
             foreach corner $corners {

@@ -1,4 +1,4 @@
-foreach part {tables limits figures waves measure spice plans constraints} {
+foreach part {tables limits figures pool waves measure spice plans constraints} {
     source [file join $root char $part.tcl]
 }
 source [file join $root char specify.tcl]

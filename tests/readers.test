@@ -1,9 +1,10 @@
-source [file join $root char limits.tcl]
-source [file join $root char figures.tcl]
-source [file join $root char liberty_reader.tcl]
+foreach part {limits figures liberty_reader pool spice} {
+    source [file join $root char $part.tcl]
+}
 source [file join $root loop choose.tcl]
 source [file join $root benches report.tcl]
 set cases [file join $root tests cases]
+set scratch [file join $root build tests readers]
 
 # LIMITS FILE
 test readers-limits-unknown-key "a key that a spec block does not take fails with its line" -body {
@@ -90,3 +91,78 @@ test readers-liberty-no-index-1 "a template without index_1 fails" -body {
 test readers-liberty-no-threshold "a missing library attribute fails" -body {
     liberty_number [file join $cases liberty_two_cells.lib] slew_lower_threshold_pct_fall
 } -returnCodes error -match glob -result "*no slew_lower_threshold_pct_fall"
+
+# JOB POOL
+proc pool_heard {position result ended total} {
+    global heard
+    lappend heard [list $position $ended $total]
+}
+
+proc pool_refuse {args} {
+    error "no progress line"
+}
+
+test readers-pool-order-slow-first "results come in the order of the jobs when the first ends last" -body {
+    set heard {}
+    set results [pool::run [list [dict create command {sh -c "sleep 0.4; echo slow"}] \
+        [dict create command {sh -c "echo quick"}]] 2 pool_heard]
+    list [lmap result $results {string trim [dict get $result output]}] $heard
+} -result {{slow quick} {{1 1 2} {0 2 2}}}
+
+test readers-pool-order-slow-last "the same with the slow job last" -body {
+    set heard {}
+    set results [pool::run [list [dict create command {sh -c "echo quick"}] \
+        [dict create command {sh -c "sleep 0.4; echo slow"}]] 2 pool_heard]
+    list [lmap result $results {string trim [dict get $result output]}] $heard
+} -result {{quick slow} {{0 1 2} {1 2 2}}}
+
+test readers-pool-limit "no more jobs run at once than the limit" -body {
+    file delete -force $scratch
+    file mkdir $scratch
+    set marks [file join $scratch marks.txt]
+    set command [list sh -c "echo + >> $marks; sleep 0.2; echo - >> $marks"]
+    pool::run [lrepeat 5 [dict create command $command]] 2
+    set running 0
+    set most 0
+    set channel [open $marks]
+    foreach mark [split [string trim [read $channel]] "\n"] {
+        incr running [expr {$mark eq "+" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    close $channel
+    list $most $running
+} -result {2 0}
+
+test readers-pool-folder-log "a job starts in its folder and its output goes to its log" -body {
+    file mkdir [file join $scratch folder]
+    set log [file join $scratch folder out.log]
+    set result [lindex [pool::run [list [dict create command {sh -c "pwd"} folder [file join $scratch folder] log $log]] 1] 0]
+    set channel [open $log]
+    set text [string trim [read $channel]]
+    close $channel
+    list [dict get $result status] [dict get $result output] [expr {[file normalize $text] eq [file normalize [file join $scratch folder]]}]
+} -result {0 {} 1}
+
+test readers-pool-failed "a job that exits non-zero fails and the others still run" -body {
+    set results [pool::run [list [dict create command {sh -c "exit 3"}] [dict create command {sh -c "echo fine"}]] 1]
+    lmap result $results {dict get $result status}
+} -result {1 0}
+
+test readers-pool-no-folder "a job whose folder is missing fails without stopping the pool" -body {
+    set results [pool::run [list [dict create command {sh -c "echo lost"} folder [file join $scratch no_such]] \
+        [dict create command {sh -c "echo fine"}]] 1]
+    list [dict get [lindex $results 0] status] [string trim [dict get [lindex $results 1] output]]
+} -result {1 fine}
+
+test readers-pool-no-limit "a limit under 1 fails" -body {
+    pool::run [list [dict create command {sh -c "echo lost"}]] 0
+} -returnCodes error -result "the job pool needs a limit of at least 1, not '0'"
+
+test readers-pool-callback-error "an error of the callback stops the run once the jobs have ended" -body {
+    pool::run [list [dict create command {sh -c "echo one"}] [dict create command {sh -c "echo two"}]] 1 pool_refuse
+} -returnCodes error -result "no progress line"
+
+test readers-spice-runs-missing-deck "an ngspice run without its deck fails and names its folder" -body {
+    file mkdir [file join $scratch nodeck]
+    spice_runs [list [file join $scratch nodeck]] 1
+} -returnCodes error -match glob -result "1 ngspice runs failed, first: *nodeck: ngspice failed*"
