@@ -22,8 +22,7 @@ proc liberty_read {path} {
         set text [string replace $text $start [expr {$end + 1}] $breaks]
     }
 
-    # Tokens with their lines. A backslash that continues a line is no token, and a quote
-    # left alone is one, so that it fails.
+    # Tokens with their lines. A backslash that continues a line is no token.
     set tokens {}
     set line 1
     set last 0
@@ -32,6 +31,9 @@ proc liberty_read {path} {
         incr line [regexp -all {\n} [string range $text $last [expr {$first - 1}]]]
         set last $first
         set word [string range $text $first $final]
+        if {$word eq "\""} {
+            error "$path:$line: a quote does not end"
+        }
         if {$word ne "\\"} {
             lappend tokens [list $word $line]
         }
@@ -119,9 +121,6 @@ proc liberty_body {path tokens_name index_name group} {
 
 proc liberty_unquote {word} {
     if {[string index $word 0] eq "\""} {
-        if {[string length $word] < 2 || [string index $word end] ne "\""} {
-            error "a quote does not end"
-        }
         return [string range $word 1 end-1]
     }
     return $word

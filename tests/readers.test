@@ -79,6 +79,10 @@ test readers-liberty-open-comment "a comment that never ends fails" -body {
     liberty_tables [file join $cases liberty_open_comment.lib] hv_inv_x1
 } -returnCodes error -match glob -result "*a comment does not end"
 
+test readers-liberty-open-quote "a quote that never ends fails with its line" -body {
+    liberty_tables [file join $cases liberty_open_quote.lib] hv_inv_x1
+} -returnCodes error -match glob -result "*liberty_open_quote.lib:4: a quote does not end"
+
 test readers-liberty-pin-own-cell "a pin is read from its own cell and never from the next" -body {
     list [pin_attribute [file join $cases liberty_two_cells.lib] second B capacitance] \
         [catch {pin_attribute [file join $cases liberty_two_cells.lib] first B capacitance} message] $message
