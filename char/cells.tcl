@@ -6,6 +6,8 @@
 # cells/CELL/cell.tcl holds one command a line: kind, stage, pins, function, benches and the
 # optional limits. It runs in an interpreter that knows no other command, so a stray one is an
 # error and not an effect.
+source [file join [file dirname [file normalize [info script]]] limits.tcl]
+
 set cell_kinds {tap fill static tie domino held}
 set pin_roles {input data clock output}
 set bench_sorts {paper standby retention}
@@ -99,22 +101,15 @@ proc cell_field {key args} {
 # LIBRARY
 # The cell list of the locked limits file, from its [library] table
 proc library_cells {path} {
-    if {![file readable $path]} {
-        error "$path: file missing or unreadable"
+    set tables [toml_blocks $path library]
+    if {[llength $tables] != 1} {
+        error "$path: [llength $tables] \[library\] tables"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
-        error "$path: no cell list in \[library\]"
-    }
-    set names {}
-    foreach item [split $list ,] {
-        set item [string trim $item]
-        if {![regexp {^"([A-Za-z0-9_]+)"$} $item -> name]} {
-            error "$path: '$item' in the cell list is not a quoted name"
+    set names [dict get [lindex $tables 0] cells]
+    foreach name $names {
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            error "$path: '$name' in the cell list is not a plain name"
         }
-        lappend names $name
     }
     return $names
 }
@@ -136,19 +131,7 @@ proc cells_load {root} {
 
 # Disagreements between the [[cell]] entries of a configuration and the cell folders
 proc cells_agree {config folders} {
-    if {![file readable $config]} {
-        error "$config: file missing or unreadable"
-    }
-    set channel [open $config]
-    set text [read $channel]
-    close $channel
-    set entries {}
-    foreach {match name} [regexp -all -inline {\[\[cell\]\]\s*\nname\s*=\s*"([^"]*)"} $text] {
-        lappend entries $name
-    }
-    if {[regexp -all {\[\[cell\]\]} $text] != [llength $entries]} {
-        error "$config: a \[\[cell\]\] entry does not begin with its name"
-    }
+    set entries [lmap block [toml_blocks $config cell] {dict get $block name}]
     set found {}
     foreach name $entries {
         if {$name ni $folders} {

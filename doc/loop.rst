@@ -18,7 +18,8 @@ Method
 
 A point is one set of widths and lengths. The loop runs each point in a
 run folder of its own under build/loop/CELL/, one worker per core, sharing
-only the read-only sources.
+only the read-only sources. The workers run in the job pool of char/pool.tcl,
+which also runs the characteriser's ngspice decks.
 
 - loop/loop.tcl writes the point's sizes.tcl and the cell's CDL with the
   point's widths and lengths into the folder. A length is written only for
@@ -30,7 +31,8 @@ only the read-only sources.
 - It writes the loop's own paper and standby decks (loop/decks.tcl) and runs
   each with one ngspice thread. These decks share only the solver options
   (benches/options.inc) with the decks of benches/, which signoff runs.
-- loop/measure.tcl reads the figures that ngspice prints.
+- loop/measure.tcl makes the point's figures from those that ngspice prints,
+  which char/figures.tcl reads as it does for the characteriser.
 
 The figures of a point are these.
 

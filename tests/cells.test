@@ -51,9 +51,9 @@ test cells-agree-extra-folder "a folder without an entry fails" -body {
     cells_agree [file join $cases cells_extra_entry.toml] {hv_inv_x1 dom_or9_hold1 hv_inv_x4}
 } -result {{hv_inv_x4 has a folder and no [[cell]] entry}}
 
-test cells-agree-unnamed "an entry that does not begin with its name fails" -body {
+test cells-agree-unnamed "an entry without a name fails" -body {
     cells_agree [file join $cases cells_unnamed_entry.toml] {hv_inv_x1}
-} -returnCodes error -match glob -result "*does not begin with its name"
+} -returnCodes error -match glob -result {*a \[\[cell\]\] block has no name}
 
 test cells-agree-missing "a missing configuration fails" -body {
     cells_agree [file join $cases no_such.toml] {hv_inv_x1}
@@ -66,7 +66,7 @@ test cells-library-order "the cell list of the locked limits file, in its order"
 
 test cells-library-missing "a limits file without a cell list fails" -body {
     library_cells [file join $cases spec_rows.toml]
-} -returnCodes error -match glob -result "*no cell list in*"
+} -returnCodes error -match glob -result {*0 \[library\] tables}
 
 test cells-kinds "cells of some kinds, in the order of the list" -body {
     cells_of [cells_load $root] {held static}

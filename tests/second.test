@@ -1,5 +1,6 @@
 source [file join $root char specify.tcl]
 source [file join $root template numbers.tcl]
+source [file join $root char figures.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests second]
 set typical [file join $root lib hvlib_tt_3p30V_25C.lib]
@@ -28,13 +29,7 @@ proc second_deck {folder case cell places} {
     set channel [open [file join $folder deck.log] w]
     puts $channel $output
     close $channel
-    set figures {}
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    if {$status || [dict size $figures] == 0} {
+    if {$status || [catch {spice_figures $output} figures] || [dict size $figures] == 0} {
         error "ngspice failed on $case: [string range $output end-300 end]"
     }
     return $figures
@@ -83,12 +78,7 @@ proc constraint_ps {cell pin type {table ""} {corner tt}} {
 # The loads at which the characteriser judges constraints, in F: the lightest and max_capacitance
 proc judged_loads {cell {corner tt}} {
     global corners
-    set channel [open [dict get $corners $corner liberty]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "cell \\($cell\\).*?max_capacitance : (\\S+) ;" $text -> limit]} {
-        error "no max_capacitance of $cell"
-    }
+    set limit [pin_attribute [dict get $corners $corner liberty] $cell Y max_capacitance]
     return [list 2e-15 [expr {$limit * 1e-12}]]
 }
 
@@ -125,11 +115,10 @@ proc falls {figures baseline vdd} {
 
 # The first grid point of the inverter's energy tables is slew 20 ps and load 2 fF
 test second-inverter-energy "inverter energy in the Liberty against ngspice's own integral" -body {
-    set channel [open $typical]
-    set text [read $channel]
-    close $channel
-    regexp {cell \(hv_inv_x1\).*?rise_power \(energy_template\) \{\s*values \("([-0-9.e]+),} $text -> rise
-    regexp {cell \(hv_inv_x1\).*?fall_power \(energy_template\) \{\s*values \("([-0-9.e]+),} $text -> fall
+    set pin [lindex [liberty_groups [liberty_cell_group $typical hv_inv_x1] pin Y] 0]
+    set power [lindex [liberty_groups $pin internal_power] 0]
+    set rise [lindex [liberty_matrix $typical [lindex [liberty_groups $power rise_power] 0] Y] 0 0]
+    set fall [lindex [liberty_matrix $typical [lindex [liberty_groups $power fall_power] 0] Y] 0 0]
     set liberty_fj [expr {($rise + $fall) * 1000.0 + 2.0 * $vdd * $vdd}]
     set measured [dict get [second_run second_inverter_energy.sp hv_inv_x1 0] energy_fj]
     expr {abs($liberty_fj - $measured) <= 0.05 * $measured ? "agree" : "Liberty $liberty_fj fJ, ngspice $measured fJ"}
