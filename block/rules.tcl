@@ -2,6 +2,8 @@
 # A clock pin is an input that the domino input rules leave alone.
 set rules_cells {
     hv_inv_x1      {kind static    pins {A input Y output}}
+    hv_inv_x4      {kind static    pins {A input Y output}}
+    hv_buf_x2      {kind static    pins {A input Y output}}
     hv_tap         {kind physical  pins {}}
     hv_fill1       {kind physical  pins {}}
     hv_fill4       {kind physical  pins {}}

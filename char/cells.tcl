@@ -3,6 +3,8 @@
 # held: a latch with enable CLK whose Y holds while CLK is low.
 # tap, fill: physical only, with area and supply pins and no arcs.
 set cells(hv_inv_x1) {kind static inputs {A} function "!A"}
+set cells(hv_inv_x4) {kind static inputs {A} function "!A"}
+set cells(hv_buf_x2) {kind static inputs {A} function "A"}
 set cells(hv_tap) {kind tap}
 set cells(hv_fill1) {kind fill}
 set cells(hv_fill4) {kind fill}

@@ -15,8 +15,9 @@ proc leakage_states {cell} {
         static {
             set pin [dict get $info inputs]
             foreach level {0 1} {
+                set y [function_value [dict get $info function] [dict create $pin $level]]
                 lappend states [dict create when [expr {$level ? $pin : "!$pin"}] \
-                    path [list [dict create $pin $level]] y [expr {!$level}]]
+                    path [list [dict create $pin $level]] y $y]
             }
         }
         domino - held {

@@ -134,7 +134,7 @@ proc liberty_cell {cell} {
     switch -- $kind {
         static {
             set pin [dict get $info inputs]
-            lappend lines {*}[liberty_arc $cell $pin negative_unate combinational {rise fall}]
+            lappend lines {*}[liberty_arc $cell $pin [static_sense $cell] combinational {rise fall}]
             lappend lines {*}[liberty_power $cell $pin {rise fall}]
         }
         domino {

@@ -37,15 +37,19 @@ proc arc_plan {cell slew load point} {
 
     switch -- $kind {
         static {
+            # The input rises at t1 and falls at t2, and Y follows the function
             set input [dict get $cells($cell) inputs]
             set t1 $t0
             set t2 [expr {$t1 + $period}]
             set tstop [expr {$t2 + $period}]
+            set edges [expr {[static_sense $cell] eq "positive_unate" ? {rise fall} : {fall rise}}]
+            set charged [lmap edge $edges {expr {$edge eq "rise" ? $load : 0}}]
+            lassign $edges first second
             set measures [list \
-                [list delay "$input fall" Y fall $t1 $point $r] \
-                [list delay "$input rise" Y rise $t2 $point $r] \
-                [list energy "$input fall" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $point] \
-                [list energy "$input rise" [expr {$t2 - $r}] $tstop $load $point]]
+                [list delay "$input $first" Y $first $t1 $point $r] \
+                [list delay "$input $second" Y $second $t2 $point $r] \
+                [list energy "$input $first" [expr {$t1 - $r}] [expr {$t2 - $r}] [lindex $charged 0] $point] \
+                [list energy "$input $second" [expr {$t2 - $r}] $tstop [lindex $charged 1] $point]]
             if {$pin_point} {
                 lappend measures [list charge "$input rise" $input [expr {$t1 - $r}] [expr {$t2 - $r}]]
                 lappend measures [list charge "$input fall" $input [expr {$t2 - $r}] $tstop]
@@ -131,6 +135,33 @@ proc arc_plan {cell slew load point} {
         }
     }
     return [list $lanes $tstop]
+}
+
+# STATIC CELLS
+# Level of a function for input levels {pin level ...}, in the Liberty operators ! & | ^
+proc function_value {function levels} {
+    set expression $function
+    dict for {pin level} $levels {
+        set expression [regsub -all "\\m$pin\\M" $expression [expr {$level ? 1 : 0}]]
+    }
+    if {![regexp {^[01!&|^() ]+$} $expression] || [catch {expr "($expression) ? 1 : 0"} value]} {
+        error "function '$function' is not an expression of [join [dict keys $levels] {, }]"
+    }
+    return $value
+}
+
+# Timing sense of a static cell's input, from its function
+proc static_sense {cell} {
+    global cells
+    set info $cells($cell)
+    set pin [dict get $info inputs]
+    set function [dict get $info function]
+    set low [function_value $function [dict create $pin 0]]
+    set high [function_value $function [dict create $pin 1]]
+    if {$low == $high} {
+        error "$cell: Y of '$function' does not follow $pin"
+    }
+    return [expr {$high ? "positive_unate" : "negative_unate"}]
 }
 
 # Side states of the data inputs that make the function true: each alone, then all

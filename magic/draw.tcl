@@ -389,3 +389,10 @@ proc output_bar {name nmos pmos index side} {
     set x2 [expr {max($x + $half, $track + $rule(pin_half))}]
     pin $name $x1 $y1 $x2 $y2 output signal
 }
+
+# Metal1 joining an NMOS and a PMOS contact on one column, for a net with no pin there
+proc contact_bar {nmos pmos index} {
+    lassign [contact $nmos $index] x1 y1
+    lassign [contact $pmos $index] - - x2 y2
+    rect metal1 $x1 $y1 $x2 $y2
+}

@@ -339,3 +339,85 @@ test char-scan-garbled "a verdict that is neither 0 nor 1 fails" -body {
 test char-scan-too-many "more verdicts than widths fail" -body {
     scan_bracket {100e-12 0.0} {1 1 1}
 } -returnCodes error -result "3 verdicts for 2 widths"
+
+# SENSE OF STATIC CELLS
+source [file join $root char cells.tcl]
+source [file join $root char leakage.tcl]
+source [file join $root char liberty.tcl]
+set cells(test_constant) {kind static inputs {A} function "A | !A"}
+set cells(test_garbled) {kind static inputs {A} function "A &"}
+set cells(test_other_pin) {kind static inputs {A} function "!B"}
+foreach cell {hv_inv_x1 hv_buf_x2} {
+    set ports($cell) {A Y VDD VSS}
+}
+
+# Delays and energies of a static plan as {key output edge, energy key and load}
+proc static_plan {cell} {
+    lassign [arc_plan $cell 0.1 0.03 {2 2}] lanes
+    set found {}
+    foreach measure [dict get [lindex $lanes 0] measures] {
+        switch -- [lindex $measure 0] {
+            delay {lappend found [lrange $measure 1 3]}
+            energy {lappend found [list [lindex $measure 1] [lindex $measure 4]]}
+        }
+    }
+    return $found
+}
+
+test char-sense-inverter "an inverting static cell is negative_unate" -body {
+    static_sense hv_inv_x1
+} -result negative_unate
+
+test char-sense-buffer "a buffer is positive_unate" -body {
+    static_sense hv_buf_x2
+} -result positive_unate
+
+test char-sense-constant "a function that does not follow its input fails" -body {
+    static_sense test_constant
+} -returnCodes error -result "test_constant: Y of 'A | !A' does not follow A"
+
+test char-sense-garbled "a garbled function fails" -body {
+    static_sense test_garbled
+} -returnCodes error -result "function 'A &' is not an expression of A"
+
+test char-sense-other-pin "a function of a pin the cell lacks fails" -body {
+    static_sense test_other_pin
+} -returnCodes error -result "function '!B' is not an expression of A"
+
+test char-plan-inverter "the inverter's Y falls as A rises, and the rise into the load counts its energy" -body {
+    static_plan hv_inv_x1
+} -result {{{A fall} Y fall} {{A rise} Y rise} {{A fall} 0} {{A rise} 0.03}}
+
+test char-plan-buffer "the buffer's Y rises as A rises, and the rise into the load counts its energy" -body {
+    static_plan hv_buf_x2
+} -result {{{A rise} Y rise} {{A fall} Y fall} {{A rise} 0.03} {{A fall} 0}}
+
+test char-leakage-states "Y of each leakage state follows the function" -body {
+    lmap cell {hv_inv_x1 hv_buf_x2} {
+        lmap state [leakage_states $cell] {list [dict get $state when] [dict get $state y]}
+    }
+} -result {{{!A 1} {A 0}} {{!A 0} {A 1}}}
+
+# A Liberty group from stand-in figures, on the built abstract
+proc static_liberty {cell} {
+    global found tables
+    set found [dict create]
+    foreach key [list "A rise" "A fall"] {
+        foreach figure {delay slew energy} {
+            for {set i 0} {$i < [llength $tables(slews)]} {incr i} {
+                for {set j 0} {$j < [llength $tables(loads)]} {incr j} {
+                    dict set found [list $cell $figure $key $i $j] 0.1
+                }
+            }
+        }
+        dict set found [list $cell capacitance $key] 0.002
+    }
+    foreach state [leakage_states $cell] {
+        dict set found [list $cell leakage [dict get $state when]] 1.0
+    }
+    regexp -all -inline {function : "[^"]*"|timing_sense : \w+} [join [liberty_cell $cell] "\n"]
+}
+
+test char-liberty-sense "the Liberty's timing sense of a static cell follows its function" -body {
+    list [static_liberty hv_inv_x1] [static_liberty hv_buf_x2]
+} -result {{{function : "!A"} {timing_sense : negative_unate}} {{function : "A"} {timing_sense : positive_unate}}}

@@ -1,0 +1,2 @@
+set width(MN) 4.00
+set width(MP) 8.00
