@@ -276,3 +276,22 @@ foreach corner {tt ss} {
         } -result {1 1}
     }
 }
+
+# A TO Y DELAY OF THE STATIC CELLS
+# The decks drive A with a 100 ps slew, and the table point is that slew at 30 fF
+source [file join $root benches checks.tcl]
+
+foreach cell {hv_inv_x4 hv_buf_x2} case {second_inverter_x4_delay.sp second_buffer_delay.sp} {
+    test second-$cell-delay "$cell A to Y rise and fall at 0.1 ns and 30 fF, within 5% of the typical Liberty" -body {
+        lassign [liberty_index $typical delay_template] slews loads
+        if {[lsearch -exact -real $slews 0.1] < 0 || [lsearch -exact -real $loads 0.03] < 0} {
+            error "0.1 ns and 0.03 pF are no grid point of $typical"
+        }
+        set figures [second_run $case $cell 0 30e-15]
+        foreach table {cell_rise cell_fall} name {rise_ps fall_ps} {
+            set stated [expr {[liberty_delay $typical $cell Y A $table 0.1 0.03] * 1000.0}]
+            within_fraction "$cell $table" [figure $figures $name] $stated 0.05
+        }
+        return agree
+    } -result agree
+}
