@@ -20,7 +20,7 @@ options that the characteriser shares, and prints its figures as
      - delay_ps, power_uw, droop_pct and glitch_pct (held cells)
      - CELL_delay, CELL_power, CELL_droop, CELL_glitch
    * - CELL_standby
-     - hv_inv_x1 and the three domino cells
+     - hv_inv_x1, hv_inv_x4, hv_buf_x2 and the three domino cells
      - leak_pw
      - CELL_standby, CELL_standby_typical
    * - CELL_retention
@@ -157,7 +157,7 @@ worst lane.
      - lanes
      - held 0
      - held 1
-   * - hv_inv_x1
+   * - hv_inv_x1, hv_inv_x4, hv_buf_x2
      - A low, A high
      -
      -
@@ -347,6 +347,27 @@ worst value of each row is in bold where it misses.
      -
      - 1317
      -
+
+The standby benches of hv_inv_x4 and hv_buf_x2 ran in ``signoff run
+signoff/hvlib.toml`` on 2026-12-21, on the commit that added the two cells.
+The worst state of hv_inv_x4 is A high, where its four PMOS fingers are
+off. In hv_buf_x2 A low is the worse state at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_3p30V_25C (pW)
+     - ss_3p00V_125C (pW)
+     - ff_3p60V_125C (pW)
+   * - hv_inv_x4
+     - 3.52
+     - 470
+     - 5262
+   * - hv_buf_x2
+     - 2.15
+     - 261
+     - 3388
 
 glitch_pct, printed beside the rows and gating nothing, is 14.3, 13.0 and
 16.9% for hold1 and 5.1, 5.5 and 4.7% for hold2 at tt, ss and ff, from the

@@ -28,7 +28,7 @@ The axes live in char/tables.tcl and are given here once.
    * - limits
      - max_transition 0.4 ns on every input but the CLK of dom_or2_hold1,
        0.1 ns there, and max_capacitance 0.1 pF on the Y of the domino
-       cells, 0.2 pF on hv_inv_x1
+       cells, 0.2 pF on the static cells
 
 A cell may set a smaller CLK limit or load limit in char/cells.tcl, which
 must be a point of the constraint or delay tables, and the tables keep their
@@ -53,8 +53,12 @@ cells keep the last value.
      - Liberty model
      - arcs
      - constraints
-   * - hv_inv_x1
-     - combinational, Y = !A
+   * - hv_inv_x1, hv_inv_x4
+     - combinational, Y = !A, negative_unate
+     - A to Y, rise and fall
+     -
+   * - hv_buf_x2
+     - combinational, Y = A, positive_unate
      - A to Y, rise and fall
      -
    * - dom_or2_std
@@ -122,6 +126,11 @@ and data lanes of a held cell start from the node voltages of one walk per
 corner at the lightest load, which reaches a held 0 with the side inputs
 high, or a 0 evaluated with CLK still high, since the operating point with
 CLK low may hold a 1 that a heavy load would take a whole phase to shed.
+
+A static cell's input rises and then falls once per table point. Which
+edge of Y each input edge makes, and so the timing sense, follows from the
+cell's function in char/cells.tcl, and a function that Y does not follow
+stops the characteriser.
 
 Energy is drawn from the supply in a window around each edge. A rising Y's
 entry has the load's C V squared taken out, and a falling Y's has nothing
@@ -273,6 +282,13 @@ the clock-stopped run. At ss, hold_rising of dom_or2_std and dom_or2_hold1
 is simulated at 100 fF (max_capacitance) at the stated value and 30 ps short
 of it. The low pulse of each domino cell is simulated at tt and ss at both
 loads, at the stated value and 30 ps under it.
+
+The same file checks the A to Y rise and fall of hv_inv_x4 and hv_buf_x2 at
+0.1 ns and 30 fF against the typical Liberty, within 5%, in decks of their
+own (tests/cases/second_inverter_x4_delay.sp, second_buffer_delay.sp).
+``tclsh tests/all.tcl -file second.test`` on 2026-12-21 gave a rise and a
+fall of 71.8 and 60.9 ps for hv_inv_x4 against 71.4 and 60.1 ps in the
+Liberty, and 158.1 and 165.7 ps for hv_buf_x2 against 157.9 and 165.2 ps.
 
 Leakage
 -------

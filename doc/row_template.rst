@@ -168,6 +168,40 @@ On its own, hv_fill1 has a ThickGateOx band only 0.48 um wide and fails
 TGO.f (0.86 um) in the kit's deck. In a row it merges with the band of the
 cell beside it, so we never place it in a row segment one site long.
 
+Drivers
+-------
+
+hv_inv_x4 and hv_buf_x2 are drawn in fingers of hv_inv_x1's widths (NMOS
+1.00 um, PMOS 2.00 um), because the device bands hold no wider NMOS than
+1.6 um. Neighbouring fingers share their contacts, and the contacts at both
+side edges go to the rails, so a cell abuts as hv_inv_x1 does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+     - devices
+   * - hv_inv_x4
+     - 10
+     - 4.80
+     - 30.24
+     - four fingers of each kind, rails on columns 1, 5 and 9, Y on 3 and 7
+   * - hv_buf_x2
+     - 8
+     - 3.84
+     - 24.192
+     - the x1 stage on columns 1 to 3, two fingers of the x2 stage on 3 to 7,
+       sharing the rail contact on column 3
+
+In hv_inv_x4 one poly strip on gap row 2 joins the four gates under the A
+pin, and a Metal1 wire on gap row 0 joins the two Y columns below it. In
+hv_buf_x2 the node between the stages leaves column 1 on gap row 4 and
+crosses over the poly of A, above the A pin, to the poly contact of the x2
+gates. The A pin of hv_buf_x2 widens toward column 3, away from column 1.
+
 How the numbers were checked
 ----------------------------
 
@@ -176,6 +210,11 @@ Magic and netgen LVS, LEF and abutment checks through ``signoff run`` on
 hv_inv_x1, hv_tap and dom_or2_std (2026-12-20), with no violation. The
 abutment check placed every pair of these cells side by side in every flip,
 in rows that share rails.
+
+hv_inv_x4 and hv_buf_x2 were checked on 2026-12-21 by ``signoff run
+signoff/hvlib.toml`` on the commit that added them. drc, abutment, lvs (two and four
+devices after parallel fingers merge), pex, lef and original passed for
+both, with the areas in the table above.
 
 The fill cells were checked on 2026-12-21 by ``signoff run signoff/hvlib.toml
 --only drc,abutment,lvs,pex,lef,original,liberty,logic,arcs``. It found no
