@@ -2,7 +2,9 @@
 # static: combinational, no clock. domino: Y = CLK & data, precharged while CLK is low.
 # held: a latch with enable CLK whose Y holds while CLK is low.
 # tap, fill: physical only, with area and supply pins and no arcs.
+# tie: no inputs and no arcs, outputs at fixed levels, with area, supply pins and leakage.
 set cells(hv_inv_x1) {kind static inputs {A} function "!A"}
+set cells(hv_tiehilo) {kind tie outputs {HI 1 LO 0}}
 set cells(hv_tap) {kind tap}
 set cells(hv_fill1) {kind fill}
 set cells(hv_fill4) {kind fill}

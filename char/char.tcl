@@ -128,7 +128,7 @@ proc arc_walk {cell corner folder} {
 
 # LEAKAGE
 proc characterise_leakage {cell corner folder} {
-    global found
+    global found cells
     set states [leakage_states $cell]
     lassign [leakage_lanes $cell $states] lanes tstop
     set walk [file join $folder leak_walk]
@@ -166,14 +166,14 @@ proc characterise_leakage {cell corner folder} {
         foreach point $folders {
             set index [file tail $point]
             set state [lindex $states $index]
+            operating_point_solved [file join $point run.log]
             set figures [log_figures [file join $point run.log]]
-            foreach key [list leak "v([lane_node $index y])"] {
-                if {![dict exists $figures $key]} {
-                    error "$point: ngspice printed no $key"
-                }
+            if {![dict exists $figures leak]} {
+                error "$point: ngspice printed no leak"
             }
-            set level [dict get $figures "v([lane_node $index y])"]
-            set kept [expr {abs($level - [dict get $state y] * $vdd) <= 0.1 * $vdd}]
+            if {[catch {outputs_kept $state $index $figures $vdd} kept]} {
+                error "$point: $kept"
+            }
             if {[dict exists $figures "v(x$index.dyn)"] && [dict exists $walked "x$index.dyn"]} {
                 set drift [expr {abs([dict get $figures "v(x$index.dyn)"] - [dict get $walked "x$index.dyn"])}]
                 set kept [expr {$kept && $drift <= 0.1 * $vdd}]
@@ -186,6 +186,9 @@ proc characterise_leakage {cell corner folder} {
             if {!$kept} {
                 if {$pass eq "pinned"} {
                     error "$cell: even with X and Y pinned the operating point of '[dict get $state when]' leaves the walked state"
+                }
+                if {[dict get $cells($cell) kind] ne "held"} {
+                    error "$cell: the operating point of state '[dict get $state when]' leaves the walked state"
                 }
                 lappend moved $index
             }
@@ -529,7 +532,9 @@ if {[catch {
         if {[dict get $cells($cell) kind] eq "held"} {
             dict set corner retention_floor [retention_floor $limits $cell $corner_name]
         }
-        characterise_arcs $cell $corner $folder
+        if {[dict get $cells($cell) kind] ne "tie"} {
+            characterise_arcs $cell $corner $folder
+        }
         characterise_leakage $cell $corner $folder
         set seeds {}
         if {$typical_seeds ne "" && [llength [constraint_list $cell]] > 0} {

@@ -16,8 +16,11 @@ proc leakage_states {cell} {
             set pin [dict get $info inputs]
             foreach level {0 1} {
                 lappend states [dict create when [expr {$level ? $pin : "!$pin"}] \
-                    path [list [dict create $pin $level]] y [expr {!$level}]]
+                    path [list [dict create $pin $level]] outputs [dict create Y [expr {!$level}]]]
             }
+        }
+        tie {
+            lappend states [dict create when "" path [list {}] outputs [tie_outputs $cell]]
         }
         domino - held {
             set data [dict get $info data]
@@ -35,7 +38,8 @@ proc leakage_states {cell} {
                     set when [join [concat [expr {$clock ? "CLK" : "!CLK"}] $terms] " & "]
                     if {$clock || !$held} {
                         set final [dict replace $vector CLK $clock]
-                        lappend states [dict create when $when path [list $vector $final] y [expr {$clock && $any}]]
+                        lappend states [dict create when $when path [list $vector $final] \
+                            outputs [dict create Y [expr {$clock && $any}]]]
                         continue
                     }
                     foreach stored {0 1} {
@@ -44,13 +48,43 @@ proc leakage_states {cell} {
                             dict set first $pin 0
                         }
                         set path [list $first [dict replace $first CLK 1] $first $vector]
-                        lappend states [dict create when "$when & [expr {$stored ? "Y" : "!Y"}]" path $path y $stored]
+                        lappend states [dict create when "$when & [expr {$stored ? "Y" : "!Y"}]" path $path \
+                            outputs [dict create Y $stored]]
                     }
                 }
             }
         }
     }
     return $states
+}
+
+# Output levels of a tie cell, each 0 or 1
+proc tie_outputs {cell} {
+    global cells
+    if {![dict exists $cells($cell) outputs] || [dict size [dict get $cells($cell) outputs]] == 0} {
+        error "the tie cell $cell has no outputs"
+    }
+    dict for {pin level} [dict get $cells($cell) outputs] {
+        if {$level ni {0 1}} {
+            error "output $pin of $cell is at '$level', neither 0 nor 1"
+        }
+    }
+    return [dict get $cells($cell) outputs]
+}
+
+# Whether every output of a state ended within 10% of VDD of its rail, by the printed figures
+proc outputs_kept {state index figures vdd} {
+    set kept 1
+    dict for {pin level} [dict get $state outputs] {
+        set key "v([lane_node $index $pin])"
+        if {![dict exists $figures $key]} {
+            error "ngspice printed no $key"
+        }
+        if {abs([dict get $figures $key] - $level * $vdd) > 0.1 * $vdd} {
+            set kept 0
+        }
+    }
+    return $kept
 }
 
 proc vectors {count} {
@@ -85,7 +119,8 @@ proc leakage_lanes {cell states} {
             }
             dict set sources $pin [list [dict get [lindex $path 0] $pin] $edges]
         }
-        lappend lanes [lane $cell $sources [dict create Y [lindex $tables(loads) 0]] {}]
+        set loads [dict map {pin level} [dict get $state outputs] {lindex $tables(loads) 0}]
+        lappend lanes [lane $cell $sources $loads {}]
     }
     set longest [tcl::mathfunc::max {*}[lmap state $states {llength [dict get $state path]}]]
     return [list $lanes [expr {($longest + 1) * $step}]]
@@ -99,7 +134,11 @@ proc leakage_deck {folder corner lane index state values pinned} {
     set vdd [dict get $corner vdd]
     set cell [dict get $lane cell]
     set netlist [file join $root build extracted $cell.spice]
-    set lines [list "* leakage of $cell in state [dict get $state when]"]
+    set title "* leakage of $cell"
+    if {[dict get $state when] ne ""} {
+        append title " in state [dict get $state when]"
+    }
+    set lines [list $title]
     lappend lines ".lib [model_library] mos_[dict get $corner process]" ".include $netlist"
     lappend lines ".include [file join $root benches options.inc]" ".temp [dict get $corner temp]"
     if {$pinned} {
@@ -121,7 +160,7 @@ proc leakage_deck {folder corner lane index state values pinned} {
         if {![dict exists $values "x$index.x"]} {
             error "the walk left no voltage on x$index.x"
         }
-        set y [expr {[dict get $state y] * $vdd}]
+        set y [expr {[dict get $state outputs Y] * $vdd}]
         set x [expr {$y > 0 ? 0.0 : min($vdd, max(0.0, [dict get $values "x$index.x"]))}]
         set node [lane_node $index x]
         lappend lines "v$node $node 0 $x" "v[lane_node $index y] [lane_node $index y] 0 $y"
@@ -130,12 +169,16 @@ proc leakage_deck {folder corner lane index state values pinned} {
     } else {
         lappend lines "x$index $connected $cell"
     }
+    set outputs [lmap pin [dict keys [dict get $state outputs]] {lane_node $index $pin}]
     dict for {node value} $values {
-        if {[string match "x$index.*" $node] || $node eq [lane_node $index y]} {
+        if {[string match "x$index.*" $node] || $node in $outputs} {
             lappend lines ".nodeset v($node)=$value"
         }
     }
-    set prints [list "let leak = $power" "print leak" "print v([lane_node $index Y])"]
+    set prints [list "let leak = $power" "print leak"]
+    foreach node $outputs {
+        lappend prints "print v($node)"
+    }
     foreach node {dyn x} {
         if {[dict exists $values "x$index.$node"]} {
             lappend prints "print v(x$index.$node)"
@@ -169,6 +212,21 @@ proc log_figures {path} {
         }
     }
     return $figures
+}
+
+# ngspice falls back to a transient when the operating point does not converge, and the
+# gmin shunts of that fallback stay in its solution. Their current would count as leakage
+# (65 pW on hv_tiehilo at tt in a probe), so such a point is refused.
+proc operating_point_solved {path} {
+    if {![file readable $path]} {
+        error "$path: no log"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[string match "*Transient op started*" $text]} {
+        error "$path: the operating point did not converge and ngspice fell back to a transient"
+    }
 }
 
 # The cell's netlist with X brought out as a last port

@@ -111,7 +111,18 @@ proc liberty_cell {cell} {
     dict for {key value} $states {
         set sum [expr {$sum + $value}]
     }
+    if {[dict size $states] == 0} {
+        error "no leakage of $cell"
+    }
     lappend lines "    cell_leakage_power : [number [expr {$sum / [dict size $states]}]] ;"
+    if {$kind eq "tie"} {
+        dict for {pin level} [tie_outputs $cell] {
+            lappend lines "    pin ($pin) \{" "      direction : output ;" "      function : \"$level\" ;" \
+                "      related_power_pin : VDD ;" "      related_ground_pin : VSS ;" "    \}"
+        }
+        lappend lines "  \}"
+        return $lines
+    }
     dict for {key value} $states {
         lappend lines "    leakage_power () \{" "      when : \"[lindex $key 2]\" ;" "      value : [number $value] ;" \
             "      related_pg_pin : VDD ;" "    \}"

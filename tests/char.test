@@ -1,4 +1,4 @@
-foreach part {tables corners waves measure spice plans constraints} {
+foreach part {tables corners cells waves measure spice plans constraints leakage liberty} {
     source [file join $root char $part.tcl]
 }
 source [file join $root char specify.tcl]
@@ -339,3 +339,85 @@ test char-scan-garbled "a verdict that is neither 0 nor 1 fails" -body {
 test char-scan-too-many "more verdicts than widths fail" -body {
     scan_bracket {100e-12 0.0} {1 1 1}
 } -returnCodes error -result "3 verdicts for 2 widths"
+
+# TIE CELLS
+set cells(tie_test) {kind tie outputs {HI 1 LO 0}}
+set ports(tie_test) {HI LO VDD VSS}
+
+test char-tie-state "a tie cell has one state, with no inputs and its outputs at their levels" -body {
+    leakage_states tie_test
+} -result {{when {} path {{}} outputs {HI 1 LO 0}}}
+
+test char-tie-lane "the lane of a tie cell drives no input and loads each output" -body {
+    lassign [leakage_lanes tie_test [leakage_states tie_test]] lanes tstop
+    list [dict get [lindex $lanes 0] sources] [dict get [lindex $lanes 0] loads] [format %.3g $tstop]
+} -result {{} {HI 0.002 LO 0.002} 6e-09}
+
+test char-tie-level-garbled "a tie output level that is neither 0 nor 1 fails" -body {
+    set cells(tie_garbled) {kind tie outputs {HI 1 LO x}}
+    leakage_states tie_garbled
+} -returnCodes error -result "output LO of tie_garbled is at 'x', neither 0 nor 1"
+
+test char-tie-no-outputs "a tie cell without outputs fails" -body {
+    set cells(tie_empty) {kind tie}
+    leakage_states tie_empty
+} -returnCodes error -result "the tie cell tie_empty has no outputs"
+
+# Output levels at the operating point, in fractions of VDD
+proc tie_figures {high low} {
+    global vdd
+    dict create leak 1e-17 v(l0_hi) [expr {$high * $vdd}] v(l0_lo) [expr {$low * $vdd}]
+}
+set tie_state [lindex [leakage_states tie_test] 0]
+
+test char-tie-kept-inside "HI at 90.1% and LO at 9.9% of VDD keep the state" -body {
+    outputs_kept $tie_state 0 [tie_figures 0.901 0.099] $vdd
+} -result 1
+
+test char-tie-high-past "HI at 89.9% of VDD loses the state, the failing output first" -body {
+    outputs_kept $tie_state 0 [tie_figures 0.899 0.0] $vdd
+} -result 0
+
+test char-tie-low-past "LO at 10.1% of VDD loses the state, the failing output last" -body {
+    outputs_kept $tie_state 0 [tie_figures 1.0 0.101] $vdd
+} -result 0
+
+test char-tie-level-missing "an output level that ngspice did not print fails" -body {
+    outputs_kept $tie_state 0 [dict remove [tie_figures 1.0 0.0] v(l0_lo)] $vdd
+} -returnCodes error -result "ngspice printed no v(l0_lo)"
+
+test char-tie-deck "the DC deck of a tie cell prints both outputs and has no input source" -body {
+    set folder [file join $root build tests tie_deck]
+    set lane [lindex [lindex [leakage_lanes tie_test [leakage_states tie_test]] 0] 0]
+    leakage_deck $folder [dict create vdd 3.3 process tt temp 25] $lane 0 $tie_state {} 0
+    set channel [open [file join $folder deck.sp]]
+    set deck [read $channel]
+    close $channel
+    list [regexp -all -inline -line {^print .*$} $deck] [regexp -all -inline -line {^v\S+ .*$} $deck]
+} -result {{{print leak} {print v(l0_hi)} {print v(l0_lo)}} {{vl0_vdd l0_vdd 0 3.3}}}
+
+test char-tie-liberty "the Liberty group of hv_tiehilo has HI at 1, LO at 0, its leakage and no input or arc" -body {
+    set found [dict create [list hv_tiehilo leakage ""] 1.5e-05]
+    set text [join [liberty_cell hv_tiehilo] "\n"]
+    list [regexp -all -inline {\mpin \(\w+\)|function : "[^"]*"|direction : \w+} $text] \
+        [regexp -all {pg_pin \(} $text] [regexp -inline {cell_leakage_power : \S+} $text] \
+        [regexp {timing \(|leakage_power \(} $text] [regexp {area : [0-9.]+ ;} $text]
+} -result {{{pin (HI)} {direction : output} {function : "1"} {pin (LO)} {direction : output} {function : "0"}} 2 {{cell_leakage_power : 1.5e-05}} 0 1}
+
+test char-tie-liberty-no-leakage "a tie cell without a leakage measurement fails" -body {
+    set found [dict create]
+    liberty_cell hv_tiehilo
+} -returnCodes error -result "no leakage of hv_tiehilo"
+
+# OPERATING POINTS
+test char-op-solved "an operating point that ngspice solved passes" -body {
+    operating_point_solved [file join $cases op_solved.log]
+} -result {}
+
+test char-op-fallback "an operating point reached through the transient fallback fails" -body {
+    operating_point_solved [file join $cases op_fallback.log]
+} -returnCodes error -match glob -result "*op_fallback.log: the operating point did not converge and ngspice fell back to a transient"
+
+test char-op-missing "a missing log fails" -body {
+    operating_point_solved [file join $cases no_such_op.log]
+} -returnCodes error -match glob -result "*no_such_op.log: no log"

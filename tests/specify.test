@@ -38,3 +38,31 @@ test specify-unknown-check "a rising hold has no Verilog check" -body {
 test specify-width-attribute "a pulse width given as an attribute is refused, not dropped" -body {
     liberty_tables [file join $cases specify_broken.lib] dom_width_attribute
 } -returnCodes error -match glob -result "*no Verilog form for the attribute min_pulse_width_high"
+
+# CELLS WITHOUT TIMING
+proc specify_written {lib model} {
+    global root
+    set out [file join $root build tests specify_[file tail $model]]
+    file mkdir [file dirname $out]
+    specify_write $lib $model $out
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test specify-tie-none "a cell with no timing in the Liberty keeps its model with no specify block" -body {
+    set model [file join $root cells hv_tiehilo hv_tiehilo.v]
+    set channel [open $model]
+    set original [read $channel]
+    close $channel
+    expr {[specify_written [file join $cases specify_tie.lib] $model] eq $original}
+} -result 1
+
+test specify-tie-old-block "an old specify block goes when the Liberty has no timing for the cell" -body {
+    regexp {specify} [specify_written [file join $cases specify_tie.lib] [file join $cases specify_tie_old.v]]
+} -result 0
+
+test specify-tie-missing-cell "a Liberty without the model's cell fails" -body {
+    specify_written [file join $cases specify_window.lib] [file join $root cells hv_tiehilo hv_tiehilo.v]
+} -returnCodes error -match glob -result "*no cell hv_tiehilo"
