@@ -1,5 +1,5 @@
-CELLS := hv_inv_x1 hv_tap hv_fill1 hv_fill4 dom_or2_std dom_or2_hold1 dom_or2_hold2
-MODELLED := hv_inv_x1 dom_or2_std dom_or2_hold1 dom_or2_hold2
+CELLS := hv_inv_x1 hv_tap hv_fill1 hv_fill4 hv_tiehilo dom_or2_std dom_or2_hold1 dom_or2_hold2
+MODELLED := hv_inv_x1 hv_tiehilo dom_or2_std dom_or2_hold1 dom_or2_hold2
 CORNERS := tt_3p30V_25C ss_3p00V_125C ff_3p60V_125C
 TYPICAL := tt_3p30V_25C
 PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -75,7 +75,7 @@ views: $(LEF) $(LIB) $(VERILOG)
 
 # BENCH REPORTS
 PAPER := dom_or2_std_paper dom_or2_hold1_paper dom_or2_hold2_paper
-STANDBY := hv_inv_x1_standby dom_or2_std_standby dom_or2_hold1_standby dom_or2_hold2_standby
+STANDBY := hv_inv_x1_standby hv_tiehilo_standby dom_or2_std_standby dom_or2_hold1_standby dom_or2_hold2_standby
 RETENTION := dom_or2_hold1_retention dom_or2_hold2_retention
 
 leakage-slow-hot: all
