@@ -214,9 +214,9 @@ proc log_figures {path} {
     return $figures
 }
 
-# ngspice falls back to a transient when the operating point does not converge, and the
-# gmin shunts of that fallback stay in its solution. Their current would count as leakage
-# (65 pW on hv_tiehilo at tt in a probe), so such a point is refused.
+# An operating point that ngspice reached through its transient fallback is refused. The
+# fallback's gmin shunts stay in its solution, and their current would count as leakage
+# (65 pW on hv_tiehilo at tt in a probe).
 proc operating_point_solved {path} {
     if {![file readable $path]} {
         error "$path: no log"

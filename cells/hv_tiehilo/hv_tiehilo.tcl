@@ -13,7 +13,7 @@ to_rail $nmos 5
 to_rail $pmos 1
 
 # LO
-# MD and MP share the gate column, so one poly line carries LO to both.
+# One poly line carries LO to the gates of MD and MP, which share column 2.
 gate_to $nmos 2 1
 gate_to $pmos 2 1
 poly_contact 2 1
