@@ -20,7 +20,7 @@ options that the characteriser shares, and prints its figures as
      - delay_ps, power_uw, droop_pct and glitch_pct (held cells)
      - CELL_delay, CELL_power, CELL_droop, CELL_glitch
    * - CELL_standby
-     - hv_inv_x1 and the three domino cells
+     - hv_inv_x1, hv_tiehilo and the three domino cells
      - leak_pw
      - CELL_standby, CELL_standby_typical
    * - CELL_retention
@@ -161,6 +161,10 @@ worst lane.
      - A low, A high
      -
      -
+   * - hv_tiehilo
+     - one, HI and LO open
+     -
+     -
    * - dom_or2_std
      - AB = 00, 01, 10, 11
      -
@@ -179,6 +183,10 @@ worst lane.
        .nodeset, where M7B with M7 and MFK hold them
 
 In every run the foot node of hold2 settled at VDD from either start.
+
+The hv_tiehilo deck solves its one state with op instead of a .dc point,
+which did not converge at tt, and also prints HI and LO. Its leak_pw is
+ngspice's residue of about 1e-5 pW, of either sign (doc/tie_cell.rst).
 
 Retention bench
 ---------------

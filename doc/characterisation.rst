@@ -57,6 +57,10 @@ cells keep the last value.
      - combinational, Y = !A
      - A to Y, rise and fall
      -
+   * - hv_tiehilo
+     - HI = 1, LO = 0, no input
+     -
+     -
    * - dom_or2_std
      - combinational, Y = CLK & (A | B)
      - CLK to Y rise and fall, A and B to Y rise
@@ -282,7 +286,11 @@ nodes of a DC operating point with the inputs held. The power of every
 source counts. Where the operating point loses the state (a held 1 of
 dom_or2_hold1 has X and Y floating with the clock low), X and Y are pinned
 at their held values by sources and the state is solved again. Held cells
-list their clock-low states with the held value of Y.
+list their clock-low states with the held value of Y. A tie cell has one
+state, with each output within 10% of VDD of its level, and the Liberty gives
+it cell_leakage_power only. An operating point that ngspice reached through
+its transient fallback is refused, because the fallback's gmin shunts stay
+in the solution (65 pW on hv_tiehilo at tt, doc/tie_cell.rst).
 
 Runs and time
 -------------

@@ -86,4 +86,4 @@ signoff/pending, which lists what is not built or not met yet.
 | benches/ | paper, standby and retention decks run by `signoff`, their CLK timing and the report writer |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | tcltest suite (tests/all.tcl) with its cases |
-| doc/ | row template, held cells, benches, characterisation, sizing loop with its Pareto tables, control block, design review |
+| doc/ | row template, held cells, tie cell, benches, characterisation, sizing loop with its Pareto tables, control block, design review |
