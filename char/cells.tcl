@@ -77,10 +77,23 @@ proc cell_read {path} {
         }
     }
 
-    # The characteriser's view: inputs of a static cell, data pins of a domino cell
+    # The characteriser's view: inputs of a static cell, data pins of a domino cell, and the
+    # outputs of a tie cell with the level of each
     dict set found pins $pins
     foreach {role key} {input inputs data data output outputs} {
         dict set found $key [dict keys [dict filter $pins value $role]]
+    }
+    if {$kind eq "tie"} {
+        set levels [dict get $found function]
+        if {[llength $levels] % 2 || [lsort [dict keys $levels]] ne [lsort [dict get $found outputs]]} {
+            error "$path: a tie cell's function gives each output its level"
+        }
+        dict for {pin level} $levels {
+            if {$level ni {0 1}} {
+                error "$path: output $pin is at '$level', neither 0 nor 1"
+            }
+        }
+        dict set found outputs $levels
     }
     if {![dict exists $found benches]} {
         dict set found benches {}
