@@ -21,7 +21,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/hv_site.lef
 LIB := $(CORNERS:%=build/lib/hvlib_%.lib)
 VERILOG := $(foreach cell,$(MODELLED),build/verilog/$(cell)/$(cell).v)
 
-.PHONY: all layout models views test unit signoff clean leakage-slow-hot corners loop block
+.PHONY: all layout models views test unit signoff clean leakage-slow-hot corners loop block electrical
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -126,7 +126,11 @@ BLOCK_FLOW := $(filter-out block/rules.tcl block/pin_access.tcl block/sta.tcl,$(
 
 block: build/block/ctrl_block.gds build/block/sta.rpt
 
-build/block/ctrl_block.odb: $(BLOCK_FLOW) block/rules.tcl $(LEF) build/lib/hvlib_$(TYPICAL).lib template/row.tcl
+# Every pin of the routed block within its max_transition and max_capacitance at tt and ss
+electrical: build/block/sta.rpt block/checks.tcl
+	tclsh block/checks.tcl build/block/electrical.rpt tt_3p30V_25C ss_3p00V_125C
+
+build/block/ctrl_block.odb: $(BLOCK_FLOW) block/rules.tcl $(LEF) build/lib/hvlib_$(TYPICAL).lib build/lib/hvlib_ss_3p00V_125C.lib $(wildcard cells/*/cell.tcl) template/row.tcl
 	@mkdir -p build/block
 	tclsh block/rules.tcl block/ctrl_block.v
 	openroad -no_init -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }

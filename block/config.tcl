@@ -14,6 +14,14 @@ set site_lef [file join $root build lef hv_site.lef]
 source [file join $root char cells.tcl]
 set library_cells [cells_load $root]
 set liberty [file join $root build lib hvlib_tt_3p30V_25C.lib]
+set slow_library hvlib_ss_3p00V_125C
+set slow_liberty [file join $root build lib $slow_library.lib]
+
+# CLOCK TREE
+set clock_buffer hv_buf_x2
+source [file join $root char tables.tcl]
+source [file join $root char liberty.tcl]
+set clock_slew [tcl::mathfunc::min {*}[lmap cell [cells_of $library_cells {domino held}] {input_limit $cell CLK}]]
 
 # FLOORPLAN
 # Four rows of 60 sites, with the core 10 sites in from each side
@@ -21,8 +29,8 @@ set site HvCoreSite
 set rows 4
 set row_sites 60
 set margin_sites 10
-set tap hv_tap
-set fill {hv_fill4 hv_fill1}
+set tap [lindex [cells_of $library_cells tap] 0]
+set fill [cells_of $library_cells fill]
 
 # POWER
 set rail_width [dict get $row rail_width]

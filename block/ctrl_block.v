@@ -1,5 +1,5 @@
 // Wake-up request detector whose flags hold through the low clock phase.
-module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, wake, urgent);
+module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, wake, urgent, alarm);
   input CLK;
   input req0;
   input req1;
@@ -7,8 +7,10 @@ module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, wake, urgent);
   input req3;
   input urgent0;
   input urgent1;
+  input fault;
   output wake;
   output urgent;
+  output alarm;
 
   wire any01;
   wire any23;
@@ -16,18 +18,27 @@ module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, wake, urgent);
   wire wake_n;
   wire urgent_held;
   wire urgent_n;
+  wire fault_held;
+  wire fault_n;
+  wire tie_high;
+  wire tie_low;
 
   // REQUEST PAIRS
   dom_or2_std u_pair01 (.A(req0), .B(req1), .CLK(CLK), .Y(any01));
   dom_or2_std u_pair23 (.A(req2), .B(req3), .CLK(CLK), .Y(any23));
 
   // HELD FLAGS
+  // The fault flag has one source, so its second input is tied low.
+  hv_tiehilo u_tie (.HI(tie_high), .LO(tie_low));
   dom_or2_hold1 u_wake (.A(any01), .B(any23), .CLK(CLK), .Y(wake_held));
   dom_or2_hold2 u_urgent (.A(urgent0), .B(urgent1), .CLK(CLK), .Y(urgent_held));
+  dom_or2_hold2 u_fault (.A(fault), .B(tie_low), .CLK(CLK), .Y(fault_held));
 
-  // OUTPUT BUFFERS
+  // OUTPUT DRIVERS
   hv_inv_x1 u_wake_n (.A(wake_held), .Y(wake_n));
-  hv_inv_x1 u_wake_out (.A(wake_n), .Y(wake));
+  hv_inv_x4 u_wake_out (.A(wake_n), .Y(wake));
   hv_inv_x1 u_urgent_n (.A(urgent_held), .Y(urgent_n));
-  hv_inv_x1 u_urgent_out (.A(urgent_n), .Y(urgent));
+  hv_inv_x4 u_urgent_out (.A(urgent_n), .Y(urgent));
+  hv_inv_x1 u_fault_n (.A(fault_held), .Y(fault_n));
+  hv_inv_x4 u_fault_out (.A(fault_n), .Y(alarm));
 endmodule

@@ -9,7 +9,7 @@ proc stage {name} {
     puts [format "stage %s: %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
-foreach name {floorplan tracks taps pdn place fill route} {
+foreach name {floorplan tracks taps pdn place cts fill route} {
     stage $name
 }
 

@@ -11,9 +11,12 @@ Logic
 Two dom_or2_std cells merge four requests in pairs during the evaluation
 phase. A dom_or2_hold1 takes the two pair outputs and holds the wake flag
 through the precharge phase. A dom_or2_hold2 takes the two urgent requests
-straight from the block inputs and holds the urgent flag. Each held Y drives
-one hv_inv_x1, and a second hv_inv_x1 drives the block output, so that every
-held output sees the load of the droop benches.
+straight from the block inputs and holds the urgent flag, and a second
+dom_or2_hold2 holds the fault flag from one input, with its other input tied
+low through hv_tiehilo. Each held Y drives one hv_inv_x1, so that every held
+output sees the load of the droop benches, and an hv_inv_x4 drives the block
+output. The clock reaches the five domino cells through a tree of hv_buf_x2
+that the flow builds (Clock tree, below).
 
 .. list-table::
    :header-rows: 1
@@ -38,14 +41,22 @@ held output sees the load of the droop benches.
      - dom_or2_hold2
      - urgent0, urgent1
      - urgent_held
-   * - u_wake_n, u_wake_out
+   * - u_tie
+     - hv_tiehilo
+     -
+     - tie_low (LO), tie_high (HI, unused)
+   * - u_fault
+     - dom_or2_hold2
+     - fault, tie_low
+     - fault_held
+   * - u_wake_n, u_urgent_n, u_fault_n
      - hv_inv_x1
-     - wake_held
-     - wake
-   * - u_urgent_n, u_urgent_out
-     - hv_inv_x1
-     - urgent_held
-     - urgent
+     - the held flags
+     - wake_n, urgent_n, fault_n
+   * - u_wake_out, u_urgent_out, u_fault_out
+     - hv_inv_x4
+     - wake_n, urgent_n, fault_n
+     - wake, urgent, alarm
 
 Ports
 -----
@@ -68,9 +79,15 @@ Ports
    * - wake
      - output
      - any of req0 to req3 at the last evaluation, held while CLK is low
+   * - fault
+     - input
+     - fault request, changed only while CLK is low
    * - urgent
      - output
      - either urgent request at the last evaluation, held while CLK is low
+   * - alarm
+     - output
+     - the fault request at the last evaluation, held while CLK is low
 
 Netlist rules
 -------------
@@ -78,13 +95,16 @@ Netlist rules
 A domino input must rise monotonically during evaluation, so block/rules.tcl
 checks the netlist against an allowed list before the flow starts:
 
-- a domino data input is driven by a block input or by a dom_or2_std Y;
-- a dom_or2_hold2 data input is driven by a block input only, because a
-  dom_or2_std Y falls as CLK falls, inside the hold of hold2;
+- a domino data input is driven by a block input, by the LO output of a
+  tie cell or by a dom_or2_std Y;
+- a dom_or2_hold2 data input is driven by a block input or a tie LO only,
+  because a dom_or2_std Y falls as CLK falls, inside the hold of hold2;
 - a held Y drives only static cell inputs or block outputs.
 
 Anything else is a break, named by instance and pin, so an inverter or a
-buffer between two domino stages is refused too. An unknown cell or pin, a
+buffer between two domino stages is refused too, and so is a domino input
+tied high. A CLK pin may be driven through hv_buf_x2. The check reads the
+cell kinds and pin roles from the cells' descriptors. An unknown cell or pin, a
 net with no driver or with two, and a netlist that cannot be read also fail.
 tests/rules.test holds one case file for each of these in tests/cases/.
 
@@ -112,6 +132,8 @@ small file per step and prints the time of each.
      - Metal1 followpin rails and Metal4 straps
    * - place.tcl
      - global placement, pin placement and detailed placement
+   * - cts.tcl
+     - the clock tree of hv_buf_x2, then detailed placement again
    * - fill.tcl
      - hv_fill4 and hv_fill1 in every gap, with a check that each row is full
    * - route.tcl
@@ -120,9 +142,12 @@ small file per step and prints the time of each.
      - KLayout merges the cell GDS into the routed DEF with the kit's layer map
    * - sta.tcl
      - OpenRCX extraction with the kit's rules and OpenSTA at tt and ss
+   * - checks.tcl
+     - run by ``make electrical`` (a stage of .ci/run), fails on any pin
+       past its max_transition or max_capacitance at tt or ss
 
-The results go to build/block/ (ctrl_block.odb, .def and .gds, sta.rpt and
-the logs), and none of them is committed. The flow's own checks, the count of
+The results go to build/block/ (ctrl_block.odb, .def and .gds, sta.rpt,
+electrical.rpt and the logs), and none of them is committed. The flow's own checks, the count of
 violations in the router's report, the row fill and the GDS merge's use of
 every cell's GDS, live in block/checks.tcl and block/merge.py, with their
 cases in tests/block.test.
@@ -131,7 +156,7 @@ Floorplan
 ---------
 
 The counts below are from the database that ``make block`` wrote on
-2026-12-21 at 9946ee4.
+2026-12-21 with the clock tree, the tie cell and the hv_inv_x4 drivers.
 
 .. list-table::
    :header-rows: 1
@@ -145,11 +170,11 @@ The counts below are from the database that ``make block`` wrote on
    * - die
      - 38.40 um by 37.80 um
    * - logic cells
-     - 8 cells, 229.8 um2, 31.7% of the core
+     - 12 cells and 7 hv_buf_x2 of the clock tree, 562.5 um2, 77.5% of the core
    * - taps
-     - 11 hv_tap, 45.4% of the core with the logic
+     - 11 hv_tap, 91.2% of the core with the logic
    * - fill
-     - 30 hv_fill4 and 11 hv_fill1
+     - 2 hv_fill4 and 13 hv_fill1
    * - largest tap spacing in a row
      - 27.36 um
    * - straps
@@ -190,18 +215,59 @@ orientations R0, MX, MY and R180, and runs the router's pin access. Every
 pin must get an access point. The earlier hold2 abstract is kept in
 tests/cases/pin_access_jumper.lef and must fail on its CLK.
 
+Clock tree
+----------
+
+cts.tcl builds the tree with OpenROAD's clock_tree_synthesis from
+hv_buf_x2 only. The tool takes its slew limit from the buffer's own Liberty
+(0.4 ns) unless it is told otherwise, so the tree is characterised with the
+slow-hot Liberty and the least CLK max_transition of the domino cells, the
+0.1 ns of dom_or2_hold1 from its descriptor. It built two trees, one for the
+latches and one for the dom_or2_std cells, with 7 buffers in all.
+
+The worst slews at the CLK pins, from OpenSTA on the routed block
+(``make block`` on 2026-12-21, typical RC from the kit's OpenRCX rules, the
+slews of every pin read in a probe deck beside block/sta.tcl):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK pin
+     - limit
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+   * - u_urgent, u_fault (dom_or2_hold2)
+     - 0.4 ns
+     - 42.3 ps
+     - 63.9 ps
+   * - u_wake (dom_or2_hold1)
+     - 0.1 ns
+     - 29.2 ps
+     - 44.2 ps
+   * - u_pair01, u_pair23 (dom_or2_std)
+     - 0.4 ns
+     - 27.1 ps
+     - 41.0 ps
+
+``make electrical`` reads electrical.rpt, which sta.tcl writes with the
+worst max slew and max capacitance of each corner, and fails on any pin past
+its limit. Its cases in tests/block.test hold a CLK pin 0.1 ps past its limit
+at ss, an output 0.2 fF past its max_capacitance at tt, a report without the
+ss corner, a garbled row and a missing report, each of which must fail.
+
 Timing
 ------
 
 block/ctrl_block.sdc sets CLK to 5 ns (200 MHz) with a 0.1 ns transition at
-the port. Requests arrive 1.0 ns after CLK falls, after the hold of
-dom_or2_hold2 at both corners. OpenSTA judges non_seq_setup_rising against
-the CLK rise of the cycle that launched the data, so the SDC moves the check
-of the held cells' inputs on by one cycle, with the hold check kept in its
-own cycle. The clock is propagated through the routed parasitics.
+the port. The clock reaches the CLK pins about 0.35 ns (tt) and 0.45 ns (ss)
+after the port, so requests change 1.5 ns after CLK falls at the port, after
+the hold of dom_or2_hold2 behind the tree at both corners. OpenSTA judges
+non_seq_setup_rising against the CLK rise of the cycle that launched the
+data, so the SDC moves the check of the held cells' inputs on by one cycle,
+with the hold check kept in its own cycle. The clock is propagated through
+the routed parasitics.
 
-OpenSTA (``make block``, 2026-12-21, with the Liberty files whose constraints
-are judged at 2 fF and at max_capacitance, typical RC from the kit's OpenRCX
+OpenSTA (``make block`` on 2026-12-21, typical RC from the kit's OpenRCX
 rules) gives:
 
 .. list-table::
@@ -210,58 +276,45 @@ rules) gives:
    * - check
      - tt_3p30V_25C
      - ss_3p00V_125C
-   * - worst setup slack, held inputs (u_urgent/A)
-     - 1.53 ns
-     - 1.50 ns
-   * - worst setup slack, dom_or2_std inputs
-     - 1.65 ns
-     - 1.70 ns
-   * - worst hold slack of the block (u_urgent/A, hold_falling)
-     - 0.50 ns
-     - 0.26 ns
-   * - worst hold slack to CLK rising (u_wake/B, hold_rising)
-     - 2.39 ns
-     - 2.35 ns
+   * - worst setup slack, held and dom_or2_std inputs
+     - 1.33 ns
+     - 1.46 ns
+   * - worst hold slack of the block (u_urgent and u_fault, hold_falling)
+     - 0.70 ns
+     - 0.29 ns
+   * - worst hold slack to CLK rising (u_wake, hold_rising)
+     - 2.31 ns
+     - 2.25 ns
    * - outputs, setup at 1.0 ns before CLK rises
-     - 3.49 ns
-     - 3.26 ns
-   * - largest CLK slew, u_wake/CLK (limit 0.1 ns)
-     - 0.1004 ns
-     - 0.1004 ns
+     - 3.25 ns
+     - 2.84 ns
+
+The hold of u_urgent/A was checked by hand at tt. CLK falls at 2.5 ns and
+reaches u_urgent/CLK 0.345 ns later. hold_falling of dom_or2_hold2 is 0.436
+and 0.496 ns at the 0.02 and 0.1 ns CLK slews, so at the pin's 0.042 ns it is
+0.452 ns. The requests arrive at 4.0 ns, which leaves 0.70 ns, as OpenSTA
+gives. Without the tree's delay the slack would be 1.05 ns, and from
+hold_rising (0.332 ns at the 0.1 ns slew) 0.82 ns.
 
 The hold_rising values grew with the judgement at 0.1 pF, from 0.15 to
 0.29 ns at tt and from 0.19 to 0.41 ns at ss for dom_or2_hold1, but the
 dom_or2_std outputs that reach u_wake fall only with CLK, so that slack
-stays above 2 ns. The worst hold of the block is still hold_falling of
-dom_or2_hold2, which the load does not move.
-
-Two of these figures were checked by hand at tt. The hold of u_urgent/A is
-the CLK fall at 2.5 ns plus hold_falling of dom_or2_hold2, 0.496 ns in the
-Liberty at a 0.1 ns CLK edge, so the requests arriving at 3.5 ns keep
-0.50 ns, as OpenSTA gives. Taken by mistake from setup_falling (0.482 ns),
-the slack would be 0.52 ns, and from hold_rising (0.332 ns) 0.67 ns. The CLK
-net in the SPEF has 50 ohm from the port to u_wake/CLK and about 10 fF
-beyond the branch, an Elmore delay of about 0.4 ps, which bounds how much
-the wire can slow the 0.1 ns edge (OpenSTA adds 0.4 ps).
+stays above 2 ns.
 
 The dom_or2_std outputs reach u_wake during evaluation, so OpenSTA reports
-them as latch paths that borrow 0.20 ns (tt) and 0.28 ns (ss) of the
-time that hold1 allows, with zero slack by definition.
-
-The CLK pin of dom_or2_hold1 sees 0.4 ps more than its 0.1 ns
-max_transition, since the port's 0.1 ns edge is slowed by the wire. The
-block has no clock tree yet. The hv_buf_x2 tree of the architecture will
-drive it, and until then the miss stands in the block row of
-signoff/pending.
+them as latch paths that borrow 0.09 ns (tt) and 0.14 ns (ss) of the time
+that hold1 allows, with zero slack by definition.
 
 DRC and LVS
 -----------
 
-``signoff run signoff/hvlib.toml`` on 2026-12-21 at 9946ee4 passed the routed item for
-every drawn row cell. The kit's KLayout deck found no violation in
-build/block/ctrl_block.gds, Magic and netgen matched its 43 devices with the
-netlist, and each of hv_inv_x1, hv_tap, hv_fill1, hv_fill4, dom_or2_std,
-dom_or2_hold1 and dom_or2_hold2 was judged as it is now drawn. The routed
-check covers DRC and LVS only, so timing, antennas and density are not
-judged there. The cells that are not drawn yet stay open in
-signoff/pending.
+``signoff run signoff/hvlib.toml --only routed`` on 2026-12-21, on the block
+with the clock tree, passed the routed item for every drawn row cell. The
+kit's KLayout deck found no violation in build/block/ctrl_block.gds, Magic
+and netgen matched its 91 devices with the netlist, and each of the ten
+drawn cells, hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo, hv_tap, hv_fill1,
+hv_fill4, dom_or2_std, dom_or2_hold1 and dom_or2_hold2, is used in the block
+and was judged as it is now drawn. The routed check covers DRC and LVS only,
+so timing, antennas and density are not judged there, and ``make
+electrical`` judges the slews and loads. The cells that are not drawn yet
+stay open in signoff/pending.

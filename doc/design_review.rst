@@ -584,3 +584,28 @@ push-out after a scan.
      - the low-pulse points of tests/second.test at tt and ss, both
        loads; char-scan tests in tests/char.test
      - fixed
+
+The clock tree and the static cells closed F2 of the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F2
+     - nothing in CI checked the slew at the held cells' CLK pins, and
+       clock_tree_synthesis takes its limit from the buffer's 0.4 ns
+     - medium
+     - the tree of hv_buf_x2 is characterised with the ss Liberty and the
+       0.1 ns limit of dom_or2_hold1, and ``make electrical``, a stage of
+       .ci/run, fails on any pin past its max_transition or
+       max_capacitance at tt or ss
+     - block-electrical tests in tests/block.test, with a CLK pin 0.1 ps
+       past its limit; the worst CLK pin slews in doc/block.rst (44.2 ps
+       at hold1's pin at ss)
+     - fixed

@@ -103,3 +103,19 @@ test rules-script-missing "the script fails a missing netlist with status 1" -bo
     rules_run [file join $cases rules_no_such.v]
 } -match glob -result "1 {rules: *rules_no_such.v: file missing or unreadable}"
 
+# TIE CELLS AND CLOCK BUFFERS
+test rules-tie-low "an input tied low through hv_tiehilo passes" -body {
+    rules_check [file join $cases rules_tie_low.v]
+} -result {}
+
+test rules-tie-high "a domino input tied high through hv_tiehilo fails" -body {
+    rules_check [file join $cases rules_tie_high.v]
+} -result [list "u_stage/B: tied high by u_tie/HI of hv_tiehilo"]
+
+test rules-clock-buffer "CLK pins through hv_buf_x2 pass" -body {
+    rules_check [file join $cases rules_clock_buffer.v]
+} -result {}
+
+test rules-held-clock-buffer "a held Y through hv_buf_x2 into a domino input fails" -body {
+    rules_check [file join $cases rules_held_clock_buffer.v]
+} -result [list "u_load/A: driven by u_buf/Y of hv_buf_x2, not a block input, a tie low or a dom_or2_std Y"]

@@ -20,7 +20,7 @@ A test named in a `misses:` row of signoff/pending still runs under `make test`.
 
 `make` characterises each cell from its rebuilt abstract in build/lef, so a new cell needs no committed view to build. `make views` copies the rebuilt abstracts, Liberty files and Verilog models over the committed ones in lef/, lib/ and cells/, and writes the benches' CLK timing (benches/held_timing.inc) from the Liberty files. There is no separate target for the abstracts alone.
 
-`make block` places and routes the control block of doc/block.rst with OpenROAD after `make`, merges its GDS with KLayout and writes an OpenSTA report at tt and ss, all into build/block/.
+`make block` places and routes the control block of doc/block.rst with OpenROAD after `make`, with a clock tree of hv_buf_x2, merges its GDS with KLayout and writes an OpenSTA report at tt and ss, all into build/block/. `make electrical` then fails on any pin of the routed block past its max_transition or max_capacitance.
 
 ## Adding a cell
 
