@@ -133,7 +133,7 @@ CLK low may hold a 1 that a heavy load would take a whole phase to shed.
 
 A static cell's input rises and then falls once per table point. Which
 edge of Y each input edge makes, and so the timing sense, follows from the
-cell's function in char/cells.tcl, and a function that Y does not follow
+cell's function in its descriptor, and a function that Y does not follow
 stops the characteriser.
 
 Energy is drawn from the supply in a window around each edge. A rising Y's
@@ -352,6 +352,11 @@ so that no bisection starts from a committed value.
      - 911 s
      - 4,700
      - 1,556 s
+   * - .ci/run at 3c3d8d4, with hv_inv_x4, hv_buf_x2 and hv_tiehilo and
+       the clock tree (2026-12-21)
+     - 923 s
+     - 4,874
+     - 1,409 s
 
 The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
 machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
@@ -368,7 +373,8 @@ The runs before 6db7ab0 are from 2026-12-20. Judging every constraint at a
 second load doubles the constraint runs, the low pulse scan runs on every
 characterisation, since it cannot start from the committed value, and the
 10 ps steps of the trials make each run slower. At 3f81174 the five cells
-took 4,700 runs and 911 s, against the 5,000 runs and 15 minutes that the
-twelve cells may take, so the domino cells still to come do not fit that
-budget as things stand. Two helpers were building cells on the machine's
-other cores during that run.
+took 4,700 runs and 911 s, and at 3c3d8d4 the ten cells took 4,874 runs and
+923 s, against the 5,000 runs and 15 minutes that the twelve cells may take,
+so the two domino cells still to come do not fit that budget as things
+stand. Two helpers were building cells on the machine's other cores during
+the run at 3f81174.
