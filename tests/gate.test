@@ -10,14 +10,22 @@ set samples {3.25 4.25 6.75 8.25 11.75 13.75}
 set evaluation_fall 2.8
 set precharge_fall 7.8
 
-# Levels of Y by time and the VIOLATION lines of one Verilog run
-proc gate_simulate {cell fall} {
+# Levels of Y by time and the VIOLATION lines of one Verilog run. dom_or4_hold1 has a
+# bench of its own, in which the given input falls and the others stay low.
+proc gate_simulate {cell fall {pin A}} {
     global root cases scratch
-    set folder [file join $scratch ${cell}_$fall]
+    set folder [file join $scratch ${cell}_${pin}_$fall]
     file mkdir $folder
     set program [file join $folder bench.vvp]
     file delete $program
-    set sources [list [file join $cases gate_bench.v] [file join $root cells $cell $cell.v]]
+    if {$cell eq "dom_or4_hold1"} {
+        set bench [list [file join $cases gate_bench_or4.v] -DFALLING=$pin]
+    } elseif {$pin eq "A"} {
+        set bench [list [file join $cases gate_bench.v]]
+    } else {
+        error "the bench of $cell drops only A"
+    }
+    set sources [list {*}$bench [file join $root cells $cell $cell.v]]
     if {[catch {exec iverilog -gspecify -DCELL=$cell -Pgate_bench.fall=$fall -o $program {*}$sources 2>@1} output]} {
         error "iverilog failed on $cell: $output"
     }
@@ -44,11 +52,11 @@ proc gate_levels {run times} {
 }
 
 # Figures of one ngspice run of the extracted cell, with Y at each sample as sample_N
-proc gate_spice {cell fall times} {
+proc gate_spice {cell fall times {case gate_fall.sp}} {
     global root cases scratch env
-    set folder [file join $scratch ${cell}_${fall}_spice]
+    set folder [file join $scratch ${cell}_[file rootname $case]_${fall}_spice]
     file mkdir $folder
-    set channel [open [file join $cases gate_fall.sp]]
+    set channel [open [file join $cases $case]]
     set text [read $channel]
     close $channel
     set measures {}
@@ -81,10 +89,10 @@ proc gate_spice {cell fall times} {
 }
 
 # The model's levels against ngspice's, and the rail that Y must keep
-proc gate_compare {cell held} {
+proc gate_compare {cell held {pin A} {case gate_fall.sp}} {
     global samples evaluation_fall vdd
-    set model [gate_levels [gate_simulate $cell $evaluation_fall] $samples]
-    set figures [gate_spice $cell $evaluation_fall $samples]
+    set model [gate_levels [gate_simulate $cell $evaluation_fall $pin] $samples]
+    set figures [gate_spice $cell $evaluation_fall $samples $case]
     set problems {}
     set index 0
     foreach time $samples level $model {
@@ -104,13 +112,13 @@ proc gate_compare {cell held} {
     expr {[llength $problems] ? [join $problems "; "] : "agree"}
 }
 
-proc gate_report {cell fall} {
-    set reports [dict get [gate_simulate $cell $fall] reports]
-    set wanted [format "VIOLATION gate_bench.device: A fell at %.3f ns while CLK was high" $fall]
+proc gate_report {cell fall {pin A}} {
+    set reports [dict get [gate_simulate $cell $fall $pin] reports]
+    set wanted [format "VIOLATION gate_bench.device: %s fell at %.3f ns while CLK was high" $pin $fall]
     if {$reports eq [list $wanted]} {
         return reported
     }
-    return "no VIOLATION line for A at $fall ns, only: $reports"
+    return "no VIOLATION line for $pin at $fall ns, only: $reports"
 }
 
 # A FALLING WHILE CLK IS HIGH
@@ -121,6 +129,15 @@ test gate-dom_or2_std-held "dom_or2_std keeps Y at 1 until CLK falls" -body {
 test gate-dom_or2_hold1-held "dom_or2_hold1 keeps Y at 1 until the next evaluation" -body {
     gate_levels [gate_simulate dom_or2_hold1 $evaluation_fall] $samples
 } -result {1 1 1 1 1 0}
+
+# C FALLING 800 PS AFTER CLK RISES
+test gate-dom_or4_hold1-held "dom_or4_hold1 keeps Y at 1 with C falling in evaluation until the next evaluation" -body {
+    gate_levels [gate_simulate dom_or4_hold1 $evaluation_fall C] $samples
+} -result {1 1 1 1 1 0}
+
+test gate-dom_or4_hold1-report-c "dom_or4_hold1 reports C falling while CLK is high" -body {
+    gate_report dom_or4_hold1 $evaluation_fall C
+} -result reported
 
 foreach cell $clocked {
     test gate-$cell-report "$cell reports A falling while CLK is high" -body {
@@ -135,6 +152,10 @@ test gate-dom_or2_std-spice "dom_or2_std in ngspice agrees with its model" -body
 
 test gate-dom_or2_hold1-spice "dom_or2_hold1 in ngspice agrees with its model" -body {
     gate_compare dom_or2_hold1 1
+} -result agree
+
+test gate-dom_or4_hold1-spice "dom_or4_hold1 with C falling in evaluation agrees with its model in ngspice" -body {
+    gate_compare dom_or4_hold1 1 C gate_fall_or4.sp
 } -result agree
 
 # A FALLING IN PRECHARGE

@@ -41,25 +41,43 @@ set corners [dict create \
     ss [dict create liberty [file join $root lib hvlib_ss_3p00V_125C.lib] \
         places [list {{PROCESS}} mos_ss {{TEMP}} 125 {{VDD}} 3.0] vdd 3.0]]
 
-# One deck at an offset or width in ps, with a load on Y in F, at a corner
-proc second_run {case cell value {load 2e-15} {corner tt}} {
+# One deck at an offset or width in ps, with a load on Y in F, at a corner. The inputs
+# of dom_or4_hold1 are wired by input, so its folders are named by it.
+proc second_run {case cell value {load 2e-15} {corner tt} {input ""}} {
     global scratch corners
-    set folder [file join $scratch [file rootname $case]_${corner}_[format %.0f [expr {$load * 1e15}]]f_$value]
+    set folder [file join $scratch [file rootname $case]${input}_${corner}_[format %.0f [expr {$load * 1e15}]]f_$value]
     set places [list {{OFFSET}} ${value}p {{WIDTH}} ${value}p {{LOAD}} $load {*}[dict get $corners $corner places]]
+    if {$input ne ""} {
+        lappend places {*}[or4_places $input]
+    }
     return [second_deck $folder $case $cell $places]
 }
 
+# dom_or4_hold1 with the given input on net A and the others on net B, which stays low
+proc or4_places {input} {
+    set places {}
+    foreach pin {A B C D} {
+        lappend places "{PORT_$pin}" [expr {$pin eq $input ? "A" : "B"}]
+    }
+    return $places
+}
+
+proc or4_inputs {input} {
+    lmap pin {A B C D} {expr {$pin eq $input ? "A" : "B"}}
+}
+
 # Clock stopped at 125 C from the end state
-proc second_retention {case cell value {load 2e-15}} {
+proc second_retention {case cell value {load 2e-15} {input ""}} {
     global scratch
-    set folder [file join $scratch [file rootname $case]_tt_[format %.0f [expr {$load * 1e15}]]f_$value]
+    set folder [file join $scratch [file rootname $case]${input}_tt_[format %.0f [expr {$load * 1e15}]]f_$value]
     set state [file join $folder state.ic]
     file delete $state
-    set figures [second_run $case $cell $value $load]
+    set figures [second_run $case $cell $value $load tt $input]
     if {![file exists $state]} {
         error "$case wrote no node state"
     }
-    set places [list {{STATE}} $state {{CELL}} $cell {{LOAD}} $load]
+    set inputs [expr {$input eq "" ? "A B" : [or4_inputs $input]}]
+    set places [list {{STATE}} $state {{CELL}} $cell {{LOAD}} $load {{INPUTS}} $inputs]
     return [dict merge $figures [second_deck [file join $folder retention] second_held_retention.sp $cell $places]]
 }
 
@@ -223,6 +241,54 @@ foreach cell {dom_or2_hold1 dom_or2_hold2} short {hold1 hold2} {
             set baseline [dict get [second_run second_${short}_pulse_high.sp $cell 3000 $load] delay_ps]
             lappend inside [keeps [second_retention second_${short}_pulse_high.sp $cell [expr {round($width + 5)}] $load] $baseline]
             lappend outside [expr {![keeps [second_retention second_${short}_pulse_high.sp $cell [expr {round($width - 30)}] $load] $baseline]}]
+        }
+        list [every $inside] [some $outside]
+    } -result {1 1}
+}
+
+# DOM_OR4_HOLD1
+# setup_falling is tried on the input with the longest value, the one that binds
+test second-or4-setup-falling "dom_or4_hold1 keeps a 1 with its slowest input rising just within setup_falling, not 30 ps past it" -body {
+    set setup ""
+    foreach pin {A B C D} {
+        set value [constraint_ps dom_or4_hold1 $pin setup_falling rise_constraint]
+        if {$setup eq "" || $value > $setup} {
+            set setup $value
+            set input $pin
+        }
+    }
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or4_hold1] {
+        set baseline [dict get [second_run second_or4_setup_falling.sp dom_or4_hold1 3000 $load tt $input] delay_ps]
+        lappend inside [keeps [second_retention second_or4_setup_falling.sp dom_or4_hold1 [expr {round($setup + 5)}] $load $input] $baseline]
+        lappend outside [expr {![keeps [second_retention second_or4_setup_falling.sp dom_or4_hold1 [expr {round($setup - 30)}] $load $input] $baseline]}]
+    }
+    list [every $inside] [some $outside]
+} -result {1 1}
+
+test second-or4-pulse-high "dom_or4_hold1 keeps a 1 from a CLK pulse just over its min_pulse_width, not 30 ps under it" -body {
+    set width [constraint_ps dom_or4_hold1 CLK min_pulse_width rise_constraint]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or4_hold1] {
+        set baseline [dict get [second_run second_or4_pulse_high.sp dom_or4_hold1 3000 $load tt A] delay_ps]
+        lappend inside [keeps [second_retention second_or4_pulse_high.sp dom_or4_hold1 [expr {round($width + 5)}] $load A] $baseline]
+        lappend outside [expr {![keeps [second_retention second_or4_pulse_high.sp dom_or4_hold1 [expr {round($width - 30)}] $load A] $baseline]}]
+    }
+    list [every $inside] [some $outside]
+} -result {1 1}
+
+foreach corner {tt ss} {
+    set corner_vdd [dict get $corners $corner vdd]
+    test second-or4-pulse-low-$corner "dom_or4_hold1 at $corner brings Y to 0 within 10% of its full-phase delay after a CLK low pulse of its min_pulse_width, not 30 ps under it" -body {
+        set width [constraint_ps dom_or4_hold1 CLK min_pulse_width fall_constraint $corner]
+        set inside {}
+        set outside {}
+        foreach load [judged_loads dom_or4_hold1 $corner] {
+            set baseline [second_run second_or4_pulse_low.sp dom_or4_hold1 4000 $load $corner A]
+            lappend inside [falls [second_run second_or4_pulse_low.sp dom_or4_hold1 [expr {round($width)}] $load $corner A] $baseline $corner_vdd]
+            lappend outside [expr {![falls [second_run second_or4_pulse_low.sp dom_or4_hold1 [expr {round($width - 30)}] $load $corner A] $baseline $corner_vdd]}]
         }
         list [every $inside] [some $outside]
     } -result {1 1}

@@ -9,7 +9,7 @@ VDD VDD 0 {vdd}
 VCLK CLK 0 0
 VA A 0 PWL(0 {vdd} {1n-quick/2} {vdd} {1n+quick/2} 0)
 VB B 0 0
-X1 A B CLK Y VDD 0 {CELL}
+X1 {INPUTS} CLK Y VDD 0 {CELL}
 C1 Y 0 {LOAD}
 .tran 10p 100u 0 100n
 .meas tran y_retained MIN v(Y) FROM=0 TO=100u
