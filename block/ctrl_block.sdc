@@ -14,6 +14,6 @@ set_load 0.02 [get_ports {wake urgent alarm}]
 # HELD CELL SETUP
 # OpenSTA checks non_seq_setup_rising against the CLK rise of the cycle that
 # launched the data, so data launched at the fall is moved on to the next rise.
-set held_inputs [get_pins {u_wake/A u_wake/B u_urgent/A u_urgent/B u_fault/A}]
+set held_inputs [get_pins {u_wake/A u_wake/B u_wake/C u_wake/D u_urgent/A u_urgent/B u_fault/A}]
 set_multicycle_path -setup -fall_from [get_clocks CLK] -rise_to [get_clocks CLK] -to $held_inputs 2
 set_multicycle_path -hold -fall_from [get_clocks CLK] -rise_to [get_clocks CLK] -to $held_inputs 1

@@ -28,11 +28,12 @@ module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, wake, u
   dom_or2_std u_pair23 (.A(req2), .B(req3), .CLK(CLK), .Y(any23));
 
   // HELD FLAGS
-  // The fault flag has one source, so its second input is tied low.
+  // An urgent request wakes the block as well. The fault flag has one source, so its
+  // second input is tied low.
   hv_tiehilo u_tie (.HI(tie_high), .LO(tie_low));
-  dom_or2_hold1 u_wake (.A(any01), .B(any23), .CLK(CLK), .Y(wake_held));
+  dom_or4_hold1 u_wake (.A(any01), .B(any23), .C(urgent0), .D(urgent1), .CLK(CLK), .Y(wake_held));
   dom_or2_hold2 u_urgent (.A(urgent0), .B(urgent1), .CLK(CLK), .Y(urgent_held));
-  dom_or2_hold2 u_fault (.A(fault), .B(tie_low), .CLK(CLK), .Y(fault_held));
+  dom_or2_hold1 u_fault (.A(fault), .B(tie_low), .CLK(CLK), .Y(fault_held));
 
   // OUTPUT DRIVERS
   hv_inv_x1 u_wake_n (.A(wake_held), .Y(wake_n));
