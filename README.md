@@ -36,6 +36,8 @@ The cell list is the one of the locked limits file, and every tool takes from it
 
 Then run `make`, `make views` and `make test`, and drop the cell's rows from signoff/pending as they pass. tests/cells.test fails while a `[[cell]]` entry and a folder disagree.
 
+The first `make` of a new held cell stops at build/benches/held_timing.inc, because that file is written from the committed Liberty, which does not hold the cell yet. `make views` characterises the cell and writes the committed views, and `make` then passes.
+
 After `make`, two targets run the benches of doc/benches.rst through `signoff sim` and write a table of each figure against its limit into build/reports/.
 
 | command | what it does |
