@@ -294,6 +294,52 @@ foreach corner {tt ss} {
     } -result {1 1}
 }
 
+# CLK TO Y AT LOADS OFF THE GRID
+# The worst of the four inputs alone, against the Liberty at the 0.1 ns CLK slew with the
+# load interpolated linearly between its grid points. 100 fF is a grid point.
+proc liberty_between {path cell table slew load} {
+    lassign [liberty_index $path delay_template] slews loads
+    set row [lsearch -exact -real $slews $slew]
+    if {$row < 0} {
+        error "$path: $slew ns is no slew of the delay grid"
+    }
+    foreach entry [liberty_tables $path $cell] {
+        lassign $entry pin related - name matrix
+        if {$pin ne "Y" || $related ne "CLK" || $name ne $table} {
+            continue
+        }
+        for {set index 0} {$index < [llength $loads] - 1} {incr index} {
+            set low [lindex $loads $index]
+            set high [lindex $loads [expr {$index + 1}]]
+            if {$load >= $low && $load <= $high} {
+                set from [lindex $matrix $row $index]
+                set to [lindex $matrix $row [expr {$index + 1}]]
+                return [expr {$from + ($to - $from) * ($load - $low) / ($high - $low)}]
+            }
+        }
+        error "$path: $load pF lies outside the load grid"
+    }
+    error "$path: $cell has no $table from CLK to Y"
+}
+
+foreach corner {tt ss} {
+    foreach femto {5 25 100} {
+        test second-or4-clock-delay-$corner-${femto}f "dom_or4_hold1 CLK to Y rise and fall at $corner with $femto fF, within 5% of the Liberty" -body {
+            set liberty [dict get $corners $corner liberty]
+            set figures [second_run second_or4_clock_delay.sp dom_or4_hold1 0 [expr {$femto * 1e-15}] $corner]
+            set problems {}
+            foreach table {cell_rise cell_fall} name {rise_ps fall_ps} {
+                set stated [expr {[liberty_between $liberty dom_or4_hold1 $table 0.1 [expr {$femto / 1000.0}]] * 1000.0}]
+                set measured [dict get $figures $name]
+                if {abs($measured - $stated) > 0.05 * $stated} {
+                    lappend problems "$table [format %.1f $measured] ps against [format %.1f $stated] ps"
+                }
+            }
+            expr {[llength $problems] ? [join $problems "; "] : "agree"}
+        } -result agree
+    }
+}
+
 # HOLD AT SS INTO 100 fF AND MAX_CAPACITANCE
 # The loads are the same point while max_capacitance is 100 fF.
 foreach cell {dom_or2_std dom_or2_hold1} short {std hold1} {
