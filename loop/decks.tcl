@@ -58,12 +58,50 @@ proc step_points {times} {
     return $points
 }
 
+# PORTS
+# Data pins of a domino cell in port order, at least one, beside one clock and one output
+proc deck_data {pins} {
+    set data [dict keys [dict filter $pins value data]]
+    if {[llength $data] == 0} {
+        error "no data pin among the pins {$pins}"
+    }
+    foreach role {clock output} {
+        set count [llength [dict keys [dict filter $pins value $role]]]
+        if {$count != 1} {
+            error "$count pins of role $role among the pins {$pins}, one expected"
+        }
+    }
+    dict for {pin role} $pins {
+        if {$role ni {data clock output}} {
+            error "pin $pin has role $role, which the loop's decks do not drive"
+        }
+    }
+    return $data
+}
+
+# An instance line in the descriptor's port order. Data pins missing from the nets dict
+# are tied to 0.
+proc instance_line {name cell pins nets clock output supply} {
+    set nodes {}
+    dict for {pin role} $pins {
+        switch -- $role {
+            data {lappend nodes [expr {[dict exists $nets $pin] ? [dict get $nets $pin] : 0}]}
+            clock {lappend nodes $clock}
+            output {lappend nodes $output}
+        }
+    }
+    return "$name [join $nodes] $supply 0 $cell"
+}
+
 # PAPER DECK
 # Lane 1 runs the stated sequence at 100 fF on a supply of its own, for power. Lane 2
-# raises A 200 ps after CLK rises. Held cells add the sequence with the cell's slowest
-# CLK fall at 100 fF and at one hv_inv_x1 input, and with fast edges at one input.
-proc paper_deck {cell style corner netlist slow} {
+# raises the first data pin 200 ps after CLK rises. Held cells add the sequence with the
+# cell's slowest CLK fall at 100 fF and at one hv_inv_x1 input, and with fast edges at one
+# input. The sequence runs on the first data pin and every other data pin stays at 0.
+proc paper_deck {cell style pins corner netlist slow} {
     global paper root
+    set pin [lindex [deck_data $pins] 0]
+    set first [string tolower $pin]
     set vdd [dict get $corner vdd]
     set inverter [file join $root build extracted hv_inv_x1.spice]
     set lines [deck_header "$cell loop paper deck at [dict get $corner name]" $corner [list $netlist $inverter]]
@@ -72,21 +110,21 @@ proc paper_deck {cell style corner netlist slow} {
     lappend lines "* SOURCES"
     lappend lines [ramp_source vclk_fast clk_fast [clock_points $paper(edge)] $vdd]
     lappend lines [ramp_source vclk_power clk_power [clock_points $paper(edge)] $vdd]
-    lappend lines [ramp_source va_power a_power [step_points {6.25e-9 16.25e-9 26.25e-9}] $vdd]
-    lappend lines [ramp_source va_sequence a_sequence [step_points {6.25e-9 16.25e-9 26.25e-9}] $vdd]
-    lappend lines [ramp_source va_late a_late [step_points {7.7e-9 11.25e-9}] $vdd]
+    lappend lines [ramp_source v${first}_power ${first}_power [step_points {6.25e-9 16.25e-9 26.25e-9}] $vdd]
+    lappend lines [ramp_source v${first}_sequence ${first}_sequence [step_points {6.25e-9 16.25e-9 26.25e-9}] $vdd]
+    lappend lines [ramp_source v${first}_late ${first}_late [step_points {7.7e-9 11.25e-9}] $vdd]
     lappend lines "vdd_power vdd_power 0 $vdd" "vdd vdd 0 $vdd"
 
     # LANES
     lappend lines "* LANES"
-    lappend lines "x1 a_power 0 clk_power y1 vdd_power 0 $cell" "c1 y1 0 $paper(load)"
-    lappend lines "x2 a_late 0 clk_fast y2 vdd 0 $cell" "c2 y2 0 $paper(load)"
+    lappend lines [instance_line x1 $cell $pins [list $pin ${first}_power] clk_power y1 vdd_power] "c1 y1 0 $paper(load)"
+    lappend lines [instance_line x2 $cell $pins [list $pin ${first}_late] clk_fast y2 vdd] "c2 y2 0 $paper(load)"
     set droop_lanes {1}
     if {$style ne "std"} {
         lappend lines [ramp_source vclk_slow clk_slow [clock_points $slow] $vdd]
-        lappend lines "x3 a_sequence 0 clk_slow y3 vdd 0 $cell" "c3 y3 0 $paper(load)"
-        lappend lines "x4 a_sequence 0 clk_slow y4 vdd 0 $cell" "xload4 y4 load4 vdd 0 hv_inv_x1"
-        lappend lines "x5 a_sequence 0 clk_fast y5 vdd 0 $cell" "xload5 y5 load5 vdd 0 hv_inv_x1"
+        lappend lines [instance_line x3 $cell $pins [list $pin ${first}_sequence] clk_slow y3 vdd] "c3 y3 0 $paper(load)"
+        lappend lines [instance_line x4 $cell $pins [list $pin ${first}_sequence] clk_slow y4 vdd] "xload4 y4 load4 vdd 0 hv_inv_x1"
+        lappend lines [instance_line x5 $cell $pins [list $pin ${first}_sequence] clk_fast y5 vdd] "xload5 y5 load5 vdd 0 hv_inv_x1"
         lappend droop_lanes 3 4 5
     }
 
@@ -112,7 +150,7 @@ proc paper_deck {cell style corner netlist slow} {
     lappend lines "* DELAYS"
     lappend lines ".meas tran clk_rise_s TRIG v(clk_power) VAL=$half RISE=2 TARG v(event_rise) VAL=$half RISE=1"
     lappend lines ".meas tran clk_fall_s TRIG v(clk_power) VAL=$half $fall_trigger TARG v(event_fall) VAL=$half FALL=1"
-    lappend lines ".meas tran a_rise_s TRIG v(a_late) VAL=$half RISE=1 TARG v(event_late) VAL=$half RISE=1"
+    lappend lines ".meas tran a_rise_s TRIG v(${first}_late) VAL=$half RISE=1 TARG v(event_late) VAL=$half RISE=1"
 
     # POWER
     # Supply mean over four periods from 6 ns, and the charge of each rising pin edge up to
@@ -125,7 +163,7 @@ proc paper_deck {cell style corner netlist slow} {
         lappend lines ".meas tran $name INTEG i(vclk_power) FROM=$rise TO=[format %.6e [expr {$rise + 2.5e-9}]]"
         lappend clock $name
     }
-    lappend lines ".meas tran a_q INTEG i(va_power) FROM=6.245e-9 TO=16.245e-9"
+    lappend lines ".meas tran a_q INTEG i(v${first}_power) FROM=6.245e-9 TO=16.245e-9"
 
     # HELD OUTPUT
     # Precharge phases with Y held high from 10 and 15 ns, held low from 5, 20 and 25 ns,
@@ -159,7 +197,7 @@ proc paper_deck {cell style corner netlist slow} {
 # STANDBY DECK
 # One operating point with CLK low for every input state and held value, each lane on a
 # supply of its own. Pins hold the inner nets that float at DC, and the power of every
-# source counts.
+# source counts. The states count up with the first data pin as the highest bit.
 proc standby_groups {style} {
     switch -- $style {
         std {
@@ -175,7 +213,8 @@ proc standby_groups {style} {
     error "no standby states for style $style"
 }
 
-proc standby_deck {cell style corner netlist} {
+proc standby_deck {cell style pins corner netlist} {
+    set data [deck_data $pins]
     set vdd [dict get $corner vdd]
     set lines [deck_header "$cell loop standby deck at [dict get $corner name]" $corner [list $netlist]]
 
@@ -186,26 +225,27 @@ proc standby_deck {cell style corner netlist} {
     set lane 0
     set lanes {}
     foreach group [standby_groups $style] {
-        lassign $group held nodesets pins
-        foreach inputs {{0 0} {0 1} {1 0} {1 1}} {
+        lassign $group held nodesets forced
+        for {set state 0} {$state < 2 ** [llength $data]} {incr state} {
             incr lane
             set sources [list "vs$lane"]
             lappend lines "vs$lane s$lane 0 $vdd"
-            set nodes {}
-            foreach pin {A B} level $inputs {
-                if {$level} {
-                    lappend lines "v[string tolower $pin]$lane [string tolower $pin]$lane 0 $vdd"
-                    lappend sources "v[string tolower $pin]$lane"
-                    lappend nodes [string tolower $pin]$lane
-                } else {
-                    lappend nodes 0
+            set nets {}
+            set bit [llength $data]
+            foreach pin $data {
+                incr bit -1
+                if {$state >> $bit & 1} {
+                    set net [string tolower $pin]$lane
+                    lappend lines "v$net $net 0 $vdd"
+                    lappend sources "v$net"
+                    dict set nets $pin $net
                 }
             }
-            lappend lines "x$lane $nodes 0 y$lane s$lane 0 $cell"
+            lappend lines [instance_line x$lane $cell $pins $nets 0 y$lane s$lane]
             foreach {node level} $nodesets {
                 lappend lines ".nodeset v(x$lane.$node)=[expr {$level * $vdd}]"
             }
-            foreach {node level} $pins {
+            foreach {node level} $forced {
                 set net [expr {$node eq "Y" ? "y$lane" : "x$lane.$node"}]
                 lappend lines "vpin${node}$lane $net 0 [expr {$level * $vdd}]"
                 lappend sources "vpin${node}$lane"

@@ -79,15 +79,16 @@ proc point_build {cell folder} {
 
 # DECKS AT ONE CORNER
 proc point_corner {cell style folder corner} {
-    global paper
+    global paper cells
+    set pins [dict get $cells($cell) pins]
     set here [file join $folder [dict get $corner name]]
     file mkdir $here
     set netlist [file join $folder $cell.spice]
     set slow [ramp_length [expr {[input_limit $cell CLK] * 1e-9}]]
     set channel [open [file join $here paper.sp] w]
-    puts -nonewline $channel [paper_deck $cell $style $corner $netlist $slow]
+    puts -nonewline $channel [paper_deck $cell $style $pins $corner $netlist $slow]
     close $channel
-    lassign [standby_deck $cell $style $corner $netlist] text lanes
+    lassign [standby_deck $cell $style $pins $corner $netlist] text lanes
     set channel [open [file join $here standby.sp] w]
     puts -nonewline $channel $text
     close $channel

@@ -7,6 +7,8 @@ source [file join $root loop choose.tcl]
 source [file join $root loop rerun.tcl]
 source [file join $root loop report.tcl]
 source [file join $root char cells.tcl]
+source [file join $root char spice.tcl]
+source [file join $root loop decks.tcl]
 set sized [cells_of [cells_load $root] {domino held}]
 set cases [file join $root tests cases]
 set limits [file join $root signoff hvlib.limits.toml]
@@ -179,7 +181,7 @@ test loop-pareto "a point worse in every figure is off the front, one better in 
 # GRID
 test loop-grid-counts "every domino cell has at most 81 coarse points" -body {
     lmap cell $sized {llength [sweep_coarse [sweep_read [file join $root cells $cell sweep.tcl]]]}
-} -result {81 81 81}
+} -result {81 81 81 81}
 
 test loop-grid-too-many "a grid of more than 81 points fails" -body {
     sweep_read [file join $cases loop_sweep_too_many.tcl]
@@ -249,14 +251,14 @@ test loop-grid-balance "every level and every level pair is kept equally often i
         lappend uneven $fraction [grid_imbalance $sweep]
     }
     set uneven
-} -result {dom_or2_std {} dom_or2_hold1 {} dom_or2_hold2 {} 1 {} 3 {} 9 {} 27 {}}
+} -result {dom_or2_std {} dom_or2_hold1 {} dom_or2_hold2 {} dom_or4_hold1 {} 1 {} 3 {} 9 {} 27 {}}
 
-test loop-grid-cell-fractions "the domino cells take the fractions 9, 27 and 27" -body {
+test loop-grid-cell-fractions "the domino cells take the fractions 9, 27, 27 and 27" -body {
     lmap cell $sized {
         set sweep [sweep_read [file join $root cells $cell sweep.tcl]]
         list [dict get $sweep fraction] [llength [dict get $sweep axes]]
     }
-} -result {{9 6} {27 7} {27 7}}
+} -result {{9 6} {27 7} {27 7} {27 7}}
 
 test loop-grid-fraction-unknown "a fraction other than 1, 3, 9 or 27 fails" -body {
     sweep_read [file join $cases loop_sweep_fraction_two.tcl]
@@ -427,6 +429,102 @@ test loop-precharge-never-best "a point over the precharge limit is off the fron
 test loop-precharge-corner "the precharge corner must be a corner of the limits" -body {
     list [precharge_corner $corners] [catch {precharge_corner {tt_3p30V_25C ff_3p60V_125C}} message] $message
 } -result {{} 1 {the precharge corner ss_3p00V_125C is not one of tt_3p30V_25C ff_3p60V_125C}}
+
+# DECKS
+set tt [corner_find [corners_read $limits] $typical]
+set four [dict get [cell_read [file join $root cells dom_or4_hold1 cell.tcl]] pins]
+
+# Instance lines of the cell in a deck
+proc deck_instances {text cell} {
+    lmap line [split $text \n] {expr {[string match x* $line] && [lindex $line end] eq $cell ? $line : [continue]}}
+}
+
+test loop-deck-four-lanes "a four-input deck has 5 paper lanes and 16 standby states for each held group" -body {
+    set counts {}
+    foreach style {std hold1 hold2} {
+        set deck [paper_deck dom_or4_hold1 $style $four $tt net.spice 5e-10]
+        lassign [standby_deck dom_or4_hold1 $style $four $tt net.spice] text lanes
+        set held [dict create]
+        foreach lane $lanes {
+            dict incr held [lindex $lane 1]
+        }
+        lappend counts $style [llength [deck_instances $deck dom_or4_hold1]] \
+            [llength [deck_instances $text dom_or4_hold1]] [regexp -all -line {^print state} $text] $held
+    }
+    set counts
+} -result {std 2 16 16 {held0 16} hold1 5 32 32 {held0 16 held1 16} hold2 5 48 48 {held0 32 held1 16}}
+
+# The input state of each standby lane read from its instance line, with its held value
+# read from the pin that holds Y
+test loop-deck-four-states "the standby deck holds each of the 16 input states once with each held value" -body {
+    lassign [standby_deck dom_or4_hold1 hold1 $four $tt net.spice] text
+    set states {}
+    foreach line [deck_instances $text dom_or4_hold1] {
+        set lane [string range [lindex $line 0] 1 end]
+        set bits [lmap node [lrange $line 1 4] {expr {$node eq "0" ? 0 : 1}}]
+        set held [regexp -line "^vpinY$lane y$lane 0 3.3\$" $text]
+        foreach node [lrange $line 1 4] pin {a b c d} {
+            if {$node ne "0" && ($node ne "$pin$lane" || ![regexp -line "^v$node $node 0 3.3\$" $text])} {
+                error "lane $lane drives $pin from '$node'"
+            }
+        }
+        lappend states "$held [join $bits {}]"
+    }
+    set expected {}
+    foreach held {0 1} {
+        for {set state 0} {$state < 16} {incr state} {
+            lappend expected "$held [format %04b $state]"
+        }
+    }
+    list [llength $states] [expr {[lsort $states] eq $expected}]
+} -result {32 1}
+
+test loop-deck-port-order "every lane follows the descriptor's port order" -body {
+    set clock_first [dict get [cell_read [file join $cases loop_cell_clock_first.tcl]] pins]
+    set lines {}
+    foreach pins [list $four $clock_first] {
+        lappend lines [lindex [deck_instances [paper_deck dom_or4_hold1 hold1 $pins $tt net.spice 5e-10] dom_or4_hold1] 0]
+        lassign [standby_deck dom_or4_hold1 hold1 $pins $tt net.spice] text
+        lappend lines [lindex [deck_instances $text dom_or4_hold1] 1]
+    }
+    set lines
+} -result {{x1 a_power 0 0 0 clk_power y1 vdd_power 0 dom_or4_hold1} {x2 0 0 0 d2 0 y2 s2 0 dom_or4_hold1} {x1 clk_power d_power 0 0 0 y1 vdd_power 0 dom_or4_hold1} {x2 0 0 0 0 a2 y2 s2 0 dom_or4_hold1}}
+
+test loop-deck-sequence-first "the paper sequence runs on the first data pin and the others stay at 0" -body {
+    set deck [paper_deck dom_or4_hold1 hold1 $four $tt net.spice 5e-10]
+    set first {}
+    set others {}
+    foreach line [deck_instances $deck dom_or4_hold1] {
+        lappend first [lindex $line 1]
+        lappend others {*}[lrange $line 2 4]
+    }
+    set sources [lmap line [split $deck \n] {expr {[string match v* $line] && [string match *PWL* $line] ? [lindex $line 0] : [continue]}}]
+    list $first [lsort -unique $others] [lsort $sources] [regexp -all {a_q INTEG i\(va_power\)} $deck]
+} -result {{a_power a_late a_sequence a_sequence a_sequence} 0 {va_late va_power va_sequence vclk_fast vclk_power vclk_slow} 1}
+
+test loop-deck-two-inputs "the two-input standby lanes keep their states and port order" -body {
+    set pins [dict get [cell_read [file join $root cells dom_or2_hold1 cell.tcl]] pins]
+    lassign [standby_deck dom_or2_hold1 hold1 $pins $tt net.spice] text
+    lrange [deck_instances $text dom_or2_hold1] 0 4
+} -result {{x1 0 0 0 y1 s1 0 dom_or2_hold1} {x2 0 b2 0 y2 s2 0 dom_or2_hold1} {x3 a3 0 0 y3 s3 0 dom_or2_hold1} {x4 a4 b4 0 y4 s4 0 dom_or2_hold1} {x5 0 0 0 y5 s5 0 dom_or2_hold1}}
+
+test loop-deck-no-data-descriptor "a descriptor with no data pin fails" -body {
+    cell_read [file join $cases loop_cell_no_data.tcl]
+} -returnCodes error -match glob -result "*loop_cell_no_data.tcl: a held cell needs a pin of role data"
+
+test loop-deck-no-data "decks for pins with no data pin fail" -body {
+    set pins {CLK clock Y output}
+    list [catch {paper_deck dom_test hold1 $pins $tt net.spice 5e-10} message] $message \
+        [catch {standby_deck dom_test hold1 $pins $tt net.spice} message] $message
+} -result {1 {no data pin among the pins {CLK clock Y output}} 1 {no data pin among the pins {CLK clock Y output}}}
+
+test loop-deck-two-clocks "decks for pins with two clocks fail" -body {
+    standby_deck dom_test hold1 {A data CLK clock CLKB clock Y output} $tt net.spice
+} -returnCodes error -result {2 pins of role clock among the pins {A data CLK clock CLKB clock Y output}, one expected}
+
+test loop-deck-input-role "decks for a pin of role input fail" -body {
+    paper_deck dom_test hold1 {A data E input CLK clock Y output} $tt net.spice 5e-10
+} -returnCodes error -result {pin E has role input, which the loop's decks do not drive}
 
 # PARETO TABLE
 test loop-pareto-columns "the table has M1's width and length and the precharge at each corner" -body {
