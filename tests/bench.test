@@ -282,11 +282,25 @@ test bench-hold-window {hold2 loses a held 1 when its inputs fall inside hold_fa
 # The loop's dip of the committed sizes against a deck of its own on the extracted cell
 source [file join $root loop rerun.tcl]
 
+# Nets of the instance in the descriptor's port order, a on the first data pin and 0 on the others
+proc second_dip_ports {cell} {
+    global cells
+    set nets {}
+    dict for {pin role} [dict get $cells($cell) pins] {
+        switch -- $role {
+            data {lappend nets [expr {"a" in $nets ? 0 : "a"}]}
+            clock {lappend nets clk}
+            output {lappend nets y}
+        }
+    }
+    return [join $nets]
+}
+
 proc second_dip {cell} {
     global cases root scratch env
     set text [string map [list {{MODELS}} [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib] \
         {{OPTIONS}} [file join $root benches options.inc] {{NETLIST}} [file join $root build extracted $cell.spice] \
-        {{CELL}} $cell] [read_text [file join $cases second_dip.sp]]]
+        {{CELL}} $cell {{PORTS}} [second_dip_ports $cell]] [read_text [file join $cases second_dip.sp]]]
     return [figure [spice_run [file join $scratch dip_$cell] $text] dip_pct]
 }
 
