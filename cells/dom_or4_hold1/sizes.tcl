@@ -1,11 +1,11 @@
-set width(M1) 0.35
-set length(M1) 0.52
+set width(M1) 0.30
+set length(M1) 0.46
 set width(MK) 0.30
 set width(MA) 1.00
 set width(MB) 1.00
 set width(MC) 1.00
 set width(MD) 1.00
-set width(M3) 0.80
-set width(M4) 2.40
-set width(M5) 1.20
+set width(M3) 0.60
+set width(M4) 2.00
+set width(M5) 1.10
 set width(M6) 0.60
