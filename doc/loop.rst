@@ -10,7 +10,7 @@ row of the cell at every corner.
 .. code-block:: sh
 
    make                          # the loop needs hv_tap's layout and hv_inv_x1's netlist
-   make loop CELL=dom_or2_hold1  # one cell, or make loop for all three
+   make loop CELL=dom_or2_hold1  # one cell, or make loop for every domino cell
    make && make views            # views of the new sizes
 
 Method
@@ -33,6 +33,11 @@ which also runs the characteriser's ngspice decks.
   (benches/options.inc) with the decks of benches/, which signoff runs.
 - loop/measure.tcl makes the point's figures from those that ngspice prints,
   which char/figures.tcl reads as it does for the characteriser.
+
+The decks take the pins and their order from the cell's descriptor. The
+paper sequence runs on the first data pin (A) and every other data pin is
+held at 0. The standby deck has one lane for each input state in each group
+of held values, so a two-input hold1 has 8 lanes and dom_or4_hold1 has 32.
 
 The figures of a point are these.
 
@@ -152,6 +157,12 @@ levels under a fraction, or whose coarse grid exceeds 81 points.
      - 0.30 0.40 0.60; 0.80 1.20 1.60; 0.70 1.00 1.30;
        2.40/1.40 3.20/1.50 4.00/1.60; 0.80/0.80 1.00/1.00 1.40/1.60;
        0.35 0.60 1.00; 0.40 0.50 0.58
+   * - dom_or4_hold1
+     - keeper, footer, pass, output PMOS, output NMOS, precharge width,
+       precharge length
+     - MK, M3, M6, M4, M5, M1, M1 length
+     - 0.30 0.40 0.60; 0.60 0.80 1.00; 0.45 0.60 0.80; 2.00 2.40 2.80;
+       1.00 1.10 1.20; 0.30 0.40 0.60; 0.40 0.46 0.52
 
 The output pair of dom_or2_std is two axes, as the cell has no M6.
 
@@ -199,6 +210,11 @@ Checks
   grid counts, the balance of every fraction and the refinement, lengths
   in sizes, sweep and CDL, and missing and garbled sizes, sweep, limits and
   measurement files, with a precharge that ngspice could not measure.
+- tests/loop.test also writes the decks of a four-input cell and checks the
+  lane counts (5 paper lanes, 16 standby states in each held group), every
+  state with each held value, the descriptor's port order (also with CLK
+  first), the sequence on the first data pin only and the two-input lanes
+  as before. Pins with no data pin, two clocks or an input role must fail.
 - tests/cdl.test compares every cell's CDL with its sizes.tcl, widths
   always and lengths where sizes.tcl gives them.
 - The planted fault fall_as_rise (tests/faults/fall_as_rise.patch) makes the
@@ -210,15 +226,17 @@ Checks
   report holds only the worst corner of those rows) and compares them with
   the committed row of the Pareto table within 1%.
 - bench-dip-CELL in tests/bench.test compares the committed row's dip with
-  a deck of its own on the extracted cell within 10%.
+  a deck of its own on the extracted cell within 10%, with the ports in the
+  descriptor's order.
 
 Results
 -------
 
-Every table comes from a run with the grids that include the two M1 axes,
-on 8 workers on 2026-12-21 (``tclsh loop/loop.tcl CELL``, as ``make loop
-CELL=CELL`` runs it). The drawings had changed (doc/held_cells.rst, wiring
-of Y and the dynamic node), so every cell ran, and then ran again.
+The tables of the two-input cells come from a run with the grids that
+include the two M1 axes, on 8 workers on 2026-12-21 (``tclsh loop/loop.tcl
+CELL``, as ``make loop CELL=CELL`` runs it). The drawings had changed
+(doc/held_cells.rst, wiring of Y and the dynamic node), so every cell ran,
+and then ran again.
 
 - The first run of each cell, on the first redraw of the Y wire, chose M1
   of 0.35 by 0.52 um for hold1 and showed hold2's leakage 9% under the
@@ -231,6 +249,13 @@ of Y and the dynamic node), so every cell ran, and then ran again.
   MK 0.40, M6 0.30), whose setup_falling the characteriser could not
   bracket at the 0.4 ns CLK slew point at ff_3p60V_125C ("the far end
   1438 ps fails"), so hold1 stays on the second run's drawing and sizes.
+
+dom_or4_hold1 ran twice on 2026-12-21 with ``taskset -c 4-7 tclsh
+loop/loop.tcl dom_or4_hold1 -j 4`` after ``make build/extracted/done
+build/gds/hv_tap.gds``. This is the command of ``make loop`` on 4 workers,
+without the characterisation that the target's ``all`` runs first, as cores
+0 and 1 carried a timed CI run. The second run, on the grid above, gave the
+committed table (dom_or4_hold1 study below).
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +292,14 @@ of Y and the dynamic node), so every cell ran, and then ran again.
      - 22
      - 12
      - p094
+   * - dom_or4_hold1
+     - second
+     - 108 (81, 26)
+     - 108
+     - 26
+     - 32
+     - 28
+     - p004
 
 The committed sizes and their figures from the loop's decks follow.
 precharge is the loop's own figure, judged at ss_3p00V_125C only.
@@ -354,9 +387,34 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 4663
      - 9.31
      - 0.632
+   * - dom_or4_hold1 p004
+     - M1 0.30 by 0.46, MK 0.30, M3 0.60, M4 2.00, M5 1.10, M6 0.60
+     - tt_3p30V_25C
+     - 698
+     - 90.8
+     - 1.25
+     - 7.23
+     - 0.603
+   * -
+     -
+     - ss_3p00V_125C
+     - 1175
+     - 73.5
+     - 145
+     - 6.92
+     - 0.982
+   * -
+     -
+     - ff_3p60V_125C
+     - 657
+     - 112.3
+     - 2166
+     - 7.05
+     - 0.655
 
-MA and MB stay at 1.00 um, and the devices of hold2's X discharge and foot
-keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
+The data devices (MA and MB, and MC and MD in dom_or4_hold1) stay at 1.00
+um, and the devices of hold2's X discharge and foot keeper (M7, M7B, MFK)
+at 0.30 um (cells/CELL/sizes.tcl).
 
 - dom_or2_std. The present sizes keep the least leakage among the points
   that pass every corner, so its M1 stays at 1.00 by 0.40 um.
@@ -369,6 +427,13 @@ keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
   The ss delay is 1132 ps, the droop 9.66% at tt leaves 0.34 points to the
   row, and the ff leakage falls from 4800 to 4663 pW. Two of its points
   were refused by the precharge limit (1.33 and 1.48 ns at ss).
+- dom_or4_hold1. The footer and the output PMOS set the leakage, and the
+  17 points with M3 at 0.60 and M4 at 2.00 um that pass every corner lie
+  within 2% of the least (1.252 to 1.256 pW at tt, 2166 pW at ff). Their
+  powers within 2% of the least and their equal areas leave the earliest
+  point, p004. The ss delay of 1175 ps leaves 25 ps to the row. The dip
+  of the dynamic node is 34.0, 32.8 and 31.8% at tt, ss and ff (loop
+  output of the second run).
 
 Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 90.7 against
 142.4 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
@@ -419,6 +484,51 @@ So hold2 meets delay at ss_3p00V_125C together with droop (6.5% at ss, 8.0%
 at tt), with 4 ps of delay margin at ss and 200 pW of leakage margin at
 ff. The retention rows are judged by signoff on the characterised cell.
 
+dom_or4_hold1 study
+-------------------
+
+dom_or4_hold1 started from hold1's sizes, with MC and MD at 1.00 um like MA
+and MB. We ran the loop on two grids (commands in Results).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - grid (um)
+     - result
+   * - first
+     - MK 0.30 0.40 0.60; M3 0.80 1.20 1.60; M6 0.45 0.60 0.80; M4 2.40
+       3.20 4.00; M5 0.90 1.20 1.60; M1 0.35 0.60 1.00; M1 length 0.40
+       0.46 0.52
+     - 109 points (81, 27), 67 feasible at tt, 21 pass every corner. The
+       loop chose the present sizes p000 (1.45 pW at tt, 2410 pW at ff,
+       1102 ps at ss). The 27 coarse points with M5 at 1.60 um and 3
+       refined ones at 1.40 um fail the generator (Cnt.e), and the 12
+       points over the droop row all have M1 at 1.00 um
+   * - second, committed
+     - M3 0.60 0.80 1.00; M4 2.00 2.40 2.80; M5 1.00 1.10 1.20; M1 0.30
+       0.40 0.60; MK, M6 and M1 length as before
+     - 108 points (81, 26), all feasible at tt, 28 pass every corner.
+       p004 is chosen. Of the points that ran at every corner, three with
+       M5 at 1.00 um and one with M5 at 1.10 and M4 at 2.40 um miss the
+       delay row at ss (1210 to 1299 ps)
+
+We changed the grid once. The first run chose sizes at the lowest level of
+the keeper, footer, output PMOS and M1 width axes and at the longest M1
+length, and a third of its coarse points asked for an M5 that the drawing cannot
+hold. Single drawings with magic/build.sh on 2026-12-21, each changing one
+size of the present ones, passed with M5 up to 1.22 um and failed at 1.25
+um (M1.b), and failed with M1 lengths of 0.54, 0.55 and 0.58 um (Gat.d).
+So the second grid keeps M5 at or under 1.20 um and M1's length at or under
+0.52 um, and moves the footer, the output PMOS and M1's width one step
+lower.
+
+The committed point again sits at the lowest level of the keeper, footer,
+output PMOS and M1 width axes. Below it the ss delay decides, as M5 at 1.00
+um already misses the delay row. M4 and M5 both narrowed, and their
+leakage sets how long a held 1 lasts on Y. The retention rows, which
+signoff judges and the loop does not, have not run on these sizes.
+
 Run time
 --------
 
@@ -427,3 +537,10 @@ on the present sizes, 2026-12-20) took 5.7 s for dom_or2_std, 9.6 s for
 dom_or2_hold1 and 13.5 s for dom_or2_hold2, against the 15 s budget. With 8
 workers on 8 cores a point took 8.2, 11.0 and 13.1 s on average, and the
 cells took 141, 193 and 252 s, from the summaries of the runs in Results.
+
+dom_or4_hold1 is over the budget. One point alone on core 2 at tt
+(``taskset -c 2 tclsh loop/point.tcl`` on hold1's sizes, 2026-12-21) took
+15.9 s, of which the paper deck took 11.9 s and the standby deck 1.6 s.
+The machine was shared, and dom_or2_hold1 took 12.9 s in the same way,
+against 9.6 s above. With 4 workers on cores 4 to 7 a point took 15.6 s on
+average, and the cell took 647 s (15.1 s and 681 s in the first run).

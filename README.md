@@ -46,8 +46,7 @@ After `make`, two targets run the benches of doc/benches.rst through `signoff si
 ## Sizing loop
 
 `make loop CELL=dom_or2_hold1` runs the sizing loop of one domino cell after
-`make`, and `make loop` runs it for dom_or2_std, dom_or2_hold1 and
-dom_or2_hold2. It sweeps the grid of cells/CELL/sweep.tcl in run folders
+`make`, and `make loop` runs it for every domino and held cell. It sweeps the grid of cells/CELL/sweep.tcl in run folders
 under build/loop/CELL/, writes doc/loop/CELL_pareto.csv and, where a point
 passes every locked row at every corner, cells/CELL/sizes.tcl and the widths
 of the CDL. Run `make` and `make views` after it so that the committed views
