@@ -182,11 +182,11 @@ test bench-missing-event {a held cell whose Y never rises reads the bench length
 # HELD CELL TIMING FOR THE BENCHES
 test bench-timing-longer-a {the longer setup_falling and hold_falling are taken when A has them} -body {
     held_values [file join $cases held_timing_a_longer.lib] dom_or2_hold2
-} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 pulse_high 0.3}
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 setup_on_b 0 pulse_high 0.3}
 
 test bench-timing-longer-b {the longer setup_falling and hold_falling are taken when B has them} -body {
     held_values [file join $cases held_timing_b_longer.lib] dom_or2_hold2
-} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 0 pulse_high 0.3}
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 0 setup_on_b 1 pulse_high 0.3}
 
 test bench-timing-off-grid {a CLK limit that is no constraint slew point fails} -body {
     held_values [file join $cases held_timing_off_grid.lib] dom_or2_hold2
@@ -199,6 +199,40 @@ test bench-timing-no-template {a Liberty without the constraint template fails} 
 test bench-timing-no-pulse {a held cell without a CLK high pulse width fails} -body {
     held_values [file join $cases held_timing_no_pulse.lib] dom_or2_hold2
 } -returnCodes error -match glob -result {*has no high pulse width on CLK}
+
+# The flags of four inputs, with the longest setup_falling on either of the two longer pins
+proc setup_flags_of {name} {
+    global cases
+    set values [held_values [file join $cases held_timing_$name.lib] dom_or4_hold1]
+    return [dict filter $values key setup_*]
+}
+
+test bench-timing-four-c {C is flagged when its setup_falling is longer than that of D} -body {
+    setup_flags_of or4_c_longer
+} -result {setup_falling 0.4 setup_on_a 0 setup_on_b 0 setup_on_c 1 setup_on_d 0}
+
+test bench-timing-four-d {D is flagged when its setup_falling is longer than that of C} -body {
+    setup_flags_of or4_d_longer
+} -result {setup_falling 0.41 setup_on_a 0 setup_on_b 0 setup_on_c 0 setup_on_d 1}
+
+# The file lists D before B, so only the descriptor's order can pick B
+test bench-timing-four-tie {a tie goes to the earlier pin of the descriptor, not of the file} -body {
+    setup_flags_of or4_tie
+} -result {setup_falling 0.4 setup_on_a 0 setup_on_b 1 setup_on_c 0 setup_on_d 0}
+
+test bench-timing-four-least {the least setup_falling of two corners brings its own flags in either order} -body {
+    set paths [list [file join $cases held_timing_or4_c_longer.lib] [file join $cases held_timing_or4_d_longer.lib]]
+    list [dict filter [held_least $paths dom_or4_hold1] key setup_*] \
+        [dict filter [held_least [lreverse $paths] dom_or4_hold1] key setup_*]
+} -result {{setup_falling 0.4 setup_on_a 0 setup_on_b 0 setup_on_c 1 setup_on_d 0} {setup_falling 0.4 setup_on_a 0 setup_on_b 0 setup_on_c 1 setup_on_d 0}}
+
+test bench-timing-four-garbled {a garbled setup_falling fails} -body {
+    setup_flags_of or4_garbled
+} -returnCodes error -match glob -result {*'0.3x9' in rise_constraint is not a number}
+
+test bench-timing-four-missing {a data pin without setup_falling fails} -body {
+    setup_flags_of or4_missing
+} -returnCodes error -match glob -result {*data pin C has no setup_falling}
 
 test bench-timing-same-supply {two corners at one supply fail} -body {
     held_timing [file join $cases limits_same_supply.toml] [file join $root lib] [file join $scratch same_supply.inc]
@@ -240,11 +274,11 @@ test bench-report-missing {a row whose figure the bench did not print fails} -bo
 
 test bench-timing-least-first {the least values of two corners are taken when the first is faster} -body {
     held_least [list [file join $cases held_timing_a_longer.lib] [file join $cases held_timing_slower.lib]] dom_or2_hold2
-} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 pulse_high 0.3}
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 setup_on_b 0 pulse_high 0.3}
 
 test bench-timing-least-second {the least values of two corners are taken when the second is faster} -body {
     held_least [list [file join $cases held_timing_slower.lib] [file join $cases held_timing_a_longer.lib]] dom_or2_hold2
-} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 pulse_high 0.3}
+} -result {slow_ramp 0.666667 hold_falling 0.6 setup_falling 0.31 setup_on_a 1 setup_on_b 0 pulse_high 0.3}
 
 test bench-timing-temperature {the retention rows give the temperature of the retention bench} -body {
     retention_temperature [file join $root signoff hvlib.limits.toml]
