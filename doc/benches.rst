@@ -16,18 +16,19 @@ options that the characteriser shares, and prints its figures as
      - figures
      - rows
    * - CELL_paper
-     - dom_or2_std, dom_or2_hold1, dom_or2_hold2
+     - dom_or2_std, dom_or2_hold1, dom_or2_hold2, dom_or4_hold1
      - delay_ps, power_uw, droop_pct and glitch_pct (held cells)
      - CELL_delay, CELL_power, CELL_droop, CELL_glitch
    * - CELL_standby
-     - hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo and the three domino cells
+     - hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo and the four domino cells
      - leak_pw
      - CELL_standby, CELL_standby_typical
    * - CELL_retention
-     - dom_or2_hold1, dom_or2_hold2
+     - dom_or2_hold1, dom_or2_hold2, dom_or4_hold1
      - retention_us, retention0_us (hold2)
-     - CELL_retention, CELL_retention_typical, dom_or2_hold1_retention_mismatch,
-       dom_or2_hold2_retention0 and dom_or2_hold2_retention0_typical
+     - CELL_retention, CELL_retention_typical, CELL_retention_mismatch (the
+       hold1 cells), dom_or2_hold2_retention0 and
+       dom_or2_hold2_retention0_typical
 
 The retention0 rows are the project's own, in signoff/hvlib.toml, with the
 floors of the locked rows of a held 1. So are the glitch rows, which are
@@ -114,10 +115,11 @@ The lanes of one deck share the time line.
      - one hv_inv_x1 input
      - droop
 
-dom_or2_std has lanes 1 and 2 only. The CLK limit is the max_transition of
-the cell's CLK pin in the Liberty of the corner (0.1 ns for dom_or2_hold1,
-0.4 ns for dom_or2_hold2), as a straight ramp whose 20 to 80% time is that
-limit.
+dom_or2_std has lanes 1 and 2 only. dom_or4_hold1 runs all five lanes with
+A as the data input and B, C and D tied low. The CLK limit is the
+max_transition of the cell's CLK pin in the Liberty of the corner (0.1 ns for
+dom_or2_hold1 and dom_or4_hold1, 0.4 ns for dom_or2_hold2), as a straight ramp
+whose 20 to 80% time is that limit.
 
 - delay_ps is the worst of CLK to Y rise, CLK to Y fall and A to Y rise, each
   between 50% points. Each arc has a window. Outside it the measured net is
@@ -148,7 +150,8 @@ The standby bench holds CLK low and solves one DC operating point for every
 input state, and for the held cells for both held values of Y, as separate
 lanes of one deck. The power of every source of a lane counts, its supply,
 its input sources at VDD and the sources that pin held nodes. leak_pw is the
-worst lane.
+worst lane, and the held cells also print held0_pw and held1_pw, the worst
+lane of each held value.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +184,14 @@ worst lane.
        fights the pin on X (change review C3)
      - a source pins Y at VDD. X and the foot node start at 0 and VDD by
        .nodeset, where M7B with M7 and MFK hold them
+   * - dom_or4_hold1
+     - ABCD = 0000 to 1111, each held value (32 lanes)
+     - as dom_or2_hold1
+     - as dom_or2_hold1
 
-In every run the foot node of hold2 settled at VDD from either start.
+In every run the foot node of hold2 settled at VDD from either start. Each of
+the 32 lanes of dom_or4_hold1 has its own supply, and one source drives all
+the high inputs of a lane, so its input power is counted once.
 
 The hv_tiehilo deck solves its one state with op instead of a .dc point,
 which did not converge at tt, and also prints HI and LO. Its leak_pw is
@@ -194,7 +203,8 @@ Retention bench
 The retention bench evaluates once with Y rising into one hv_inv_x1 input,
 stops CLK low with its fall centred on 5 ns and runs 1 ms at 125 C with a
 100 ns largest step. Every input drops at the cell's hold_falling after CLK
-falls, taken at the CLK limit (0 for hold1, which has no hold_falling).
+falls, taken at the CLK limit (0 for the hold1 cells, which have no
+hold_falling).
 
 .. list-table::
    :header-rows: 1
@@ -206,15 +216,15 @@ falls, taken at the CLK limit (0 for hold1, which has no hold_falling).
    * - 1
      - 1
      - 10 ps edges
-     - A and B high from 1 ns
+     - every input high from 1 ns
    * - 2
      - 1
      - fall at the CLK limit
-     - A and B high from 1 ns
+     - every input high from 1 ns
    * - 3
      - 1
      - both edges at the CLK limit
-     - the input with the longer setup_falling rises at it (finding N1)
+     - the input with the longest setup_falling rises at it (finding N1)
    * - 4
      - 1
      - high for min_pulse_width_high, both edges at the CLK limit
@@ -243,9 +253,13 @@ committed Liberty files (``make`` writes build/benches/held_timing.inc, and
 signoff's rebuilt check compares the two). For each held cell it gives the
 CLK ramp at the limit and the hold_falling, setup_falling and
 min_pulse_width_high at the limit's slew point, taking the input with the
-longer value. A deck has only the supply to tell the corner by, so each
-parameter is chosen by vdd, and any other supply gives -1, which makes the
-deck fail.
+longest value. Which input that is goes to the decks as one flag for each
+data pin of the cell's descriptor (dom_or4_hold1_setup_on_c, for example),
+1 on the chosen pin and 0 on the others. Lane 3 of the retention bench
+scales its rising input by these flags. At a tie the pin that comes first in
+the descriptor is chosen, whatever the order of the Liberty file. A deck has
+only the supply to tell the corner by, so each parameter is chosen by vdd,
+and any other supply gives -1, which makes the deck fail.
 
 The retention rows run at 125 C at every corner, and the typical Liberty is
 at 25 C, where the cell is faster. Its setup_falling of hold1 at 0.1 ns
@@ -396,6 +410,53 @@ The figures before the loop (``signoff run`` at 3c619ad) differ for
 dom_or2_std (454, 674 and 446 ps, 152.6 to 185.1 uW, 2.12 to 3309 pW) and
 dom_or2_hold2 (1020, 1699 and 999 ps, 6.6 to 15.1% droop, 2.79 to
 4890 pW). doc/loop.rst gives both sets of sizes.
+
+dom_or4_hold1 ran in ``taskset -c 2-3 signoff run signoff/hvlib.toml --only
+spec`` on 2026-12-21, at the sizes of cells/dom_or4_hold1/sizes.tcl as first
+drawn (2b7a356) and with benches/held_timing.inc written from build/lib. The
+sizing loop has not run on this cell yet and will resize it, so these figures
+are provisional. Every row of the cell was met. Delay, power, droop and
+glitch are at the corner's own temperature, leakage is the worst lane of each
+held value, and retention is at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay (ps)
+     - power (uW)
+     - droop (%)
+     - glitch (%)
+     - leakage, held 0 and held 1 (pW)
+     - retention (us)
+   * - tt_3p30V_25C
+     - 651
+     - 92.6
+     - 7.6
+     - 18.1
+     - 1.45, 0.98
+     - 269
+   * - ss_3p00V_125C
+     - 1102
+     - 74.9
+     - 7.1
+     - 13.3
+     - 170, 67.3
+     - 1000
+   * - ff_3p60V_125C
+     - 613
+     - 114.5
+     - 6.2
+     - 20.8
+     - 2410, 1946
+     - 48.6, least of 20 samples 30.2
+
+The worst delay is the CLK to Y fall at every corner, and the CLK to Y rise
+takes 476, 723 and 476 ps at tt, ss and ff. The worst standby lane is a held 0 with all
+four inputs high. The first high input adds 7 to 17% to a lane's leakage and
+each further one less than 0.3%. The four inputs tie in setup_falling at
+every corner, so lane 3 of the retention bench raises A. Without mismatch the
+four retention lanes gave the same time at each corner.
 
 Checks against a second calculation
 -----------------------------------
