@@ -255,7 +255,11 @@ loop/loop.tcl dom_or4_hold1 -j 4`` after ``make build/extracted/done
 build/gds/hv_tap.gds``. This is the command of ``make loop`` on 4 workers,
 without the characterisation that the target's ``all`` runs first, as cores
 0 and 1 carried a timed CI run. The second run, on the grid above, gave the
-committed table (dom_or4_hold1 study below).
+second run's table (dom_or4_hold1 study below). The cell then kept the
+library's 0.4 ns CLK limit (doc/characterisation.rst), which the loop uses
+as the slowest CLK fall of its droop lanes, so a third run on the same grid
+with ``taskset -c 6-7 tclsh loop/loop.tcl dom_or4_hold1 -j 2`` gave the
+committed table.
 
 .. list-table::
    :header-rows: 1
@@ -293,13 +297,13 @@ committed table (dom_or4_hold1 study below).
      - 12
      - p094
    * - dom_or4_hold1
-     - second
+     - third
      - 108 (81, 26)
      - 108
-     - 26
-     - 32
+     - 27
+     - 108
      - 28
-     - p004
+     - p000, the second run's p004
 
 The committed sizes and their figures from the loop's decks follow.
 precharge is the loop's own figure, judged at ss_3p00V_125C only.
@@ -387,13 +391,13 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 4663
      - 9.31
      - 0.632
-   * - dom_or4_hold1 p004
+   * - dom_or4_hold1 p000
      - M1 0.30 by 0.46, MK 0.30, M3 0.60, M4 2.00, M5 1.10, M6 0.60
      - tt_3p30V_25C
      - 698
-     - 90.8
+     - 90.9
      - 1.25
-     - 7.23
+     - 7.67
      - 0.603
    * -
      -
@@ -401,7 +405,7 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 1175
      - 73.5
      - 145
-     - 6.92
+     - 6.83
      - 0.982
    * -
      -
@@ -409,7 +413,7 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 657
      - 112.3
      - 2166
-     - 7.05
+     - 6.94
      - 0.655
 
 The data devices (MA and MB, and MC and MD in dom_or4_hold1) stay at 1.00
@@ -431,9 +435,10 @@ at 0.30 um (cells/CELL/sizes.tcl).
   17 points with M3 at 0.60 and M4 at 2.00 um that pass every corner lie
   within 2% of the least (1.252 to 1.256 pW at tt, 2166 pW at ff). Their
   powers within 2% of the least and their equal areas leave the earliest
-  point, p004. The ss delay of 1175 ps leaves 25 ps to the row. The dip
-  of the dynamic node is 34.0, 32.8 and 31.8% at tt, ss and ff (loop
-  output of the second run).
+  point, p004 in the second run, which the third run keeps as its present
+  sizes. The ss delay of 1175 ps leaves 25 ps to the row. The dip of the
+  dynamic node is 34.0, 32.8 and 31.8% at tt, ss and ff (loop output of
+  the third run).
 
 Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 90.7 against
 142.4 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
@@ -505,13 +510,18 @@ and MB. We ran the loop on two grids (commands in Results).
        1102 ps at ss). The 27 coarse points with M5 at 1.60 um and 3
        refined ones at 1.40 um fail the generator (Cnt.e), and the 12
        points over the droop row all have M1 at 1.00 um
-   * - second, committed
+   * - second
      - M3 0.60 0.80 1.00; M4 2.00 2.40 2.80; M5 1.00 1.10 1.20; M1 0.30
        0.40 0.60; MK, M6 and M1 length as before
      - 108 points (81, 26), all feasible at tt, 28 pass every corner.
        p004 is chosen. Of the points that ran at every corner, three with
        M5 at 1.00 um and one with M5 at 1.10 and M4 at 2.40 um miss the
        delay row at ss (1210 to 1299 ps)
+   * - third, committed
+     - as the second, with the droop lanes at the 0.4 ns CLK fall
+     - 108 points (81, 26), all feasible at tt, 28 pass every corner. The
+       present sizes, the second run's p004, are chosen again. The droop at
+       tt rises from 7.23 to 7.67%
 
 We changed the grid once. The first run chose sizes at the lowest level of
 the keeper, footer, output PMOS and M1 width axes and at the longest M1
@@ -527,7 +537,7 @@ The committed point again sits at the lowest level of the keeper, footer,
 output PMOS and M1 width axes. Below it the ss delay decides, as M5 at 1.00
 um already misses the delay row. M4 and M5 both narrowed, and their
 leakage sets how long a held 1 lasts on Y. The retention rows, which
-signoff judges and the loop does not, have not run on these sizes.
+signoff judges and the loop does not, are in doc/held_cells.rst.
 
 Run time
 --------
@@ -543,4 +553,6 @@ dom_or4_hold1 is over the budget. One point alone on core 2 at tt
 15.9 s, of which the paper deck took 11.9 s and the standby deck 1.6 s.
 The machine was shared, and dom_or2_hold1 took 12.9 s in the same way,
 against 9.6 s above. With 4 workers on cores 4 to 7 a point took 15.6 s on
-average, and the cell took 647 s (15.1 s and 681 s in the first run).
+average, and the cell took 647 s (15.1 s and 681 s in the first run). The
+third run on 2 workers on cores 6 and 7, beside a characterisation on cores
+0 to 5, took 18.0 s a point and 1456 s for the cell.
