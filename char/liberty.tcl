@@ -193,16 +193,10 @@ proc liberty_input {cell pin kind} {
     if {$pin eq "CLK"} {
         lappend lines "      clock : true ;"
     }
-    if {$kind ne "static"} {
-        lappend lines "      internal_power () \{"
-        foreach edge {rise fall} {
-            set row {}
-            for {set i 0} {$i < [llength $tables(slews)]} {incr i} {
-                lappend row [number [found_value [list $cell energy "$pin quiet $edge" [lindex $tables(slews) $i]]]]
-            }
-            lappend lines {*}[table_group "        " ${edge}_power pin_energy_template [list "\"[join $row {, }]\""]]
-        }
-        lappend lines "      \}"
+    if {$kind eq "held"} {
+        lappend lines {*}[held_pin_power $cell $pin]
+    } elseif {$kind ne "static"} {
+        lappend lines {*}[pin_power $cell $pin quiet ""]
     }
     if {$kind ne "static" && $pin ne "CLK"} {
         # A latch may not carry setup_rising, which OpenSTA finds inconsistent with its enable,
@@ -219,6 +213,44 @@ proc liberty_input {cell pin kind} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# Energy of an input pin's own edges, measured in lanes of the given name
+proc pin_power {cell pin name when} {
+    global tables
+    set lines [list "      internal_power () \{"]
+    if {$when ne ""} {
+        lappend lines "        when : \"$when\" ;"
+    }
+    foreach edge {rise fall} {
+        set row {}
+        for {set i 0} {$i < [llength $tables(slews)]} {incr i} {
+            lappend row [number [found_value [list $cell energy "$pin $name $edge" [lindex $tables(slews) $i]]]]
+        }
+        lappend lines {*}[table_group "        " ${edge}_power pin_energy_template [list "\"[join $row {, }]\""]]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# A held cell's pin energy by the levels of the data inputs. CLK costs a discharge and a
+# restore of the dynamic node while any input is high, and an input edge in precharge
+# charges the foot node only while the other inputs are low.
+proc held_pin_power {cell pin} {
+    global cells
+    set data [dict get $cells($cell) data]
+    if {$pin eq "CLK"} {
+        set inputs $data
+        set high active
+    } else {
+        set inputs [lsearch -all -inline -exact -not $data $pin]
+        set high side
+    }
+    if {[llength $inputs] == 0} {
+        return [pin_power $cell $pin quiet ""]
+    }
+    set low [join [lmap input $inputs {string cat ! $input}] " & "]
+    return [concat [pin_power $cell $pin quiet $low] [pin_power $cell $pin $high [join $inputs " | "]]]
 }
 
 # A constraint group of tables {table kind ...} by CLK slew, left out where none was measured

@@ -215,6 +215,34 @@ proc quiet_lanes {cell data t0 t1 t2 tstop s r slew light pin_point held} {
         }
         lappend lanes [lane $cell $sources [dict create Y $load] $measures]
     }
+    if {!$held} {
+        return $lanes
+    }
+
+    # A held 1 with a data input high. Every evaluation then discharges the dynamic node and
+    # every precharge restores it, while Y does not move.
+    set sources [dict create CLK [list 0 [concat $first [list [list $t1 1 $s] [list $t2 0 $s]]]]]
+    foreach pin $data {
+        dict set sources $pin [list [expr {$pin eq [lindex $data 0]}] {}]
+    }
+    lappend lanes [lane $cell $sources [dict create Y $load] [list \
+        [list energy "CLK active rise" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $slew] \
+        [list energy "CLK active fall" [expr {$t2 - $r}] $tstop 0 $slew]]]
+
+    # An input edge in precharge with the other data inputs high, which have charged the foot
+    # node already
+    if {[llength $data] < 2} {
+        return $lanes
+    }
+    foreach pin $data {
+        set sources [dict create CLK [list 0 $first]]
+        foreach other $data {
+            dict set sources $other [expr {$other eq $pin ? [list 0 [list [list $t1 1 $s] [list $t2 0 $s]]] : [list 1 {}]}]
+        }
+        lappend lanes [lane $cell $sources [dict create Y $load] [list \
+            [list energy "$pin side rise" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $slew] \
+            [list energy "$pin side fall" [expr {$t2 - $r}] $tstop 0 $slew]]]
+    }
     return $lanes
 }
 

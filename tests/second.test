@@ -247,16 +247,47 @@ foreach cell {dom_or2_hold1 dom_or2_hold2} short {hold1 hold2} {
 }
 
 # DOM_OR4_HOLD1
-# setup_falling is tried on the input with the longest value, the one that binds
-test second-or4-setup-falling "dom_or4_hold1 keeps a 1 with its slowest input rising just within setup_falling, not 30 ps past it" -body {
-    set setup ""
+# Each constraint of an input is tried on the input with the longest value, the one that binds
+proc or4_slowest {type {table ""}} {
+    set value ""
     foreach pin {A B C D} {
-        set value [constraint_ps dom_or4_hold1 $pin setup_falling rise_constraint]
-        if {$setup eq "" || $value > $setup} {
-            set setup $value
+        set found [constraint_ps dom_or4_hold1 $pin $type $table]
+        if {$value eq "" || $found > $value} {
+            set value $found
             set input $pin
         }
     }
+    return [list $input $value]
+}
+
+test second-or4-setup "dom_or4_hold1 drops a held 1 in time with its slowest input falling just within its setup, late 30 ps past it" -body {
+    lassign [or4_slowest non_seq_setup_rising] input setup
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or4_hold1] {
+        set baseline [dict get [second_run second_or4_setup.sp dom_or4_hold1 1000 $load tt $input] fall_ps]
+        lappend inside [expr {[dict get [second_run second_or4_setup.sp dom_or4_hold1 [expr {round($setup + 5)}] $load tt $input] fall_ps] <= 1.1 * $baseline}]
+        lappend outside [expr {[dict get [second_run second_or4_setup.sp dom_or4_hold1 [expr {round($setup - 30)}] $load tt $input] fall_ps] > 1.1 * $baseline}]
+    }
+    list [every $inside] [some $outside]
+} -result {1 1}
+
+test second-or4-hold "dom_or4_hold1 keeps an evaluated 1 from a held 0 and a held 1 with its slowest input falling at hold_rising, not 30 ps sooner" -body {
+    lassign [or4_slowest hold_rising] input hold
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or4_hold1] {
+        foreach offset [list [expr {round($hold)}] [expr {round($hold - 30)}]] verdicts {inside outside} {
+            set figures [second_run second_or4_hold.sp dom_or4_hold1 $offset $load tt $input]
+            set lowest [tcl::mathfunc::min [dict get $figures y_from_0] [dict get $figures y_from_1]]
+            lappend $verdicts [expr {$lowest > 0.9 * $vdd}]
+        }
+    }
+    list [every $inside] [expr {0 in $outside}]
+} -result {1 1}
+
+test second-or4-setup-falling "dom_or4_hold1 keeps a 1 with its slowest input rising just within setup_falling, not 30 ps past it" -body {
+    lassign [or4_slowest setup_falling rise_constraint] input setup
     set inside {}
     set outside {}
     foreach load [judged_loads dom_or4_hold1] {
