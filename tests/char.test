@@ -504,3 +504,50 @@ test char-op-fallback "an operating point reached through the transient fallback
 test char-op-missing "a missing log fails" -body {
     operating_point_solved [file join $cases no_such_op.log]
 } -returnCodes error -match glob -result "*no_such_op.log: no log"
+
+# PIN ENERGY OF HELD CELLS
+# found holds every energy key of a cell at every slew, here all 1e-3 pJ
+proc pin_energies {cell pins names} {
+    global tables
+    set found [dict create]
+    foreach pin $pins {
+        foreach name $names {
+            foreach edge {rise fall} {
+                foreach slew $tables(slews) {
+                    dict set found [list $cell energy "$pin $name $edge" $slew] 0.001
+                }
+            }
+        }
+    }
+    return $found
+}
+
+test char-held-clock-power "a held cell's CLK energy is stated with the data inputs all low and with any high" -body {
+    set found [pin_energies dom_or4_hold1 CLK {quiet active}]
+    regexp -all -inline {when : "[^"]*"} [join [held_pin_power dom_or4_hold1 CLK] "\n"]
+} -result {{when : "!A & !B & !C & !D"} {when : "A | B | C | D"}}
+
+test char-held-input-power "a held input's energy is stated with the other inputs all low and with any high" -body {
+    set found [pin_energies dom_or4_hold1 C {quiet side}]
+    regexp -all -inline {when : "[^"]*"} [join [held_pin_power dom_or4_hold1 C] "\n"]
+} -result {{when : "!A & !B & !D"} {when : "A | B | D"}}
+
+test char-held-input-power-missing "a held input without its energy beside high inputs fails" -body {
+    set found [pin_energies dom_or2_hold1 A quiet]
+    held_pin_power dom_or2_hold1 A
+} -returnCodes error -result "no measurement of dom_or2_hold1 energy A side rise 0.02"
+
+set ports(dom_or4_hold1) {A B C D CLK Y VDD VSS}
+set ports(dom_or2_std) {A B CLK Y VDD VSS}
+
+test char-held-lanes "the light lanes of a held cell add a CLK lane with A high and a lane for each input with the others high" -body {
+    set lanes [quiet_lanes dom_or4_hold1 {A B C D} 1e-9 3e-9 5e-9 7e-9 2e-11 3e-11 0.02 1 0 1]
+    set active [lindex $lanes 5]
+    set side [lindex $lanes 8]
+    list [llength $lanes] [lmap pin {A B C D} {dict get $active sources $pin}] \
+        [lmap pin {A B D} {dict get $side sources $pin}] [lindex [dict get $side measures] 0 1]
+} -result {10 {{1 {}} {0 {}} {0 {}} {0 {}}} {{1 {}} {1 {}} {1 {}}} {C side rise}}
+
+test char-domino-lanes "a domino cell that holds nothing has only the quiet lanes" -body {
+    llength [quiet_lanes dom_or2_std {A B} 1e-9 3e-9 5e-9 7e-9 2e-11 3e-11 0.02 1 0 0]
+} -result 3
