@@ -118,7 +118,7 @@ The lanes of one deck share the time line.
 dom_or2_std has lanes 1 and 2 only. dom_or4_hold1 runs all five lanes with
 A as the data input and B, C and D tied low. The CLK limit is the
 max_transition of the cell's CLK pin in the Liberty of the corner (0.1 ns for
-dom_or2_hold1 and dom_or4_hold1, 0.4 ns for dom_or2_hold2), as a straight ramp
+dom_or2_hold1, 0.4 ns for dom_or2_hold2 and dom_or4_hold1), as a straight ramp
 whose 20 to 80% time is that limit.
 
 - delay_ps is the worst of CLK to Y rise, CLK to Y fall and A to Y rise, each
@@ -411,13 +411,11 @@ dom_or2_std (454, 674 and 446 ps, 152.6 to 185.1 uW, 2.12 to 3309 pW) and
 dom_or2_hold2 (1020, 1699 and 999 ps, 6.6 to 15.1% droop, 2.79 to
 4890 pW). doc/loop.rst gives both sets of sizes.
 
-dom_or4_hold1 ran in ``taskset -c 2-3 signoff run signoff/hvlib.toml --only
-spec`` on 2026-12-21, at the sizes of cells/dom_or4_hold1/sizes.tcl as first
-drawn (2b7a356) and with benches/held_timing.inc written from build/lib. The
-sizing loop has not run on this cell yet and will resize it, so these figures
-are provisional. Every row of the cell was met. Delay, power, droop and
-glitch are at the corner's own temperature, leakage is the worst lane of each
-held value, and retention is at 125 C.
+dom_or4_hold1's figures below are from ``signoff run signoff/hvlib.toml`` on
+2026-12-21 at the loop's sizes (doc/loop.rst) with the 0.4 ns CLK limit.
+Every row of the cell was met. Delay, power, droop and glitch are at the
+corner's own temperature, leakage is the worst lane of each held value, and
+retention is at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -430,33 +428,40 @@ held value, and retention is at 125 C.
      - leakage, held 0 and held 1 (pW)
      - retention (us)
    * - tt_3p30V_25C
-     - 651
-     - 92.6
-     - 7.6
-     - 18.1
-     - 1.45, 0.98
-     - 269
+     - 698
+     - 90.8
+     - 7.67
+     - 23.3
+     - 1.25, 0.89
+     - 242
    * - ss_3p00V_125C
-     - 1102
-     - 74.9
-     - 7.1
-     - 13.3
-     - 170, 67.3
+     - 1175
+     - 73.5
+     - 6.80
+     - 17.1
+     - 145, 61.6
      - 1000
    * - ff_3p60V_125C
-     - 613
-     - 114.5
-     - 6.2
-     - 20.8
-     - 2410, 1946
-     - 48.6, least of 20 samples 30.2
+     - 657
+     - 112.3
+     - 6.97
+     - 26.4
+     - 2166, 1819
+     - 45.1, least of 20 samples 29.1
 
-The worst delay is the CLK to Y fall at every corner, and the CLK to Y rise
-takes 476, 723 and 476 ps at tt, ss and ff. The worst standby lane is a held 0 with all
-four inputs high. The first high input adds 7 to 17% to a lane's leakage and
-each further one less than 0.3%. The four inputs tie in setup_falling at
-every corner, so lane 3 of the retention bench raises A. Without mismatch the
-four retention lanes gave the same time at each corner.
+The worst delay is the CLK to Y fall at every corner. The CLK to Y rise takes
+574, 872 and 576 ps and the A to Y rise 547, 834 and 548 ps at tt, ss and
+ff. The worst standby lane is a held 0 with all four inputs high. B has the
+longest setup_falling at ss, so lane 3 of the retention bench raises B
+there and A at tt and ff. At tt the four retention lanes gave 242.4 to
+242.5 us.
+
+The first run of these decks, on the cell as first drawn (2b7a356) with
+hold1's 0.1 ns CLK limit and benches/held_timing.inc written from build/lib,
+met every row as well (``taskset -c 2-3 signoff run signoff/hvlib.toml
+--only spec``, 2026-12-21): 651, 1102 and 613 ps, 74.9 to 114.5 uW, droop 6.2
+to 7.6%, 1.45 to 2410 pW, retention 48.6 us at ff with a least mismatch
+sample of 30.2 us.
 
 Checks against a second calculation
 -----------------------------------

@@ -9,10 +9,11 @@ Logic
 -----
 
 Two dom_or2_std cells merge four requests in pairs during the evaluation
-phase. A dom_or2_hold1 takes the two pair outputs and holds the wake flag
-through the precharge phase. A dom_or2_hold2 takes the two urgent requests
-straight from the block inputs and holds the urgent flag, and a second
-dom_or2_hold2 holds the fault flag from one input, with its other input tied
+phase. A dom_or4_hold1 takes the two pair outputs and the two urgent
+requests and holds the wake flag through the precharge phase, so an urgent
+request wakes the block too. A dom_or2_hold2 takes the two urgent requests
+straight from the block inputs and holds the urgent flag, and a
+dom_or2_hold1 holds the fault flag from one input, with its other input tied
 low through hv_tiehilo. Each held Y drives one hv_inv_x1, so that every held
 output sees the load of the droop benches, and an hv_inv_x4 drives the block
 output. The clock reaches the five domino cells through a tree of hv_buf_x2
@@ -34,8 +35,8 @@ that the flow builds (Clock tree, below).
      - req2, req3
      - any23
    * - u_wake
-     - dom_or2_hold1
-     - any01, any23
+     - dom_or4_hold1
+     - any01, any23, urgent0, urgent1
      - wake_held
    * - u_urgent
      - dom_or2_hold2
@@ -46,7 +47,7 @@ that the flow builds (Clock tree, below).
      -
      - tie_low (LO), tie_high (HI, unused)
    * - u_fault
-     - dom_or2_hold2
+     - dom_or2_hold1
      - fault, tie_low
      - fault_held
    * - u_wake_n, u_urgent_n, u_fault_n
@@ -78,7 +79,8 @@ Ports
      - urgent requests, changed only while CLK is low
    * - wake
      - output
-     - any of req0 to req3 at the last evaluation, held while CLK is low
+     - any of req0 to req3, urgent0 and urgent1 at the last evaluation, held
+       while CLK is low
    * - fault
      - input
      - fault request, changed only while CLK is low
@@ -156,7 +158,7 @@ Floorplan
 ---------
 
 The counts below are from the database that ``make block`` wrote on
-2026-12-21 with the clock tree, the tie cell and the hv_inv_x4 drivers.
+2026-12-21 with dom_or4_hold1 in the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -170,11 +172,11 @@ The counts below are from the database that ``make block`` wrote on
    * - die
      - 38.40 um by 37.80 um
    * - logic cells
-     - 12 cells and 7 hv_buf_x2 of the clock tree, 562.5 um2, 77.5% of the core
+     - 12 cells and 7 hv_buf_x2 of the clock tree, 550.4 um2, 75.8% of the core
    * - taps
-     - 11 hv_tap, 91.2% of the core with the logic
+     - 11 hv_tap, 89.6% of the core with the logic
    * - fill
-     - 2 hv_fill4 and 13 hv_fill1
+     - 3 hv_fill4 and 13 hv_fill1
    * - largest tap spacing in a row
      - 27.36 um
    * - straps
@@ -225,6 +227,15 @@ slow-hot Liberty and the least CLK max_transition of the domino cells, the
 0.1 ns of dom_or2_hold1 from its descriptor. It built two trees, one for the
 latches and one for the dom_or2_std cells, with 7 buffers in all.
 
+The tree takes a dom_or2_std for a clock gate, because its Y follows CLK.
+In a first netlist each pair output drove two held cells, and
+clock_tree_synthesis cloned both dom_or2_std cells, one copy for each
+sink, without a message of its own beyond the warnings on the clone nets.
+With set_dont_touch on the domino cells it stopped instead ("Attempt to
+disconnect term B of dont_touch instance"). Each dom_or2_std output
+therefore drives one domino input, and the netlist rule check and the
+routed netlist hold the same cells.
+
 The worst slews at the CLK pins, from OpenSTA on the routed block
 (``make block`` on 2026-12-21, typical RC from the kit's OpenRCX rules, the
 slews of every pin read in a probe deck beside block/sta.tcl):
@@ -236,18 +247,22 @@ slews of every pin read in a probe deck beside block/sta.tcl):
      - limit
      - tt_3p30V_25C
      - ss_3p00V_125C
-   * - u_urgent, u_fault (dom_or2_hold2)
-     - 0.4 ns
-     - 42.3 ps
-     - 63.9 ps
-   * - u_wake (dom_or2_hold1)
+   * - u_fault (dom_or2_hold1)
      - 0.1 ns
+     - 39.2 ps
+     - 59.5 ps
+   * - u_urgent (dom_or2_hold2)
+     - 0.4 ns
+     - 39.2 ps
+     - 59.5 ps
+   * - u_wake (dom_or4_hold1)
+     - 0.4 ns
      - 29.2 ps
-     - 44.2 ps
+     - 44.3 ps
    * - u_pair01, u_pair23 (dom_or2_std)
      - 0.4 ns
-     - 27.1 ps
-     - 41.0 ps
+     - 26.4 ps
+     - 39.9 ps
 
 ``make electrical`` reads electrical.rpt, which sta.tcl writes with the
 worst max slew and max capacitance of each corner, and fails on any pin past
@@ -278,32 +293,32 @@ rules) gives:
      - ss_3p00V_125C
    * - worst setup slack, held and dom_or2_std inputs
      - 1.33 ns
-     - 1.46 ns
-   * - worst hold slack of the block (u_urgent and u_fault, hold_falling)
+     - 1.47 ns
+   * - worst hold slack of the block (u_urgent, hold_falling)
      - 0.70 ns
-     - 0.29 ns
+     - 0.28 ns
    * - worst hold slack to CLK rising (u_wake, hold_rising)
-     - 2.31 ns
-     - 2.25 ns
+     - 2.20 ns
+     - 2.08 ns
    * - outputs, setup at 1.0 ns before CLK rises
-     - 3.25 ns
-     - 2.84 ns
+     - 3.24 ns
+     - 2.86 ns
 
 The hold of u_urgent/A was checked by hand at tt. CLK falls at 2.5 ns and
-reaches u_urgent/CLK 0.345 ns later. hold_falling of dom_or2_hold2 is 0.436
-and 0.496 ns at the 0.02 and 0.1 ns CLK slews, so at the pin's 0.042 ns it is
-0.452 ns. The requests arrive at 4.0 ns, which leaves 0.70 ns, as OpenSTA
+reaches u_urgent/CLK 0.35 ns later. hold_falling of dom_or2_hold2 is 0.436
+and 0.496 ns at the 0.02 and 0.1 ns CLK slews, so at the pin's 0.039 ns it is
+0.450 ns. The requests arrive at 4.0 ns, which leaves 0.70 ns, as OpenSTA
 gives. Without the tree's delay the slack would be 1.05 ns, and from
 hold_rising (0.332 ns at the 0.1 ns slew) 0.82 ns.
 
-The hold_rising values grew with the judgement at 0.1 pF, from 0.15 to
-0.29 ns at tt and from 0.19 to 0.41 ns at ss for dom_or2_hold1, but the
-dom_or2_std outputs that reach u_wake fall only with CLK, so that slack
-stays above 2 ns.
+The hold_rising values grew with the judgement at 0.1 pF (for
+dom_or2_hold1 from 0.15 to 0.29 ns at tt and from 0.19 to 0.41 ns at ss),
+but the dom_or2_std outputs that reach u_wake fall only with CLK, so that
+slack stays above 2 ns.
 
 The dom_or2_std outputs reach u_wake during evaluation, so OpenSTA reports
-them as latch paths that borrow 0.09 ns (tt) and 0.14 ns (ss) of the time
-that hold1 allows, with zero slack by definition.
+them as latch paths that borrow 0.08 ns (tt) and 0.12 ns (ss) of the time
+that dom_or4_hold1 allows, with zero slack by definition.
 
 DRC and LVS
 -----------

@@ -74,6 +74,11 @@ cells keep the last value.
      - CLK to Y rising_edge (rise and fall), A and B to Y rise
      - non_seq_setup_rising, hold_rising, setup_falling, min_pulse_width,
        and hold_falling in dom_or2_hold2
+   * - dom_or4_hold1
+     - latch, enable CLK, data A | B | C | D
+     - CLK to Y rising_edge (rise and fall), A to D to Y rise
+     - non_seq_setup_rising, hold_rising and setup_falling of each input,
+       min_pulse_width
 
 Neither Liberty form can say set-only. A combinational Y falls with its
 inputs, and a latch follows its data while enabled. An input that falls
@@ -142,6 +147,28 @@ taken out, so a rise and a fall together are the energy beyond the load's.
 Input pins carry the energy of their toggling with Y standing, and their
 capacitance is the charge over the swing at 50 ps and 2 fF.
 
+A held cell states its pin energy by the levels of its data inputs, in two
+internal_power groups of each pin.
+
+- CLK with every data input low costs little. With one high (the first
+  data pin in its lane), every evaluation discharges the dynamic node and
+  every precharge restores it while Y keeps its 1, which no output arc
+  counts. In dom_or4_hold1 at tt this is 156 fJ a cycle at the 20 ps slew,
+  against 0.08 fJ with the inputs low.
+- An input that rises in precharge with the other data inputs low charges
+  the foot node through the dynamic node, which every evaluation leaves at
+  0 (24 fJ for a rise and a fall of dom_or4_hold1's B at tt). With another
+  input high the foot node is charged already (0.3 fJ).
+
+signoff's arcs check compared the single value of each pin that the
+Liberty stated before with its own ngspice runs over several states. In
+dom_or4_hold1 it found 82 to 192 fJ for CLK against the stated 0.07 fJ,
+and 0.06 to 5.5 fJ for B, C and D against 24 fJ, so the CLK figure was
+missing the dynamic node's discharge and restore. With the two groups each
+pin's energy passed (``signoff run signoff/hvlib.toml --only arcs`` on
+2026-12-21 with the new typical Liberty of dom_or4_hold1 in a copy of the
+project).
+
 Constraints
 -----------
 
@@ -161,7 +188,7 @@ worse value.
 
    * - cell
      - loads
-   * - dom_or2_std, dom_or2_hold1, dom_or2_hold2
+   * - dom_or2_std, dom_or2_hold1, dom_or2_hold2, dom_or4_hold1
      - 2 fF, the lightest point of the delay tables, and 0.1 pF, the
        max_capacitance of Y
 
@@ -285,7 +312,66 @@ them 30 ps past it, and the held cells' setup_falling and high pulse include
 the clock-stopped run. At ss, hold_rising of dom_or2_std and dom_or2_hold1
 is simulated at 100 fF (max_capacitance) at the stated value and 30 ps short
 of it. The low pulse of each domino cell is simulated at tt and ss at both
-loads, at the stated value and 30 ps under it.
+loads, at the stated value and 30 ps under it. dom_or4_hold1's setup,
+hold_rising and setup_falling are simulated on the input whose value is the
+longest at tt, its high pulse with A, all at both loads.
+
+dom_or4_hold1's CLK to Y rise and fall are simulated at 5, 25 and 100 fF at
+tt and ss with the 0.1 ns CLK slew, each input alone in a lane of its own,
+and the slowest lane must lie within 5% of the Liberty with the load
+interpolated linearly between grid points. The second-or4-clock-delay tests
+of tests/second.test on 2026-12-21, on the committed Liberty and the
+extracted netlist of the loop's sizes, gave these (ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - load
+     - rise, ngspice
+     - rise, Liberty
+     - fall, ngspice
+     - fall, Liberty
+   * - tt_3p30V_25C
+     - 5 fF
+     - 216.6
+     - 221.3
+     - 138.0
+     - 137.3
+   * -
+     - 25 fF
+     - 305.2
+     - 310.9
+     - 272.6
+     - 273.1
+   * -
+     - 100 fF
+     - 597.6
+     - 598.4
+     - 720.0
+     - 727.3
+   * - ss_3p00V_125C
+     - 5 fF
+     - 302.0
+     - 300.2
+     - 218.4
+     - 216.8
+   * -
+     - 25 fF
+     - 441.4
+     - 440.1
+     - 451.5
+     - 450.8
+   * -
+     - 100 fF
+     - 898.3
+     - 898.8
+     - 1200.2
+     - 1210.2
+
+With a 0.1 ns CLK edge the fall into 100 fF at ss takes 1.20 ns. The delay
+row of the specification is judged on the paper bench, whose 10 ps CLK edge
+gives 1175 ps, so a slower CLK edge at that load takes the cell past 1.2 ns.
 
 The same file checks the A to Y rise and fall of hv_inv_x4 and hv_buf_x2 at
 0.1 ns and 30 fF against the typical Liberty, within 5%, in decks of their
@@ -378,3 +464,13 @@ took 4,700 runs and 911 s, and at 3c3d8d4 the ten cells took 4,874 runs and
 so the two domino cells still to come do not fit that budget as things
 stand. Two helpers were building cells on the machine's other cores during
 the run at 3f81174.
+
+dom_or4_hold1 took 773, 779 and 784 runs at tt, ss and ff, with its
+committed Liberty to start from (``make views`` on 2026-12-21 after the
+change of the held cells' pin energy). That is 2,336 runs against 1,576
+for dom_or2_hold1, as each of its four inputs has its own setup, hold and
+setup_falling at both loads. The library's eleven cells then take 7,210
+runs, over the 5,000 runs of the budget for twelve. Its first
+characterisation, with no committed value of the cell, took 1,984, 1,922
+and 1,557 runs, and the one after the loop resized it took 2,307, 2,327 and
+2,093, because most committed brackets then missed.

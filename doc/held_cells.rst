@@ -206,6 +206,74 @@ at e0aba2d and after at 9946ee4 with the loop's new sizes:
      - 0.065
      - 0.075
 
+Four-input hold1
+----------------
+
+dom_or4_hold1 is hold1's output stage on a four-input OR. MC and MD sit
+beside MA and MB in the NMOS strip, sharing the dynamic node and foot
+contacts, so the cell is 18 sites wide (54.43 um2) against hold1's 14. Its
+devices are those of dom_or2_hold1 with MC and MD added, all four inputs at
+1.00 um.
+
+- The dynamic node has two more input drains, so the loop sized the cell
+  on a grid of its own (doc/loop.rst). It chose M1 of 0.30 by 0.46 um, MK
+  0.30, M3 0.60, M4 2.00, M5 1.10 and M6 0.60 um. The precharge time at ss
+  is 0.98 ns against the 1.25 ns limit.
+- Y runs to the keeper gate on gap row 2 as in hold1, and the dynamic node
+  on row 4 from the output PMOS gates to its two contacts in the NMOS
+  strip, so no wire of the dynamic node runs beside Y.
+- The four input bars alternate their Metal2 track to the left and to the
+  right, so each has a Via1 place of its own.
+
+The cell keeps the library's 0.4 ns CLK transition. We first gave it
+hold1's 0.1 ns limit, then ran its retention bench at ff_3p60V_125C with
+20 samples of local mismatch and every lane at the 0.4 ns CLK slew point.
+On its first sizes the least sample was 30.2 us (``signoff sim
+signoff/hvlib.toml dom_or4_hold1_retention --corner ff_3p60V_125C
+--samples 20`` in a copy with the Liberty limit at 0.4 ns, 2026-12-21).
+On the loop's sizes the mismatch row passes with the 0.4 ns limit, least
+29.1 us at sample 17 (``signoff run signoff/hvlib.toml`` on 2026-12-21).
+Its larger dynamic node rises more slowly through M1 as CLK falls, so M6
+passes less charge to X before it turns off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+     - ff_3p60V_125C
+   * - delay, worst arc at 100 fF (ps)
+     - 698
+     - 1175
+     - 657
+   * - power (uW)
+     - 90.9
+     - 73.5
+     - 112.3
+   * - droop (% of VDD)
+     - 7.67
+     - 6.80
+     - 6.97
+   * - standby leakage (pW)
+     - 1.25
+     - 145
+     - 2166
+   * - retention at 125 C (us)
+     - 242
+     - 1000 (lower bound)
+     - 45.1
+   * - least of 20 mismatch samples at 125 C (us)
+     -
+     -
+     - 29.1
+
+The figures are from ``signoff run signoff/hvlib.toml`` on 2026-12-21 on
+the committed sizes. The delay row has 25 ps left at ss, where CLK to Y
+fall is the worst arc. The glitch of a held Y through an evaluation that
+keeps it is 17.1 to 26.4% of VDD, over the 10% stretch row at every
+corner, as in hold1 (no row of the specification judges it).
+
 Changes from the plan
 ---------------------
 

@@ -96,13 +96,13 @@ test bench-leak-zero {a zero leakage is no agreement} -body {
 
 # PAPER BENCH AGAINST THE TYPICAL LIBERTY
 # One run of dom_or2_hold1 serves the CLK pin power and the delay checks
-set paper {}
+set hold1_paper {}
 proc paper_figures {} {
-    global paper
-    if {$paper eq ""} {
-        set paper [bench_figures dom_or2_hold1_paper]
+    global hold1_paper
+    if {$hold1_paper eq ""} {
+        set hold1_paper [bench_figures dom_or2_hold1_paper]
     }
-    return $paper
+    return $hold1_paper
 }
 
 test bench-clk-power {CLK pin power of the paper bench is within 20% of C V squared f with the Liberty rise capacitance} -body {
