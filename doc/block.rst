@@ -323,13 +323,13 @@ that dom_or4_hold1 allows, with zero slack by definition.
 DRC and LVS
 -----------
 
-``signoff run signoff/hvlib.toml --only routed`` on 2026-12-21, on the block
-with the clock tree, passed the routed item for every drawn row cell. The
-kit's KLayout deck found no violation in build/block/ctrl_block.gds, Magic
-and netgen matched its 91 devices with the netlist, and each of the ten
+``signoff run signoff/hvlib.toml`` on 2026-12-21, on the block with
+dom_or4_hold1, passed the routed item for every drawn row cell. The kit's
+KLayout deck found no violation in build/block/ctrl_block.gds, Magic and
+netgen matched its 88 devices with the netlist, and each of the eleven
 drawn cells, hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo, hv_tap, hv_fill1,
-hv_fill4, dom_or2_std, dom_or2_hold1 and dom_or2_hold2, is used in the block
-and was judged as it is now drawn. The routed check covers DRC and LVS only,
-so timing, antennas and density are not judged there, and ``make
-electrical`` judges the slews and loads. The cells that are not drawn yet
-stay open in signoff/pending.
+hv_fill4, dom_or2_std, dom_or2_hold1, dom_or2_hold2 and dom_or4_hold1, is
+used in the block and was judged as it is now drawn. The routed check covers
+DRC and LVS only, so timing, antennas and density are not judged there, and
+``make electrical`` judges the slews and loads. dom_and2_hold1, which is not
+drawn yet, stays open in signoff/pending.
