@@ -150,49 +150,53 @@ Vsweep sweep 0 0
 .dc Vsweep 0 1 1
 
 * POWER OF EVERY SOURCE
+* Each lane's power is the voltage of a node of its own, and each group of
+* four lanes has its worst, so that signoff prints every figure of the bench.
 * Sources at 0 V deliver no power.
-.meas dc state1_pw FIND par('-v(VDD1)*i(VDD1)*1e12') AT=0
-.meas dc state2_pw FIND par('(-v(VDD2)*i(VDD2) - v(IN2)*i(VIN2))*1e12') AT=0
-.meas dc state3_pw FIND par('(-v(VDD3)*i(VDD3) - v(IN3)*i(VIN3))*1e12') AT=0
-.meas dc state4_pw FIND par('(-v(VDD4)*i(VDD4) - v(IN4)*i(VIN4))*1e12') AT=0
-.meas dc state5_pw FIND par('(-v(VDD5)*i(VDD5) - v(IN5)*i(VIN5))*1e12') AT=0
-.meas dc state6_pw FIND par('(-v(VDD6)*i(VDD6) - v(IN6)*i(VIN6))*1e12') AT=0
-.meas dc state7_pw FIND par('(-v(VDD7)*i(VDD7) - v(IN7)*i(VIN7))*1e12') AT=0
-.meas dc state8_pw FIND par('(-v(VDD8)*i(VDD8) - v(IN8)*i(VIN8))*1e12') AT=0
-.meas dc state9_pw FIND par('(-v(VDD9)*i(VDD9) - v(IN9)*i(VIN9))*1e12') AT=0
-.meas dc state10_pw FIND par('(-v(VDD10)*i(VDD10) - v(IN10)*i(VIN10))*1e12') AT=0
-.meas dc state11_pw FIND par('(-v(VDD11)*i(VDD11) - v(IN11)*i(VIN11))*1e12') AT=0
-.meas dc state12_pw FIND par('(-v(VDD12)*i(VDD12) - v(IN12)*i(VIN12))*1e12') AT=0
-.meas dc state13_pw FIND par('(-v(VDD13)*i(VDD13) - v(IN13)*i(VIN13))*1e12') AT=0
-.meas dc state14_pw FIND par('(-v(VDD14)*i(VDD14) - v(IN14)*i(VIN14))*1e12') AT=0
-.meas dc state15_pw FIND par('(-v(VDD15)*i(VDD15) - v(IN15)*i(VIN15))*1e12') AT=0
-.meas dc state16_pw FIND par('(-v(VDD16)*i(VDD16) - v(IN16)*i(VIN16))*1e12') AT=0
-.meas dc state17_pw FIND par('(-v(VDD17)*i(VDD17) - v(Y17)*i(VY17))*1e12') AT=0
-.meas dc state18_pw FIND par('(-v(VDD18)*i(VDD18) - v(IN18)*i(VIN18) - v(Y18)*i(VY18))*1e12') AT=0
-.meas dc state19_pw FIND par('(-v(VDD19)*i(VDD19) - v(IN19)*i(VIN19) - v(Y19)*i(VY19))*1e12') AT=0
-.meas dc state20_pw FIND par('(-v(VDD20)*i(VDD20) - v(IN20)*i(VIN20) - v(Y20)*i(VY20))*1e12') AT=0
-.meas dc state21_pw FIND par('(-v(VDD21)*i(VDD21) - v(IN21)*i(VIN21) - v(Y21)*i(VY21))*1e12') AT=0
-.meas dc state22_pw FIND par('(-v(VDD22)*i(VDD22) - v(IN22)*i(VIN22) - v(Y22)*i(VY22))*1e12') AT=0
-.meas dc state23_pw FIND par('(-v(VDD23)*i(VDD23) - v(IN23)*i(VIN23) - v(Y23)*i(VY23))*1e12') AT=0
-.meas dc state24_pw FIND par('(-v(VDD24)*i(VDD24) - v(IN24)*i(VIN24) - v(Y24)*i(VY24))*1e12') AT=0
-.meas dc state25_pw FIND par('(-v(VDD25)*i(VDD25) - v(IN25)*i(VIN25) - v(Y25)*i(VY25))*1e12') AT=0
-.meas dc state26_pw FIND par('(-v(VDD26)*i(VDD26) - v(IN26)*i(VIN26) - v(Y26)*i(VY26))*1e12') AT=0
-.meas dc state27_pw FIND par('(-v(VDD27)*i(VDD27) - v(IN27)*i(VIN27) - v(Y27)*i(VY27))*1e12') AT=0
-.meas dc state28_pw FIND par('(-v(VDD28)*i(VDD28) - v(IN28)*i(VIN28) - v(Y28)*i(VY28))*1e12') AT=0
-.meas dc state29_pw FIND par('(-v(VDD29)*i(VDD29) - v(IN29)*i(VIN29) - v(Y29)*i(VY29))*1e12') AT=0
-.meas dc state30_pw FIND par('(-v(VDD30)*i(VDD30) - v(IN30)*i(VIN30) - v(Y30)*i(VY30))*1e12') AT=0
-.meas dc state31_pw FIND par('(-v(VDD31)*i(VDD31) - v(IN31)*i(VIN31) - v(Y31)*i(VY31))*1e12') AT=0
-.meas dc state32_pw FIND par('(-v(VDD32)*i(VDD32) - v(IN32)*i(VIN32) - v(Y32)*i(VY32))*1e12') AT=0
-.meas dc held0_ab00_pw PARAM='max(max(state1_pw, state2_pw), max(state3_pw, state4_pw))'
-.meas dc held0_ab01_pw PARAM='max(max(state5_pw, state6_pw), max(state7_pw, state8_pw))'
-.meas dc held0_ab10_pw PARAM='max(max(state9_pw, state10_pw), max(state11_pw, state12_pw))'
-.meas dc held0_ab11_pw PARAM='max(max(state13_pw, state14_pw), max(state15_pw, state16_pw))'
-.meas dc held0_pw PARAM='max(max(held0_ab00_pw, held0_ab01_pw), max(held0_ab10_pw, held0_ab11_pw))'
-.meas dc held1_ab00_pw PARAM='max(max(state17_pw, state18_pw), max(state19_pw, state20_pw))'
-.meas dc held1_ab01_pw PARAM='max(max(state21_pw, state22_pw), max(state23_pw, state24_pw))'
-.meas dc held1_ab10_pw PARAM='max(max(state25_pw, state26_pw), max(state27_pw, state28_pw))'
-.meas dc held1_ab11_pw PARAM='max(max(state29_pw, state30_pw), max(state31_pw, state32_pw))'
-.meas dc held1_pw PARAM='max(max(held1_ab00_pw, held1_ab01_pw), max(held1_ab10_pw, held1_ab11_pw))'
+Bpower1 power1 0 V = (-v(VDD1)*i(VDD1))*1e12
+Bpower2 power2 0 V = (-v(VDD2)*i(VDD2) - v(IN2)*i(VIN2))*1e12
+Bpower3 power3 0 V = (-v(VDD3)*i(VDD3) - v(IN3)*i(VIN3))*1e12
+Bpower4 power4 0 V = (-v(VDD4)*i(VDD4) - v(IN4)*i(VIN4))*1e12
+Bpower5 power5 0 V = (-v(VDD5)*i(VDD5) - v(IN5)*i(VIN5))*1e12
+Bpower6 power6 0 V = (-v(VDD6)*i(VDD6) - v(IN6)*i(VIN6))*1e12
+Bpower7 power7 0 V = (-v(VDD7)*i(VDD7) - v(IN7)*i(VIN7))*1e12
+Bpower8 power8 0 V = (-v(VDD8)*i(VDD8) - v(IN8)*i(VIN8))*1e12
+Bpower9 power9 0 V = (-v(VDD9)*i(VDD9) - v(IN9)*i(VIN9))*1e12
+Bpower10 power10 0 V = (-v(VDD10)*i(VDD10) - v(IN10)*i(VIN10))*1e12
+Bpower11 power11 0 V = (-v(VDD11)*i(VDD11) - v(IN11)*i(VIN11))*1e12
+Bpower12 power12 0 V = (-v(VDD12)*i(VDD12) - v(IN12)*i(VIN12))*1e12
+Bpower13 power13 0 V = (-v(VDD13)*i(VDD13) - v(IN13)*i(VIN13))*1e12
+Bpower14 power14 0 V = (-v(VDD14)*i(VDD14) - v(IN14)*i(VIN14))*1e12
+Bpower15 power15 0 V = (-v(VDD15)*i(VDD15) - v(IN15)*i(VIN15))*1e12
+Bpower16 power16 0 V = (-v(VDD16)*i(VDD16) - v(IN16)*i(VIN16))*1e12
+Bpower17 power17 0 V = (-v(VDD17)*i(VDD17) - v(Y17)*i(VY17))*1e12
+Bpower18 power18 0 V = (-v(VDD18)*i(VDD18) - v(IN18)*i(VIN18) - v(Y18)*i(VY18))*1e12
+Bpower19 power19 0 V = (-v(VDD19)*i(VDD19) - v(IN19)*i(VIN19) - v(Y19)*i(VY19))*1e12
+Bpower20 power20 0 V = (-v(VDD20)*i(VDD20) - v(IN20)*i(VIN20) - v(Y20)*i(VY20))*1e12
+Bpower21 power21 0 V = (-v(VDD21)*i(VDD21) - v(IN21)*i(VIN21) - v(Y21)*i(VY21))*1e12
+Bpower22 power22 0 V = (-v(VDD22)*i(VDD22) - v(IN22)*i(VIN22) - v(Y22)*i(VY22))*1e12
+Bpower23 power23 0 V = (-v(VDD23)*i(VDD23) - v(IN23)*i(VIN23) - v(Y23)*i(VY23))*1e12
+Bpower24 power24 0 V = (-v(VDD24)*i(VDD24) - v(IN24)*i(VIN24) - v(Y24)*i(VY24))*1e12
+Bpower25 power25 0 V = (-v(VDD25)*i(VDD25) - v(IN25)*i(VIN25) - v(Y25)*i(VY25))*1e12
+Bpower26 power26 0 V = (-v(VDD26)*i(VDD26) - v(IN26)*i(VIN26) - v(Y26)*i(VY26))*1e12
+Bpower27 power27 0 V = (-v(VDD27)*i(VDD27) - v(IN27)*i(VIN27) - v(Y27)*i(VY27))*1e12
+Bpower28 power28 0 V = (-v(VDD28)*i(VDD28) - v(IN28)*i(VIN28) - v(Y28)*i(VY28))*1e12
+Bpower29 power29 0 V = (-v(VDD29)*i(VDD29) - v(IN29)*i(VIN29) - v(Y29)*i(VY29))*1e12
+Bpower30 power30 0 V = (-v(VDD30)*i(VDD30) - v(IN30)*i(VIN30) - v(Y30)*i(VY30))*1e12
+Bpower31 power31 0 V = (-v(VDD31)*i(VDD31) - v(IN31)*i(VIN31) - v(Y31)*i(VY31))*1e12
+Bpower32 power32 0 V = (-v(VDD32)*i(VDD32) - v(IN32)*i(VIN32) - v(Y32)*i(VY32))*1e12
+
+Bgroup1 group1 0 V = max(max(v(power1), v(power2)), max(v(power3), v(power4)))
+Bgroup2 group2 0 V = max(max(v(power5), v(power6)), max(v(power7), v(power8)))
+Bgroup3 group3 0 V = max(max(v(power9), v(power10)), max(v(power11), v(power12)))
+Bgroup4 group4 0 V = max(max(v(power13), v(power14)), max(v(power15), v(power16)))
+Bgroup5 group5 0 V = max(max(v(power17), v(power18)), max(v(power19), v(power20)))
+Bgroup6 group6 0 V = max(max(v(power21), v(power22)), max(v(power23), v(power24)))
+Bgroup7 group7 0 V = max(max(v(power25), v(power26)), max(v(power27), v(power28)))
+Bgroup8 group8 0 V = max(max(v(power29), v(power30)), max(v(power31), v(power32)))
+
+.meas dc held0_pw FIND par('max(max(v(group1), v(group2)), max(v(group3), v(group4)))') AT=0
+.meas dc held1_pw FIND par('max(max(v(group5), v(group6)), max(v(group7), v(group8)))') AT=0
 .meas dc leak_pw PARAM='max(held0_pw, held1_pw)'
 
 * HELD VALUES

@@ -191,7 +191,13 @@ lane of each held value.
 
 In every run the foot node of hold2 settled at VDD from either start. Each of
 the 32 lanes of dom_or4_hold1 has its own supply, and one source drives all
-the high inputs of a lane, so its input power is counted once.
+the high inputs of a lane, so its input power is counted once. Its lanes'
+powers are node voltages of B sources, and the deck prints only held0_pw,
+held1_pw, leak_pw and the held values, because ``signoff sim`` prints the
+first 30 figures of a bench and then a count of the rest, so the per-lane
+figures of the first deck left leak_pw out of the line that ``make
+leakage-slow-hot`` reads. The figures stayed the same to the printed digit
+at every corner.
 
 The hv_tiehilo deck solves its one state with op instead of a .dc point,
 which did not converge at tt, and also prints HI and LO. Its leak_pw is
