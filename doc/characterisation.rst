@@ -443,6 +443,11 @@ so that no bisection starts from a committed value.
      - 923 s
      - 4,874
      - 1,409 s
+   * - .ci/run at a61fd05, with dom_or4_hold1 and the held cells' pin
+       energy by input levels (2026-12-21)
+     - 1,535 s
+     - 7,210
+     - 2,488 s
 
 The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
 machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
@@ -473,4 +478,7 @@ setup_falling at both loads. The library's eleven cells then take 7,210
 runs, over the 5,000 runs of the budget for twelve. Its first
 characterisation, with no committed value of the cell, took 1,984, 1,922
 and 1,557 runs, and the one after the loop resized it took 2,307, 2,327 and
-2,093, because most committed brackets then missed.
+2,093, because most committed brackets then missed. The .ci/run at a61fd05
+took 1,535 s for the characterisation on two cores, against the 15 minutes
+of the budget, and stopped at its last stage, the leakage report, which
+could not read the standby bench of dom_or4_hold1 (doc/benches.rst).

@@ -86,6 +86,10 @@ test bench-leak-garbled {a garbled figure line fails} -body {
     sim_figures "hv_inv_x1_standby tt_3p30V_25C: state1_pw=0.39x, state2_pw=0.88"
 } -returnCodes error -match glob -result {*not a number*}
 
+test bench-sim-cut-short {a sim line that ends in a count of the figures left out fails} -body {
+    sim_figures "dom_or4_hold1_standby ss_3p00V_125C: state1_pw=135.42, state30_pw=61.549 and 17 more"
+} -returnCodes error -match glob -result {*unreadable*}
+
 test bench-leak-missing {a missing state figure fails} -body {
     figure [sim_figures "hv_inv_x1_standby tt_3p30V_25C: state1_pw=0.39, leak_pw=0.39"] state2_pw
 } -returnCodes error -result {no figure state2_pw}
