@@ -253,9 +253,9 @@ and then ran again.
 dom_or4_hold1 ran twice on 2026-12-21 with ``taskset -c 4-7 tclsh
 loop/loop.tcl dom_or4_hold1 -j 4`` after ``make build/extracted/done
 build/gds/hv_tap.gds``. This is the command of ``make loop`` on 4 workers,
-without the characterisation that the target's ``all`` runs first, as cores
-0 and 1 carried a timed CI run. The second run, on the grid above, gave the
-second run's table (dom_or4_hold1 study below). The cell then kept the
+without the characterisation that the target's ``all`` runs first, while
+the other cores characterised the cell. The second run, on the grid above,
+gave the second run's table (dom_or4_hold1 study below). The cell then kept the
 library's 0.4 ns CLK limit (doc/characterisation.rst), which the loop uses
 as the slowest CLK fall of its droop lanes, so a third run on the same grid
 with ``taskset -c 6-7 tclsh loop/loop.tcl dom_or4_hold1 -j 2`` gave the
