@@ -448,6 +448,11 @@ so that no bisection starts from a committed value.
      - 1,535 s
      - 7,210
      - 2,488 s
+   * - .ci/run at 76a7195, the same with the standby bench of
+       dom_or4_hold1 that the leakage report reads (2026-12-21)
+     - 1,506 s
+     - 7,210
+     - 2,464 s
 
 The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
 machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
@@ -481,4 +486,6 @@ and 1,557 runs, and the one after the loop resized it took 2,307, 2,327 and
 2,093, because most committed brackets then missed. The .ci/run at a61fd05
 took 1,535 s for the characterisation on two cores, against the 15 minutes
 of the budget, and stopped at its last stage, the leakage report, which
-could not read the standby bench of dom_or4_hold1 (doc/benches.rst).
+could not read the standby bench of dom_or4_hold1 (doc/benches.rst). At
+76a7195 every stage passed in 2,464 s, with 1,506 s for the
+characterisation.
