@@ -1,0 +1,6 @@
+kind held
+stage hold1
+pins {A data B data CLK clock Y output}
+function "A & B"
+benches {paper standby retention}
+load_limit 0.1
