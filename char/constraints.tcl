@@ -231,12 +231,14 @@ proc constraint_lane {cell constraint slew offset} {
             error "unknown constraint $kind"
         }
     }
-    # A CLK pulse width drives its data on the first input
+    # A CLK pulse width drives its data on the first input. The other inputs stand in the
+    # first state in which the driven one decides the function, low in an OR and high in an AND.
     set inputs [dict get $cells($cell) data]
     set driven [expr {$pin eq "CLK" ? [lindex $inputs 0] : $pin}]
+    set side [lindex [pin_sides $inputs [dict get $cells($cell) function] $driven] 0]
     set sources [dict create CLK [list 0 $clock]]
     foreach other $inputs {
-        dict set sources $other [expr {$other eq $driven ? $data : [list 0 {}]}]
+        dict set sources $other [expr {$other eq $driven ? $data : [list [expr {$other in $side}] {}]}]
     }
     if {![dict exists $judge from]} {
         dict set judge from [expr {$event - $r}]

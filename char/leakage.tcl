@@ -25,28 +25,31 @@ proc leakage_states {cell} {
         }
         domino - held {
             set data [dict get $info data]
+            set function [dict get $info function]
             set held [expr {[dict get $info kind] eq "held"}]
+            set high [lindex [true_states $data $function] 0]
             foreach clock {0 1} {
                 foreach levels [vectors [llength $data]] {
                     set vector [dict create CLK 0]
                     set terms {}
-                    set any 0
                     foreach pin $data level $levels {
                         dict set vector $pin $level
                         lappend terms [expr {$level ? $pin : "!$pin"}]
-                        set any [expr {$any || $level}]
                     }
+                    set value [function_value $function [dict replace $vector CLK 1]]
                     set when [join [concat [expr {$clock ? "CLK" : "!CLK"}] $terms] " & "]
                     if {$clock || !$held} {
                         set final [dict replace $vector CLK $clock]
                         lappend states [dict create when $when path [list $vector $final] \
-                            outputs [dict create Y [expr {$clock && $any}]]]
+                            outputs [dict create Y [expr {$clock && $value}]]]
                         continue
                     }
+
+                    # A held 1 is stored from the first state that makes the function true
                     foreach stored {0 1} {
-                        set first [dict replace $vector CLK 0 [lindex $data 0] $stored]
-                        foreach pin [lrange $data 1 end] {
-                            dict set first $pin 0
+                        set first [dict create CLK 0]
+                        foreach pin $data {
+                            dict set first $pin [expr {$stored && $pin in $high}]
                         }
                         set path [list $first [dict replace $first CLK 1] $first $vector]
                         lappend states [dict create when "$when & [expr {$stored ? "Y" : "!Y"}]" path $path \

@@ -234,23 +234,36 @@ proc pin_power {cell pin name when} {
 }
 
 # A held cell's pin energy by the levels of the data inputs. CLK costs a discharge and a
-# restore of the dynamic node while any input is high, and an input edge in precharge
-# charges the foot node only while the other inputs are low.
+# restore of the dynamic node while the function is true, and an input edge in precharge
+# charges the foot or stack node only while the other inputs are low.
 proc held_pin_power {cell pin} {
     global cells
     set data [dict get $cells($cell) data]
     if {$pin eq "CLK"} {
-        set inputs $data
-        set high active
-    } else {
-        set inputs [lsearch -all -inline -exact -not $data $pin]
-        set high side
+        set function [dict get $cells($cell) function]
+        return [concat [pin_power $cell $pin quiet [function_negation $function]] \
+            [pin_power $cell $pin active $function]]
     }
+    set inputs [lsearch -all -inline -exact -not $data $pin]
     if {[llength $inputs] == 0} {
         return [pin_power $cell $pin quiet ""]
     }
     set low [join [lmap input $inputs {string cat ! $input}] " & "]
-    return [concat [pin_power $cell $pin quiet $low] [pin_power $cell $pin $high [join $inputs " | "]]]
+    return [concat [pin_power $cell $pin quiet $low] [pin_power $cell $pin side [join $inputs " | "]]]
+}
+
+# Negation of an OR or an AND of pins, in the Liberty operators
+proc function_negation {function} {
+    set pins [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]
+    if {[llength $pins] == 0} {
+        error "function '$function' names no pin"
+    }
+    foreach {operator negated} {| & & |} {
+        if {[join $pins " $operator "] eq [regsub -all {\s+} [string trim $function] " "]} {
+            return [join [lmap pin $pins {string cat ! $pin}] " $negated "]
+        }
+    }
+    error "function '$function' is neither an OR nor an AND of pins"
 }
 
 # A constraint group of tables {table kind ...} by CLK slew, left out where none was measured

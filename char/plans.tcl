@@ -59,12 +59,13 @@ proc arc_plan {cell slew load point} {
         }
         domino {
             set data [dict get $cells($cell) data]
+            set function [dict get $cells($cell) function]
             set t1 [expr {$t0 + $lead}]
             set t2 [expr {$t1 + $period}]
             set tstop [expr {$t2 + $period}]
 
             # Clock arcs, one lane for each side state
-            foreach side [side_states $data] {
+            foreach side [true_states $data $function] {
                 set sources [dict create CLK [list 0 [list [list $t1 1 $s] [list $t2 0 $s]]]]
                 foreach pin $data {
                     dict set sources $pin [list [expr {$pin in $side}] {}]
@@ -76,15 +77,17 @@ proc arc_plan {cell slew load point} {
                     [list energy "CLK fall" [expr {$t2 - $r}] $tstop 0 $point]]]
             }
 
-            # Data arcs with CLK high
+            # Data arcs with CLK high, one lane for each side state of the other inputs
             foreach pin $data {
-                set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
-                foreach other $data {
-                    dict set sources $other [list 0 [expr {$other eq $pin ? [list [list $t1 1 $s]] : {}}]]
+                foreach side [pin_sides $data $function $pin] {
+                    set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
+                    foreach other $data {
+                        dict set sources $other [expr {$other eq $pin ? [list 0 [list [list $t1 1 $s]]] : [list [expr {$other in $side}] {}]}]
+                    }
+                    lappend lanes [lane $cell $sources [dict create Y $load] [list \
+                        [list delay "$pin rise" Y rise $t1 $point $r] \
+                        [list energy "$pin rise" [expr {$t1 - $r}] $tstop $load $point]]]
                 }
-                lappend lanes [lane $cell $sources [dict create Y $load] [list \
-                    [list delay "$pin rise" Y rise $t1 $point $r] \
-                    [list energy "$pin rise" [expr {$t1 - $r}] $tstop $load $point]]]
             }
             lappend lanes {*}[quiet_lanes $cell $data $t0 $t1 $t2 $tstop $s $r $slew $light $pin_point 0]
         }
@@ -94,42 +97,53 @@ proc arc_plan {cell slew load point} {
             # or a 0 evaluated with CLK still high. The operating point with CLK low may hold
             # a 1, which the walk's first evaluation sheds.
             set data [dict get $cells($cell) data]
+            set function [dict get $cells($cell) function]
             set fork [expr {$t0 + 4.0 * $lead}]
             set t2 [expr {$fork + $r / 2.0 + 0.02e-9}]
             set t4 [expr {$t2 + $period + 2.0 * $lead}]
             set tstop [expr {$t4 + $period}]
 
-            # Clock arcs: evaluate a 0, store a 1 through precharge, then evaluate a 0
-            foreach side [side_states $data] {
-                set clock [list [list $t0 1 $q] [list [expr {$t0 + 3.0 * $lead}] 0 $q] [list $t2 1 $s] \
-                    [list [expr {$t2 + $period}] 0 $q] [list $t4 1 $s]]
-                set sources [dict create CLK [list 0 $clock]]
-                foreach pin $data {
-                    set edges {}
-                    if {$pin in $side} {
-                        set edges [list [list [expr {$t0 + 3.25 * $lead}] 1 $q] [list [expr {$t2 + $period + $lead}] 0 $q]]
+            # Clock arcs: evaluate a 0, store a 1 through precharge, then evaluate a 0. The
+            # inputs move to each state that makes the function false in the precharge before
+            # the second evaluation, so that the fall takes the slowest, which in an AND is the
+            # one that shares the dynamic node's charge with a stack node.
+            foreach side [true_states $data $function] {
+                foreach low [false_states $data $function] {
+                    set clock [list [list $t0 1 $q] [list [expr {$t0 + 3.0 * $lead}] 0 $q] [list $t2 1 $s] \
+                        [list [expr {$t2 + $period}] 0 $q] [list $t4 1 $s]]
+                    set sources [dict create CLK [list 0 $clock]]
+                    foreach pin $data {
+                        set edges {}
+                        if {$pin in $side} {
+                            lappend edges [list [expr {$t0 + 3.25 * $lead}] 1 $q]
+                        }
+                        if {($pin in $side) != ($pin in $low)} {
+                            lappend edges [list [expr {$t2 + $period + $lead}] [expr {$pin in $low}] $q]
+                        }
+                        dict set sources $pin [list 0 $edges]
                     }
-                    dict set sources $pin [list 0 $edges]
+                    set clocked [lane $cell $sources [dict create Y $load] [list \
+                        [list delay "CLK rise" Y rise $t2 $point $r] \
+                        [list delay "CLK fall" Y fall $t4 $point $r] \
+                        [list energy "CLK rise" [expr {$t2 - $r}] [expr {$t2 + $period - $q}] $load $point] \
+                        [list energy "CLK fall" [expr {$t4 - $r}] $tstop 0 $point]]]
+                    lappend lanes [dict replace $clocked walk [list side {*}$side] start $fork]
                 }
-                set clocked [lane $cell $sources [dict create Y $load] [list \
-                    [list delay "CLK rise" Y rise $t2 $point $r] \
-                    [list delay "CLK fall" Y fall $t4 $point $r] \
-                    [list energy "CLK rise" [expr {$t2 - $r}] [expr {$t2 + $period - $q}] $load $point] \
-                    [list energy "CLK fall" [expr {$t4 - $r}] $tstop 0 $point]]]
-                lappend lanes [dict replace $clocked walk [list side {*}$side] start $fork]
             }
 
-            # Data arcs with CLK high after a 0 was evaluated
+            # Data arcs with CLK high after a 0 was evaluated, one lane for each side state
             set t1 [expr {$fork + $r / 2.0 + 0.02e-9}]
             foreach pin $data {
-                set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
-                foreach other $data {
-                    dict set sources $other [list 0 [expr {$other eq $pin ? [list [list $t1 1 $s]] : {}}]]
+                foreach side [pin_sides $data $function $pin] {
+                    set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
+                    foreach other $data {
+                        dict set sources $other [expr {$other eq $pin ? [list 0 [list [list $t1 1 $s]]] : [list [expr {$other in $side}] {}]}]
+                    }
+                    set rising [lane $cell $sources [dict create Y $load] [list \
+                        [list delay "$pin rise" Y rise $t1 $point $r] \
+                        [list energy "$pin rise" [expr {$t1 - $r}] [expr {$t1 + $period}] $load $point]]]
+                    lappend lanes [dict replace $rising walk [list evaluated {*}$side] start $fork]
                 }
-                set rising [lane $cell $sources [dict create Y $load] [list \
-                    [list delay "$pin rise" Y rise $t1 $point $r] \
-                    [list energy "$pin rise" [expr {$t1 - $r}] [expr {$t1 + $period}] $load $point]]]
-                lappend lanes [dict replace $rising walk evaluated start $fork]
             }
             lappend lanes {*}[quiet_lanes $cell $data $t0 $t2 [expr {$t2 + $period}] [expr {$t2 + 2.0 * $period}] $s $r $slew $light $pin_point 1]
         }
@@ -164,22 +178,101 @@ proc static_sense {cell} {
     return [expr {$high ? "positive_unate" : "negative_unate"}]
 }
 
-# Side states of the data inputs that make the function true: each alone, then all
-proc side_states {data} {
-    set states {}
-    foreach pin $data {
-        lappend states [list $pin]
+# INPUT STATES
+# A state is the list of data inputs that are high. Subsets come by size, then in pin order.
+proc subsets {pins} {
+    set found [list {}]
+    foreach pin $pins {
+        set found [concat $found [lmap subset $found {concat $subset $pin}]]
     }
-    if {[llength $data] > 1} {
+    return [lsort -command {apply {{a b} {expr {[llength $a] - [llength $b]}}}} $found]
+}
+
+# Level of the function in evaluation, with CLK high where the function names it
+proc state_value {data function state} {
+    set levels [dict create CLK 1]
+    foreach pin $data {
+        dict set levels $pin [expr {$pin in $state}]
+    }
+    return [function_value $function $levels]
+}
+
+# States that make the function true: the least ones (each input alone in an OR, all in
+# an AND), then all inputs high
+proc true_states {data function} {
+    set states {}
+    foreach state [subsets $data] {
+        if {![state_value $data $function $state]} {
+            continue
+        }
+        set least 1
+        foreach pin $state {
+            if {[state_value $data $function [lsearch -all -inline -exact -not $state $pin]]} {
+                set least 0
+            }
+        }
+        if {$least} {
+            lappend states $state
+        }
+    }
+    if {[llength $states] == 0} {
+        error "'$function' is never true"
+    }
+    if {![state_value $data $function $data]} {
+        error "'$function' is not true with every input high"
+    }
+    if {$data ni $states} {
         lappend states $data
     }
     return $states
 }
 
+# States that make the function false: the greatest ones (each input low with the others
+# high in an AND), then all inputs low
+proc false_states {data function} {
+    if {[state_value $data $function {}]} {
+        error "'$function' is not false with every input low"
+    }
+    set states {}
+    foreach state [subsets $data] {
+        if {[state_value $data $function $state]} {
+            continue
+        }
+        set greatest 1
+        foreach pin $data {
+            if {$pin ni $state && ![state_value $data $function [concat $state $pin]]} {
+                set greatest 0
+            }
+        }
+        if {$greatest} {
+            lappend states $state
+        }
+    }
+    if {{} ni $states} {
+        lappend states {}
+    }
+    return $states
+}
+
+# States of the other inputs in which a rising pin makes the function true
+proc pin_sides {data function pin} {
+    set others [lsearch -all -inline -exact -not $data $pin]
+    set sides {}
+    foreach state [subsets $others] {
+        if {![state_value $data $function $state] && [state_value $data $function [concat $state $pin]]} {
+            lappend sides $state
+        }
+    }
+    if {[llength $sides] == 0} {
+        error "'$function' does not follow $pin"
+    }
+    return $sides
+}
+
 # Input energy with Y standing, and pin capacitance, at the lightest load.
 # A held cell first evaluates a 0 so that Y stands at 0.
 proc quiet_lanes {cell data t0 t1 t2 tstop s r slew light pin_point held} {
-    global tables
+    global tables cells
     if {!$light} {
         return {}
     }
@@ -188,18 +281,22 @@ proc quiet_lanes {cell data t0 t1 t2 tstop s r slew light pin_point held} {
     set lanes {}
     set first [expr {$held ? [list [list $t0 1 $q] [list [expr {$t0 + ($t1 - $t0) / 2.0}] 0 $q]] : {}}]
 
-    set sources [dict create CLK [list 0 [concat $first [list [list $t1 1 $s] [list $t2 0 $s]]]]]
-    foreach pin $data {
-        dict set sources $pin [list 0 {}]
+    # CLK with Y standing at 0, in each state of the inputs that keeps it there
+    set function [dict get $cells($cell) function]
+    foreach low [false_states $data $function] {
+        set sources [dict create CLK [list 0 [concat $first [list [list $t1 1 $s] [list $t2 0 $s]]]]]
+        foreach pin $data {
+            dict set sources $pin [list [expr {$pin in $low}] {}]
+        }
+        set measures [list \
+            [list energy "CLK quiet rise" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $slew] \
+            [list energy "CLK quiet fall" [expr {$t2 - $r}] $tstop 0 $slew]]
+        if {$pin_point && [llength $low] == 0} {
+            lappend measures [list charge "CLK rise" CLK [expr {$t1 - $r}] [expr {$t2 - $r}]]
+            lappend measures [list charge "CLK fall" CLK [expr {$t2 - $r}] $tstop]
+        }
+        lappend lanes [lane $cell $sources [dict create Y $load] $measures]
     }
-    set measures [list \
-        [list energy "CLK quiet rise" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $slew] \
-        [list energy "CLK quiet fall" [expr {$t2 - $r}] $tstop 0 $slew]]
-    if {$pin_point} {
-        lappend measures [list charge "CLK rise" CLK [expr {$t1 - $r}] [expr {$t2 - $r}]]
-        lappend measures [list charge "CLK fall" CLK [expr {$t2 - $r}] $tstop]
-    }
-    lappend lanes [lane $cell $sources [dict create Y $load] $measures]
 
     foreach pin $data {
         set sources [dict create CLK [list 0 $first]]
@@ -219,11 +316,13 @@ proc quiet_lanes {cell data t0 t1 t2 tstop s r slew light pin_point held} {
         return $lanes
     }
 
-    # A held 1 with a data input high. Every evaluation then discharges the dynamic node and
-    # every precharge restores it, while Y does not move.
+    # A held 1 with the inputs of the first state that makes the function true. Every
+    # evaluation then discharges the dynamic node and every precharge restores it, while Y
+    # does not move.
+    set high [lindex [true_states $data $function] 0]
     set sources [dict create CLK [list 0 [concat $first [list [list $t1 1 $s] [list $t2 0 $s]]]]]
     foreach pin $data {
-        dict set sources $pin [list [expr {$pin eq [lindex $data 0]}] {}]
+        dict set sources $pin [list [expr {$pin in $high}] {}]
     }
     lappend lanes [lane $cell $sources [dict create Y $load] [list \
         [list energy "CLK active rise" [expr {$t1 - $r}] [expr {$t2 - $r}] 0 $slew] \

@@ -537,6 +537,52 @@ test char-held-input-power-missing "a held input without its energy beside high 
     held_pin_power dom_or2_hold1 A
 } -returnCodes error -result "no measurement of dom_or2_hold1 energy A side rise 0.02"
 
+test char-held-clock-power-and "an AND cell's CLK energy is stated with its function false and true" -body {
+    set found [pin_energies dom_and2_hold1 CLK {quiet active}]
+    regexp -all -inline {when : "[^"]*"} [join [held_pin_power dom_and2_hold1 CLK] "\n"]
+} -result {{when : "!A | !B"} {when : "A & B"}}
+
+# INPUT STATES
+test char-states-or "an OR is true with each input alone and with all, and false with none" -body {
+    list [true_states {A B C} "A | B | C"] [false_states {A B C} "A | B | C"] [pin_sides {A B C} "A | B | C" B]
+} -result {{A B C {A B C}} {{}} {{}}}
+
+test char-states-and "an AND is true with all, and false with each input low and with none" -body {
+    list [true_states {A B} "A & B"] [false_states {A B} "A & B"] [pin_sides {A B} "A & B" A] [pin_sides {A B} "A & B" B]
+} -result {{{A B}} {A B {}} B A}
+
+test char-states-clock "a function that names CLK is judged with CLK high" -body {
+    list [true_states {A B} "CLK & (A | B)"] [false_states {A B} "CLK & (A | B)"]
+} -result {{A B {A B}} {{}}}
+
+test char-states-never-true "a function that is never true fails" -body {
+    true_states {A B} "A & !A & B"
+} -returnCodes error -result "'A & !A & B' is never true"
+
+test char-states-low-true "a function that is true with every input low fails" -body {
+    false_states {A B} "!A | B"
+} -returnCodes error -result "'!A | B' is not false with every input low"
+
+test char-states-garbled "a garbled function fails" -body {
+    true_states {A B} "A &"
+} -returnCodes error -result "function 'A &' is not an expression of CLK, A, B"
+
+test char-states-ignored-pin "a pin that the function does not follow fails" -body {
+    pin_sides {A B} "A" B
+} -returnCodes error -result "'A' does not follow B"
+
+test char-negation "the negation of an OR is an AND of the inverted pins, and the other way round" -body {
+    list [function_negation "A | B | C"] [function_negation "A & B"]
+} -result {{!A & !B & !C} {!A | !B}}
+
+test char-negation-mixed "a function of both operators has no negation here" -body {
+    function_negation "A | B & C"
+} -returnCodes error -result "function 'A | B & C' is neither an OR nor an AND of pins"
+
+test char-negation-empty "a function that names no pin fails" -body {
+    function_negation "1"
+} -returnCodes error -result "function '1' names no pin"
+
 set ports(dom_or4_hold1) {A B C D CLK Y VDD VSS}
 set ports(dom_or2_std) {A B CLK Y VDD VSS}
 
@@ -547,6 +593,56 @@ test char-held-lanes "the light lanes of a held cell add a CLK lane with A high 
     list [llength $lanes] [lmap pin {A B C D} {dict get $active sources $pin}] \
         [lmap pin {A B D} {dict get $side sources $pin}] [lindex [dict get $side measures] 0 1]
 } -result {10 {{1 {}} {0 {}} {0 {}} {0 {}}} {{1 {}} {1 {}} {1 {}}} {C side rise}}
+
+set ports(dom_and2_hold1) {A B CLK Y VDD VSS}
+
+proc lane_levels {lane pins} {
+    lmap pin $pins {dict get $lane sources $pin}
+}
+
+test char-and-clock-lanes "an AND cell's clock lanes evaluate a 1, then a 0 in each state that keeps the function false" -body {
+    lassign [arc_plan dom_and2_hold1 0.02 0.002 {0 0}] lanes
+    set clocked [lsearch -all -inline -glob $lanes "*CLK rise*CLK fall*"]
+    lmap lane $clocked {
+        set late [expr {[lindex [dict get $lane measures] 1 4] - 0.1e-9}]
+        lmap pin {A B} {expr {round([points_at [pwl_points {*}[dict get $lane sources $pin] 1.0] $late])}}
+    }
+} -result {{1 0} {0 1} {0 0}}
+
+test char-and-data-lanes "an AND cell's data arcs hold the other input high" -body {
+    lassign [arc_plan dom_and2_hold1 0.02 0.002 {0 0}] lanes
+    lmap pin {A B} {
+        set lane [lsearch -inline -glob $lanes "*delay {$pin rise}*"]
+        list [dict get $lane walk] [lindex [dict get $lane sources [expr {$pin eq "A" ? "B" : "A"}]] 0]
+    }
+} -result {{{evaluated B} 1} {{evaluated A} 1}}
+
+test char-and-quiet-lanes "an AND cell's CLK quiet energy takes each state that keeps Y at 0" -body {
+    set lanes [quiet_lanes dom_and2_hold1 {A B} 1e-9 3e-9 5e-9 7e-9 2e-11 3e-11 0.02 1 0 1]
+    set quiet [lsearch -all -inline -glob $lanes "*CLK quiet rise*"]
+    set active [lsearch -inline -glob $lanes "*CLK active rise*"]
+    list [lmap lane $quiet {lane_levels $lane {A B}}] [lane_levels $active {A B}]
+} -result {{{{1 {}} {0 {}}} {{0 {}} {1 {}}} {{0 {}} {0 {}}}} {{1 {}} {1 {}}}}
+
+test char-and-constraint-side "an AND cell's constraint drives one input with the other high" -body {
+    lassign [constraint_lane dom_and2_hold1 {hold_rising B 0 0.002} 0.1 1e-10] lane
+    lassign [constraint_lane dom_and2_hold1 {pulse_low CLK 0 0.002} 0.1 1e-10] pulse
+    list [dict get $lane sources A] [dict get $pulse sources B]
+} -result {{1 {}} {1 {}}}
+
+test char-and-leakage "an AND cell stores its held 1 from both inputs high and judges Y by the function" -body {
+    set held {}
+    set clocked {}
+    foreach state [leakage_states dom_and2_hold1] {
+        set when [dict get $state when]
+        if {$when eq "!CLK & A & !B & Y"} {
+            set held [lindex [dict get $state path] 0]
+        } elseif {[string match "CLK *" $when]} {
+            lappend clocked [dict get $state outputs Y]
+        }
+    }
+    list $held $clocked
+} -result {{CLK 0 A 1 B 1} {0 0 0 1}}
 
 test char-domino-lanes "a domino cell that holds nothing has only the quiet lanes" -body {
     llength [quiet_lanes dom_or2_std {A B} 1e-9 3e-9 5e-9 7e-9 2e-11 3e-11 0.02 1 0 0]
