@@ -24,9 +24,9 @@ source [file join $root char liberty.tcl]
 set clock_slew [tcl::mathfunc::min {*}[lmap cell [cells_of $library_cells {domino held}] {input_limit $cell CLK}]]
 
 # FLOORPLAN
-# Four rows of 60 sites, with the core 10 sites in from each side
+# Five rows of 60 sites, with the core 10 sites in from each side
 set site HvCoreSite
-set rows 4
+set rows 5
 set row_sites 60
 set margin_sites 10
 set tap [lindex [cells_of $library_cells tap] 0]

@@ -1,5 +1,5 @@
 // Wake-up request detector whose flags hold through the low clock phase.
-module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, wake, urgent, alarm);
+module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, arm, wake, urgent, alarm, trip);
   input CLK;
   input req0;
   input req1;
@@ -8,9 +8,11 @@ module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, wake, u
   input urgent0;
   input urgent1;
   input fault;
+  input arm;
   output wake;
   output urgent;
   output alarm;
+  output trip;
 
   wire any01;
   wire any23;
@@ -20,6 +22,8 @@ module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, wake, u
   wire urgent_n;
   wire fault_held;
   wire fault_n;
+  wire trip_held;
+  wire trip_n;
   wire tie_high;
   wire tie_low;
 
@@ -34,6 +38,7 @@ module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, wake, u
   dom_or4_hold1 u_wake (.A(any01), .B(any23), .C(urgent0), .D(urgent1), .CLK(CLK), .Y(wake_held));
   dom_or2_hold2 u_urgent (.A(urgent0), .B(urgent1), .CLK(CLK), .Y(urgent_held));
   dom_or2_hold1 u_fault (.A(fault), .B(tie_low), .CLK(CLK), .Y(fault_held));
+  dom_and2_hold1 u_trip (.A(fault), .B(arm), .CLK(CLK), .Y(trip_held));
 
   // OUTPUT DRIVERS
   hv_inv_x1 u_wake_n (.A(wake_held), .Y(wake_n));
@@ -42,4 +47,6 @@ module ctrl_block (CLK, req0, req1, req2, req3, urgent0, urgent1, fault, wake, u
   hv_inv_x4 u_urgent_out (.A(urgent_n), .Y(urgent));
   hv_inv_x1 u_fault_n (.A(fault_held), .Y(fault_n));
   hv_inv_x4 u_fault_out (.A(fault_n), .Y(alarm));
+  hv_inv_x1 u_trip_n (.A(trip_held), .Y(trip_n));
+  hv_inv_x4 u_trip_out (.A(trip_n), .Y(trip));
 endmodule
