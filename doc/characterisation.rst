@@ -41,7 +41,7 @@ Models
 ------
 
 A domino cell evaluates once per CLK rise. Once its dynamic node has
-discharged, nothing recharges it until CLK falls, so Y takes A | B at the
+discharged, nothing recharges it until CLK falls, so Y takes its function at the
 CLK rise and can then only rise until CLK falls. The Verilog models follow
 this set-only rule. dom_or2_std returns Y to 0 while CLK is low, and the held
 cells keep the last value.
@@ -77,6 +77,11 @@ cells keep the last value.
    * - dom_or4_hold1
      - latch, enable CLK, data A | B | C | D
      - CLK to Y rising_edge (rise and fall), A to D to Y rise
+     - non_seq_setup_rising, hold_rising and setup_falling of each input,
+       min_pulse_width
+   * - dom_and2_hold1
+     - latch, enable CLK, data A & B
+     - CLK to Y rising_edge (rise and fall), A and B to Y rise
      - non_seq_setup_rising, hold_rising and setup_falling of each input,
        min_pulse_width
 
@@ -127,10 +132,28 @@ Each run holds the lanes, one instance of the cell each, that share every
 edge time, so that the side states of a table point simulate together. Lanes
 with edges at other times run in decks of their own, because every edge
 forces short steps on every lane of its deck. A delay or slew entry is the
-worst (largest) over the side states that make the arc: each data input
-alone and both together. A held cell's CLK to Y fall is measured after a 1
-was evaluated, held through precharge, and its inputs dropped 1 ns after
-CLK fell. Phases that only lead up to a measured edge last 1 ns. The clock
+worst (largest) over the side states that make the arc, which char/plans.tcl
+finds from the function in the cell's descriptor.
+
+- CLK to Y rise takes each least state that makes the function true, and
+  all inputs high. That is each input alone and all together in an OR, and
+  both inputs in dom_and2_hold1.
+- A held cell's CLK to Y fall is measured after a 1 was evaluated and held
+  through precharge. 1 ns after CLK fell, the inputs move to each greatest
+  state that keeps the function false, and to all low. An OR has only the
+  last. dom_and2_hold1 has A high with B low, A low with B high, and both
+  low, and the first of these shares the dynamic node's charge with the
+  stack node at the next CLK rise.
+- A data input's arc takes each state of the other inputs in which it
+  decides the function, so the others are low in an OR. In dom_and2_hold1
+  the A to Y arc runs with B high, and the B to Y arc with A high.
+
+Constraints drive one data input with the other inputs in the state in
+which it decides the function, and the CLK pulse widths drive the first
+data input. A function of any other form than an OR or an AND of pins, or
+one that is true with every input low, stops the characteriser.
+
+Phases that only lead up to a measured edge last 1 ns. The clock
 and data lanes of a held cell start from the node voltages of one walk per
 corner at the lightest load, which reaches a held 0 with the side inputs
 high, or a 0 evaluated with CLK still high, since the operating point with
@@ -150,10 +173,12 @@ capacitance is the charge over the swing at 50 ps and 2 fF.
 A held cell states its pin energy by the levels of its data inputs, in two
 internal_power groups of each pin.
 
-- CLK with every data input low costs little. With one high (the first
-  data pin in its lane), every evaluation discharges the dynamic node and
+- CLK with the function false costs little. With it true (the first least
+  true state in its lane), every evaluation discharges the dynamic node and
   every precharge restores it while Y keeps its 1, which no output arc
-  counts. In dom_or4_hold1 at tt this is 156 fJ a cycle at the 20 ps slew,
+  counts. The quiet value is the worst over the states that keep the
+  function false, so in dom_and2_hold1 it includes the charge that the
+  stack node takes from the dynamic node. In dom_or4_hold1 at tt this is 156 fJ a cycle at the 20 ps slew,
   against 0.08 fJ with the inputs low.
 - An input that rises in precharge with the other data inputs low charges
   the foot node through the dynamic node, which every evaluation leaves at
@@ -188,7 +213,8 @@ worse value.
 
    * - cell
      - loads
-   * - dom_or2_std, dom_or2_hold1, dom_or2_hold2, dom_or4_hold1
+   * - dom_or2_std, dom_or2_hold1, dom_or2_hold2, dom_or4_hold1,
+       dom_and2_hold1
      - 2 fF, the lightest point of the delay tables, and 0.1 pF, the
        max_capacitance of Y
 
