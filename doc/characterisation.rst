@@ -373,6 +373,49 @@ With a 0.1 ns CLK edge the fall into 100 fF at ss takes 1.20 ns. The delay
 row of the specification is judged on the paper bench, whose 10 ps CLK edge
 gives 1175 ps, so a slower CLK edge at that load takes the cell past 1.2 ns.
 
+The decks of dom_and2_hold1 hold the other input high. Its setup, hold_rising
+and setup_falling are simulated on the input whose value is the longest at tt,
+its high and low pulses with A, as for dom_or4_hold1. Its CLK to Y fall is
+simulated from each state that makes the function false, in a lane of its
+own: A high and B low, A low and B high, and both low. The fall slows as the
+precharge before it shortens, so that precharge lasts 2 ns, as in the
+characteriser's clock lanes. The slowest lane must lie within 5% of the
+Liberty at 5, 25 and 100 fF at tt and ss. At 100 fF every lane may lie at
+most 2% above the Liberty, and the Liberty at most 2% above the slowest lane,
+so that a fall taken from a faster state fails. The A to Y rise with B high
+and the B to Y rise with A high are simulated at 100 fF at tt and ss and must
+lie within 2% of the Liberty.
+
+The lanes at 100 fF with the 0.1 ns edge gave these (ps), from
+``tclsh tests/all.tcl -file second.test`` on 2026-12-21 on branch tests-and2
+with the extracted netlist of dom_and2_hold1 at ae2435f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fall, A high and B low
+     - fall, A low and B high
+     - fall, both low
+     - A to Y rise, B high
+     - B to Y rise, A high
+   * - tt_3p30V_25C
+     - 714.8
+     - 745.9
+     - 742.7
+     - 521.4
+     - 530.1
+   * - ss_3p00V_125C
+     - 1210.1
+     - 1247.7
+     - 1242.2
+     - 784.9
+     - 803.5
+
+The slowest false state is A low and B high. A high and B low, in which the
+stack node shares the dynamic node's charge, gives the fastest fall, 3% under
+the slowest at ss and 4% at tt.
+
 The same file checks the A to Y rise and fall of hv_inv_x4 and hv_buf_x2 at
 0.1 ns and 30 fF against the typical Liberty, within 5%, in decks of their
 own (tests/cases/second_inverter_x4_delay.sp, second_buffer_delay.sp).

@@ -42,28 +42,30 @@ set corners [dict create \
         places [list {{PROCESS}} mos_ss {{TEMP}} 125 {{VDD}} 3.0] vdd 3.0]]
 
 # One deck at an offset or width in ps, with a load on Y in F, at a corner. The inputs
-# of dom_or4_hold1 are wired by input, so its folders are named by it.
+# of dom_or4_hold1 and dom_and2_hold1 are wired by input, so their folders are named by it.
 proc second_run {case cell value {load 2e-15} {corner tt} {input ""}} {
     global scratch corners
     set folder [file join $scratch [file rootname $case]${input}_${corner}_[format %.0f [expr {$load * 1e15}]]f_$value]
     set places [list {{OFFSET}} ${value}p {{WIDTH}} ${value}p {{LOAD}} $load {*}[dict get $corners $corner places]]
     if {$input ne ""} {
-        lappend places {*}[or4_places $input]
+        foreach pin [wired_pins $cell] net [input_nets $cell $input] {
+            lappend places "{PORT_$pin}" $net
+        }
     }
     return [second_deck $folder $case $cell $places]
 }
 
-# dom_or4_hold1 with the given input on net A and the others on net B, which stays low
-proc or4_places {input} {
-    set places {}
-    foreach pin {A B C D} {
-        lappend places "{PORT_$pin}" [expr {$pin eq $input ? "A" : "B"}]
-    }
-    return $places
+# The given input on net A and the others on net B, which the decks of dom_or4_hold1 hold
+# low and those of dom_and2_hold1 high
+proc wired_pins {cell} {
+    dict get {dom_or4_hold1 {A B C D} dom_and2_hold1 {A B}} $cell
 }
 
-proc or4_inputs {input} {
-    lmap pin {A B C D} {expr {$pin eq $input ? "A" : "B"}}
+proc input_nets {cell input} {
+    if {$input ni [wired_pins $cell]} {
+        error "$cell has no input $input"
+    }
+    lmap pin [wired_pins $cell] {expr {$pin eq $input ? "A" : "B"}}
 }
 
 # Clock stopped at 125 C from the end state
@@ -76,7 +78,12 @@ proc second_retention {case cell value {load 2e-15} {input ""}} {
     if {![file exists $state]} {
         error "$case wrote no node state"
     }
-    set inputs [expr {$input eq "" ? "A B" : [or4_inputs $input]}]
+    set inputs [expr {$input eq "" ? "A B" : [input_nets $cell $input]}]
+
+    # The retention deck holds net B low, so the side input of dom_and2_hold1 goes to VDD
+    if {$cell eq "dom_and2_hold1"} {
+        set inputs [lmap net $inputs {expr {$net eq "B" ? "VDD" : $net}}]
+    }
     set places [list {{STATE}} $state {{CELL}} $cell {{LOAD}} $load {{INPUTS}} $inputs]
     return [dict merge $figures [second_deck [file join $folder retention] second_held_retention.sp $cell $places]]
 }
@@ -246,22 +253,61 @@ foreach cell {dom_or2_hold1 dom_or2_hold2} short {hold1 hold2} {
     } -result {1 1}
 }
 
-# DOM_OR4_HOLD1
-# Each constraint of an input is tried on the input with the longest value, the one that binds
-proc or4_slowest {type {table ""}} {
-    set value ""
-    foreach pin {A B C D} {
-        set found [constraint_ps dom_or4_hold1 $pin $type $table]
-        if {$value eq "" || $found > $value} {
-            set value $found
-            set input $pin
+# SLOWEST INPUT
+# Each constraint of an input is tried on the input with the longest value, the one that
+# binds, and on the first of equal ones
+proc longest {values} {
+    if {[dict size $values] == 0} {
+        error "no values to choose from"
+    }
+    set chosen ""
+    dict for {name value} $values {
+        if {![string is double -strict $value]} {
+            error "$name reads '$value', not a number"
+        }
+        if {$chosen eq "" || $value > [dict get $values $chosen]} {
+            set chosen $name
         }
     }
-    return [list $input $value]
+    return [list $chosen [dict get $values $chosen]]
 }
 
+proc slowest_input {cell type {table ""}} {
+    set values [dict create]
+    foreach pin [wired_pins $cell] {
+        dict set values $pin [constraint_ps $cell $pin $type $table]
+    }
+    return [longest $values]
+}
+
+test second-longest-first "the longest value is chosen when it comes first" -body {
+    longest {A 20 B 10}
+} -result {A 20}
+
+test second-longest-last "the longest value is chosen when it comes last" -body {
+    longest {A 10 B 20 C 15}
+} -result {B 20}
+
+test second-longest-tie "the first of equal values is chosen" -body {
+    longest {A 20 B 20}
+} -result {A 20}
+
+test second-longest-none "no values is an error" -body {
+    longest {}
+} -returnCodes error -result "no values to choose from"
+
+test second-longest-garbled "a value that is no number is an error" -body {
+    longest {A 20 B 1o}
+} -returnCodes error -result "B reads '1o', not a number"
+
+test second-input-nets-unknown "an input that the cell does not have is an error" -body {
+    input_nets dom_and2_hold1 C
+} -returnCodes error -result "dom_and2_hold1 has no input C"
+
+# DOM_OR4_HOLD1
+
 test second-or4-setup "dom_or4_hold1 drops a held 1 in time with its slowest input falling just within its setup, late 30 ps past it" -body {
-    lassign [or4_slowest non_seq_setup_rising] input setup
+    lassign [slowest_input dom_or4_hold1 non_seq_setup_rising] input setup
     set inside {}
     set outside {}
     foreach load [judged_loads dom_or4_hold1] {
@@ -273,7 +319,7 @@ test second-or4-setup "dom_or4_hold1 drops a held 1 in time with its slowest inp
 } -result {1 1}
 
 test second-or4-hold "dom_or4_hold1 keeps an evaluated 1 from a held 0 and a held 1 with its slowest input falling at hold_rising, not 30 ps sooner" -body {
-    lassign [or4_slowest hold_rising] input hold
+    lassign [slowest_input dom_or4_hold1 hold_rising] input hold
     set inside {}
     set outside {}
     foreach load [judged_loads dom_or4_hold1] {
@@ -287,7 +333,7 @@ test second-or4-hold "dom_or4_hold1 keeps an evaluated 1 from a held 0 and a hel
 } -result {1 1}
 
 test second-or4-setup-falling "dom_or4_hold1 keeps a 1 with its slowest input rising just within setup_falling, not 30 ps past it" -body {
-    lassign [or4_slowest setup_falling rise_constraint] input setup
+    lassign [slowest_input dom_or4_hold1 setup_falling rise_constraint] input setup
     set inside {}
     set outside {}
     foreach load [judged_loads dom_or4_hold1] {
@@ -328,15 +374,15 @@ foreach corner {tt ss} {
 # CLK TO Y AT LOADS OFF THE GRID
 # The worst of the four inputs alone, against the Liberty at the 0.1 ns CLK slew with the
 # load interpolated linearly between its grid points. 100 fF is a grid point.
-proc liberty_between {path cell table slew load} {
+proc liberty_between {path cell table slew load {related CLK}} {
     lassign [liberty_index $path delay_template] slews loads
     set row [lsearch -exact -real $slews $slew]
     if {$row < 0} {
         error "$path: $slew ns is no slew of the delay grid"
     }
     foreach entry [liberty_tables $path $cell] {
-        lassign $entry pin related - name matrix
-        if {$pin ne "Y" || $related ne "CLK" || $name ne $table} {
+        lassign $entry pin entry_related - name matrix
+        if {$pin ne "Y" || $entry_related ne $related || $name ne $table} {
             continue
         }
         for {set index 0} {$index < [llength $loads] - 1} {incr index} {
@@ -350,7 +396,7 @@ proc liberty_between {path cell table slew load} {
         }
         error "$path: $load pF lies outside the load grid"
     }
-    error "$path: $cell has no $table from CLK to Y"
+    error "$path: $cell has no $table from $related to Y"
 }
 
 foreach corner {tt ss} {
@@ -369,6 +415,186 @@ foreach corner {tt ss} {
             expr {[llength $problems] ? [join $problems "; "] : "agree"}
         } -result agree
     }
+}
+
+# DOM_AND2_HOLD1
+# Each constraint of an input is tried on the input with the longest value, with the other
+# input high. A CLK pulse width is tried on A.
+test second-and2-setup "dom_and2_hold1 drops a held 1 in time with its slowest input falling just within its setup and the other high, late 30 ps past it" -body {
+    lassign [slowest_input dom_and2_hold1 non_seq_setup_rising] input setup
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_and2_hold1] {
+        set baseline [dict get [second_run second_and2_setup.sp dom_and2_hold1 1000 $load tt $input] fall_ps]
+        lappend inside [expr {[dict get [second_run second_and2_setup.sp dom_and2_hold1 [expr {round($setup + 5)}] $load tt $input] fall_ps] <= 1.1 * $baseline}]
+        lappend outside [expr {[dict get [second_run second_and2_setup.sp dom_and2_hold1 [expr {round($setup - 30)}] $load tt $input] fall_ps] > 1.1 * $baseline}]
+    }
+    list [every $inside] [some $outside]
+} -result {1 1}
+
+test second-and2-hold "dom_and2_hold1 keeps an evaluated 1 from a held 0 and a held 1 with its slowest input falling at hold_rising and the other high, not 30 ps sooner" -body {
+    lassign [slowest_input dom_and2_hold1 hold_rising] input hold
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_and2_hold1] {
+        foreach offset [list [expr {round($hold)}] [expr {round($hold - 30)}]] verdicts {inside outside} {
+            set figures [second_run second_and2_hold.sp dom_and2_hold1 $offset $load tt $input]
+            set lowest [tcl::mathfunc::min [dict get $figures y_from_0] [dict get $figures y_from_1]]
+            lappend $verdicts [expr {$lowest > 0.9 * $vdd}]
+        }
+    }
+    list [every $inside] [expr {0 in $outside}]
+} -result {1 1}
+
+test second-and2-setup-falling "dom_and2_hold1 keeps a 1 with its slowest input rising just within setup_falling and the other high, not 30 ps past it" -body {
+    lassign [slowest_input dom_and2_hold1 setup_falling rise_constraint] input setup
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_and2_hold1] {
+        set baseline [dict get [second_run second_and2_setup_falling.sp dom_and2_hold1 3000 $load tt $input] delay_ps]
+        lappend inside [keeps [second_retention second_and2_setup_falling.sp dom_and2_hold1 [expr {round($setup + 5)}] $load $input] $baseline]
+        lappend outside [expr {![keeps [second_retention second_and2_setup_falling.sp dom_and2_hold1 [expr {round($setup - 30)}] $load $input] $baseline]}]
+    }
+    list [every $inside] [some $outside]
+} -result {1 1}
+
+test second-and2-pulse-high "dom_and2_hold1 keeps a 1 from a CLK pulse just over its min_pulse_width with B high, not 30 ps under it" -body {
+    set width [constraint_ps dom_and2_hold1 CLK min_pulse_width rise_constraint]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_and2_hold1] {
+        set baseline [dict get [second_run second_and2_pulse_high.sp dom_and2_hold1 3000 $load tt A] delay_ps]
+        lappend inside [keeps [second_retention second_and2_pulse_high.sp dom_and2_hold1 [expr {round($width + 5)}] $load A] $baseline]
+        lappend outside [expr {![keeps [second_retention second_and2_pulse_high.sp dom_and2_hold1 [expr {round($width - 30)}] $load A] $baseline]}]
+    }
+    list [every $inside] [some $outside]
+} -result {1 1}
+
+foreach corner {tt ss} {
+    set corner_vdd [dict get $corners $corner vdd]
+    test second-and2-pulse-low-$corner "dom_and2_hold1 at $corner brings Y to 0 within 10% of its full-phase delay after a CLK low pulse of its min_pulse_width with B high, not 30 ps under it" -body {
+        set width [constraint_ps dom_and2_hold1 CLK min_pulse_width fall_constraint $corner]
+        set inside {}
+        set outside {}
+        foreach load [judged_loads dom_and2_hold1 $corner] {
+            set baseline [second_run second_and2_pulse_low.sp dom_and2_hold1 4000 $load $corner A]
+            lappend inside [falls [second_run second_and2_pulse_low.sp dom_and2_hold1 [expr {round($width)}] $load $corner A] $baseline $corner_vdd]
+            lappend outside [expr {![falls [second_run second_and2_pulse_low.sp dom_and2_hold1 [expr {round($width - 30)}] $load $corner A] $baseline $corner_vdd]}]
+        }
+        list [every $inside] [some $outside]
+    } -result {1 1}
+}
+
+# CLK TO Y OF DOM_AND2_HOLD1
+# The rise with A and B high, and the fall from the slowest of the false input states
+foreach corner {tt ss} {
+    foreach femto {5 25 100} {
+        test second-and2-clock-delay-$corner-${femto}f "dom_and2_hold1 CLK to Y rise and slowest fall at $corner with $femto fF, within 5% of the Liberty" -body {
+            set liberty [dict get $corners $corner liberty]
+            set figures [second_run second_and2_clock_delay.sp dom_and2_hold1 0 [expr {$femto * 1e-15}] $corner]
+            set fall [lindex [longest [dict filter $figures key fall_*_ps]] 1]
+            set problems {}
+            foreach table {cell_rise cell_fall} measured [list [dict get $figures rise_ps] $fall] {
+                set stated [expr {[liberty_between $liberty dom_and2_hold1 $table 0.1 [expr {$femto / 1000.0}]] * 1000.0}]
+                if {abs($measured - $stated) > 0.05 * $stated} {
+                    lappend problems "$table [format %.1f $measured] ps against [format %.1f $stated] ps"
+                }
+            }
+            expr {[llength $problems] ? [join $problems "; "] : "agree"}
+        } -result agree
+    }
+}
+
+# SLOWEST SIDE STATE
+# Every lane may be at most the margin above the stated delay, and the stated delay at most
+# the margin above the slowest lane, so that a delay taken from a faster state fails.
+proc side_state_verdict {stated lanes margin} {
+    if {![string is double -strict $stated]} {
+        error "the stated delay '$stated' is not a number"
+    }
+    lassign [longest $lanes] slowest value
+    set problems {}
+    dict for {name delay} $lanes {
+        if {$delay > (1.0 + $margin) * $stated} {
+            lappend problems [format "%s %.1f ps above the stated %.1f ps" $name $delay $stated]
+        }
+    }
+    if {$stated > (1.0 + $margin) * $value} {
+        lappend problems [format "the stated %.1f ps above the slowest state, %s at %.1f ps" $stated $slowest $value]
+    }
+    expr {[llength $problems] ? [join $problems "; "] : "agree"}
+}
+
+test second-side-state-first "a stated delay of the slowest state agrees when that state comes first" -body {
+    side_state_verdict 120 {a_high 120 b_high 100} 0.02
+} -result agree
+
+test second-side-state-last "a stated delay of the slowest state agrees when that state comes last" -body {
+    side_state_verdict 120 {a_high 100 b_high 120} 0.02
+} -result agree
+
+test second-side-state-faster-first "a stated delay of the faster state fails when the slower state comes first" -body {
+    side_state_verdict 100 {a_high 120 b_high 100} 0.02
+} -result "a_high 120.0 ps above the stated 100.0 ps"
+
+test second-side-state-faster-last "a stated delay of the faster state fails when the slower state comes last" -body {
+    side_state_verdict 100 {a_high 100 b_high 120} 0.02
+} -result "b_high 120.0 ps above the stated 100.0 ps"
+
+test second-side-state-lane-within "a lane just within the margin above the stated delay agrees" -body {
+    side_state_verdict 100 {a_high 101.9} 0.02
+} -result agree
+
+test second-side-state-lane-past "a lane just past the margin above the stated delay fails" -body {
+    side_state_verdict 100 {a_high 102.1} 0.02
+} -result "a_high 102.1 ps above the stated 100.0 ps"
+
+test second-side-state-stated-within "a stated delay just within the margin above the slowest lane agrees" -body {
+    side_state_verdict 101.9 {a_high 100 b_high 90} 0.02
+} -result agree
+
+test second-side-state-stated-past "a stated delay just past the margin above the slowest lane fails" -body {
+    side_state_verdict 102.1 {a_high 100 b_high 90} 0.02
+} -result "the stated 102.1 ps above the slowest state, a_high at 100.0 ps"
+
+test second-side-state-no-lanes "no lanes is an error" -body {
+    side_state_verdict 100 {} 0.02
+} -returnCodes error -result "no values to choose from"
+
+test second-side-state-garbled-lane "a lane that is no number is an error" -body {
+    side_state_verdict 100 {a_high 100 b_high failed} 0.02
+} -returnCodes error -result "b_high reads 'failed', not a number"
+
+test second-side-state-garbled-stated "a stated delay that is no number is an error" -body {
+    side_state_verdict "" {a_high 100} 0.02
+} -returnCodes error -result "the stated delay '' is not a number"
+
+# The lanes and the characteriser agree within 0.2% on dom_or2_hold1, and the fall of A high
+# and B low is 3% faster at ss, so the margin is 2%.
+foreach corner {tt ss} {
+    test second-and2-side-fall-$corner "dom_and2_hold1 CLK to Y fall at $corner with 100 fF from A high and B low, A low and B high, and both low, against the Liberty's slowest state" -body {
+        set liberty [dict get $corners $corner liberty]
+        set figures [second_run second_and2_clock_delay.sp dom_and2_hold1 0 100e-15 $corner]
+        set lanes [dict create]
+        foreach state {a_high b_high both_low} {
+            dict set lanes $state [dict get $figures fall_${state}_ps]
+        }
+        side_state_verdict [expr {[liberty_between $liberty dom_and2_hold1 cell_fall 0.1 0.1] * 1000.0}] $lanes 0.02
+    } -result agree
+
+    test second-and2-side-rise-$corner "dom_and2_hold1 A to Y rise with B high and B to Y rise with A high at $corner with 100 fF, within 2% of the Liberty" -body {
+        set liberty [dict get $corners $corner liberty]
+        set figures [second_run second_and2_data_delay.sp dom_and2_hold1 0 100e-15 $corner]
+        set problems {}
+        foreach pin {A B} {
+            set stated [expr {[liberty_between $liberty dom_and2_hold1 cell_rise 0.1 0.1 $pin] * 1000.0}]
+            set measured [dict get $figures [string tolower $pin]_rise_ps]
+            if {abs($measured - $stated) > 0.02 * $stated} {
+                lappend problems "$pin to Y [format %.1f $measured] ps against [format %.1f $stated] ps"
+            }
+        }
+        expr {[llength $problems] ? [join $problems "; "] : "agree"}
+    } -result agree
 }
 
 # HOLD AT SS INTO 100 fF AND MAX_CAPACITANCE
