@@ -105,8 +105,7 @@ proc arc_plan {cell slew load point} {
 
             # Clock arcs: evaluate a 0, store a 1 through precharge, then evaluate a 0. The
             # inputs move to each state that makes the function false in the precharge before
-            # the second evaluation, so that the fall takes the slowest, which in an AND is the
-            # one that shares the dynamic node's charge with a stack node.
+            # the second evaluation, so that the fall takes the slowest of them.
             foreach side [true_states $data $function] {
                 foreach low [false_states $data $function] {
                     set clock [list [list $t0 1 $q] [list [expr {$t0 + 3.0 * $lead}] 0 $q] [list $t2 1 $s] \

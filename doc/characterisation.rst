@@ -142,8 +142,8 @@ finds from the function in the cell's descriptor.
   through precharge. 1 ns after CLK fell, the inputs move to each greatest
   state that keeps the function false, and to all low. An OR has only the
   last. dom_and2_hold1 has A high with B low, A low with B high, and both
-  low, and the first of these shares the dynamic node's charge with the
-  stack node at the next CLK rise.
+  low. With A high through precharge, M1 charges the stack node through MA,
+  so little charge is left to share at the next CLK rise.
 - A data input's arc takes each state of the other inputs in which it
   decides the function, so the others are low in an OR. In dom_and2_hold1
   the A to Y arc runs with B high, and the B to Y arc with A high.
@@ -438,9 +438,11 @@ with the extracted netlist of dom_and2_hold1 at ae2435f.
      - 784.9
      - 803.5
 
-The slowest false state is A low and B high. A high and B low, in which the
-stack node shares the dynamic node's charge, gives the fastest fall, 3% under
-the slowest at ss and 4% at tt.
+The slowest false state is A low and B high. A high and B low gives the
+fastest fall, 3% under the slowest at ss and 4% at tt, because M1 has charged
+the stack node through MA in the precharge before. The stack node starts
+discharged only where A rises in evaluation, which the paper bench's
+charge-sharing lanes run (doc/benches.rst).
 
 The same file checks the A to Y rise and fall of hv_inv_x4 and hv_buf_x2 at
 0.1 ns and 30 fF against the typical Liberty, within 5%, in decks of their
