@@ -72,7 +72,7 @@ build/verilog/%.v: cells/%.v build/lib/hvlib_$(TYPICAL).lib char/specify.tcl cha
 	tclsh char/specify.tcl build/lib/hvlib_$(TYPICAL).lib cells/$*.v $@
 
 # The benches read the CLK timing of the committed Liberty files
-build/benches/held_timing.inc: $(CORNERS:%=lib/hvlib_%.lib) benches/held_timing.tcl benches/checks.tcl benches/report.tcl char/limits.tcl char/liberty_reader.tcl signoff/hvlib.limits.toml
+build/benches/held_timing.inc: $(CORNERS:%=lib/hvlib_%.lib) benches/held_timing.tcl benches/checks.tcl benches/report.tcl char/limits.tcl char/liberty_reader.tcl char/cells.tcl char/plans.tcl $(wildcard cells/*/cell.tcl) signoff/hvlib.limits.toml
 	@mkdir -p $(@D)
 	tclsh benches/held_timing.tcl signoff/hvlib.limits.toml lib $@
 

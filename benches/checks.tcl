@@ -58,3 +58,54 @@ proc liberty_delay {path cell pin related table slew load} {
     }
     error "$path: $cell has no $table from $related to $pin"
 }
+
+# FIGURES THAT A DECK PRINTS
+# signoff sim shows the first 30 figures of a bench and then a count of the rest
+set sim_shown 30
+set toml_keys(bench) {name string deck string as_printed array}
+set toml_needed(bench) {name deck}
+
+# Names of a deck's measures and printed vectors, in the order that it prints them
+proc deck_measures {path} {
+    if {![file readable $path]} {
+        error "$path: deck missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*print\s} $line]} {
+            foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]} {
+                    error "$path: unreadable print '$line'"
+                }
+                lappend names $word
+            }
+            continue
+        }
+        if {![regexp -nocase {^\s*\.meas} $line]} {
+            continue
+        }
+        if {![regexp -nocase {^\s*\.meas(?:ure)?\s+(?:tran|dc|ac|op)\s+([A-Za-z_][A-Za-z0-9_]*)\s} $line -> name]} {
+            error "$path: unreadable measure '$line'"
+        }
+        lappend names $name
+    }
+    return $names
+}
+
+# A deck must print the figures of its rows among those that signoff sim shows
+proc deck_shows {path figures} {
+    global sim_shown
+    set names [deck_measures $path]
+    if {[llength $names] > $sim_shown} {
+        error "$path: [llength $names] figures, and signoff sim shows the first $sim_shown"
+    }
+    foreach figure $figures {
+        if {$figure ni $names} {
+            error "$path: no figure $figure"
+        }
+    }
+    return [llength $names]
+}

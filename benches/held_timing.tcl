@@ -9,6 +9,7 @@ source [file join $here .. char liberty_reader.tcl]
 source [file join $here checks.tcl]
 source [file join $here report.tcl]
 source [file join $here .. char cells.tcl]
+source [file join $here .. char plans.tcl]
 
 set held_cells [cells_of [cells_load [file join $here ..]] held]
 
@@ -91,6 +92,42 @@ proc setup_flags {pins chosen} {
         dict set flags setup_on_[string tolower $pin] [expr {$pin eq $chosen ? 1 : 0}]
     }
     return $flags
+}
+
+# Level of each data pin while the flagged pin rises late, the first state counting up from all
+# low in which the flagged pin decides Y. The flagged pin itself reads 0.
+proc setup_sides {function pins flags} {
+    set chosen {}
+    foreach pin $pins {
+        set key setup_on_[string tolower $pin]
+        if {![dict exists $flags $key]} {
+            error "data pin $pin has no flag"
+        }
+        if {[dict get $flags $key] == 1} {
+            lappend chosen $pin
+        }
+    }
+    if {[llength $chosen] != 1} {
+        error "[llength $chosen] data pins are flagged, not one"
+    }
+    set others [lsearch -all -inline -exact -not $pins $chosen]
+    set count [llength $others]
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        set levels [dict create]
+        for {set position 0} {$position < $count} {incr position} {
+            dict set levels [lindex $others $position] [expr {($state >> ($count - 1 - $position)) & 1}]
+        }
+        set low [function_value $function [dict merge $levels [dict create $chosen 0]]]
+        set high [function_value $function [dict merge $levels [dict create $chosen 1]]]
+        if {$low != $high} {
+            set sides [dict create]
+            foreach pin $pins {
+                dict set sides setup_side_[string tolower $pin] [expr {$pin eq $chosen ? 0 : [dict get $levels $pin]}]
+            }
+            return $sides
+        }
+    }
+    error "Y of '$function' does not follow $chosen"
 }
 
 # Values of one cell at one corner at the CLK transition limit, in ns
@@ -183,8 +220,25 @@ proc choice {name pairs} {
     return ".param $name = {$text}"
 }
 
+# Side levels are written only for a cell with a side input high at some corner. The
+# decks of the OR cells tie their other inputs low and read none.
+proc sides_written {params cell} {
+    set high 0
+    dict for {name pairs} [dict filter $params key ${cell}_setup_side_*] {
+        foreach {vdd value} $pairs {
+            set high [expr {$high || $value != 0}]
+        }
+    }
+    if {!$high} {
+        foreach name [dict keys $params ${cell}_setup_side_*] {
+            dict unset params $name
+        }
+    }
+    return $params
+}
+
 proc held_timing {limits folder out} {
-    global held_cells
+    global held_cells cells
     set corners [corners_read $limits]
     set supplies {}
     foreach corner $corners {
@@ -216,11 +270,19 @@ proc held_timing {limits folder out} {
             set paths $hot
         }
         foreach cell $held_cells {
-            dict for {key value} [held_least $paths $cell] {
-                set unit [expr {[string match setup_on_* $key] ? "" : "n"}]
+            set values [held_least $paths $cell]
+            if {[catch {setup_sides [dict get $cells($cell) function] [dict get $cells($cell) data] $values} sides]} {
+                error "$cell: $sides"
+            }
+            dict for {key value} [dict merge $values $sides] {
+                set unit [expr {[regexp {^setup_(on|side)_} $key] ? "" : "n"}]
                 dict lappend params ${cell}_$key $vdd $value$unit
             }
         }
+    }
+
+    foreach cell $held_cells {
+        set params [sides_written $params $cell]
     }
 
     set lines [list \
@@ -228,6 +290,9 @@ proc held_timing {limits folder out} {
         "* CLK timing of the held cells at their CLK transition limit, chosen by the supply of the corner" \
         "* A corner whose Liberty is at another temperature than the retention rows ($temperature C) takes the least values of those at it" \
         "* slow_ramp is the CLK ramp at that limit, and setup_on_PIN is 1 on the data pin with the longest setup_falling, the first of the cell's pins at a tie"]
+    if {[llength [dict keys $params *_setup_side_*]]} {
+        lappend lines "* setup_side_PIN is the level of each other data pin while that pin rises, given for cells with a side input high"
+    }
     dict for {name pairs} $params {
         lappend lines [choice $name $pairs]
     }

@@ -16,15 +16,15 @@ options that the characteriser shares, and prints its figures as
      - figures
      - rows
    * - CELL_paper
-     - dom_or2_std, dom_or2_hold1, dom_or2_hold2, dom_or4_hold1
+     - dom_or2_std, dom_or2_hold1, dom_or2_hold2, dom_or4_hold1, dom_and2_hold1
      - delay_ps, power_uw, droop_pct and glitch_pct (held cells)
      - CELL_delay, CELL_power, CELL_droop, CELL_glitch
    * - CELL_standby
-     - hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo and the four domino cells
+     - hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo and the five domino cells
      - leak_pw
      - CELL_standby, CELL_standby_typical
    * - CELL_retention
-     - dom_or2_hold1, dom_or2_hold2, dom_or4_hold1
+     - dom_or2_hold1, dom_or2_hold2, dom_or4_hold1, dom_and2_hold1
      - retention_us, retention0_us (hold2)
      - CELL_retention, CELL_retention_typical, CELL_retention_mismatch (the
        hold1 cells), dom_or2_hold2_retention0 and
@@ -116,7 +116,8 @@ The lanes of one deck share the time line.
      - droop
 
 dom_or2_std has lanes 1 and 2 only. dom_or4_hold1 runs all five lanes with
-A as the data input and B, C and D tied low. The CLK limit is the
+A as the data input and B, C and D tied low. dom_and2_hold1 runs them with B
+tied high, and four lanes more for its stack node (below). The CLK limit is the
 max_transition of the cell's CLK pin in the Liberty of the corner (0.1 ns for
 dom_or2_hold1, 0.4 ns for dom_or2_hold2 and dom_or4_hold1), as a straight ramp
 whose 20 to 80% time is that limit.
@@ -142,6 +143,61 @@ whose 20 to 80% time is that limit.
   percent of VDD over the same lanes. As CLK rises after a held 1, M6 shares
   X with the dynamic node, and Y dips until about 50 ps after the droop
   window closes.
+
+Stack node of dom_and2_hold1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stack node between MA and MB shares charge with the dynamic node when A
+rises while B is low. The node is discharged by an evaluation with B high
+and keeps its charge only while A stays low through the precharge, because
+M1 charges it through MA otherwise. The worst sequence that the input rules
+allow therefore drops both inputs at the hold_falling time after CLK falls
+(the earliest time at which an input may fall) and raises A late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane
+     - data
+     - load
+     - measures
+   * - 6
+     - A high, B rises 200 ps after CLK rises at 7.5 ns
+     - 100 fF
+     - B to Y rise
+   * - 7
+     - A and B high from 6.25 ns, both fall at hold_falling after CLK falls
+       at 15 ns, A rises 20 ps before CLK rises at 17.5 ns
+     - 100 fF
+     - CLK to Y fall with the stack node shared
+   * - 8
+     - B high until hold_falling after CLK falls at 20 ns, A rises at
+       23.75 ns
+     - 100 fF
+     - dip of a held 0
+   * - 9
+     - as lane 8
+     - one hv_inv_x1 input
+     - dip of a held 0
+
+- A rising 20 ps before the CLK rise gave the slowest CLK to Y fall of lane 7
+  at ss_3p00V_125C and ff_3p60V_125C, and one within 1 ps of it at
+  tt_3p30V_25C, among rises from 60 ps before to 800 ps after the CLK rise.
+- In lanes 8 and 9 the dip of Y no longer grows once A rises 200 ps or more
+  after CLK, so A rises in the middle of the evaluation. share_v is the
+  largest distance of Y from 0 from that rise to the start of the CLK fall,
+  and glitch_pct takes the larger of it and the glitch of lanes 1, 3, 4 and
+  5. The CLK edges of that evaluation already reach glitch_pct through lanes
+  1 and 5.
+- delay_ps takes the worst of CLK to Y rise, CLK to Y fall with B high
+  (lane 1) and with the stack node shared (lane 7), A to Y rise and B to Y
+  rise, each printed in ps.
+
+``signoff sim`` shows the first 30 figures of a bench and then a count of
+the rest. The dom_and2_hold1 deck therefore takes the worst droop and glitch
+of its lanes as B-source nodes and prints 26 figures, with droop_v, glitch_v
+and share_v in place of one figure a lane. tests/bench.test holds every deck
+of the descriptors to print the figures of its rows within the first 30.
 
 Standby bench
 -------------
@@ -188,6 +244,10 @@ lane of each held value.
      - ABCD = 0000 to 1111, each held value (32 lanes)
      - as dom_or2_hold1
      - as dom_or2_hold1
+   * - dom_and2_hold1
+     - AB = 00, 01, 10, 11, each held value (8 lanes)
+     - as dom_or2_hold1
+     - as dom_or2_hold1
 
 In every run the foot node of hold2 settled at VDD from either start. Each of
 the 32 lanes of dom_or4_hold1 has its own supply, and one source drives all
@@ -197,7 +257,9 @@ held1_pw, leak_pw and the held values, because ``signoff sim`` prints the
 first 30 figures of a bench and then a count of the rest, so the per-lane
 figures of the first deck left leak_pw out of the line that ``make
 leakage-slow-hot`` reads. The figures stayed the same to the printed digit
-at every corner.
+at every corner. The dom_and2_hold1 deck takes its lane powers the same way
+and prints held0_pw, held1_pw, leak_pw and X and Y of its held 0 with both
+inputs low and with both high.
 
 The hv_tiehilo deck solves its one state with op instead of a .dc point,
 which did not converge at tt, and also prints HI and LO. Its leak_pw is
@@ -230,11 +292,12 @@ hold_falling).
    * - 3
      - 1
      - both edges at the CLK limit
-     - the input with the longest setup_falling rises at it (finding N1)
+     - the input with the longest setup_falling rises at it, the others stand
+       at their side level from 1 ns (finding N1)
    * - 4
      - 1
      - high for min_pulse_width_high, both edges at the CLK limit
-     - A high from 1 ns (finding N1)
+     - A high from 1 ns, and B of dom_and2_hold1 as well (finding N1)
    * - 5 (hold2)
      - 0
      - 10 ps edges
@@ -263,7 +326,14 @@ longest value. Which input that is goes to the decks as one flag for each
 data pin of the cell's descriptor (dom_or4_hold1_setup_on_c, for example),
 1 on the chosen pin and 0 on the others. Lane 3 of the retention bench
 scales its rising input by these flags. At a tie the pin that comes first in
-the descriptor is chosen, whatever the order of the Liberty file. A deck has
+the descriptor is chosen, whatever the order of the Liberty file.
+
+The other data pins of lane 3 must let the chosen pin decide Y, which for an
+OR means low and for an AND high. The side level of each pin
+(dom_and2_hold1_setup_side_a, for example) is the first input state, counting
+up from all low, in which the descriptor's function follows the chosen pin.
+It is written only for a cell with a side input high at some corner, so the
+file of the OR cells is unchanged, and their decks tie the other inputs low. A deck has
 only the supply to tell the corner by, so each parameter is chosen by vdd,
 and any other supply gives -1, which makes the deck fail.
 

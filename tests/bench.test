@@ -183,6 +183,16 @@ test bench-missing-event {a held cell whose Y never rises reads the bench length
     lmap name {clk_rise_ps a_rise_ps delay_ps} {expr {round([figure $figures $name])}}
 } -result {28000 28000 28000}
 
+test bench-missing-event-and2 {dom_and2_hold1 whose Y never rises reads the bench length on every rising arc} -body {
+    global root cases scratch
+    set text [read_text [file join $root benches dom_and2_hold1_paper.sp]]
+    set text [string map [list {$ROOT} $root] $text]
+    set lines [split $text "\n"]
+    set text [join [linsert $lines 1 ".param vdd=3.3" ".include [file join $cases paper_stuck_cells.sp]"] "\n"]
+    set figures [spice_run [file join $scratch missing_event_and2] $text]
+    lmap name {clk_rise_ps a_rise_ps b_rise_ps delay_ps} {expr {round([figure $figures $name])}}
+} -result {28000 28000 28000 28000}
+
 # HELD CELL TIMING FOR THE BENCHES
 test bench-timing-longer-a {the longer setup_falling and hold_falling are taken when A has them} -body {
     held_values [file join $cases held_timing_a_longer.lib] dom_or2_hold2
@@ -238,6 +248,49 @@ test bench-timing-four-missing {a data pin without setup_falling fails} -body {
     setup_flags_of or4_missing
 } -returnCodes error -match glob -result {*data pin C has no setup_falling}
 
+# Side levels of the setup lane, from the function of the descriptor
+test bench-side-and-a {an AND with A flagged holds B high} -body {
+    setup_sides "A & B" {A B} {setup_on_a 1 setup_on_b 0}
+} -result {setup_side_a 0 setup_side_b 1}
+
+test bench-side-and-b {an AND with B flagged holds A high} -body {
+    setup_sides "A & B" {A B} {setup_on_a 0 setup_on_b 1}
+} -result {setup_side_a 1 setup_side_b 0}
+
+test bench-side-or {an OR holds its other inputs low} -body {
+    setup_sides "A | B | C | D" {A B C D} {setup_on_a 0 setup_on_b 0 setup_on_c 1 setup_on_d 0}
+} -result {setup_side_a 0 setup_side_b 0 setup_side_c 0 setup_side_d 0}
+
+test bench-side-mixed {each side input takes the level that lets the flagged pin decide Y} -body {
+    list [setup_sides "(A & B) | C" {A B C} {setup_on_a 1 setup_on_b 0 setup_on_c 0}] \
+        [setup_sides "(A & B) | C" {A B C} {setup_on_a 0 setup_on_b 0 setup_on_c 1}]
+} -result {{setup_side_a 0 setup_side_b 1 setup_side_c 0} {setup_side_a 0 setup_side_b 0 setup_side_c 0}}
+
+test bench-side-garbled {a function with a pin that is no data pin fails} -body {
+    setup_sides "A & Q" {A B} {setup_on_a 1 setup_on_b 0}
+} -returnCodes error -match glob -result {*not an expression of*}
+
+test bench-side-missing {a data pin without a flag fails} -body {
+    setup_sides "A & B" {A B} {setup_on_a 1}
+} -returnCodes error -result {data pin B has no flag}
+
+test bench-side-two-flagged {two flagged pins fail} -body {
+    setup_sides "A & B" {A B} {setup_on_a 1 setup_on_b 1}
+} -returnCodes error -result {2 data pins are flagged, not one}
+
+test bench-side-no-effect {a flagged pin that never decides Y fails} -body {
+    setup_sides "B" {A B} {setup_on_a 1 setup_on_b 0}
+} -returnCodes error -result {Y of 'B' does not follow A}
+
+# Side levels reach the file only for a cell with one high, at the first corner or the last
+test bench-side-written {side levels all low are left out and a high one at either end keeps them} -body {
+    set low {cell_slow_ramp {3.3 0.6n} cell_setup_side_a {3.3 0 3.0 0 3.6 0} cell_setup_side_b {3.3 0 3.0 0 3.6 0}}
+    set first {cell_setup_side_a {3.3 1 3.0 0 3.6 0} cell_setup_side_b {3.3 0 3.0 1 3.6 1}}
+    set last {cell_setup_side_a {3.3 0 3.0 0 3.6 0} cell_setup_side_b {3.3 0 3.0 0 3.6 1}}
+    list [dict keys [sides_written $low cell]] [dict keys [sides_written $first cell]] \
+        [dict keys [sides_written $last cell]] [dict keys [sides_written $first other]]
+} -result {cell_slow_ramp {cell_setup_side_a cell_setup_side_b} {cell_setup_side_a cell_setup_side_b} {cell_setup_side_a cell_setup_side_b}}
+
 test bench-timing-same-supply {two corners at one supply fail} -body {
     held_timing [file join $cases limits_same_supply.toml] [file join $root lib] [file join $scratch same_supply.inc]
 } -returnCodes error -match glob -result {*two corners at 3.3 V*}
@@ -245,6 +298,87 @@ test bench-timing-same-supply {two corners at one supply fail} -body {
 test bench-timing-choice {an unknown supply chooses -1} -body {
     choice slow_ramp {3.3 0.6n 3.0 0.7n}
 } -result {.param slow_ramp = {abs(vdd - 3.3) < 1m ? 0.6n : abs(vdd - 3.0) < 1m ? 0.7n : -1}}
+
+# FIGURES OF EACH DECK
+# Every bench of every descriptor has its deck and [[bench]] entry, and prints the figures
+# of its rows among those that signoff sim shows
+test bench-decks-shown {every deck of the descriptors prints its rows' figures within what signoff sim shows} -body {
+    global root cells
+    set config [file join $root signoff hvlib.toml]
+    set decks [dict create]
+    foreach block [toml_blocks $config bench] {
+        dict set decks [dict get $block name] [dict get $block deck]
+    }
+    set rows [spec_rows $config]
+    set failed {}
+    foreach cell [cells_load $root] {
+        foreach sort [dict get $cells($cell) benches] {
+            set bench ${cell}_$sort
+            if {![dict exists $decks $bench]} {
+                lappend failed "$bench has no \[\[bench\]\] entry"
+                continue
+            }
+            set figures [lsort -unique [lmap row $rows {
+                lassign [split [dict get $row figure] .] name figure
+                expr {$name eq $bench ? $figure : [continue]}
+            }]]
+            if {[catch {deck_shows [file join $root [dict get $decks $bench]] $figures} message]} {
+                lappend failed $message
+            }
+        }
+    }
+    set failed
+} -result {}
+
+test bench-decks-many {a deck of 30 figures passes and one of 31 fails} -body {
+    global scratch
+    file mkdir $scratch
+    set found {}
+    foreach count {30 31} {
+        set path [file join $scratch many_$count.sp]
+        set channel [open $path w]
+        puts $channel "many figures"
+        for {set index 1} {$index <= $count} {incr index} {
+            puts $channel ".meas dc figure$index FIND v(a) AT=0"
+        }
+        close $channel
+        lappend found [catch {deck_shows $path figure$count} message] $message
+    }
+    return $found
+} -match glob -result {0 30 1 {*31 figures, and signoff sim shows the first 30}}
+
+test bench-decks-no-figure {a deck without the figure of its row fails} -body {
+    global root
+    deck_shows [file join $root benches dom_and2_hold1_standby.sp] retention_us
+} -returnCodes error -match glob -result {*no figure retention_us}
+
+test bench-decks-garbled {an unreadable measure fails} -body {
+    global scratch
+    file mkdir $scratch
+    set path [file join $scratch garbled.sp]
+    set channel [open $path w]
+    puts $channel "garbled measure\n.meas tran 9delay TRIG v(a) VAL=1 RISE=1 TARG v(b) VAL=1 RISE=1"
+    close $channel
+    deck_measures $path
+} -returnCodes error -match glob -result {*unreadable measure*}
+
+test bench-decks-print {the vectors of a print line count as figures and a probe in it fails} -body {
+    global scratch
+    file mkdir $scratch
+    set good [file join $scratch print.sp]
+    set bad [file join $scratch print_probe.sp]
+    foreach {path line} [list $good "print leak_pw hi_v" $bad "print leak_pw v(HI)"] {
+        set channel [open $path w]
+        puts $channel "printed figures\n.meas dc first FIND v(a) AT=0\n.control\nop\n$line\n.endc"
+        close $channel
+    }
+    list [deck_measures $good] [catch {deck_measures $bad} message] $message
+} -match glob -result {{first leak_pw hi_v} 1 {*unreadable print*}}
+
+test bench-decks-missing {a missing deck fails} -body {
+    global scratch
+    deck_measures [file join $scratch no_such_deck.sp]
+} -returnCodes error -match glob -result {*deck missing or unreadable}
 
 # REPORT TABLES
 test bench-report-rows {rows are read with their corners, temperatures and samples} -body {
@@ -320,19 +454,36 @@ test bench-hold-window {hold2 loses a held 1 when its inputs fall inside hold_fa
 # The loop's dip of the committed sizes against a deck of its own on the extracted cell
 source [file join $root loop rerun.tcl]
 
-# Nets of the instance in the descriptor's port order, a on the first data pin and 0 on the others
+# Nets of the instance in the descriptor's port order, a on the first data pin and the
+# others at the level that lets it decide Y
 proc second_dip_ports {cell} {
     global cells
+    set data [dict get $cells($cell) data]
+    set flags [dict create]
+    foreach pin $data {
+        dict set flags setup_on_[string tolower $pin] [expr {$pin eq [lindex $data 0]}]
+    }
+    set function [dict get $cells($cell) function]
+    dict for {pin role} [dict get $cells($cell) pins] {
+        if {$role eq "clock"} {
+            set function [regsub -all "\\m$pin\\M" $function 1]
+        }
+    }
+    set sides [setup_sides $function $data $flags]
     set nets {}
     dict for {pin role} [dict get $cells($cell) pins] {
         switch -- $role {
-            data {lappend nets [expr {"a" in $nets ? 0 : "a"}]}
+            data {lappend nets [expr {$pin eq [lindex $data 0] ? "a" : ([dict get $sides setup_side_[string tolower $pin]] ? "vdd" : 0)}]}
             clock {lappend nets clk}
             output {lappend nets y}
         }
     }
     return [join $nets]
 }
+
+test bench-dip-ports {the side inputs of the dip deck stand low for an OR and high for an AND} -body {
+    list [second_dip_ports dom_or2_std] [second_dip_ports dom_or4_hold1] [second_dip_ports dom_and2_hold1]
+} -result {{a 0 clk y} {a 0 0 0 clk y} {a vdd clk y}}
 
 proc second_dip {cell} {
     global cases root scratch env
