@@ -58,6 +58,24 @@ proc step_points {times} {
     return $points
 }
 
+# A level from time 0 that changes at the given {time level} points, each change a fast
+# edge centred on it
+proc level_points {initial changes} {
+    global paper
+    set half [expr {$paper(edge) / 2.0}]
+    set points [list [list 0 $initial]]
+    set level $initial
+    foreach change $changes {
+        lassign $change time next
+        if {$next == $level} {
+            continue
+        }
+        lappend points [list [expr {$time - $half}] $level] [list [expr {$time + $half}] $next]
+        set level $next
+    }
+    return $points
+}
+
 # PORTS
 # Data pins of a domino cell in port order, at least one, beside one clock and one output
 proc deck_data {pins} {
@@ -79,6 +97,89 @@ proc deck_data {pins} {
     return $data
 }
 
+# FUNCTION
+# Y of the descriptor's function in evaluation, with the clock high
+proc evaluated {function pins levels} {
+    dict for {pin role} $pins {
+        if {$role eq "clock"} {
+            dict set levels $pin 1
+        }
+    }
+    return [function_value $function $levels]
+}
+
+# Data pin levels of each state of the given pins, in counting order with the first as the
+# highest bit
+proc pin_states {names} {
+    set states {}
+    for {set state 0} {$state < 2 ** [llength $names]} {incr state} {
+        set levels [dict create]
+        set bit [llength $names]
+        foreach pin $names {
+            incr bit -1
+            dict set levels $pin [expr {$state >> $bit & 1}]
+        }
+        lappend states $levels
+    }
+    return $states
+}
+
+# Levels of the other data pins under which Y follows the first: the first such state in
+# counting order, with Y low for the first pin low and high for it high. Every other pin
+# is at 0 for an OR.
+proc side_levels {function pins} {
+    set data [deck_data $pins]
+    set first [lindex $data 0]
+    foreach levels [pin_states [lrange $data 1 end]] {
+        if {![evaluated $function $pins [dict merge $levels [list $first 0]]]
+                && [evaluated $function $pins [dict merge $levels [list $first 1]]]} {
+            return $levels
+        }
+    }
+    error "Y of '$function' follows $first in no state of the other data pins"
+}
+
+# Input states of the charge-sharing lanes, or none where the first data pin alone raises Y,
+# as in an OR. The first data pin drives the device at the dynamic node, as in the cells'
+# schematics. Its stack node is discharged in the state with the first pin low and the most
+# other pins high that leaves Y low, and it shares charge with the dynamic node with the
+# first pin high and the others low.
+proc sharing_states {function pins} {
+    set data [deck_data $pins]
+    set first [lindex $data 0]
+    set low [dict create]
+    set high [dict create]
+    foreach pin $data {
+        dict set low $pin 0
+        dict set high $pin 1
+    }
+    set share [dict replace $low $first 1]
+    if {[evaluated $function $pins $share]} {
+        return {}
+    }
+    if {![evaluated $function $pins $high]} {
+        error "Y of '$function' is low with every data pin high"
+    }
+    foreach levels [lreverse [lrange [pin_states [lrange $data 1 end]] 1 end]] {
+        set discharge [dict merge [dict create $first 0] $levels]
+        if {![evaluated $function $pins $discharge]} {
+            return [dict create discharge $discharge share $share true $high low $low]
+        }
+    }
+    error "Y of '$function' is high in every state that could discharge the stack below $first"
+}
+
+# The data nets of a lane: the first pin on its own net, the other pins high on the net high
+proc lane_nets {pin net sides} {
+    set nets [dict create $pin $net]
+    dict for {side level} $sides {
+        if {$level} {
+            dict set nets $side high
+        }
+    }
+    return $nets
+}
+
 # An instance line in the descriptor's port order. Data pins missing from the nets dict
 # are tied to 0.
 proc instance_line {name cell pins nets clock output supply} {
@@ -97,11 +198,16 @@ proc instance_line {name cell pins nets clock output supply} {
 # Lane 1 runs the stated sequence at 100 fF on a supply of its own, for power. Lane 2
 # raises the first data pin 200 ps after CLK rises. Held cells add the sequence with the
 # cell's slowest CLK fall at 100 fF and at one hv_inv_x1 input, and with fast edges at one
-# input. The sequence runs on the first data pin and every other data pin stays at 0.
-proc paper_deck {cell style pins corner netlist slow} {
+# input. The sequence runs on the first data pin, and the other data pins stay at the
+# levels under which Y follows it. Held cells with a stack under the first data pin add
+# the charge-sharing sequence at 100 fF and at one hv_inv_x1 input.
+proc paper_deck {cell style pins function corner netlist slow} {
     global paper root
-    set pin [lindex [deck_data $pins] 0]
+    set data [deck_data $pins]
+    set pin [lindex $data 0]
     set first [string tolower $pin]
+    set sides [side_levels $function $pins]
+    set sharing [expr {$style eq "std" ? {} : [sharing_states $function $pins]}]
     set vdd [dict get $corner vdd]
     set inverter [file join $root build extracted hv_inv_x1.spice]
     set lines [deck_header "$cell loop paper deck at [dict get $corner name]" $corner [list $netlist $inverter]]
@@ -114,18 +220,45 @@ proc paper_deck {cell style pins corner netlist slow} {
     lappend lines [ramp_source v${first}_sequence ${first}_sequence [step_points {6.25e-9 16.25e-9 26.25e-9}] $vdd]
     lappend lines [ramp_source v${first}_late ${first}_late [step_points {7.7e-9 11.25e-9}] $vdd]
     lappend lines "vdd_power vdd_power 0 $vdd" "vdd vdd 0 $vdd"
+    if {[lsearch -exact [dict values $sides] 1] >= 0} {
+        lappend lines "vhigh high 0 $vdd"
+    }
 
     # LANES
     lappend lines "* LANES"
-    lappend lines [instance_line x1 $cell $pins [list $pin ${first}_power] clk_power y1 vdd_power] "c1 y1 0 $paper(load)"
-    lappend lines [instance_line x2 $cell $pins [list $pin ${first}_late] clk_fast y2 vdd] "c2 y2 0 $paper(load)"
+    lappend lines [instance_line x1 $cell $pins [lane_nets $pin ${first}_power $sides] clk_power y1 vdd_power] "c1 y1 0 $paper(load)"
+    lappend lines [instance_line x2 $cell $pins [lane_nets $pin ${first}_late $sides] clk_fast y2 vdd] "c2 y2 0 $paper(load)"
     set droop_lanes {1}
     if {$style ne "std"} {
+        set nets [lane_nets $pin ${first}_sequence $sides]
         lappend lines [ramp_source vclk_slow clk_slow [clock_points $slow] $vdd]
-        lappend lines [instance_line x3 $cell $pins [list $pin ${first}_sequence] clk_slow y3 vdd] "c3 y3 0 $paper(load)"
-        lappend lines [instance_line x4 $cell $pins [list $pin ${first}_sequence] clk_slow y4 vdd] "xload4 y4 load4 vdd 0 hv_inv_x1"
-        lappend lines [instance_line x5 $cell $pins [list $pin ${first}_sequence] clk_fast y5 vdd] "xload5 y5 load5 vdd 0 hv_inv_x1"
+        lappend lines [instance_line x3 $cell $pins $nets clk_slow y3 vdd] "c3 y3 0 $paper(load)"
+        lappend lines [instance_line x4 $cell $pins $nets clk_slow y4 vdd] "xload4 y4 load4 vdd 0 hv_inv_x1"
+        lappend lines [instance_line x5 $cell $pins $nets clk_fast y5 vdd] "xload5 y5 load5 vdd 0 hv_inv_x1"
         lappend droop_lanes 3 4 5
+    }
+
+    # CHARGE SHARING
+    # The evaluation from 2.5 ns discharges the stack node with the first pin low, the
+    # other pins fall at 6.25 ns, and the first pin rises 50 ps after CLK at 7.5 ns, so the
+    # dynamic node shares its charge with the empty stack while Y is held low. All pins high
+    # from 11.25 ns raise Y at 12.5 ns. They fall 50 ps after CLK at 15 ns, before M1 has
+    # charged the stack through the first pin's device, and the sharing state at 17.55 ns
+    # lowers the dynamic node while Y falls from a held 1.
+    if {[llength $sharing] > 0} {
+        set changes [list 6.25e-9 low 7.55e-9 share 11.25e-9 true 15.05e-9 low 17.55e-9 share 21.25e-9 low]
+        set nets [dict create]
+        foreach data_pin $data {
+            set net [string tolower $data_pin]_share
+            set steps {}
+            foreach {time state} $changes {
+                lappend steps [list $time [dict get $sharing $state $data_pin]]
+            }
+            lappend lines [ramp_source v$net $net [level_points [dict get $sharing discharge $data_pin] $steps] $vdd]
+            dict set nets $data_pin $net
+        }
+        lappend lines [instance_line x6 $cell $pins $nets clk_fast y6 vdd] "c6 y6 0 $paper(load)"
+        lappend lines [instance_line x7 $cell $pins $nets clk_fast y7 vdd] "xload7 y7 load7 vdd 0 hv_inv_x1"
     }
 
     # ARC WINDOWS
@@ -144,6 +277,9 @@ proc paper_deck {cell style pins corner netlist slow} {
     lappend lines "b_rise event_rise 0 V = time < 7.5e-9 ? 0 : (time < 10e-9 ? v(y1) : (time < $end ? 0 : $vdd))"
     lappend lines "b_fall event_fall 0 V = time < $fall_from ? $vdd : (time < $fall_to ? v(y1) : (time < $end ? $vdd : 0))"
     lappend lines "b_late event_late 0 V = time < 7.7e-9 ? 0 : (time < 10e-9 ? v(y2) : (time < $end ? 0 : $vdd))"
+    if {[llength $sharing] > 0} {
+        lappend lines "b_share event_share 0 V = time < 17.5e-9 ? $vdd : (time < 20e-9 ? v(y6) : (time < $end ? $vdd : 0))"
+    }
 
     lappend lines ".tran [format %.3e $paper(step)] [format %.3e $paper(tstop)]"
     set half [expr {$vdd / 2.0}]
@@ -151,6 +287,9 @@ proc paper_deck {cell style pins corner netlist slow} {
     lappend lines ".meas tran clk_rise_s TRIG v(clk_power) VAL=$half RISE=2 TARG v(event_rise) VAL=$half RISE=1"
     lappend lines ".meas tran clk_fall_s TRIG v(clk_power) VAL=$half $fall_trigger TARG v(event_fall) VAL=$half FALL=1"
     lappend lines ".meas tran a_rise_s TRIG v(${first}_late) VAL=$half RISE=1 TARG v(event_late) VAL=$half RISE=1"
+    if {[llength $sharing] > 0} {
+        lappend lines ".meas tran share_fall_s TRIG v(clk_fast) VAL=$half RISE=4 TARG v(event_share) VAL=$half FALL=1"
+    }
 
     # POWER
     # Supply mean over four periods from 6 ns, and the charge of each rising pin edge up to
@@ -178,16 +317,29 @@ proc paper_deck {cell style pins corner netlist slow} {
         }
     }
 
+    # SHARED HELD OUTPUT
+    # Y held low from 5 to 12.5 ns, through the evaluation that shares charge, held high from
+    # 15 ns, and low again from 20 and 25 ns. The glitch is the rise of Y in that evaluation.
+    if {[llength $sharing] > 0} {
+        lappend lines "b_share_high share_high 0 V = time > 15e-9 && time < 17.5e-9 ? 1 : 0"
+        lappend lines "b_share_low share_low 0 V = (time > 5e-9 && time < 12.5e-9) || (time > 20e-9 && time < 22.5e-9) || (time > 25e-9 && time < 27.5e-9) ? 1 : 0"
+        foreach lane {6 7} {
+            lappend lines "b_droop$lane droop$lane 0 V = v(share_high)*abs($vdd - v(y$lane)) + v(share_low)*abs(v(y$lane))"
+            lappend lines ".meas tran droop${lane}_v MAX v(droop$lane) FROM=5e-9 TO=27.5e-9"
+            lappend lines ".meas tran glitch${lane}_v MAX v(y$lane) FROM=7.5e-9 TO=10e-9"
+        }
+    }
+
     # DYNAMIC NODE
-    # Lowest point after CLK rises at 17.5 ns with the inputs low, after a held 1 in the
-    # held cells. The window ends before CLK falls at 20 ns, which pulls the dynamic node
+    # Lowest point after CLK rises at 17.5 ns with the first data pin low, after a held 1 in
+    # the held cells. The window ends before CLK falls at 20 ns, which pulls the dynamic node
     # down through M1.
     lappend lines ".meas tran dyn_low MIN v(x1.dyn) FROM=17.5e-9 TO=19.5e-9"
 
     # PRECHARGE
     # From the 50% point of lane 1's CLK fall at 10 ns until its dynamic node is back at
     # 90% of VDD. The evaluation from 7.5 ns has discharged the node through MA, and A stays
-    # high until 16.25 ns, so M1 charges the foot node through MA as well. Counting starts
+    # high until 16.25 ns, so M1 charges the nodes below MA as well. Counting starts
     # at 9 ns, after the node has fallen.
     lappend lines ".meas tran precharge_s TRIG v(clk_power) VAL=$half TD=9e-9 FALL=1 TARG v(x1.dyn) VAL=[format %.4g [expr {0.9 * $vdd}]] TD=9e-9 RISE=1"
     lappend lines ".end"

@@ -54,6 +54,9 @@ proc figures_line {figures} {
     if {[dict exists $figures droop_pct]} {
         lappend words "droop [format %.1f [dict get $figures droop_pct]]%"
     }
+    if {[dict exists $figures glitch_pct]} {
+        lappend words "shared fall [format %.0f [dict get $figures share_fall_ps]] ps" "glitch [format %.1f [dict get $figures glitch_pct]]%"
+    }
     lappend words "dip [format %.1f [dict get $figures dip_pct]]%" "precharge [format %.3f [dict get $figures precharge_ns]] ns"
     return [join $words ", "]
 }

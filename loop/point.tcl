@@ -8,6 +8,7 @@ source [file join $root char limits.tcl]
 source [file join $root char figures.tcl]
 source [file join $root char spice.tcl]
 source [file join $root char liberty.tcl]
+source [file join $root char plans.tcl]
 source [file join $root loop decks.tcl]
 source [file join $root loop measure.tcl]
 cells_load $root
@@ -81,12 +82,14 @@ proc point_build {cell folder} {
 proc point_corner {cell style folder corner} {
     global paper cells
     set pins [dict get $cells($cell) pins]
+    set function [dict get $cells($cell) function]
+    set sharing [expr {$style ne "std" && [llength [sharing_states $function $pins]] > 0}]
     set here [file join $folder [dict get $corner name]]
     file mkdir $here
     set netlist [file join $folder $cell.spice]
     set slow [ramp_length [expr {[input_limit $cell CLK] * 1e-9}]]
     set channel [open [file join $here paper.sp] w]
-    puts -nonewline $channel [paper_deck $cell $style $pins $corner $netlist $slow]
+    puts -nonewline $channel [paper_deck $cell $style $pins $function $corner $netlist $slow]
     close $channel
     lassign [standby_deck $cell $style $pins $corner $netlist] text lanes
     set channel [open [file join $here standby.sp] w]
@@ -107,7 +110,7 @@ proc point_corner {cell style folder corner} {
         }
     }
     if {[catch {
-        set figures [paper_scores [file join $here paper.log] $style [dict get $corner vdd] $paper(tstop)]
+        set figures [paper_scores [file join $here paper.log] $style [dict get $corner vdd] $paper(tstop) $sharing]
         set figures [dict merge $figures [standby_scores [file join $here standby.log] [llength $lanes]]]
     } message]} {
         return [list failed $message]

@@ -24,13 +24,34 @@ proc figure_text {figures key format} {
 
 set corner_figures {delay_ps %.1f power_uw %.2f leak_pw %.4g droop_pct %.2f precharge_ns %.3f}
 
+# Figures of the charge-sharing lanes, which have columns only where a point holds them
+set sharing_figures {share_fall_ps %.1f glitch_pct %.2f}
+
+proc sharing_columns {points} {
+    global sharing_figures
+    foreach point $points {
+        if {[dict exists $point share_fall_ps]} {
+            return $sharing_figures
+        }
+        dict for {corner figures} [expr {[dict exists $point corners] ? [dict get $point corners] : {}}] {
+            if {[dict exists $figures share_fall_ps]} {
+                return $sharing_figures
+            }
+        }
+    }
+    return {}
+}
+
 # Every point with its widths and lengths, typical figures, reasons, front flag, the
 # figures and verdict at each corner, and the choice. A length column is named
 # DEVICE_length.
 proc pareto_csv {cell points sizes corner_names typical chosen} {
-    global corner_figures
-    set header [list point phase {*}[string map {. _} [dict keys $sizes]] area_um2 delay_ps rise_ps fall_ps \
-        a_rise_ps power_uw leak_pw droop_pct dip_pct precharge_ns seconds feasible reason pareto]
+    set sharing [sharing_columns $points]
+    set typical_figures [list area_um2 %.3f delay_ps %.1f rise_ps %.1f fall_ps %.1f a_rise_ps %.1f {*}$sharing \
+        power_uw %.2f leak_pw %.4g droop_pct %.2f dip_pct %.2f precharge_ns %.3f]
+    set corner_figures [concat $::corner_figures $sharing]
+    set header [list point phase {*}[string map {. _} [dict keys $sizes]] {*}[dict keys $typical_figures] \
+        seconds feasible reason pareto]
     foreach corner $corner_names {
         if {$corner eq $typical} {
             continue
@@ -49,8 +70,7 @@ proc pareto_csv {cell points sizes corner_names typical chosen} {
         foreach key [dict keys $sizes] {
             lappend fields [dict get $point sizes $key]
         }
-        foreach {key format} {area_um2 %.3f delay_ps %.1f rise_ps %.1f fall_ps %.1f a_rise_ps %.1f
-                power_uw %.2f leak_pw %.4g droop_pct %.2f dip_pct %.2f precharge_ns %.3f} {
+        foreach {key format} $typical_figures {
             lappend fields [figure_text $point $key $format]
         }
         lappend fields [format %.1f [dict get $point seconds]]
