@@ -8,6 +8,7 @@ source [file join $root loop rerun.tcl]
 source [file join $root loop report.tcl]
 source [file join $root char cells.tcl]
 source [file join $root char spice.tcl]
+source [file join $root char plans.tcl]
 source [file join $root loop decks.tcl]
 set sized [cells_of [cells_load $root] {domino held}]
 set cases [file join $root tests cases]
@@ -181,7 +182,7 @@ test loop-pareto "a point worse in every figure is off the front, one better in 
 # GRID
 test loop-grid-counts "every domino cell has at most 81 coarse points" -body {
     lmap cell $sized {llength [sweep_coarse [sweep_read [file join $root cells $cell sweep.tcl]]]}
-} -result {81 81 81 81}
+} -result {81 81 81 81 81}
 
 test loop-grid-too-many "a grid of more than 81 points fails" -body {
     sweep_read [file join $cases loop_sweep_too_many.tcl]
@@ -251,14 +252,14 @@ test loop-grid-balance "every level and every level pair is kept equally often i
         lappend uneven $fraction [grid_imbalance $sweep]
     }
     set uneven
-} -result {dom_or2_std {} dom_or2_hold1 {} dom_or2_hold2 {} dom_or4_hold1 {} 1 {} 3 {} 9 {} 27 {}}
+} -result {dom_or2_std {} dom_or2_hold1 {} dom_or2_hold2 {} dom_or4_hold1 {} dom_and2_hold1 {} 1 {} 3 {} 9 {} 27 {}}
 
-test loop-grid-cell-fractions "the domino cells take the fractions 9, 27, 27 and 27" -body {
+test loop-grid-cell-fractions "the domino cells take the fractions 9, 27, 27, 27 and 27" -body {
     lmap cell $sized {
         set sweep [sweep_read [file join $root cells $cell sweep.tcl]]
         list [dict get $sweep fraction] [llength [dict get $sweep axes]]
     }
-} -result {{9 6} {27 7} {27 7} {27 7}}
+} -result {{9 6} {27 7} {27 7} {27 7} {27 7}}
 
 test loop-grid-fraction-unknown "a fraction other than 1, 3, 9 or 27 fails" -body {
     sweep_read [file join $cases loop_sweep_fraction_two.tcl]
@@ -433,6 +434,7 @@ test loop-precharge-corner "the precharge corner must be a corner of the limits"
 # DECKS
 set tt [corner_find [corners_read $limits] $typical]
 set four [dict get [cell_read [file join $root cells dom_or4_hold1 cell.tcl]] pins]
+set or4 "A | B | C | D"
 
 # Instance lines of the cell in a deck
 proc deck_instances {text cell} {
@@ -442,7 +444,7 @@ proc deck_instances {text cell} {
 test loop-deck-four-lanes "a four-input deck has 5 paper lanes and 16 standby states for each held group" -body {
     set counts {}
     foreach style {std hold1 hold2} {
-        set deck [paper_deck dom_or4_hold1 $style $four $tt net.spice 5e-10]
+        set deck [paper_deck dom_or4_hold1 $style $four $or4 $tt net.spice 5e-10]
         lassign [standby_deck dom_or4_hold1 $style $four $tt net.spice] text lanes
         set held [dict create]
         foreach lane $lanes {
@@ -483,7 +485,7 @@ test loop-deck-port-order "every lane follows the descriptor's port order" -body
     set clock_first [dict get [cell_read [file join $cases loop_cell_clock_first.tcl]] pins]
     set lines {}
     foreach pins [list $four $clock_first] {
-        lappend lines [lindex [deck_instances [paper_deck dom_or4_hold1 hold1 $pins $tt net.spice 5e-10] dom_or4_hold1] 0]
+        lappend lines [lindex [deck_instances [paper_deck dom_or4_hold1 hold1 $pins $or4 $tt net.spice 5e-10] dom_or4_hold1] 0]
         lassign [standby_deck dom_or4_hold1 hold1 $pins $tt net.spice] text
         lappend lines [lindex [deck_instances $text dom_or4_hold1] 1]
     }
@@ -491,7 +493,7 @@ test loop-deck-port-order "every lane follows the descriptor's port order" -body
 } -result {{x1 a_power 0 0 0 clk_power y1 vdd_power 0 dom_or4_hold1} {x2 0 0 0 d2 0 y2 s2 0 dom_or4_hold1} {x1 clk_power d_power 0 0 0 y1 vdd_power 0 dom_or4_hold1} {x2 0 0 0 0 a2 y2 s2 0 dom_or4_hold1}}
 
 test loop-deck-sequence-first "the paper sequence runs on the first data pin and the others stay at 0" -body {
-    set deck [paper_deck dom_or4_hold1 hold1 $four $tt net.spice 5e-10]
+    set deck [paper_deck dom_or4_hold1 hold1 $four $or4 $tt net.spice 5e-10]
     set first {}
     set others {}
     foreach line [deck_instances $deck dom_or4_hold1] {
@@ -514,7 +516,7 @@ test loop-deck-no-data-descriptor "a descriptor with no data pin fails" -body {
 
 test loop-deck-no-data "decks for pins with no data pin fail" -body {
     set pins {CLK clock Y output}
-    list [catch {paper_deck dom_test hold1 $pins $tt net.spice 5e-10} message] $message \
+    list [catch {paper_deck dom_test hold1 $pins "A | B" $tt net.spice 5e-10} message] $message \
         [catch {standby_deck dom_test hold1 $pins $tt net.spice} message] $message
 } -result {1 {no data pin among the pins {CLK clock Y output}} 1 {no data pin among the pins {CLK clock Y output}}}
 
@@ -523,8 +525,164 @@ test loop-deck-two-clocks "decks for pins with two clocks fail" -body {
 } -returnCodes error -result {2 pins of role clock among the pins {A data CLK clock CLKB clock Y output}, one expected}
 
 test loop-deck-input-role "decks for a pin of role input fail" -body {
-    paper_deck dom_test hold1 {A data E input CLK clock Y output} $tt net.spice 5e-10
+    paper_deck dom_test hold1 {A data E input CLK clock Y output} "A | E" $tt net.spice 5e-10
 } -returnCodes error -result {pin E has role input, which the loop's decks do not drive}
+
+# DECKS FROM THE FUNCTION
+set and2 [cell_read [file join $root cells dom_and2_hold1 cell.tcl]]
+set and2_pins [dict get $and2 pins]
+
+# Level of a PWL source of a deck at a time, in units of VDD
+proc source_level {deck name time vdd} {
+    foreach line [split $deck \n] {
+        if {[lindex $line 0] eq $name && [regexp {PWL\((.*)\)} $line -> words]} {
+            set level [lindex $words 1]
+            foreach {at value} $words {
+                if {$at <= $time} {
+                    set level $value
+                }
+            }
+            return [expr {round($level / $vdd)}]
+        }
+    }
+    error "no source $name"
+}
+
+test loop-side-levels "the other data pins stay where Y follows the first, from the function" -body {
+    list [side_levels "A | B" {A data B data CLK clock Y output}] \
+        [side_levels "A & B" $and2_pins] \
+        [side_levels "CLK & (A | B)" {A data B data CLK clock Y output}] \
+        [side_levels $or4 $four] \
+        [side_levels "(A & B) | C" {A data B data C data CLK clock Y output}]
+} -result {{B 0} {B 1} {B 0} {B 0 C 0 D 0} {B 1 C 0}}
+
+test loop-sharing-states "only a stack under the first data pin has charge-sharing states" -body {
+    list [sharing_states "A | B" {A data B data CLK clock Y output}] [sharing_states $or4 $four] \
+        [sharing_states "A & B" $and2_pins]
+} -result {{} {} {discharge {A 0 B 1} share {A 1 B 0} true {A 1 B 1} low {A 0 B 0}}}
+
+test loop-deck-and-sequence "the AND's paper sequence runs on A with B held high" -body {
+    set deck [paper_deck dom_and2_hold1 hold1 $and2_pins [dict get $and2 function] $tt net.spice 5e-10]
+    set lanes [lrange [deck_instances $deck dom_and2_hold1] 0 4]
+    set levels {}
+    foreach time {5e-9 7e-9 15e-9 20e-9 27e-9} {
+        lappend levels [source_level $deck va_power $time 3.3]
+    }
+    list [lmap line $lanes {lrange $line 1 2}] [regexp -line {^vhigh high 0 3.3$} $deck] $levels
+} -result {{{a_power high} {a_late high} {a_sequence high} {a_sequence high} {a_sequence high}} 1 {0 1 1 0 1}}
+
+# Levels of A and B in the charge-sharing lanes: B alone high in the first evaluation,
+# both low in the next precharge, A alone from 50 ps after CLK rises at 7.5 ns, both high
+# for the evaluation at 12.5 ns, both low from 50 ps after CLK falls at 15 ns and A alone
+# again from 50 ps after CLK rises at 17.5 ns
+test loop-deck-and-sharing "the AND's charge-sharing lanes discharge the stack, then raise A early" -body {
+    set deck [paper_deck dom_and2_hold1 hold1 $and2_pins [dict get $and2 function] $tt net.spice 5e-10]
+    set lanes [lrange [deck_instances $deck dom_and2_hold1] 5 end]
+    set levels {}
+    foreach time {3e-9 6.5e-9 7.54e-9 7.56e-9 12e-9 15.04e-9 15.06e-9 17.54e-9 17.56e-9 22e-9} {
+        lappend levels [source_level $deck va_share $time 3.3][source_level $deck vb_share $time 3.3]
+    }
+    list [lmap line $lanes {lrange $line 1 4}] $levels [regexp -line {^c6 y6 0 100e-15$} $deck] \
+        [regexp -line {^xload7 y7 load7 vdd 0 hv_inv_x1$} $deck] \
+        [regexp -line {^\.meas tran share_fall_s TRIG v\(clk_fast\) VAL=1.65 RISE=4 TARG v\(event_share\) VAL=1.65 FALL=1$} $deck] \
+        [regexp -all -line {^\.meas tran glitch[67]_v MAX v\(y[67]\) FROM=7.5e-9 TO=10e-9$} $deck]
+} -result {{{a_share b_share clk_fast y6} {a_share b_share clk_fast y7}} {01 00 00 10 11 11 00 00 10 00} 1 1 1 2}
+
+test loop-deck-and-standby "the AND's standby deck holds each of the four input states with both held values" -body {
+    lassign [standby_deck dom_and2_hold1 hold1 $and2_pins $tt net.spice] text lanes
+    set states {}
+    foreach line [deck_instances $text dom_and2_hold1] {
+        set lane [string range [lindex $line 0] 1 end]
+        set held [regexp -line "^vpinY$lane y$lane 0 3.3\$" $text]
+        lappend states "$held [lmap node [lrange $line 1 2] {expr {$node eq "0" ? 0 : 1}}]"
+    }
+    list [llength $lanes] $states
+} -result {8 {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}}}
+
+test loop-deck-or-unchanged "the OR cells' paper decks are those of the decks before the function was read" -body {
+    set changed {}
+    foreach cell {dom_or2_std dom_or2_hold1 dom_or4_hold1} {
+        set info [cell_read [file join $root cells $cell cell.tcl]]
+        set deck [paper_deck $cell [dict get $info stage] [dict get $info pins] [dict get $info function] $tt net.spice 4e-10]
+        set channel [open [file join $cases loop_deck_${cell}_paper.sp]]
+        set expected [string map [list @ROOT@ $root @MODELS@ [model_library]] [read $channel]]
+        close $channel
+        if {$deck ne $expected} {
+            lappend changed $cell
+        }
+    }
+    set changed
+} -result {}
+
+test loop-deck-function-garbled "a garbled function fails" -body {
+    set info [cell_read [file join $cases loop_cell_garbled_function.tcl]]
+    paper_deck dom_test hold1 [dict get $info pins] [dict get $info function] $tt net.spice 5e-10
+} -returnCodes error -result {function 'A + B' is not an expression of B, A, CLK}
+
+test loop-deck-function-unrelated "a function that Y does not follow on the first data pin fails" -body {
+    paper_deck dom_test hold1 $and2_pins "B" $tt net.spice 5e-10
+} -returnCodes error -result {Y of 'B' follows A in no state of the other data pins}
+
+test loop-sharing-worst-share "the worst delay, glitch and droop come from the sharing lanes where they are larger" -body {
+    set scores [paper_scores [file join $cases loop_paper_share_larger.log] hold1 3.3 28e-9 1]
+    lmap key {delay_ps fall_ps share_fall_ps glitch_pct droop_pct} {format %.1f [dict get $scores $key]}
+} -result {800.0 700.0 800.0 6.0 9.0}
+
+test loop-sharing-worst-other "the worst delay and droop come from the other lanes, and the glitch from lane 7, where those are larger" -body {
+    set scores [paper_scores [file join $cases loop_paper_share_smaller.log] hold1 3.3 28e-9 1]
+    lmap key {delay_ps fall_ps share_fall_ps glitch_pct droop_pct} {format %.1f [dict get $scores $key]}
+} -result {700.0 700.0 600.0 7.0 10.0}
+
+test loop-sharing-off "a deck read without the sharing lanes ignores their figures" -body {
+    set scores [paper_scores [file join $cases loop_paper_share_larger.log] hold1 3.3 28e-9]
+    list [format %.1f [dict get $scores delay_ps]] [format %.1f [dict get $scores droop_pct]] [dict exists $scores glitch_pct]
+} -result {700.0 8.0 0}
+
+test loop-sharing-no-event "a shared fall with no event is named" -body {
+    set scores [paper_scores [file join $cases loop_paper_share_no_event.log] hold1 3.3 28e-9 1]
+    list [format %.0f [dict get $scores delay_ps]] [dict get $scores missing]
+} -result {28000 share_fall}
+
+test loop-sharing-no-glitch "a sharing deck's output without a glitch figure fails" -body {
+    paper_scores [file join $cases loop_paper_share_no_glitch.log] hold1 3.3 28e-9 1
+} -returnCodes error -match glob -result "*loop_paper_share_no_glitch.log: no figure glitch7_v"
+
+test loop-sharing-columns "the Pareto table has the sharing columns only where points hold them" -body {
+    set point [judged p001 1.0 100 36]
+    dict set point phase coarse
+    dict set point sizes {M1 0.60 MK 0.30}
+    dict set point seconds 9.0
+    foreach key {rise_ps fall_ps a_rise_ps droop_pct dip_pct precharge_ns} {
+        dict set point $key 1.0
+    }
+    dict set point corners $slow {delay_ps 900 power_uw 80 leak_pw 200 precharge_ns 1.1}
+    set plain [lindex [split [pareto_csv dom_or2_hold1 [list $point] {M1 1.00 MK 0.30} $corners $typical ""] \n] 1]
+    dict set point share_fall_ps 812.0
+    dict set point glitch_pct 4.5
+    dict set point corners $slow {delay_ps 900 power_uw 80 leak_pw 200 precharge_ns 1.1 share_fall_ps 1190 glitch_pct 5.2}
+    set table [pareto_csv dom_and2_hold1 [list $point] {M1 1.00 MK 0.30} $corners $typical ""]
+    lassign [lrange [split $table \n] 1 2] header line
+    set row [dict create]
+    foreach key [csv_fields $header] value [csv_fields $line] {
+        dict set row $key $value
+    }
+    list [lsearch -all -inline -glob [csv_fields $plain] *share*] [dict get $row share_fall_ps] [dict get $row glitch_pct] \
+        [dict get $row "$slow share_fall_ps"] [dict get $row "ff_3p60V_125C glitch_pct"]
+} -result {{} 812.0 4.50 1190.0 {}}
+
+test loop-grid-and-data "the AND's data axis gives MA and MB one width at every point" -body {
+    set sweep [sweep_read [file join $root cells dom_and2_hold1 sweep.tcl]]
+    set sizes [sizes_load [file join $root cells dom_and2_hold1 sizes.tcl]]
+    set widths {}
+    foreach point [concat [sweep_coarse $sweep] {{0 0 0.5 0 0 0 0} {0 0 1.5 0 0 0 0}}] {
+        set moved [sweep_widths $sweep $sizes $point]
+        if {[dict get $moved MA] ne [dict get $moved MB]} {
+            error "MA [dict get $moved MA] and MB [dict get $moved MB] at $point"
+        }
+        lappend widths [dict get $moved MA]
+    }
+    lsort -unique $widths
+} -result {0.80 0.90 1.00 1.10 1.20}
 
 # PARETO TABLE
 test loop-pareto-columns "the table has M1's width and length and the precharge at each corner" -body {
