@@ -29,14 +29,16 @@ proc arc_ps {values name} {
 # glitch of Y while the charge is shared.
 proc paper_scores {path style vdd tstop {sharing 0}} {
     set values [figures_read $path [paper_names $style $sharing]]
-    set arcs {clk_rise clk_fall a_rise}
+    set rise [arc_ps $values clk_rise_s]
+    set fall [arc_ps $values clk_fall_s]
+    set late [arc_ps $values a_rise_s]
+    set arcs [list clk_rise $rise clk_fall $fall a_rise $late]
     if {$sharing} {
-        lappend arcs share_fall
+        lappend arcs share_fall [arc_ps $values share_fall_s]
     }
     set missing {}
     set delays {}
-    foreach name $arcs {
-        set delay [arc_ps $values ${name}_s]
+    foreach {name delay} $arcs {
         if {$delay eq ""} {
             lappend missing $name
             set delay [expr {$tstop * 1e12}]
