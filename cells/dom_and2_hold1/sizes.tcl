@@ -1,9 +1,9 @@
-set width(M1) 0.35
+set width(M1) 0.40
 set length(M1) 0.52
 set width(MK) 0.30
 set width(MA) 1.00
 set width(MB) 1.00
-set width(M3) 0.80
-set width(M4) 2.40
-set width(M5) 1.20
-set width(M6) 0.60
+set width(M3) 0.60
+set width(M4) 2.00
+set width(M5) 1.22
+set width(M6) 1.00
