@@ -319,14 +319,24 @@ test bench-hold-window {hold2 loses a held 1 when its inputs fall inside hold_fa
 # DIP OF THE DYNAMIC NODE AGAINST A SECOND SIMULATION
 # The loop's dip of the committed sizes against a deck of its own on the extracted cell
 source [file join $root loop rerun.tcl]
+source [file join $root char plans.tcl]
 
-# Nets of the instance in the descriptor's port order, a on the first data pin and 0 on the others
+# Nets of the instance in the descriptor's port order, a on the first data pin, and the others
+# at 0 where the first pin alone raises Y, as in an OR, or else at VDD, as in an AND
 proc second_dip_ports {cell} {
     global cells
+    set data [dict get $cells($cell) data]
+    set levels [dict create]
+    dict for {pin role} [dict get $cells($cell) pins] {
+        if {$role in {data clock}} {
+            dict set levels $pin [expr {$pin eq [lindex $data 0] || $role eq "clock"}]
+        }
+    }
+    set others [expr {[function_value [dict get $cells($cell) function] $levels] ? 0 : "vdd"}]
     set nets {}
     dict for {pin role} [dict get $cells($cell) pins] {
         switch -- $role {
-            data {lappend nets [expr {"a" in $nets ? 0 : "a"}]}
+            data {lappend nets [expr {"a" in $nets ? $others : "a"}]}
             clock {lappend nets clk}
             output {lappend nets y}
         }
