@@ -34,10 +34,63 @@ which also runs the characteriser's ngspice decks.
 - loop/measure.tcl makes the point's figures from those that ngspice prints,
   which char/figures.tcl reads as it does for the characteriser.
 
-The decks take the pins and their order from the cell's descriptor. The
-paper sequence runs on the first data pin (A) and every other data pin is
-held at 0. The standby deck has one lane for each input state in each group
-of held values, so a two-input hold1 has 8 lanes and dom_or4_hold1 has 32.
+The decks take the pins, their order and the function from the cell's
+descriptor. The paper sequence runs on the first data pin (A). Every other
+data pin is held at the levels under which Y follows A, the first such state
+in counting order with the clock high, so the OR cells hold them at 0 and
+dom_and2_hold1 holds B at 1. The standby deck has one lane for each input
+state in each group of held values, so a two-input hold1 has 8 lanes and
+dom_or4_hold1 has 32. It does not depend on the function.
+
+A held cell whose function stays low with A high and every other data pin
+low has a stack node between A's device and the rest of the pull-down. Its
+paper deck adds two charge-sharing lanes on the fast clock, one at 100 fF
+and one at one hv_inv_x1 input. Their inputs follow this sequence, shown for
+dom_and2_hold1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from (ns)
+     - A
+     - B
+     - effect
+   * - 0
+     - 0
+     - 1
+     - the evaluation at 2.5 ns discharges the stack node, Y is low
+   * - 6.25
+     - 0
+     - 0
+     - B falls in precharge, the stack node stays discharged
+   * - 7.55
+     - 1
+     - 0
+     - A rises 50 ps after CLK, the dynamic node shares charge with the
+       stack node while Y is held low (glitch)
+   * - 11.25
+     - 1
+     - 1
+     - Y rises at 12.5 ns
+   * - 15.05
+     - 0
+     - 0
+     - both fall 50 ps after CLK, before M1 has charged the stack node
+   * - 17.55
+     - 1
+     - 0
+     - Y falls from a held 1 at the CLK rise at 17.5 ns while the charge is
+       shared (shared fall)
+   * - 21.25
+     - 0
+     - 0
+     -
+
+The discharging state is the one with A low and the most other pins high
+that leaves Y low. The loop takes A's device as the one at the dynamic node,
+as in the cell's schematic. The two lanes stay inside the paper deck, so a
+point still runs two ngspice decks at each corner. The OR cells' decks are
+unchanged.
 
 The figures of a point are these.
 
@@ -48,7 +101,8 @@ The figures of a point are these.
      - measured as
    * - delay_ps
      - the worst of CLK to Y rise, CLK to Y fall and A to Y rise with 100 fF,
-       in the paper sequence of doc/benches.rst
+       in the paper sequence of doc/benches.rst, and the shared fall where
+       the deck has the charge-sharing lanes
    * - power_uw
      - supply mean over four cycles plus VDD times the charge of each rising
        CLK and A edge, 200 MHz clock and 50 MHz data
@@ -61,10 +115,18 @@ The figures of a point are these.
        point up to 10% short of these currents
    * - droop_pct
      - held cells, largest excursion of a held Y from its rail in precharge,
-       at 100 fF and at one hv_inv_x1 input, with 10 ps and slowest CLK falls
+       at 100 fF and at one hv_inv_x1 input, with 10 ps and slowest CLK falls.
+       In the charge-sharing lanes it includes the evaluation from 7.5 ns,
+       so the glitch is judged against the droop row
+   * - share_fall_ps
+     - CLK to Y fall at 17.5 ns in the charge-sharing lane at 100 fF
+   * - glitch_pct
+     - largest rise of the held-low Y in the charge-sharing lanes between
+       7.5 and 10 ns
    * - dip_pct
      - fall of the dynamic node below VDD in the 2 ns after CLK rises with
-       the inputs low, after a held 1 in the held cells (design review R2)
+       A low and the other data pins where Y follows A, after a held 1 in
+       the held cells (design review R2)
    * - precharge_ns
      - time from the 50% point of the 10 ps CLK fall at 10 ns until the
        dynamic node (x1.dyn) is back at 90% of VDD, in the power lane of the
@@ -111,9 +173,10 @@ Grids
 Each cell's grid is fixed in cells/CELL/sweep.tcl. Sizes are in um, and
 every width stays inside the row template's device bands (NMOS 1.6 um,
 PMOS 2.0 um a finger), so the widths leave the outline, and with it the
-area, unchanged. Every cell sweeps the width and the length of M1, because
-M1 sets how fast the dynamic node precharges, and with it the droop of a
-held 1.
+area, unchanged. Every OR cell sweeps the width and the length of M1,
+because M1 sets how fast the dynamic node precharges, and with it the droop
+of a held 1. dom_and2_hold1 sweeps M1's width only and keeps its length at
+0.52 um, because an eighth axis would take 243 points at the fraction of 27.
 
 The coarse grid is a regular fraction of the full grid of three levels on
 every axis. With level indices i(a) on the axes a = 0, 1, 2 and so on, a
@@ -127,9 +190,12 @@ three of these equations mod 3:
 The first alone gives the one-third fraction of the earlier five-axis
 grids. dom_or2_std takes 9 on six axes and the held cells take 27 on seven,
 81 points each. In these designs each level of an axis appears 27 times
-and each pair of levels of two axes 9 times. The loop refuses a sweep file
-whose fraction leaves an axis unbalanced, whose axes have other than three
-levels under a fraction, or whose coarse grid exceeds 81 points.
+and each pair of levels of two axes 9 times. An axis may move several
+devices together, each level giving one width for each device, as in
+dom_and2_hold1's data axis, which keeps MA and MB at one width. The loop
+refuses a sweep file whose fraction leaves an axis unbalanced, whose axes
+have other than three levels under a fraction, or whose coarse grid
+exceeds 81 points.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +229,12 @@ levels under a fraction, or whose coarse grid exceeds 81 points.
      - MK, M3, M6, M4, M5, M1, M1 length
      - 0.30 0.40 0.60; 0.60 0.80 1.00; 0.45 0.60 0.80; 2.00 2.40 2.80;
        1.00 1.10 1.20; 0.30 0.40 0.60; 0.40 0.46 0.52
+   * - dom_and2_hold1
+     - keeper, footer, data pair, pass, output PMOS, output NMOS, precharge
+       width
+     - MK, M3, MA with MB, M6, M4, M5, M1
+     - 0.30 0.40 0.60; 0.60 0.80 1.00; 0.80 1.00 1.20; 0.60 0.80 1.00;
+       2.00 2.40 2.80; 1.10 1.16 1.22; 0.30 0.40 0.50
 
 The output pair of dom_or2_std is two axes, as the cell has no M6.
 
@@ -182,7 +254,9 @@ doc/loop/CELL_pareto.csv holds one row per point in sweep order.
      - the point's widths in um, and each length that sizes.tcl gives
        (M1_length)
    * - area_um2 to precharge_ns
-     - figures at tt_3p30V_25C, with the rise, fall and A arcs apart
+     - figures at tt_3p30V_25C, with the rise, fall and A arcs apart, and
+       share_fall_ps and glitch_pct in a table of a cell with the
+       charge-sharing lanes
    * - seconds
      - time of the point at tt on one core, with all workers running
    * - feasible, reason
@@ -191,7 +265,8 @@ doc/loop/CELL_pareto.csv holds one row per point in sweep order.
      - on the front
    * - CORNER figure
      - delay, power, leakage, droop and precharge at ss_3p00V_125C and
-       ff_3p60V_125C, empty where the point did not run there. The
+       ff_3p60V_125C, with the shared fall and glitch where the table has
+       them, empty where the point did not run there. The
        precharge that the limit judges is ss_3p00V_125C precharge_ns
    * - CORNER verdict
      - pass, the failed rows, or not run
@@ -215,6 +290,14 @@ Checks
   state with each held value, the descriptor's port order (also with CLK
   first), the sequence on the first data pin only and the two-input lanes
   as before. Pins with no data pin, two clocks or an input role must fail.
+- For the function, tests/loop.test checks the held levels of the other
+  data pins (0 for an OR, B at 1 for dom_and2_hold1), the AND's paper
+  sequence on A with B high, the A and B levels of the charge-sharing lanes
+  at each change, the AND's 8 standby lanes, the OR cells' paper decks
+  against copies written before the function was read, and that a garbled
+  function or one that does not follow A fails. The worst delay, glitch and
+  droop are read from case files in both orders of the sharing and the
+  other lanes, with a shared fall that has no event and a missing glitch.
 - tests/cdl.test compares every cell's CDL with its sizes.tcl, widths
   always and lengths where sizes.tcl gives them.
 - The planted fault fall_as_rise (tests/faults/fall_as_rise.patch) makes the
@@ -227,7 +310,8 @@ Checks
   the committed row of the Pareto table within 1%.
 - bench-dip-CELL in tests/bench.test compares the committed row's dip with
   a deck of its own on the extracted cell within 10%, with the ports in the
-  descriptor's order.
+  descriptor's order and the other data pins at VDD where A alone does not
+  raise Y.
 
 Results
 -------
@@ -260,6 +344,15 @@ library's 0.4 ns CLK limit (doc/characterisation.rst), which the loop uses
 as the slowest CLK fall of its droop lanes, so a third run on the same grid
 with ``taskset -c 6-7 tclsh loop/loop.tcl dom_or4_hold1 -j 2`` gave the
 committed table.
+
+dom_and2_hold1 ran on 2026-12-21 with ``taskset -c 5,6,7 tclsh
+loop/loop.tcl dom_and2_hold1 -j 3`` at 20a9096, after the GDS and abstract
+of the cell (``make build/gds/dom_and2_hold1.gds
+build/lef/dom_and2_hold1.lef``) beside the other cells' build. ``make
+loop`` could not run it, because its ``all`` needs the cell's Liberty,
+which does not exist yet. A run on the commit before, whose measure.tcl
+read the same arcs in another order, gave the same table but for the
+seconds column.
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +397,14 @@ committed table.
      - 108
      - 28
      - p000, the second run's p004
+   * - dom_and2_hold1
+     - first
+     - 109 (81, 27)
+     - 104
+     - 24
+     - 27
+     - 19
+     - p006
 
 The committed sizes and their figures from the loop's decks follow.
 precharge is the loop's own figure, judged at ss_3p00V_125C only.
@@ -415,10 +516,34 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 2166
      - 6.94
      - 0.655
+   * - dom_and2_hold1 p006
+     - M1 0.40 by 0.52, MK 0.30, MA 1.00, MB 1.00, M3 0.60, M4 2.00, M5 1.22, M6 1.00
+     - tt_3p30V_25C
+     - 670
+     - 95.3
+     - 1.24
+     - 9.46
+     - 0.512
+   * -
+     -
+     - ss_3p00V_125C
+     - 1147
+     - 77.0
+     - 144
+     - 8.60
+     - 0.806
+   * -
+     -
+     - ff_3p60V_125C
+     - 673
+     - 118.9
+     - 2151
+     - 8.70
+     - 0.562
 
-The data devices (MA and MB, and MC and MD in dom_or4_hold1) stay at 1.00
-um, and the devices of hold2's X discharge and foot keeper (M7, M7B, MFK)
-at 0.30 um (cells/CELL/sizes.tcl).
+The data devices of the OR cells (MA and MB, and MC and MD in
+dom_or4_hold1) stay at 1.00 um, and the devices of hold2's X discharge and
+foot keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
 
 - dom_or2_std. The present sizes keep the least leakage among the points
   that pass every corner, so its M1 stays at 1.00 by 0.40 um.
@@ -439,6 +564,15 @@ at 0.30 um (cells/CELL/sizes.tcl).
   sizes. The ss delay of 1175 ps leaves 25 ps to the row. The dip of the
   dynamic node is 34.0, 32.8 and 31.8% at tt, ss and ff (loop output of
   the third run).
+
+- dom_and2_hold1. Its shared fall is the worst arc at ss at every point
+  that ran there. From hold1's sizes (p000, 1259 ps shared and 1210 ps
+  plain fall at ss) the chosen p006 widens M6 from 0.60 to 1.00 um and M5
+  to 1.22 um, the widest the drawing holds, and narrows M3 to 0.60 and M4
+  to 2.00 um. Its ss delay of 1147 ps leaves 53 ps to the row, and its
+  droop of 9.46% at tt leaves 0.54 points. The keeper stays at 0.30 um.
+  The 19 points that pass every corner leak 1.23 to 1.58 pW at tt, and
+  p006 is the earliest of those within 2% of the least leakage and power.
 
 Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 90.7 against
 142.4 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
@@ -539,6 +673,27 @@ um already misses the delay row. M4 and M5 both narrowed, and their
 leakage sets how long a held 1 lasts on Y. The retention rows, which
 signoff judges and the loop does not, are in doc/held_cells.rst.
 
+dom_and2_hold1 study
+--------------------
+
+dom_and2_hold1 started from hold1's sizes. Single drawings with
+magic/build.sh on 2026-12-21, each changing sizes of the present ones,
+passed with M5 up to 1.22 um and failed at 1.25 um (M1.b), failed with an
+M1 length of 0.54 um (Gat.d), and passed with MA and MB up to 1.60, M3 up
+to 1.40, M6 at 1.00, M4 at 3.20, MK at 0.60 and M1 at 0.80 um. The
+smallest and the largest level of every axis at once drew and matched in
+loop/point.tcl, and so did every point of the run.
+
+- The five points over the droop row at tt (10.0 to 10.1%) all have M1 at
+  0.50 um.
+- The worst droop of the chosen point is the held 1 of the charge-sharing
+  lane at one hv_inv_x1 input at the end of the precharge from 15 ns, 9.46%
+  at tt against 8.66% in the other lanes. There A and B fall 50 ps after
+  CLK, so M1 charges the dynamic node alone.
+- The glitch peaks at the end of the CLK rise at 7.5 ns at every point and
+  corner, before A rises, so the edge of CLK raises Y more than the shared
+  charge does. It is at most 5.08% (ss).
+
 Run time
 --------
 
@@ -556,3 +711,11 @@ against 9.6 s above. With 4 workers on cores 4 to 7 a point took 15.6 s on
 average, and the cell took 647 s (15.1 s and 681 s in the first run). The
 third run on 2 workers on cores 6 and 7, beside a characterisation on cores
 0 to 5, took 18.0 s a point and 1456 s for the cell.
+
+dom_and2_hold1's paper deck has 7 lanes against hold1's 5, and a point
+still runs two decks at each corner. One point alone on core 7 at tt
+(``taskset -c 7 tclsh loop/point.tcl`` on the committed sizes, 2026-12-21)
+took 8.0 s, of which the paper deck took 6.1 s and the standby deck 0.2 s.
+dom_or2_hold1 took 5.9 s in the same way, with 4.1 s in its paper deck.
+With 3 workers on cores 5 to 7 a point took 7.0 s on average, and the cell
+took 355 s (5.9 s and 302 s in the run on the commit before).
