@@ -70,4 +70,4 @@ test cells-library-missing "a limits file without a cell list fails" -body {
 
 test cells-kinds "cells of some kinds, in the order of the list" -body {
     cells_of [cells_load $root] {held static}
-} -result {hv_inv_x1 dom_or2_hold1 dom_or2_hold2 hv_inv_x4 hv_buf_x2 dom_or4_hold1}
+} -result {hv_inv_x1 dom_or2_hold1 dom_or2_hold2 hv_inv_x4 hv_buf_x2 dom_or4_hold1 dom_and2_hold1}
