@@ -22,16 +22,18 @@ VHIGH HIGH 0 {vdd}
 
 * STACK NODE
 * The stack node between MA and MB shares charge with the dynamic node when A
-* rises with B low. It stays discharged only while A is low, so lane 7 drops
-* both inputs at the hold_falling time after CLK falls, the earliest that the
-* input rules allow. Its A then rises 20 ps before CLK rises. Among rises from
-* 60 ps before to 800 ps after the CLK rise this gave the slowest CLK to Y fall
-* at ss and ff and one within 1 ps of it at tt. Lanes 8 and 9 raise A in the
-* middle of the evaluation, where the dip of Y no longer grows with the delay.
-.param hold=dom_and2_hold1_hold_falling early=20p
-VA7 A7 0 PWL(0 0 {6.25n - edge/2} 0 {6.25n + edge/2} {vdd} {15n + hold - edge/2} {vdd} {15n + hold + edge/2} 0
+* rises with B low. It stays discharged only while A is low, so lanes 7 and 10
+* drop both inputs 50 ps past the hold_falling time after CLK falls. Inputs
+* that fall at the same instant as CLK couple the dynamic node far below VSS
+* through three 10 ps edges, which no input of a block does. A then rises 20 ps
+* before CLK rises. Among rises from 60 ps before to 800 ps after the CLK rise
+* this gave the slowest CLK to Y fall at ss and ff and one within 1 ps of it at
+* tt. Lanes 8 and 9 raise A in the middle of the evaluation, where the dip of Y
+* no longer grows with the delay.
+.param hold=dom_and2_hold1_hold_falling early=20p apart=50p
+VA7 A7 0 PWL(0 0 {6.25n - edge/2} 0 {6.25n + edge/2} {vdd} {15n + hold + apart - edge/2} {vdd} {15n + hold + apart + edge/2} 0
 + {17.5n - early - edge/2} 0 {17.5n - early + edge/2} {vdd})
-VB7 B7 0 PWL(0 0 {6.25n - edge/2} 0 {6.25n + edge/2} {vdd} {15n + hold - edge/2} {vdd} {15n + hold + edge/2} 0)
+VB7 B7 0 PWL(0 0 {6.25n - edge/2} 0 {6.25n + edge/2} {vdd} {15n + hold + apart - edge/2} {vdd} {15n + hold + apart + edge/2} 0)
 VA8 A8 0 PWL(0 0 {23.75n - edge/2} 0 {23.75n + edge/2} {vdd})
 VB8 B8 0 PWL(0 {vdd} {20n + hold - edge/2} {vdd} {20n + hold + edge/2} 0)
 
@@ -41,7 +43,8 @@ VB8 B8 0 PWL(0 {vdd} {20n + hold - edge/2} {vdd} {20n + hold + edge/2} 0)
 * 3 and 4 the sequence at 100 fF and at one inverter input, slow CLK fall
 * 5 the sequence at one inverter input
 * 6 B rising 200 ps after CLK rises with A high
-* 7 a held 1 falling at the evaluation from 17.5 ns with the stack node shared
+* 7 and 10 a held 1 falling at the evaluation from 17.5 ns with the stack node
+* shared, at 100 fF and at one inverter input
 * 8 and 9 a held 0 with the stack node shared from 23.75 ns, at 100 fF and at
 * one inverter input
 X1 A1 HIGH CLK1 Y1 VDD1 VSS dom_and2_hold1
@@ -53,6 +56,7 @@ X6 HIGH B6 CLKF Y6 VDD VSS dom_and2_hold1
 X7 A7 B7 CLKF Y7 VDD VSS dom_and2_hold1
 X8 A8 B8 CLKF Y8 VDD VSS dom_and2_hold1
 X9 A8 B8 CLKF Y9 VDD VSS dom_and2_hold1
+X10 A7 B7 CLKF Y10 VDD VSS dom_and2_hold1
 C1 Y1 0 100f
 C2 Y2 0 100f
 C3 Y3 0 100f
@@ -62,6 +66,7 @@ C6 Y6 0 100f
 C7 Y7 0 100f
 C8 Y8 0 100f
 XL9 Y9 L9 VDD VSS hv_inv_x1
+XL10 Y10 L10 VDD VSS hv_inv_x1
 VDD1 VDD1 0 {vdd}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -80,13 +85,16 @@ Bb_rise b_rise 0 V = time < 7.7n ? 0 : (time < 10n ? v(Y6) : (time < tstop - 10p
 * Y is held high through the precharge phases from 10 and 15 ns and held low
 * through those from 5, 20 and 25 ns. It keeps its value through the
 * evaluations from 12.5 and 22.5 ns, where M6 shares X with the dynamic node.
+* Lanes 7 and 10 hold the same values as lane 1 in these windows.
 Bheld_high held_high 0 V = (time > 10n && time < 12.5n) || (time > 15n && time < 17.5n) ? 1 : 0
 Bheld_low held_low 0 V = (time > 5n && time < 7.5n) || (time > 20n && time < 22.5n) || (time > 25n && time < 27.5n) ? 1 : 0
 Bdroop1 droop1 0 V = v(held_high)*abs(vdd - v(Y1)) + v(held_low)*abs(v(Y1))
 Bdroop3 droop3 0 V = v(held_high)*abs(vdd - v(Y3)) + v(held_low)*abs(v(Y3))
 Bdroop4 droop4 0 V = v(held_high)*abs(vdd - v(Y4)) + v(held_low)*abs(v(Y4))
 Bdroop5 droop5 0 V = v(held_high)*abs(vdd - v(Y5)) + v(held_low)*abs(v(Y5))
-Bdroop droop 0 V = max(max(v(droop1), v(droop3)), max(v(droop4), v(droop5)))
+Bdroop7 droop7 0 V = v(held_high)*abs(vdd - v(Y7)) + v(held_low)*abs(v(Y7))
+Bdroop10 droop10 0 V = v(held_high)*abs(vdd - v(Y10)) + v(held_low)*abs(v(Y10))
+Bdroop droop 0 V = max(max(max(v(droop1), v(droop3)), max(v(droop4), v(droop5))), max(v(droop7), v(droop10)))
 Bkeep_high keep_high 0 V = time > 12.5n && time < 15n ? 1 : 0
 Bkeep_low keep_low 0 V = time > 22.5n && time < 25n ? 1 : 0
 Bglitch1 glitch1 0 V = v(keep_high)*abs(vdd - v(Y1)) + v(keep_low)*abs(v(Y1))

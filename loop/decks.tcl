@@ -243,10 +243,14 @@ proc paper_deck {cell style pins function corner netlist slow} {
     # other pins fall at 6.25 ns, and the first pin rises 50 ps after CLK at 7.5 ns, so the
     # dynamic node shares its charge with the empty stack while Y is held low. All pins high
     # from 11.25 ns raise Y at 12.5 ns. They fall 50 ps after CLK at 15 ns, before M1 has
-    # charged the stack through the first pin's device, and the sharing state at 17.55 ns
-    # lowers the dynamic node while Y falls from a held 1.
+    # charged the stack through the first pin's device, and the first pin rises again 20 ps
+    # before CLK at 17.5 ns, so the dynamic node shares its charge while Y falls from a held 1.
+    # The paper bench found that rise the slowest from 60 ps before to 800 ps after the CLK
+    # rise at ss and ff. Inputs that fall at the same instant as CLK couple the dynamic node
+    # to -1.3 V through three 10 ps edges and pull a held 1 down by 11% of VDD at one
+    # hv_inv_x1 input, so the fall keeps 50 ps from the CLK edge, as a real input keeps.
     if {[llength $sharing] > 0} {
-        set changes [list 6.25e-9 low 7.55e-9 share 11.25e-9 true 15.05e-9 low 17.55e-9 share 21.25e-9 low]
+        set changes [list 6.25e-9 low 7.55e-9 share 11.25e-9 true 15.05e-9 low 17.48e-9 share 21.25e-9 low]
         set nets [dict create]
         foreach data_pin $data {
             set net [string tolower $data_pin]_share

@@ -579,7 +579,7 @@ test loop-deck-and-sharing "the AND's charge-sharing lanes discharge the stack, 
     set deck [paper_deck dom_and2_hold1 hold1 $and2_pins [dict get $and2 function] $tt net.spice 5e-10]
     set lanes [lrange [deck_instances $deck dom_and2_hold1] 5 end]
     set levels {}
-    foreach time {3e-9 6.5e-9 7.54e-9 7.56e-9 12e-9 15.04e-9 15.06e-9 17.54e-9 17.56e-9 22e-9} {
+    foreach time {3e-9 6.5e-9 7.54e-9 7.56e-9 12e-9 15.04e-9 15.06e-9 17.47e-9 17.49e-9 22e-9} {
         lappend levels [source_level $deck va_share $time 3.3][source_level $deck vb_share $time 3.3]
     }
     list [lmap line $lanes {lrange $line 1 4}] $levels [regexp -line {^c6 y6 0 100e-15$} $deck] \
