@@ -14,9 +14,11 @@ requests and holds the wake flag through the precharge phase, so an urgent
 request wakes the block too. A dom_or2_hold2 takes the two urgent requests
 straight from the block inputs and holds the urgent flag, and a
 dom_or2_hold1 holds the fault flag from one input, with its other input tied
-low through hv_tiehilo. Each held Y drives one hv_inv_x1, so that every held
+low through hv_tiehilo. A dom_and2_hold1 holds the trip flag, which is set
+when the fault request and the arm input are high together. Each held Y
+drives one hv_inv_x1, so that every held
 output sees the load of the droop benches, and an hv_inv_x4 drives the block
-output. The clock reaches the five domino cells through a tree of hv_buf_x2
+output. The clock reaches the six domino cells through a tree of hv_buf_x2
 that the flow builds (Clock tree, below).
 
 .. list-table::
@@ -50,14 +52,18 @@ that the flow builds (Clock tree, below).
      - dom_or2_hold1
      - fault, tie_low
      - fault_held
-   * - u_wake_n, u_urgent_n, u_fault_n
+   * - u_trip
+     - dom_and2_hold1
+     - fault, arm
+     - trip_held
+   * - u_wake_n, u_urgent_n, u_fault_n, u_trip_n
      - hv_inv_x1
      - the held flags
-     - wake_n, urgent_n, fault_n
-   * - u_wake_out, u_urgent_out, u_fault_out
+     - wake_n, urgent_n, fault_n, trip_n
+   * - u_wake_out, u_urgent_out, u_fault_out, u_trip_out
      - hv_inv_x4
-     - wake_n, urgent_n, fault_n
-     - wake, urgent, alarm
+     - wake_n, urgent_n, fault_n, trip_n
+     - wake, urgent, alarm, trip
 
 Ports
 -----
@@ -84,12 +90,18 @@ Ports
    * - fault
      - input
      - fault request, changed only while CLK is low
+   * - arm
+     - input
+     - arms the trip, changed only while CLK is low
    * - urgent
      - output
      - either urgent request at the last evaluation, held while CLK is low
    * - alarm
      - output
      - the fault request at the last evaluation, held while CLK is low
+   * - trip
+     - output
+     - fault and arm together at the last evaluation, held while CLK is low
 
 Netlist rules
 -------------
@@ -158,7 +170,10 @@ Floorplan
 ---------
 
 The counts below are from the database that ``make block`` wrote on
-2026-12-21 with dom_or4_hold1 in the netlist.
+2026-12-21 with dom_and2_hold1 in the netlist, read with an OpenROAD probe
+script outside the repository. The netlist did not fit the four rows of
+the block before, where detailed placement failed on both dom_or2_std
+cells, so the block has five.
 
 .. list-table::
    :header-rows: 1
@@ -166,17 +181,17 @@ The counts below are from the database that ``make block`` wrote on
    * - item
      - value
    * - rows
-     - 4 rows of 60 HvCoreSite sites (28.80 um by 6.30 um)
+     - 5 rows of 60 HvCoreSite sites (28.80 um by 6.30 um)
    * - core
-     - 28.80 um by 25.20 um, 4.80 um in from the die at the sides and 6.30 um at the bottom and top
+     - 28.80 um by 31.50 um, 4.80 um in from the die at the sides and 6.30 um at the bottom and top
    * - die
-     - 38.40 um by 37.80 um
+     - 38.40 um by 44.10 um
    * - logic cells
-     - 12 cells and 7 hv_buf_x2 of the clock tree, 550.4 um2, 75.8% of the core
+     - 15 cells and 7 hv_buf_x2 of the clock tree, 635.0 um2, 70.0% of the core
    * - taps
-     - 11 hv_tap, 89.6% of the core with the logic
+     - 13 hv_tap, 83.0% of the core with the logic
    * - fill
-     - 3 hv_fill4 and 13 hv_fill1
+     - 6 hv_fill4 and 27 hv_fill1
    * - largest tap spacing in a row
      - 27.36 um
    * - straps
@@ -249,20 +264,24 @@ slews of every pin read in a probe deck beside block/sta.tcl):
      - ss_3p00V_125C
    * - u_fault (dom_or2_hold1)
      - 0.1 ns
-     - 39.2 ps
-     - 59.5 ps
+     - 39.4 ps
+     - 60.2 ps
    * - u_urgent (dom_or2_hold2)
      - 0.4 ns
-     - 39.2 ps
-     - 59.5 ps
+     - 38.9 ps
+     - 59.1 ps
    * - u_wake (dom_or4_hold1)
      - 0.4 ns
-     - 29.2 ps
-     - 44.3 ps
+     - 38.9 ps
+     - 59.1 ps
+   * - u_trip (dom_and2_hold1)
+     - 0.4 ns
+     - 39.4 ps
+     - 60.2 ps
    * - u_pair01, u_pair23 (dom_or2_std)
      - 0.4 ns
-     - 26.4 ps
-     - 39.9 ps
+     - 32.2 ps
+     - 49.0 ps
 
 ``make electrical`` reads electrical.rpt, which sta.tcl writes with the
 worst max slew and max capacitance of each corner, and fails on any pin past
@@ -274,8 +293,8 @@ Timing
 ------
 
 block/ctrl_block.sdc sets CLK to 5 ns (200 MHz) with a 0.1 ns transition at
-the port. The clock reaches the CLK pins about 0.35 ns (tt) and 0.45 ns (ss)
-after the port, so requests change 1.5 ns after CLK falls at the port, after
+the port. The clock reaches the CLK pins 0.33 to 0.34 ns (tt) and 0.47 to
+0.50 ns (ss) after the port (report_clock_latency in the same probe), so requests change 1.5 ns after CLK falls at the port, after
 the hold of dom_or2_hold2 behind the tree at both corners. OpenSTA judges
 non_seq_setup_rising against the CLK rise of the cycle that launched the
 data, so the SDC moves the check of the held cells' inputs on by one cycle,
@@ -292,23 +311,23 @@ rules) gives:
      - tt_3p30V_25C
      - ss_3p00V_125C
    * - worst setup slack, held and dom_or2_std inputs
-     - 1.33 ns
-     - 1.47 ns
+     - 1.32 ns
+     - 1.46 ns
    * - worst hold slack of the block (u_urgent, hold_falling)
-     - 0.70 ns
-     - 0.28 ns
+     - 0.71 ns
+     - 0.29 ns
    * - worst hold slack to CLK rising (u_wake, hold_rising)
      - 2.20 ns
-     - 2.08 ns
+     - 2.07 ns
    * - outputs, setup at 1.0 ns before CLK rises
-     - 3.24 ns
-     - 2.86 ns
+     - 3.25 ns
+     - 2.88 ns
 
-The hold of u_urgent/A was checked by hand at tt. CLK falls at 2.5 ns and
-reaches u_urgent/CLK 0.35 ns later. hold_falling of dom_or2_hold2 is 0.436
-and 0.496 ns at the 0.02 and 0.1 ns CLK slews, so at the pin's 0.039 ns it is
-0.450 ns. The requests arrive at 4.0 ns, which leaves 0.70 ns, as OpenSTA
-gives. Without the tree's delay the slack would be 1.05 ns, and from
+A hand calculation of the hold of u_urgent/A at tt agrees with OpenSTA.
+CLK falls at 2.5 ns and reaches u_urgent/CLK 0.34 ns later. hold_falling of
+dom_or2_hold2 is 0.436 and 0.496 ns at the 0.02 and 0.1 ns CLK slews, so at
+the pin's 0.039 ns it is 0.450 ns. The requests arrive at 4.0 ns, which
+leaves 0.71 ns, as OpenSTA gives. Without the tree's delay the slack would be 1.05 ns, and from
 hold_rising (0.332 ns at the 0.1 ns slew) 0.82 ns.
 
 The hold_rising values grew with the judgement at 0.1 pF (for
@@ -324,12 +343,11 @@ DRC and LVS
 -----------
 
 ``signoff run signoff/hvlib.toml`` on 2026-12-21, on the block with
-dom_or4_hold1, passed the routed item for every drawn row cell. The kit's
+dom_and2_hold1, passed the routed item for every row cell. The kit's
 KLayout deck found no violation in build/block/ctrl_block.gds, Magic and
-netgen matched its 88 devices with the netlist, and each of the eleven
-drawn cells, hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo, hv_tap, hv_fill1,
-hv_fill4, dom_or2_std, dom_or2_hold1, dom_or2_hold2 and dom_or4_hold1, is
-used in the block and was judged as it is now drawn. The routed check covers
-DRC and LVS only, so timing, antennas and density are not judged there, and
-``make electrical`` judges the slews and loads. dom_and2_hold1, which is not
-drawn yet, stays open in signoff/pending.
+netgen matched its 100 devices with the netlist, and each of the twelve
+cells, hv_inv_x1, hv_inv_x4, hv_buf_x2, hv_tiehilo, hv_tap, hv_fill1,
+hv_fill4, dom_or2_std, dom_or2_hold1, dom_or2_hold2, dom_or4_hold1 and
+dom_and2_hold1, is used in the block and was judged as it is now drawn. The
+routed check covers DRC and LVS only, so timing, antennas and density are
+not judged there, and ``make electrical`` judges the slews and loads.

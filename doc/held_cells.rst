@@ -274,6 +274,93 @@ fall is the worst arc. The glitch of a held Y through an evaluation that
 keeps it is 17.1 to 26.4% of VDD, over the 10% stretch row at every
 corner, as in hold1 (no row of the specification judges it).
 
+Two-input AND hold1
+-------------------
+
+dom_and2_hold1 is hold1's output stage on two inputs in series. MA sits at
+the dynamic node and MB below it, so the NMOS strip runs M5, M3, MB and MA
+from the output column, and the foot and the stack node between MA and MB
+are diffusions between two gates with no contact. The cell keeps hold1's 14
+sites (42.34 um2). B's input bar takes its Metal2 track to the left of its
+gate, and so does A's, because the dynamic node's contact lies to the right
+of MA.
+
+- The loop sized the cell on a grid of its own (doc/loop.rst). It chose M1
+  of 0.40 by 0.52 um, MK 0.30, MA and MB 1.00, M3 0.60, M4 2.00, M5 1.22 and
+  M6 1.00 um. M5 is the widest that the drawing holds.
+- The keeper stays at hold1's 0.30 um. No size was traded against it.
+- The cell keeps the library's 0.4 ns CLK transition. Its mismatch row
+  passes with 0.4 ns edges, least 25.4 us at sample 12 (``signoff run
+  signoff/hvlib.toml`` on 2026-12-21).
+
+Stack node
+~~~~~~~~~~
+
+The stack node shares charge with the dynamic node when A is high and B is
+low. It is left discharged by an evaluation with B high only while A stays
+low through the next precharge, because M1 charges it through MA otherwise.
+The paper bench therefore raises A late after a precharge with both inputs
+low (doc/benches.rst), once with Y held low and once with a held 1 that
+falls at that evaluation.
+
+- The dip of a held 0 is small. With A rising in the middle of the
+  evaluation, Y moves by 11.9, 15.0 and 14.3 mV at tt, ss and ff (share_v of
+  the paper bench, ``signoff sim signoff/hvlib.toml dom_and2_hold1_paper``
+  at each corner, 2026-12-21).
+- The delay is what the stack node costs. With A rising 20 ps before CLK,
+  the held 1 falls in 1172 ps at ss against 1115 ps with B high and the
+  stack node charged, 28 ps inside the 1200 ps row. At hold1's sizes the
+  same lane gave 1279 ps, which is why the loop widened M6 and M5.
+
+We therefore drew no precharge device on the stack node. Such a device
+would remove the delay cost as well, but at the loop's sizes the cell meets
+every row without it, and it would add a PMOS and a leakage path through
+MB in standby.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_3p30V_25C
+     - ss_3p00V_125C
+     - ff_3p60V_125C
+   * - delay, worst arc at 100 fF (ps)
+     - 679
+     - 1172
+     - 673
+   * - CLK to Y fall with the stack node shared (ps)
+     - 679
+     - 1172
+     - 612
+   * - power (uW)
+     - 95.3
+     - 77.0
+     - 118.9
+   * - droop (% of VDD)
+     - 9.18
+     - 9.08
+     - 8.46
+   * - standby leakage (pW)
+     - 1.24
+     - 144
+     - 2151
+   * - retention at 125 C (us)
+     - 201
+     - 1000 (lower bound)
+     - 39.6
+   * - least of 20 mismatch samples at 125 C (us)
+     -
+     -
+     - 25.4
+
+The figures are from ``signoff run signoff/hvlib.toml`` on 2026-12-21 on
+the committed sizes, and the rows by corner and the shared fall from
+``tclsh benches/report.tcl`` and ``signoff sim`` on the same day. The
+glitch of a held Y through an evaluation that keeps it is 24.4 to 39.4% of
+VDD, over the 10% stretch row at every corner. It comes from M6 sharing X
+with the dynamic node as CLK rises after a held 1, as in the other hold1
+cells, and the wider M6 makes it larger than in dom_or4_hold1.
+
 Changes from the plan
 ---------------------
 

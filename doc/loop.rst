@@ -76,11 +76,11 @@ dom_and2_hold1.
      - 0
      - 0
      - both fall 50 ps after CLK, before M1 has charged the stack node
-   * - 17.55
+   * - 17.48
      - 1
      - 0
-     - Y falls from a held 1 at the CLK rise at 17.5 ns while the charge is
-       shared (shared fall)
+     - A rises 20 ps before CLK, and Y falls from a held 1 at the CLK rise
+       at 17.5 ns while the charge is shared (shared fall)
    * - 21.25
      - 0
      - 0
@@ -91,6 +91,14 @@ that leaves Y low. The loop takes A's device as the one at the dynamic node,
 as in the cell's schematic. The two lanes stay inside the paper deck, so a
 point still runs two ngspice decks at each corner. The OR cells' decks are
 unchanged.
+
+The A rise before the shared fall is the one that the paper bench found the
+slowest among rises from 60 ps before to 800 ps after the CLK rise at ss and
+ff (doc/benches.rst). The inputs fall 50 ps after CLK rather than with it.
+Three 10 ps edges at one instant couple the dynamic node to -1.3 V and pull
+the held 1 of the lane at one hv_inv_x1 input down by 11% of VDD at tt
+(p006 of the second run below, read from its waveform), which no input of a
+block does.
 
 The figures of a point are these.
 
@@ -345,14 +353,17 @@ as the slowest CLK fall of its droop lanes, so a third run on the same grid
 with ``taskset -c 6-7 tclsh loop/loop.tcl dom_or4_hold1 -j 2`` gave the
 committed table.
 
-dom_and2_hold1 ran on 2026-12-21 with ``taskset -c 5,6,7 tclsh
-loop/loop.tcl dom_and2_hold1 -j 3`` at 20a9096, after the GDS and abstract
-of the cell (``make build/gds/dom_and2_hold1.gds
-build/lef/dom_and2_hold1.lef``) beside the other cells' build. ``make
-loop`` could not run it, because its ``all`` needs the cell's Liberty,
-which does not exist yet. A run on the commit before, whose measure.tcl
-read the same arcs in another order, gave the same table but for the
-seconds column.
+dom_and2_hold1 ran three times on 2026-12-21. The first, with ``taskset -c
+5,6,7 tclsh loop/loop.tcl dom_and2_hold1 -j 3`` at 20a9096 after the GDS
+and abstract of the cell (``make build/gds/dom_and2_hold1.gds
+build/lef/dom_and2_hold1.lef``), raised A 50 ps after the CLK rise of the
+shared fall and chose p006. ``make loop`` could not run it, because its
+``all`` needs the cell's Liberty, which did not exist yet. The second, with
+``taskset -c 2-7 tclsh loop/loop.tcl dom_and2_hold1 -j 6``, raised A 20 ps
+before that CLK rise and dropped the inputs with the CLK fall, and no point
+passed every corner (the ss delay and droop rows). The third, with ``taskset
+-c 0-7 tclsh loop/loop.tcl dom_and2_hold1 -j 8`` on the sequence above,
+gave the committed table and kept p006's sizes as its present point.
 
 .. list-table::
    :header-rows: 1
@@ -398,13 +409,13 @@ seconds column.
      - 28
      - p000, the second run's p004
    * - dom_and2_hold1
-     - first
+     - third
      - 109 (81, 27)
-     - 104
-     - 24
-     - 27
-     - 19
-     - p006
+     - 107
+     - 29
+     - 31
+     - 22
+     - p000, the first run's p006
 
 The committed sizes and their figures from the loop's decks follow.
 precharge is the loop's own figure, judged at ss_3p00V_125C only.
@@ -516,21 +527,21 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 2166
      - 6.94
      - 0.655
-   * - dom_and2_hold1 p006
+   * - dom_and2_hold1 p000
      - M1 0.40 by 0.52, MK 0.30, MA 1.00, MB 1.00, M3 0.60, M4 2.00, M5 1.22, M6 1.00
      - tt_3p30V_25C
-     - 670
+     - 679
      - 95.3
      - 1.24
-     - 9.46
+     - 9.19
      - 0.512
    * -
      -
      - ss_3p00V_125C
-     - 1147
+     - 1162
      - 77.0
      - 144
-     - 8.60
+     - 8.89
      - 0.806
    * -
      -
@@ -538,7 +549,7 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 673
      - 118.9
      - 2151
-     - 8.70
+     - 8.46
      - 0.562
 
 The data devices of the OR cells (MA and MB, and MC and MD in
@@ -566,13 +577,14 @@ foot keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
   the third run).
 
 - dom_and2_hold1. Its shared fall is the worst arc at ss at every point
-  that ran there. From hold1's sizes (p000, 1259 ps shared and 1210 ps
-  plain fall at ss) the chosen p006 widens M6 from 0.60 to 1.00 um and M5
-  to 1.22 um, the widest the drawing holds, and narrows M3 to 0.60 and M4
-  to 2.00 um. Its ss delay of 1147 ps leaves 53 ps to the row, and its
-  droop of 9.46% at tt leaves 0.54 points. The keeper stays at 0.30 um.
-  The 19 points that pass every corner leak 1.23 to 1.58 pW at tt, and
-  p006 is the earliest of those within 2% of the least leakage and power.
+  that ran there. From hold1's sizes (the first run's p000, 1259 ps shared
+  and 1210 ps plain fall at ss) the first run's p006 widens M6 from 0.60 to
+  1.00 um and M5 to 1.22 um, the widest the drawing holds, and narrows M3
+  to 0.60 and M4 to 2.00 um. In the third run its ss delay of 1162 ps
+  leaves 38 ps to the row, and its droop of 9.19% at tt leaves 0.81 points.
+  The keeper stays at 0.30 um. The 22 points that pass every corner leak
+  1.24 to 1.63 pW at tt, and the present point is the earliest of those
+  within 2% of the least leakage and power.
 
 Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 90.7 against
 142.4 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
@@ -686,10 +698,12 @@ loop/point.tcl, and so did every point of the run.
 
 - The five points over the droop row at tt (10.0 to 10.1%) all have M1 at
   0.50 um.
-- The worst droop of the chosen point is the held 1 of the charge-sharing
-  lane at one hv_inv_x1 input at the end of the precharge from 15 ns, 9.46%
-  at tt against 8.66% in the other lanes. There A and B fall 50 ps after
-  CLK, so M1 charges the dynamic node alone.
+- In the first run the worst droop of p006 was the held 1 of the
+  charge-sharing lane at one hv_inv_x1 input at the end of the precharge
+  from 15 ns, 9.46% at tt against 8.66% in the other lanes. There A and B
+  fall 50 ps after CLK, so M1 charges the dynamic node alone. In the third
+  run, with A rising 20 ps before the next CLK rise, the same point gives
+  9.19%.
 - The glitch peaks at the end of the CLK rise at 7.5 ns at every point and
   corner, before A rises, so the edge of CLK raises Y more than the shared
   charge does. It is at most 5.08% (ss).
@@ -718,4 +732,5 @@ still runs two decks at each corner. One point alone on core 7 at tt
 took 8.0 s, of which the paper deck took 6.1 s and the standby deck 0.2 s.
 dom_or2_hold1 took 5.9 s in the same way, with 4.1 s in its paper deck.
 With 3 workers on cores 5 to 7 a point took 7.0 s on average, and the cell
-took 355 s (5.9 s and 302 s in the run on the commit before).
+took 355 s in the first run. The third run on 8 workers took 7.6 s a point
+and 178 s for the cell.
