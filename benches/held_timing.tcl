@@ -94,8 +94,8 @@ proc setup_flags {pins chosen} {
     return $flags
 }
 
-# Level of each data pin while the flagged pin rises late, the first state counting up from all
-# low in which the flagged pin decides Y. The flagged pin itself reads 0.
+# Level of each data pin while the flagged pin rises late, the first state of the other pins
+# in which the flagged pin decides Y (char/plans.tcl). The flagged pin itself reads 0.
 proc setup_sides {function pins flags} {
     set chosen {}
     foreach pin $pins {
@@ -110,24 +110,12 @@ proc setup_sides {function pins flags} {
     if {[llength $chosen] != 1} {
         error "[llength $chosen] data pins are flagged, not one"
     }
-    set others [lsearch -all -inline -exact -not $pins $chosen]
-    set count [llength $others]
-    for {set state 0} {$state < (1 << $count)} {incr state} {
-        set levels [dict create]
-        for {set position 0} {$position < $count} {incr position} {
-            dict set levels [lindex $others $position] [expr {($state >> ($count - 1 - $position)) & 1}]
-        }
-        set low [function_value $function [dict merge $levels [dict create $chosen 0]]]
-        set high [function_value $function [dict merge $levels [dict create $chosen 1]]]
-        if {$low != $high} {
-            set sides [dict create]
-            foreach pin $pins {
-                dict set sides setup_side_[string tolower $pin] [expr {$pin eq $chosen ? 0 : [dict get $levels $pin]}]
-            }
-            return $sides
-        }
+    set side [lindex [pin_sides $pins $function $chosen] 0]
+    set sides [dict create]
+    foreach pin $pins {
+        dict set sides setup_side_[string tolower $pin] [expr {$pin in $side}]
     }
-    error "Y of '$function' does not follow $chosen"
+    return $sides
 }
 
 # Values of one cell at one corner at the CLK transition limit, in ns

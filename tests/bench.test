@@ -280,7 +280,7 @@ test bench-side-two-flagged {two flagged pins fail} -body {
 
 test bench-side-no-effect {a flagged pin that never decides Y fails} -body {
     setup_sides "B" {A B} {setup_on_a 1 setup_on_b 0}
-} -returnCodes error -result {Y of 'B' does not follow A}
+} -returnCodes error -result {'B' does not follow A}
 
 # Side levels reach the file only for a cell with one high, at the first corner or the last
 test bench-side-written {side levels all low are left out and a high one at either end keeps them} -body {
