@@ -524,6 +524,10 @@ so that no bisection starts from a committed value.
      - 1,506 s
      - 7,210
      - 2,464 s
+   * - .ci/run at 5897848, with dom_and2_hold1 (2026-12-21)
+     - 624 s
+     - 8,797
+     - 1,059 s
 
 The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
 machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
@@ -560,3 +564,13 @@ of the budget, and stopped at its last stage, the leakage report, which
 could not read the standby bench of dom_or4_hold1 (doc/benches.rst). At
 76a7195 every stage passed in 2,464 s, with 1,506 s for the
 characterisation.
+
+dom_and2_hold1 took 534, 519 and 534 runs at tt, ss and ff with its
+committed Liberty to start from, and the twelve cells 8,797 (``HVLIB_JOBS=8
+make -j2 all`` on 2026-12-21 at ca4ebd9, and the .ci/run at 5897848). Its
+first characterisation, with no committed value, took 1,162 and 1,063 runs
+at tt and ss, and the one after the loop resized it 1,389 at tt. The
+.ci/run at 5897848 took 624 s for the characterisation on two cores with
+nothing else running on the machine, so the run count and not the time is
+over the budget. The earlier runs of the table had helpers on the other
+cores.
