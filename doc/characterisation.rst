@@ -570,7 +570,7 @@ committed Liberty to start from, and the twelve cells 8,797 (``HVLIB_JOBS=8
 make -j2 all`` on 2026-12-21 at ca4ebd9, and the .ci/run at 5897848). Its
 first characterisation, with no committed value, took 1,162 and 1,063 runs
 at tt and ss, and the one after the loop resized it 1,389 at tt. The
-.ci/run at 5897848 took 624 s for the characterisation on two cores with
-nothing else running on the machine, so the run count and not the time is
+.ci/run at 5897848 took 624 s for the characterisation on two cores, while
+the other cores ran only one test file for a minute, so the run count and not the time is
 over the budget. The earlier runs of the table had helpers on the other
 cores.
