@@ -412,9 +412,9 @@ so that a fall taken from a faster state fails. The A to Y rise with B high
 and the B to Y rise with A high are simulated at 100 fF at tt and ss and must
 lie within 2% of the Liberty.
 
-The lanes at 100 fF with the 0.1 ns edge gave these (ps), from
-``tclsh tests/all.tcl -file second.test`` on 2026-12-21 on branch tests-and2
-with the extracted netlist of dom_and2_hold1 at ae2435f.
+The lanes at 100 fF with the 0.1 ns edge gave these (ps), read from the
+decks' logs in build/tests/second after ``tclsh tests/all.tcl`` on
+2026-12-21 at 5897848, with the loop's sizes.
 
 .. list-table::
    :header-rows: 1
@@ -426,17 +426,17 @@ with the extracted netlist of dom_and2_hold1 at ae2435f.
      - A to Y rise, B high
      - B to Y rise, A high
    * - tt_3p30V_25C
-     - 714.8
-     - 745.9
-     - 742.7
-     - 521.4
-     - 530.1
+     - 670.7
+     - 697.5
+     - 694.6
+     - 630.9
+     - 644.5
    * - ss_3p00V_125C
-     - 1210.1
-     - 1247.7
-     - 1242.2
-     - 784.9
-     - 803.5
+     - 1129.5
+     - 1165.9
+     - 1160.8
+     - 957.3
+     - 982.6
 
 The slowest false state is A low and B high. A high and B low gives the
 fastest fall, 3% under the slowest at ss and 4% at tt, because M1 has charged
