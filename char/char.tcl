@@ -468,33 +468,44 @@ proc run_trials {context trials baselines folder} {
 
 # Clock-stopped runs at 125 C out to the retention floor, from the node voltages at the end
 # of each kept trial {trial lane nodes}, with CLK low and the inputs dropped. Returns a dict
-# of trial to whether Y stayed above half of VDD.
+# of trial to whether Y stayed within the band of its held rail.
 proc retention_run {corner kept folder} {
     global tables cells
     set vdd [dict get $corner vdd]
     set floor [dict get $corner retention_floor]
-    set drop [ns $tables(quick)]
+    set quick [ns $tables(quick)]
     set lanes {}
     set trials {}
+    set values {}
     foreach {trial lane nodes} $kept {
         set cell [dict get $lane cell]
+        set judge [lindex [dict get $lane measures] 0]
+        set end [dict get $judge end]
+        lassign [dict get $judge stop] slew hold
+
+        # CLK falls first where the trial ends in evaluation
+        set drop 1e-9
         set sources [dict create CLK [list 0 {}]]
-        set end [dict get [lindex [dict get $lane measures] 0] end]
+        if {[points_at [pwl_points {*}[dict get $lane sources CLK] 1.0] $end] > 0.5} {
+            dict set sources CLK [list 1 [list [list 1e-9 0 $slew]]]
+            set drop [expr {1e-9 + $hold}]
+        }
         foreach pin [dict get $cells($cell) data] {
             set level [expr {round([points_at [pwl_points {*}[dict get $lane sources $pin] 1.0] $end])}]
-            dict set sources $pin [list $level [expr {$level ? [list [list 1e-9 0 $drop]] : {}}]]
+            dict set sources $pin [list $level [expr {$level ? [list [list $drop 0 $quick]] : {}}]]
         }
         set held [lane $cell $sources [dict get $lane loads] {}]
         dict set held ic $nodes
         lappend lanes $held
         lappend trials $trial
+        lappend values [dict get $judge held]
     }
     set options [dict create probes y maxstep 100e-9 temp 125]
     set results [run_grouped $folder $corner $lanes [lrepeat [llength $lanes] $floor] $options 0 1]
     set survived [dict create]
-    foreach trial $trials result $results {
-        lassign [wave_range [dict get $result waves] "[dict get $result index]:Y" 0 $floor] low
-        dict set survived $trial [expr {$low > $vdd / 2.0}]
+    foreach trial $trials value $values result $results {
+        set range [wave_range [dict get $result waves] "[dict get $result index]:Y" 0 $floor]
+        dict set survived $trial [held_kept $value {*}$range $vdd]
     }
     return $survived
 }

@@ -176,11 +176,12 @@ proc constraint_lane {cell constraint slew offset} {
             set end [expr {$event + 1.25 * $period}]
         }
         setup_falling {
-            # Y evaluates a 0 first, then the input rises before CLK falls. The CLK fall moves
-            # and the input stays, so that every trial starts its A to Y delay from the same
-            # state: at slow-hot dom_or2_hold2 was 10% slower from an input that came later
-            # after the CLK rise.
-            set rise [expr {$t0 + 0.5 * $period}]
+            # Y evaluates a 0 first, then the input rises before CLK falls. The input rises two
+            # phases after the CLK rise, once the evaluated 0 has settled, as late in a long
+            # evaluation. At slow-hot with 0.1 pF and CLK falling 0.59 ns after the input,
+            # dom_or2_hold2 kept 2.70 V from an input 1.8 ns after the CLK rise and 2.43 V from
+            # one 10 ns after it. The CLK fall moves and the input stays.
+            set rise [expr {$t0 + 2.0 * $period}]
             set event [expr {$rise + $offset}]
             set clock [list [list $t0 1 $q] [list $event 0 $s]]
             set data [list 0 [list [list $rise 1 $s]]]
@@ -188,7 +189,6 @@ proc constraint_lane {cell constraint slew offset} {
             set end [expr {$event + $period}]
             dict set judge reference $rise
             dict set judge after [expr {$rise - $r / 2.0}]
-            dict set judge retention $held
         }
         pulse_high {
             # Evaluate with an input already high, from a held 0 in the held cells
@@ -201,7 +201,6 @@ proc constraint_lane {cell constraint slew offset} {
             }
             set expect [expr {$held ? "rise" : "pulse"}]
             set end [expr {$event + $offset + 0.5 * $period}]
-            dict set judge retention $held
         }
         pulse_low {
             # Evaluate a 1, precharge for the pulse, then evaluate a 0 with the input dropped
@@ -231,6 +230,18 @@ proc constraint_lane {cell constraint slew offset} {
             error "unknown constraint $kind"
         }
     }
+    # A held value must also last with the clock stopped (retention_run). A trial that ends
+    # with CLK high lets it fall at the trial's slew, and the inputs fall half a phase later,
+    # after the hold of dom_or2_hold2. That cell loses a held 1 at the CLK fall whenever its
+    # input is low by then, at any offset inside the high phase, so its hold_rising is judged
+    # with the clock running only.
+    if {$held} {
+        set running [expr {$kind eq "hold_rising" && [dict exists $cells($cell) hold_falling]}]
+        dict set judge retention [expr {!$running}]
+        dict set judge held [expr {$expect in {rise high}}]
+        dict set judge stop [list $s [expr {0.5 * $period}]]
+    }
+
     # A CLK pulse width drives its data on the first input. The other inputs stand in the
     # first state in which the driven one decides the function, low in an OR and high in an AND.
     set inputs [dict get $cells($cell) data]

@@ -93,6 +93,24 @@ proc constraint_passes {expect trial baseline vdd} {
     return [expr {[dict get $trial excursion] <= [dict get $baseline excursion] + $tables(glitch) * $vdd}]
 }
 
+# A held value with the clock stopped: Y stays within the band of its rail, lowest Y for a
+# held 1 and highest for a held 0. A rise above VDD is the droop of the benches.
+proc held_kept {held low high vdd} {
+    global tables
+    if {$held ni {0 1}} {
+        error "held value '$held' is neither 0 nor 1"
+    }
+    foreach value [list $low $high $vdd] {
+        if {![string is double -strict $value]} {
+            error "level '$value' is not a number"
+        }
+    }
+    if {$held} {
+        return [expr {$low >= (1.0 - $tables(held_band)) * $vdd}]
+    }
+    return [expr {$high <= $tables(held_band) * $vdd}]
+}
+
 # BISECTION
 # Offsets are in seconds; the far end must pass and the near end must fail. Trials lie on a
 # grid of the resolution, so that a bracket read back from the committed Liberty is the one

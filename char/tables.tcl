@@ -13,6 +13,7 @@ set tables(delay) 50
 # CONSTRAINT JUDGEMENT
 set tables(pushout) 0.10
 set tables(glitch) 0.10
+set tables(held_band) 0.10
 set tables(resolution_ps) 2
 set tables(scan_ps) 100
 # Constraint trials step at most 10 ps. With 50 ps steps Y crossed VDD/2 5 ps late at 100 fF,

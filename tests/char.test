@@ -78,6 +78,39 @@ test char-unknown-expectation "an unknown expectation fails" -body {
     constraint_passes sideways $base_switch $base_switch $vdd
 } -returnCodes error -result "unknown expectation 'sideways'"
 
+# HELD VALUE WITH THE CLOCK STOPPED
+test char-held-one-inside "a held 1 whose lowest Y is 90.1% of VDD passes" -body {
+    held_kept 1 [expr {0.901 * $vdd}] [expr {1.05 * $vdd}] $vdd
+} -result 1
+
+test char-held-one-past "a held 1 whose lowest Y is 89.9% of VDD fails" -body {
+    held_kept 1 [expr {0.899 * $vdd}] $vdd $vdd
+} -result 0
+
+test char-held-zero-inside "a held 0 whose highest Y is 9.9% of VDD passes" -body {
+    held_kept 0 0.0 [expr {0.099 * $vdd}] $vdd
+} -result 1
+
+test char-held-zero-past "a held 0 whose highest Y is 10.1% of VDD fails" -body {
+    held_kept 0 0.0 [expr {0.101 * $vdd}] $vdd
+} -result 0
+
+test char-held-one-sides "a held 1 is judged by its lowest Y, not its highest" -body {
+    list [held_kept 1 [expr {0.5 * $vdd}] $vdd $vdd] [held_kept 1 $vdd [expr {0.5 * $vdd}] $vdd]
+} -result {0 1}
+
+test char-held-zero-sides "a held 0 is judged by its highest Y, not its lowest" -body {
+    list [held_kept 0 0.0 [expr {0.5 * $vdd}] $vdd] [held_kept 0 [expr {0.5 * $vdd}] 0.0 $vdd]
+} -result {0 1}
+
+test char-held-garbled "a level that is no number fails" -body {
+    held_kept 1 oops $vdd $vdd
+} -returnCodes error -result "level 'oops' is not a number"
+
+test char-held-unknown "a held value other than 0 or 1 fails" -body {
+    held_kept 2 0.0 $vdd $vdd
+} -returnCodes error -result "held value '2' is neither 0 nor 1"
+
 # BISECTION
 test char-bisect-both-fail "a bisection whose two ends both fail fails" -body {
     bisect_ends [bisect_start -100e-12 400e-12] 0 0
@@ -629,6 +662,20 @@ test char-and-constraint-side "an AND cell's constraint drives one input with th
     lassign [constraint_lane dom_and2_hold1 {pulse_low CLK 0 0.002} 0.1 1e-10] pulse
     list [dict get $lane sources A] [dict get $pulse sources B]
 } -result {{1 {}} {1 {}}}
+
+test char-stopped-kinds "every constraint of a held cell has the clock-stopped run but hold2's hold_rising" -body {
+    set ports(dom_or2_hold1) {A B CLK Y VDD VSS}
+    set ports(dom_or2_hold2) {A B CLK Y VDD VSS}
+    set found {}
+    foreach {cell constraint} {dom_or2_hold1 {hold_rising A 0 0.002} dom_or2_hold1 {setup A 1 0.1}
+            dom_or2_hold1 {pulse_low CLK 0 0.1} dom_or2_hold2 {hold_falling A 1 0.1}
+            dom_or2_hold2 {hold_rising A 1 0.1} dom_or2_std {hold_rising A 0 0.1}} {
+        lassign [constraint_lane $cell $constraint 0.1 1e-10] lane
+        set judge [lindex [dict get $lane measures] 0]
+        lappend found [dict get $judge retention] [expr {[dict exists $judge held] ? [dict get $judge held] : "-"}]
+    }
+    set found
+} -result {1 1 1 0 1 0 1 1 0 1 0 -}
 
 test char-and-leakage "an AND cell stores its held 1 from both inputs high and judges Y by the function" -body {
     set held {}

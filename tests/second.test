@@ -120,8 +120,9 @@ proc rises {figures level baseline {vdd 3.3}} {
     expr {[dict get $figures $level] >= 0.9 * $vdd && [dict get $figures delay_ps] <= 1.1 * $baseline}
 }
 
+# A held 1 that stays within 10% of VDD with the clock stopped
 proc keeps {figures baseline} {
-    expr {[rises $figures y_after $baseline] && [dict get $figures y_retained] > 3.3 / 2}
+    expr {[rises $figures y_after $baseline] && [dict get $figures y_retained] >= 0.9 * 3.3}
 }
 
 proc clears {figures baseline} {

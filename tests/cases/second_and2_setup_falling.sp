@@ -3,9 +3,9 @@ dom_and2_hold1 keeping a 1 with an input rising before CLK falls and the other h
 .include {NETLIST}
 .include {OPTIONS}
 .temp 25
-* A rises half of the characteriser's phase after CLK rises, since the A to Y delay grows with a later input
+* A rises two of the characteriser's phases after CLK rises, once the evaluated 0 has settled, since a later input is slower
 .param vdd=3.3 ramp={0.1n/0.6} quick={0.05n/0.6} off={OFFSET}
-.param ta={1n + 0.5*(1.5n + 2e4*{LOAD} + 2*ramp)}
+.param ta={1n + 2*(1.5n + 2e4*{LOAD} + 2*ramp)}
 .param tc={ta+off}
 .param after={tc+1.5n}
 VDD VDD 0 {vdd}
