@@ -1,6 +1,7 @@
 source [file join $root char specify.tcl]
 source [file join $root template numbers.tcl]
 source [file join $root char figures.tcl]
+source [file join $root char limits.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests second]
 set typical [file join $root lib hvlib_tt_3p30V_25C.lib]
@@ -37,8 +38,8 @@ proc second_deck {folder case cell places} {
 
 # CORNERS
 set corners [dict create \
-    tt [dict create liberty $typical places [list {{PROCESS}} mos_tt {{TEMP}} 25 {{VDD}} 3.3] vdd 3.3] \
-    ss [dict create liberty [file join $root lib hvlib_ss_3p00V_125C.lib] \
+    tt [dict create name tt_3p30V_25C liberty $typical places [list {{PROCESS}} mos_tt {{TEMP}} 25 {{VDD}} 3.3] vdd 3.3] \
+    ss [dict create name ss_3p00V_125C liberty [file join $root lib hvlib_ss_3p00V_125C.lib] \
         places [list {{PROCESS}} mos_ss {{TEMP}} 125 {{VDD}} 3.0] vdd 3.0]]
 
 # One deck at an offset or width in ps, with a load on Y in F, at a corner. The inputs
@@ -88,13 +89,17 @@ proc second_retention {case cell value {load 2e-15} {input ""}} {
     return [dict merge $figures [second_deck [file join $folder retention] second_held_retention.sp $cell $places]]
 }
 
-# Middle CLK slew point of a constraint, in ps
-proc constraint_ps {cell pin type {table ""} {corner tt}} {
+# A CLK slew point of a constraint, the middle one unless named, in ps
+proc constraint_ps {cell pin type {table ""} {corner tt} {index 1}} {
     global corners
     foreach entry [liberty_tables [dict get $corners $corner liberty] $cell] {
         lassign $entry found related kind name matrix
         if {$found eq $pin && $kind eq $type && ($table eq "" || $name eq $table)} {
-            return [expr {[lindex $matrix 0 1] * 1000.0}]
+            if {![string is integer -strict $index] || $index < 0
+                    || ![string is double -strict [lindex $matrix 0 $index]]} {
+                error "no point $index in the $type of $pin in $cell"
+            }
+            return [expr {[lindex $matrix 0 $index] * 1000.0}]
         }
     }
     error "no $type $table of $pin in $cell"
@@ -272,10 +277,10 @@ proc longest {values} {
     return [list $chosen [dict get $values $chosen]]
 }
 
-proc slowest_input {cell type {table ""}} {
+proc slowest_input {cell type {table ""} {corner tt} {index 1}} {
     set values [dict create]
     foreach pin [wired_pins $cell] {
-        dict set values $pin [constraint_ps $cell $pin $type $table]
+        dict set values $pin [constraint_ps $cell $pin $type $table $corner $index]
     }
     return [longest $values]
 }
@@ -653,3 +658,202 @@ foreach cell {hv_inv_x4 hv_buf_x2} case {second_inverter_x4_delay.sp second_buff
         return agree
     } -result agree
 }
+
+# CLOCK STOPPED AFTER A TRIAL
+# At ss with the first CLK slew point, a held value must stay within 10% of its rail with
+# the clock stopped low out to the cell's retention floor. The trial deck runs at the
+# corner's temperature and the stop at 125 C, so the stop continues from the trial's node state.
+proc second_stopped {case cell value load corner {previous ""} {input ""}} {
+    global scratch corners root
+    set tag [expr {$previous eq "" ? "" : "_from$previous"}]
+    set folder [file join $scratch [file rootname $case]_$cell$input${tag}_${corner}_[format %.0f [expr {$load * 1e15}]]f_$value]
+    set state [file join $folder state.ic]
+    file delete $state
+    set places [list {{OFFSET}} ${value}p {{LOAD}} $load {{CELL}} $cell {{PREVIOUS}} $previous {*}[dict get $corners $corner places]]
+    set inputs {A B}
+    if {$input ne ""} {
+        set inputs [input_nets $cell $input]
+        foreach pin [wired_pins $cell] net $inputs {
+            lappend places "{PORT_$pin}" $net
+        }
+    }
+    set trial [second_deck $folder $case $cell $places]
+    if {![file exists $state]} {
+        error "$case wrote no node state"
+    }
+
+    # Stop with A at its level at the end of the trial
+    set vdd [dict get $corners $corner vdd]
+    set floor [retention_floor [file join $root signoff hvlib.limits.toml] $cell [dict get $corners $corner name]]
+    set level [expr {round([dict get $trial a_end] / $vdd)}]
+    set places [list {{STATE}} $state {{CELL}} $cell {{LOAD}} $load {{INPUTS}} $inputs {{LEVEL}} $level \
+        {{FLOOR}} [format %g $floor] {*}[dict get $corners $corner places]]
+    set stop [second_deck [file join $folder stopped] second_clock_stopped.sp $cell $places]
+    set stretches {}
+    foreach figures [list $trial $stop] {
+        lappend stretches [list [dict get $figures y_low] [dict get $figures y_high]]
+    }
+    return [dict create trial $trial stop $stop stretches $stretches]
+}
+
+# A held 1 never below 90% of VDD and a held 0 never above 10% of it, over every stretch
+# {lowest highest} of Y
+proc held_kept {held stretches vdd} {
+    if {$held ni {0 1}} {
+        error "held value '$held' is neither 0 nor 1"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "VDD '$vdd' is no positive number"
+    }
+    if {[llength $stretches] == 0} {
+        error "no stretch of Y"
+    }
+    set kept 1
+    foreach stretch $stretches {
+        if {[llength $stretch] != 2} {
+            error "stretch '$stretch' is not a lowest and a highest Y"
+        }
+        foreach value $stretch {
+            if {![string is double -strict $value]} {
+                error "Y reads '$value', not a number"
+            }
+        }
+        lassign $stretch lowest highest
+        if {$held ? $lowest < 0.9 * $vdd : $highest > 0.1 * $vdd} {
+            set kept 0
+        }
+    }
+    return $kept
+}
+
+# An evaluated 1 from a held 0 and from a held 1, each kept with the clock stopped
+proc stopped_keeps {case cell offset load {input ""}} {
+    global corners
+    set verdicts {}
+    foreach previous {0 1} {
+        set run [second_stopped $case $cell $offset $load ss $previous $input]
+        lappend verdicts [held_kept 1 [dict get $run stretches] [dict get $corners ss vdd]]
+    }
+    every $verdicts
+}
+
+# Input and hold_rising at ss's first CLK slew point: A of the two-input cells and the
+# longest input of dom_or4_hold1
+proc stopped_hold_point {cell} {
+    if {$cell eq "dom_or4_hold1"} {
+        return [slowest_input $cell hold_rising "" ss 0]
+    }
+    return [list "" [constraint_ps $cell A hold_rising "" ss 0]]
+}
+
+test second-held-kept-one-within "a held 1 just above 90% of VDD in every stretch is kept" -body {
+    held_kept 1 {{2.701 3.1} {2.75 3.0}} 3.0
+} -result 1
+
+test second-held-kept-one-past-first "a held 1 just below 90% of VDD in the first stretch is lost" -body {
+    held_kept 1 {{2.699 3.1} {2.75 3.0}} 3.0
+} -result 0
+
+test second-held-kept-one-past-last "a held 1 just below 90% of VDD in the last stretch is lost" -body {
+    held_kept 1 {{2.75 3.0} {2.699 3.1}} 3.0
+} -result 0
+
+test second-held-kept-zero-within "a held 0 just under 10% of VDD in every stretch is kept" -body {
+    held_kept 0 {{-0.05 0.299} {0.0 0.1}} 3.0
+} -result 1
+
+test second-held-kept-zero-past-first "a held 0 just over 10% of VDD in the first stretch is lost" -body {
+    held_kept 0 {{0.0 0.301} {0.0 0.1}} 3.0
+} -result 0
+
+test second-held-kept-zero-past-last "a held 0 just over 10% of VDD in the last stretch is lost" -body {
+    held_kept 0 {{0.0 0.1} {0.0 0.301}} 3.0
+} -result 0
+
+test second-held-kept-no-stretch "no stretch of Y is an error" -body {
+    held_kept 1 {} 3.0
+} -returnCodes error -result "no stretch of Y"
+
+test second-held-kept-garbled "a Y that is no number is an error" -body {
+    held_kept 1 {{2.9 3.0} {failed 3.0}} 3.0
+} -returnCodes error -result "Y reads 'failed', not a number"
+
+test second-held-kept-short-stretch "a stretch without its highest Y is an error" -body {
+    held_kept 1 {{2.9 3.0} {2.9}} 3.0
+} -returnCodes error -result "stretch '2.9' is not a lowest and a highest Y"
+
+test second-held-kept-unknown-value "a held value that is neither 0 nor 1 is an error" -body {
+    held_kept 2 {{2.9 3.0}} 3.0
+} -returnCodes error -result "held value '2' is neither 0 nor 1"
+
+test second-held-kept-no-vdd "a VDD that is no number is an error" -body {
+    held_kept 1 {{2.9 3.0}} ""
+} -returnCodes error -result "VDD '' is no positive number"
+
+test second-constraint-last-point "the last CLK slew point of a constraint reads as a number" -body {
+    string is double -strict [constraint_ps dom_or2_hold1 A hold_rising "" ss 2]
+} -result 1
+
+test second-constraint-past-last-point "a point past the last CLK slew of a constraint is an error" -body {
+    constraint_ps dom_or2_hold1 A hold_rising "" ss 3
+} -returnCodes error -result "no point 3 in the hold_rising of A in dom_or2_hold1"
+
+test second-constraint-negative-point "a point before the first CLK slew of a constraint is an error" -body {
+    constraint_ps dom_or2_hold1 A hold_rising "" ss -1
+} -returnCodes error -result "no point -1 in the hold_rising of A in dom_or2_hold1"
+
+test second-constraint-garbled-point "a point that is no index is an error" -body {
+    constraint_ps dom_or2_hold1 A hold_rising "" ss first
+} -returnCodes error -result "no point first in the hold_rising of A in dom_or2_hold1"
+
+test second-stopped-hold1-hold "dom_or2_hold1 at ss keeps an evaluated 1 with the clock stopped after A falls at hold_rising, at 2 fF and 100 fF, and loses it 30 ps sooner" -body {
+    lassign [stopped_hold_point dom_or2_hold1] input hold
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_hold1 ss] {
+        lappend inside [stopped_keeps second_stopped_hold.sp dom_or2_hold1 [expr {round($hold)}] $load $input]
+        lappend outside [stopped_keeps second_stopped_hold.sp dom_or2_hold1 [expr {round($hold - 30)}] $load $input]
+    }
+    list [every $inside] [expr {0 in $outside}]
+} -result {1 1}
+
+test second-stopped-or4-hold "dom_or4_hold1 at ss keeps an evaluated 1 with the clock stopped after its slowest input falls at hold_rising, at 2 fF and 100 fF, and loses it 30 ps sooner" -body {
+    lassign [stopped_hold_point dom_or4_hold1] input hold
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or4_hold1 ss] {
+        lappend inside [stopped_keeps second_stopped_or4_hold.sp dom_or4_hold1 [expr {round($hold)}] $load $input]
+        lappend outside [stopped_keeps second_stopped_or4_hold.sp dom_or4_hold1 [expr {round($hold - 30)}] $load $input]
+    }
+    list [every $inside] [expr {0 in $outside}]
+} -result {1 1}
+
+test second-stopped-hold2-setup-falling "dom_or2_hold2 at ss keeps a 1 with the clock stopped after A rises at setup_falling before the CLK fall, at 2 fF and 100 fF, and loses it 30 ps later" -body {
+    set setup [constraint_ps dom_or2_hold2 A setup_falling rise_constraint ss 0]
+    set inside {}
+    set outside {}
+    foreach load [judged_loads dom_or2_hold2 ss] {
+        foreach offset [list [expr {round($setup)}] [expr {round($setup - 30)}]] verdicts {inside outside} {
+            set run [second_stopped second_stopped_hold2_setup_falling.sp dom_or2_hold2 $offset $load ss]
+            lappend $verdicts [held_kept 1 [dict get $run stretches] [dict get $corners ss vdd]]
+        }
+    }
+    list [every $inside] [expr {0 in $outside}]
+} -result {1 1}
+
+# HOLD WITH THE CLOCK STOPPED AT LOADS BETWEEN
+foreach cell {dom_or2_hold1 dom_or4_hold1} short {hold1 or4} case {second_stopped_hold.sp second_stopped_or4_hold.sp} {
+    foreach femto {10 30 50 75 90} {
+        test second-stopped-$short-hold-${femto}f "$cell at ss with $femto fF keeps an evaluated 1 with the clock stopped after its input falls at hold_rising" -body {
+            lassign [stopped_hold_point $cell] input hold
+            stopped_keeps $case $cell [expr {round($hold)}] [expr {$femto * 1e-15}] $input
+        } -result 1
+    }
+}
+
+# dom_or2_hold2 loses a held 1 at the CLK fall when its input is low by then, because the
+# foot node stays low and M6 stays on
+test second-stopped-hold2-hold "dom_or2_hold2 at ss with 100 fF keeps an evaluated 1 with the clock stopped after A falls at hold_rising" -body {
+    lassign [stopped_hold_point dom_or2_hold2] input hold
+    stopped_keeps second_stopped_hold.sp dom_or2_hold2 [expr {round($hold)}] 100e-15 $input
+} -result 1
