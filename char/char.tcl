@@ -447,20 +447,43 @@ proc run_trials {context trials baselines folder} {
     foreach trial $trials lane $lanes outcome $outcomes result $results {
         lassign $trial constraint offset
         lassign $outcome expect measured
+        set retention [dict get [lindex [dict get $lane measures] 0] retention]
         if {$offset eq ""} {
             dict set judged [list $constraint baseline] $measured
-            continue
+        } else {
+            set passes [constraint_passes $expect $measured [dict get $baselines $constraint] $vdd]
+            dict set judged $trial $passes
+            if {!$passes} {
+                set retention 0
+            }
         }
-        set passes [constraint_passes $expect $measured [dict get $baselines $constraint] $vdd]
-        dict set judged $trial $passes
-        if {$passes && [dict get [lindex [dict get $lane measures] 0] retention]} {
+        if {$retention} {
             lappend kept $trial $lane [dict get $result nodes]
         }
     }
-    if {[llength $kept] > 0} {
-        set survived [retention_run $corner $kept [file join $folder retention]]
-        dict for {trial held} $survived {
-            dict set judged $trial $held
+
+    # Held values with the clock stopped, baselines first
+    if {[llength $kept] == 0} {
+        return $judged
+    }
+    set ranges [retention_run $corner $kept [file join $folder retention]]
+    dict for {trial range} $ranges {
+        lassign $trial constraint offset
+        if {$offset eq ""} {
+            dict set judged [list $constraint baseline] stopped $range
+            dict set baselines $constraint stopped $range
+            set held [dict get [lindex [dict get [lindex $lanes [lsearch -exact $trials $trial]] measures] 0] held]
+            if {![in_band $held $range $vdd]} {
+                puts "char [dict get $corner name] $cell: [join $constraint] at CLK slew [dict get $context slew] ns\
+                    leaves the band without a violation, Y [format %.3f [lindex $range 0]] to [format %.3f [lindex $range 1]] V"
+            }
+        }
+    }
+    dict for {trial range} $ranges {
+        lassign $trial constraint offset
+        if {$offset ne ""} {
+            set held [dict get [lindex [dict get [lindex $lanes [lsearch -exact $trials $trial]] measures] 0] held]
+            dict set judged $trial [held_kept $held $range [dict get $baselines $constraint stopped] $vdd]
         }
     }
     return $judged
@@ -468,7 +491,7 @@ proc run_trials {context trials baselines folder} {
 
 # Clock-stopped runs at 125 C out to the retention floor, from the node voltages at the end
 # of each kept trial {trial lane nodes}, with CLK low and the inputs dropped. Returns a dict
-# of trial to whether Y stayed within the band of its held rail.
+# of trial to the range {lowest highest} of Y.
 proc retention_run {corner kept folder} {
     global tables cells
     set vdd [dict get $corner vdd]
@@ -476,38 +499,29 @@ proc retention_run {corner kept folder} {
     set quick [ns $tables(quick)]
     set lanes {}
     set trials {}
-    set values {}
     foreach {trial lane nodes} $kept {
         set cell [dict get $lane cell]
-        set judge [lindex [dict get $lane measures] 0]
-        set end [dict get $judge end]
-        lassign [dict get $judge stop] slew hold
-
-        # CLK falls first where the trial ends in evaluation
-        set drop 1e-9
-        set sources [dict create CLK [list 0 {}]]
-        if {[points_at [pwl_points {*}[dict get $lane sources CLK] 1.0] $end] > 0.5} {
-            dict set sources CLK [list 1 [list [list 1e-9 0 $slew]]]
-            set drop [expr {1e-9 + $hold}]
+        set finish [dict get [lindex [dict get $lane measures] 0] finish]
+        if {[points_at [pwl_points {*}[dict get $lane sources CLK] 1.0] $finish] > 0.5} {
+            error "[join [lindex $trial 0]]: CLK is high at the end of the trial"
         }
+        set sources [dict create CLK [list 0 {}]]
         foreach pin [dict get $cells($cell) data] {
-            set level [expr {round([points_at [pwl_points {*}[dict get $lane sources $pin] 1.0] $end])}]
-            dict set sources $pin [list $level [expr {$level ? [list [list $drop 0 $quick]] : {}}]]
+            set level [expr {round([points_at [pwl_points {*}[dict get $lane sources $pin] 1.0] $finish])}]
+            dict set sources $pin [list $level [expr {$level ? [list [list 1e-9 0 $quick]] : {}}]]
         }
         set held [lane $cell $sources [dict get $lane loads] {}]
         dict set held ic $nodes
         lappend lanes $held
         lappend trials $trial
-        lappend values [dict get $judge held]
     }
     set options [dict create probes y maxstep 100e-9 temp 125]
     set results [run_grouped $folder $corner $lanes [lrepeat [llength $lanes] $floor] $options 0 1]
-    set survived [dict create]
-    foreach trial $trials value $values result $results {
-        set range [wave_range [dict get $result waves] "[dict get $result index]:Y" 0 $floor]
-        dict set survived $trial [held_kept $value {*}$range $vdd]
+    set ranges [dict create]
+    foreach trial $trials result $results {
+        dict set ranges $trial [wave_range [dict get $result waves] "[dict get $result index]:Y" 0 $floor]
     }
-    return $survived
+    return $ranges
 }
 
 # Values that the typical corner's run hands to the others

@@ -126,12 +126,14 @@ proc constraint_lane {cell constraint slew offset} {
         set offset $far
     }
     set judge [dict create retention 0]
+    set clock_initial 0
 
     switch -- $kind {
         setup {
             if {$held} {
                 set event [expr {$t0 + 2.5 * $period}]
-                set clock [list [list $t0 1 $q] [list [expr {$t0 + $period}] 0 $q] [list $event 1 $s]]
+                set clock [list [list $t0 1 $q] [list [expr {$t0 + $period}] 0 $q] [list $event 1 $s] \
+                    [list [expr {$event + $period}] 0 $s]]
                 if {$previous} {
                     set data [list 1 [list [list [expr {$event - $offset}] 0 $s]]]
                     set expect fall
@@ -152,7 +154,7 @@ proc constraint_lane {cell constraint slew offset} {
             if {$held} {
                 set event [expr {$t0 + 2.5 * $period}]
                 set clock [list [list $t0 1 $q] [list [expr {$t0 + $period}] 0 $q] [list $event 1 $s] \
-                    [list [expr {$event + $period}] 0 $q]]
+                    [list [expr {$event + $period}] 0 $s]]
                 if {$previous} {
                     set data [list 1 $fall]
                     set expect high
@@ -176,14 +178,15 @@ proc constraint_lane {cell constraint slew offset} {
             set end [expr {$event + 1.25 * $period}]
         }
         setup_falling {
-            # Y evaluates a 0 first, then the input rises before CLK falls. The input rises two
-            # phases after the CLK rise, once the evaluated 0 has settled, as late in a long
-            # evaluation. At slow-hot with 0.1 pF and CLK falling 0.59 ns after the input,
-            # dom_or2_hold2 kept 2.70 V from an input 1.8 ns after the CLK rise and 2.43 V from
-            # one 10 ns after it. The CLK fall moves and the input stays.
-            set rise [expr {$t0 + 2.0 * $period}]
+            # The input rises late in an evaluated 0, then CLK falls. The lane starts from the
+            # operating point with CLK high, which is the evaluated 0 settled for as long as an
+            # evaluation may last. At slow-hot with 0.1 pF, dom_or2_hold2 kept 2.70 V from an
+            # input 1.8 ns after a CLK rise and 2.69 V from the settled 0 with CLK falling
+            # 0.708 ns after the input. The CLK fall moves and the input stays.
+            set rise [expr {$t0 + 0.5 * $period}]
             set event [expr {$rise + $offset}]
-            set clock [list [list $t0 1 $q] [list $event 0 $s]]
+            set clock_initial 1
+            set clock [list [list $event 0 $s]]
             set data [list 0 [list [list $rise 1 $s]]]
             set expect [expr {$held ? "rise" : "pulse"}]
             set end [expr {$event + $period}]
@@ -211,11 +214,14 @@ proc constraint_lane {cell constraint slew offset} {
             # then stay low through the second evaluation.
             set fall [expr {$t0 + $period}]
             set event [expr {$fall + $offset}]
+            set end [expr {$event + 0.75 * $period}]
             set clock [list [list $t0 1 $q] [list $fall 0 $s] [list $event 1 $s clip]]
+            if {$held} {
+                lappend clock [list [expr {$end + $r}] 0 $s]
+            }
             set drop [expr {max($fall - $r / 2.0, $event - [ramp_length $q] / 2.0 - 0.05e-9)}]
             set data [list 1 [list [list $drop 0 $q]]]
             set expect fall
-            set end [expr {$event + 0.75 * $period}]
             if {$held} {
                 dict set judge from $event
                 dict set judge kept [list $fall $event]
@@ -230,24 +236,29 @@ proc constraint_lane {cell constraint slew offset} {
             error "unknown constraint $kind"
         }
     }
-    # A held value must also last with the clock stopped (retention_run). A trial that ends
-    # with CLK high lets it fall at the trial's slew, and the inputs fall half a phase later,
-    # after the hold of dom_or2_hold2. That cell loses a held 1 at the CLK fall whenever its
-    # input is low by then, at any offset inside the high phase, so its hold_rising is judged
-    # with the clock running only.
+    # A held value must also last with the clock stopped (retention_run). Where the judged
+    # window ends with CLK high, CLK falls after it at the trial's slew and the run goes on
+    # through the precharge at the trial's short steps, because in the stop run's 100 ns
+    # steps that fall left dom_or2_hold1 a held 1 at 2.70 V where 10 ps steps gave 2.00 V.
+    # dom_or2_hold2 loses a held 1 at the CLK fall whenever its input is low by then, at any
+    # offset inside the high phase, so its hold_rising is judged with the clock running only.
+    set finish $end
     if {$held} {
         set running [expr {$kind eq "hold_rising" && [dict exists $cells($cell) hold_falling]}]
         dict set judge retention [expr {!$running}]
         dict set judge held [expr {$expect in {rise high}}]
-        dict set judge stop [list $s [expr {0.5 * $period}]]
+        if {!$running && $kind in {setup hold_rising pulse_low}} {
+            set finish [expr {$end + 1.5 * $r + [ns $tables(lead)]}]
+        }
     }
+    dict set judge finish $finish
 
     # A CLK pulse width drives its data on the first input. The other inputs stand in the
     # first state in which the driven one decides the function, low in an OR and high in an AND.
     set inputs [dict get $cells($cell) data]
     set driven [expr {$pin eq "CLK" ? [lindex $inputs 0] : $pin}]
     set side [lindex [pin_sides $inputs [dict get $cells($cell) function] $driven] 0]
-    set sources [dict create CLK [list 0 $clock]]
+    set sources [dict create CLK [list $clock_initial $clock]]
     foreach other $inputs {
         dict set sources $other [expr {$other eq $driven ? $data : [list [expr {$other in $side}] {}]}]
     }
@@ -262,7 +273,7 @@ proc constraint_lane {cell constraint slew offset} {
     dict set judge expect $expect
     dict set judge event $event
     dict set judge end $end
-    return [list [lane $cell $sources [dict create Y $load] [list $judge]] [expr {$end + 0.1e-9}]]
+    return [list [lane $cell $sources [dict create Y $load] [list $judge]] [expr {$finish + 0.1e-9}]]
 }
 
 # Time before which every trial of a constraint sees the same stimulus, so that trials can

@@ -93,18 +93,42 @@ proc constraint_passes {expect trial baseline vdd} {
     return [expr {[dict get $trial excursion] <= [dict get $baseline excursion] + $tables(glitch) * $vdd}]
 }
 
-# A held value with the clock stopped: Y stays within the band of its rail, lowest Y for a
-# held 1 and highest for a held 0. A rise above VDD is the droop of the benches.
-proc held_kept {held low high vdd} {
+# A held value with the clock stopped, from the range {lowest highest} of Y in the trial's
+# stop run and in its baseline's. Y must stay within the band of its rail, judged by the
+# lowest Y of a held 1 and the highest of a held 0, since a rise above VDD is the droop of the
+# benches. Where the baseline itself leaves the band within the floor, Y may lie at most the
+# band beyond the baseline's own, and never past half of VDD.
+proc held_kept {held range baseline vdd} {
     global tables
     if {$held ni {0 1}} {
         error "held value '$held' is neither 0 nor 1"
     }
-    foreach value [list $low $high $vdd] {
+    foreach value [concat $range $baseline [list $vdd]] {
         if {![string is double -strict $value]} {
             error "level '$value' is not a number"
         }
     }
+    if {[llength $range] != 2 || [llength $baseline] != 2} {
+        error "a range is not a lowest and a highest Y"
+    }
+    set band [expr {$tables(held_band) * $vdd}]
+    if {[in_band $held $range $vdd]} {
+        return 1
+    }
+    if {[in_band $held $baseline $vdd]} {
+        return 0
+    }
+    lassign $range low high
+    lassign $baseline base_low base_high
+    if {$held} {
+        return [expr {$low > $vdd / 2.0 && $low >= $base_low - $band}]
+    }
+    return [expr {$high < $vdd / 2.0 && $high <= $base_high + $band}]
+}
+
+proc in_band {held range vdd} {
+    global tables
+    lassign $range low high
     if {$held} {
         return [expr {$low >= (1.0 - $tables(held_band)) * $vdd}]
     }

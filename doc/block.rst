@@ -301,8 +301,9 @@ data, so the SDC moves the check of the held cells' inputs on by one cycle,
 with the hold check kept in its own cycle. The clock is propagated through
 the routed parasitics.
 
-OpenSTA (``make block`` on 2026-12-21, typical RC from the kit's OpenRCX
-rules) gives:
+OpenSTA (``make block`` on 2026-12-21, with the Liberty of the
+clock-stopped constraints and typical RC from the kit's OpenRCX rules)
+gives:
 
 .. list-table::
    :header-rows: 1
@@ -317,8 +318,11 @@ rules) gives:
      - 0.71 ns
      - 0.29 ns
    * - worst hold slack to CLK rising (u_wake, hold_rising)
-     - 2.20 ns
-     - 2.07 ns
+     - 2.09 ns
+     - 1.95 ns
+   * - hold slack of u_fault (dom_or2_hold1, hold_rising)
+     - 3.30 ns
+     - 3.01 ns
    * - outputs, setup at 1.0 ns before CLK rises
      - 3.25 ns
      - 2.88 ns
@@ -332,8 +336,19 @@ hold_rising (0.332 ns at the 0.1 ns slew) 0.82 ns.
 
 The hold_rising values grew with the judgement at 0.1 pF (for
 dom_or2_hold1 from 0.15 to 0.29 ns at tt and from 0.19 to 0.41 ns at ss),
-but the dom_or2_std outputs that reach u_wake fall only with CLK, so that
-slack stays above 2 ns.
+and again with the judgement of the held cells with the clock stopped (at
+the fastest CLK slew, dom_or2_hold1 from 0.266 to 0.362 ns at tt and from
+0.382 to 0.492 ns at ss, dom_or4_hold1 from 0.532 to 0.642 ns at ss).
+The dom_or2_std outputs that reach u_wake fall only with CLK, and the
+requests change 1.5 ns after CLK falls, so every hold slack to CLK rising
+stays above 1.9 ns. The worst hold of the block is still hold_falling of
+u_urgent, which did not change.
+
+The hold of u_fault/A at tt adds up as follows. The clock reaches
+u_fault/CLK 0.329 ns after the port, and OpenSTA takes a library hold time
+of 0.374 ns, between the Liberty's 0.362 and 0.412 ns at the 0.02 and
+0.1 ns CLK slews, which is the pin's slew of about 0.039 ns. The required
+time is 0.703 ns, and the request arrives at 4.0 ns.
 
 The dom_or2_std outputs reach u_wake during evaluation, so OpenSTA reports
 them as latch paths that borrow 0.08 ns (tt) and 0.12 ns (ss) of the time

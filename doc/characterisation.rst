@@ -245,11 +245,14 @@ dom_or2_hold1 at the 0.1 ns CLK slew was 0.57 ns, against 0.29 ns and
 - setup_falling: the latest time before CLK falls at which an input may
   rise, after a 0 was evaluated. Y must rise with at most 10% more delay
   from the input than the baseline's. dom_or2_std's Y must peak within 10%
-  of VDD, and a held cell's Y must end at its rail. The trials move the CLK
-  fall and keep the input's rise at a fixed time after the CLK rise, because
-  the A to Y delay of dom_or2_hold2 at slow-hot also grows by about 10% when
-  the input comes later after the CLK rise, which has nothing to do with the
-  CLK fall.
+  of VDD, and a held cell's Y must end at its rail. The trials start from
+  the operating point with CLK high and the inputs low, which is the
+  evaluated 0 settled for as long as an evaluation may last, and they move
+  the CLK fall while the input stays. A later input is slower. At ss with
+  0.1 pF and CLK falling 0.59 ns after the input, dom_or2_hold2 kept 2.70 V
+  from an input 1.8 ns after the CLK rise, where the trials raised it
+  before, and 2.43 V from one 10 ns or 1 us after it (finding H2, ngspice
+  decks of that sequence on the extracted cell of 9808bee, 2026-12-21).
 - min_pulse_width, rise_constraint: the shortest CLK high pulse in which Y
   rises from an input already high, judged as setup_falling is, with the
   delay counted from the CLK rise. The held cells start from a held 0.
@@ -273,17 +276,85 @@ bisection runs between it and the width below. The full phase is the
 characteriser's phase at the load (1.87 ns at the middle CLK slew and 2 fF,
 3.87 ns at 0.1 pF), so a scan takes at most one run for each 100 ps of it.
 
-In the held cells, a trial of setup_falling or of the high pulse that passes
-at Y must then keep its 1 with the clock stopped. From the node voltages at
-the end of the trial, a second run holds CLK low, drops the inputs, and runs
-at 125 C, whatever the corner, out to the cell's retention floor there (the
-largest minimum of its retention rows in the locked limits file: 100 us at
-tt, 20 us at ss and ff) with a 100 ns largest step. Y must stay above half
-of VDD all the way (finding N1). In the .ci/run at 25bebc1 this run decided
-every bracket of dom_or2_hold1's setup_falling and high pulse at every
-corner: 2 ps short of the stated value, Y fell below half of VDD within the
-floor (lowest 1.62 V against 1.65 V at tt), and at the value it stayed above
-(1.77 V). dom_or2_hold2 kept Y above 2.7 V in every such run.
+In the held cells every constraint is also judged with the clock stopped,
+because Y can reach its rail while X is left part-way (findings N1, H1 and
+H2). From the node voltages at the end of a trial that passes at Y, a second
+run goes on at 125 C, whatever the corner, out to the cell's retention floor
+there (the largest minimum of its retention rows in the locked limits file,
+100 us at tt and 20 us at ss and ff) with a 100 ns largest step, and the
+inputs drop to 0 after 1 ns. Y must stay within 10% of VDD of its held rail
+all the way, so a held 1 never below 90% of VDD and a held 0 never above
+10%. A rise above VDD is the droop that the benches judge.
+
+Where the judged window of a trial ends with CLK high, CLK falls after it
+at the trial's CLK slew, and the trial runs on 1 ns past that fall at its
+own 10 ps steps. A CLK fall inside the stop run's 100 ns steps misjudged
+the charge that X keeps: dom_or2_hold1 at ss with 0.1 pF and A falling
+0.460 ns after the CLK rise kept 2.70 V that way, and 1.98 V with the fall
+in the trial (one constraint's trials run through the characteriser's own
+procedures on 2026-12-21), against 2.00 V in second-stopped-hold1-hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - held value after the trial
+     - CLK at the end of the trial
+   * - non_seq_setup_rising, from a held 0 and a held 1
+     - 0
+     - high
+   * - hold_rising, from a held 0 and a held 1
+     - 1
+     - high
+   * - hold_falling (dom_or2_hold2)
+     - 1
+     - low
+   * - setup_falling
+     - 1
+     - low
+   * - min_pulse_width, rise_constraint
+     - 1
+     - low
+   * - min_pulse_width, fall_constraint
+     - 0
+     - high
+
+The baseline of each constraint has a stop run of its own. With 2 fF on Y
+and no violation at all, the held 1 of dom_or2_hold1, dom_or4_hold1 and
+dom_and2_hold1 sags out of the band within the floor at tt and ff, down to
+the lowest Y below (the characterisation of 2026-12-21 that wrote the
+committed Liberty). It stays in the band at ss, at 0.1 pF and in
+dom_or2_hold2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_3p30V_25C, 100 us
+     - ff_3p60V_125C, 20 us
+   * - dom_or2_hold1
+     - 2.40 V (73% of VDD)
+     - 2.48 V (69%)
+   * - dom_or4_hold1
+     - 2.31 V (70%)
+     - 2.38 V (66%)
+   * - dom_and2_hold1
+     - 2.16 V (65%)
+     - 2.27 V (63%)
+
+There a trial may lie at most 10% of VDD below the baseline's lowest Y, and
+never below half of VDD. This gap stands in signoff/pending until the
+retention item raises the cells' retention.
+
+dom_or2_hold2's hold_rising is judged with the clock running only. An input
+of that cell that falls while CLK is high loses a held 1 at the next CLK
+fall, at any offset, because the foot node stays low and M6 stays on. In
+second-stopped-hold2-hold (``tclsh tests/all.tcl -file second.test`` on
+2026-12-21), at ss with 100 fF and A falling at the stated 0.450 ns, Y ends
+at 0 V with the clock stopped, from a held 0 and from a held 1. No
+hold_rising value inside the high phase keeps it. The model reports an input that falls while
+CLK is high, the block changes hold2's inputs only in precharge, and
+second-stopped-hold2-hold in tests/second.test stands as a listed miss.
 
 Each bisection stops at 2 ps, the arcs check's own resolution. It first
 checks that its far end passes and its near end fails, and tries these
@@ -337,10 +408,23 @@ It must pass at both loads 5 ps inside the stated value and fail at one of
 them 30 ps past it, and the held cells' setup_falling and high pulse include
 the clock-stopped run. At ss, hold_rising of dom_or2_std and dom_or2_hold1
 is simulated at 100 fF (max_capacitance) at the stated value and 30 ps short
-of it. The low pulse of each domino cell is simulated at tt and ss at both
-loads, at the stated value and 30 ps under it. dom_or4_hold1's setup,
-hold_rising and setup_falling are simulated on the input whose value is the
-longest at tt, its high pulse with A, all at both loads.
+of it, hold1's with the clock stopped. The low pulse of each domino cell is
+simulated at tt and ss at both loads, at the stated value and 30 ps under
+it. dom_or4_hold1's setup, hold_rising and setup_falling are simulated on
+the input whose value is the longest at tt, its high pulse with A, all at
+both loads. Its hold_rising and that of dom_and2_hold1 are judged at tt with
+the fastest CLK slew and the clock stopped, since the stopped run sets them.
+
+The stopped run has second decks of its own. A trial deck evaluates, lets
+CLK fall with the trial's edge and saves its node voltages 1 ns later, and a
+stop deck runs on from them at 125 C with CLK low out to the retention floor
+(tests/cases/second_stopped_*.sp and second_clock_stopped.sp). At ss with
+the fastest CLK slew, each case of findings H1 and H2 must keep its held
+value within 10% of VDD at the stated value at 2 fF and at 100 fF, and lose
+it 30 ps short at one load at least: hold_rising of dom_or2_hold1 and of the
+longest input of dom_or4_hold1, from a held 0 and a held 1, and
+setup_falling of dom_or2_hold2. Each hold_rising is also simulated at 10,
+30, 50, 75 and 90 fF, in a test of its own for each load.
 
 dom_or4_hold1's CLK to Y rise and fall are simulated at 5, 25 and 100 fF at
 tt and ss with the 0.1 ns CLK slew, each input alone in a lane of its own,

@@ -609,3 +609,95 @@ The clock tree and the static cells closed F2 of the same review.
        past its limit; the worst CLK pin slews in doc/block.rst (44.2 ps
        at hold1's pin at ss)
      - fixed
+
+Constraints with the clock stopped
+----------------------------------
+
+Findings H1 and H2 come from the latest review, in which one fresh reviewer
+saw the statement of work, the plan with its updates and the earlier
+findings, while a probe on the extracted cells of a3e1ef1 ran beside it.
+The plan already judges every constraint of a held cell with the clock
+stopped, so this change follows it and no new reviewer was asked. Rows S1
+to S4 are what the change itself found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - H1
+     - hold1's hold_rising of 0.382 ns at ss passed with the clock running
+       at every load from 2 to 100 fF, but with 100 fF and the clock
+       stopped after that evaluation X stayed at 0.62 V and the held 1 was
+       lost 22 ns after CLK fell (85 fF: 1.6 us); dom_or4_hold1 at
+       0.532 ns lost it after 21 ns (85 fF: 16.6 us)
+     - high
+     - every constraint of a held cell is also judged by a run with the
+       clock stopped low at 125 C out to the corner's retention floor, at
+       both judged loads, with Y within 10% of VDD of its rail
+     - second-stopped-hold1-hold and second-stopped-or4-hold in
+       tests/second.test at ss, at the stated value and 30 ps short of it;
+       the loads between in second-stopped-hold1-hold-10f to -90f and
+       second-stopped-or4-hold-10f to -90f; char-held and char-stopped
+       tests in tests/char.test
+     - fixed
+   * - H2
+     - hold2's setup_falling of 0.588 ns at ss with 100 fF left the held 1
+       at 2.42 V (81% of VDD) with the clock stopped; about 0.73 ns is
+       needed
+     - medium
+     - as H1, whose band catches a Y that stops short of its rail, and S1
+     - second-stopped-hold2-setup-falling in tests/second.test
+     - fixed
+   * - S1
+     - the setup_falling trials raised the input 1.8 ns after the CLK
+       rise, before the evaluated 0 had settled from the operating point;
+       at ss with 0.1 pF and CLK falling 0.59 ns after the input,
+       dom_or2_hold2 then kept 2.70 V, against 2.43 V from an input 10 ns
+       after the CLK rise (ngspice on the extracted cell of 9808bee)
+     - high
+     - the trials start from the operating point with CLK high, the
+       evaluated 0 settled for as long as an evaluation may last, in the
+       characteriser and in the second decks of setup_falling
+     - second-hold1-setup-falling, second-hold2-setup-falling,
+       second-or4-setup-falling and second-and2-setup-falling in
+       tests/second.test, and second-stopped-hold2-setup-falling
+     - fixed
+   * - S2
+     - a CLK fall inside the stop run's 100 ns steps misjudged the charge
+       left on X: dom_or2_hold1 at ss with 0.1 pF and A falling 0.460 ns
+       after the CLK rise kept 2.70 V there and 1.98 V with 10 ps steps
+     - high
+     - a trial whose judged window ends with CLK high runs on through the
+       CLK fall at its own steps, and the stop run refuses a trial that
+       ends with CLK high
+     - char-stopped-finish in tests/char.test; second-stopped-hold1-hold
+     - fixed
+   * - S3
+     - dom_or2_hold2 loses a held 1 at the CLK fall whenever its input fell
+       while CLK was high, at any offset, because the foot node stays low
+       and M6 stays on, so no hold_rising value keeps it with the clock
+       stopped
+     - medium
+     - hold2's hold_rising is judged with the clock running only; the
+       model reports an input that falls while CLK is high, and the
+       block's requests to hold2 change only in precharge
+     - second-stopped-hold2-hold in tests/second.test, a listed miss
+     - open
+   * - S4
+     - with 2 fF and no violation, the held 1 of hold1, dom_or4_hold1 and
+       dom_and2_hold1 sags out of the 10% band within the floor at tt and
+       ff (lowest 2.16 to 2.48 V), so the band alone would fail every trial
+     - medium
+     - there a trial may lie at most 10% of VDD below its baseline's lowest
+       Y and never below half of VDD; the row stands in signoff/pending
+       until the retention item
+     - char-held-sag and char-held-rise tests in tests/char.test;
+       second-retained tests and the stop runs of second-or4-hold and
+       second-and2-hold at tt in tests/second.test
+     - open

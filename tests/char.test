@@ -79,36 +79,76 @@ test char-unknown-expectation "an unknown expectation fails" -body {
 } -returnCodes error -result "unknown expectation 'sideways'"
 
 # HELD VALUE WITH THE CLOCK STOPPED
+# Ranges are {lowest highest} of Y; a baseline that keeps the band first
+set held_full [list $vdd $vdd]
+set held_empty {0.0 0.0}
+
 test char-held-one-inside "a held 1 whose lowest Y is 90.1% of VDD passes" -body {
-    held_kept 1 [expr {0.901 * $vdd}] [expr {1.05 * $vdd}] $vdd
+    held_kept 1 [list [expr {0.901 * $vdd}] [expr {1.05 * $vdd}]] $held_full $vdd
 } -result 1
 
 test char-held-one-past "a held 1 whose lowest Y is 89.9% of VDD fails" -body {
-    held_kept 1 [expr {0.899 * $vdd}] $vdd $vdd
+    held_kept 1 [list [expr {0.899 * $vdd}] $vdd] $held_full $vdd
 } -result 0
 
 test char-held-zero-inside "a held 0 whose highest Y is 9.9% of VDD passes" -body {
-    held_kept 0 0.0 [expr {0.099 * $vdd}] $vdd
+    held_kept 0 [list 0.0 [expr {0.099 * $vdd}]] $held_empty $vdd
 } -result 1
 
 test char-held-zero-past "a held 0 whose highest Y is 10.1% of VDD fails" -body {
-    held_kept 0 0.0 [expr {0.101 * $vdd}] $vdd
+    held_kept 0 [list 0.0 [expr {0.101 * $vdd}]] $held_empty $vdd
 } -result 0
 
 test char-held-one-sides "a held 1 is judged by its lowest Y, not its highest" -body {
-    list [held_kept 1 [expr {0.5 * $vdd}] $vdd $vdd] [held_kept 1 $vdd [expr {0.5 * $vdd}] $vdd]
+    list [held_kept 1 [list [expr {0.5 * $vdd}] $vdd] $held_full $vdd] [held_kept 1 [list $vdd [expr {0.5 * $vdd}]] $held_full $vdd]
 } -result {0 1}
 
 test char-held-zero-sides "a held 0 is judged by its highest Y, not its lowest" -body {
-    list [held_kept 0 0.0 [expr {0.5 * $vdd}] $vdd] [held_kept 0 [expr {0.5 * $vdd}] 0.0 $vdd]
+    list [held_kept 0 [list 0.0 [expr {0.5 * $vdd}]] $held_empty $vdd] [held_kept 0 [list [expr {0.5 * $vdd}] 0.0] $held_empty $vdd]
 } -result {0 1}
 
+# A baseline that leaves the band within the floor
+set sagged [list [expr {0.70 * $vdd}] $vdd]
+set risen [list 0.0 [expr {0.30 * $vdd}]]
+
+test char-held-sag-inside "below the band, a held 1 9.9% of VDD under a sagging baseline passes" -body {
+    held_kept 1 [list [expr {0.601 * $vdd}] $vdd] $sagged $vdd
+} -result 1
+
+test char-held-sag-past "below the band, a held 1 10.1% of VDD under a sagging baseline fails" -body {
+    held_kept 1 [list [expr {0.599 * $vdd}] $vdd] $sagged $vdd
+} -result 0
+
+test char-held-sag-half "a held 1 at half of VDD fails however far the baseline sagged" -body {
+    held_kept 1 [list [expr {0.5 * $vdd}] $vdd] [list [expr {0.55 * $vdd}] $vdd] $vdd
+} -result 0
+
+test char-held-rise-inside "above the band, a held 0 9.9% of VDD over a rising baseline passes" -body {
+    held_kept 0 [list 0.0 [expr {0.399 * $vdd}]] $risen $vdd
+} -result 1
+
+test char-held-rise-past "above the band, a held 0 10.1% of VDD over a rising baseline fails" -body {
+    held_kept 0 [list 0.0 [expr {0.401 * $vdd}]] $risen $vdd
+} -result 0
+
+test char-held-rise-half "a held 0 at half of VDD fails however far the baseline rose" -body {
+    held_kept 0 [list 0.0 [expr {0.5 * $vdd}]] [list 0.0 [expr {0.45 * $vdd}]] $vdd
+} -result 0
+
+test char-held-baseline-kept "a held 1 below the band fails when the baseline kept it" -body {
+    held_kept 1 [list [expr {0.85 * $vdd}] $vdd] [list [expr {0.9 * $vdd}] $vdd] $vdd
+} -result 0
+
 test char-held-garbled "a level that is no number fails" -body {
-    held_kept 1 oops $vdd $vdd
+    held_kept 1 [list oops $vdd] $held_full $vdd
 } -returnCodes error -result "level 'oops' is not a number"
 
+test char-held-short "a range without its highest Y fails" -body {
+    held_kept 1 [list $vdd] $held_full $vdd
+} -returnCodes error -result "a range is not a lowest and a highest Y"
+
 test char-held-unknown "a held value other than 0 or 1 fails" -body {
-    held_kept 2 0.0 $vdd $vdd
+    held_kept 2 $held_empty $held_empty $vdd
 } -returnCodes error -result "held value '2' is neither 0 nor 1"
 
 # BISECTION
@@ -676,6 +716,22 @@ test char-stopped-kinds "every constraint of a held cell has the clock-stopped r
     }
     set found
 } -result {1 1 1 0 1 0 1 1 0 1 0 -}
+
+test char-stopped-finish "a held trial that ends its judged window in evaluation runs on past the CLK fall" -body {
+    set ports(dom_or2_hold1) {A B CLK Y VDD VSS}
+    set ports(dom_or2_hold2) {A B CLK Y VDD VSS}
+    set found {}
+    foreach {cell constraint} {dom_or2_hold1 {hold_rising A 0 0.1} dom_or2_hold1 {setup A 1 0.1}
+            dom_or2_hold1 {pulse_low CLK 0 0.1} dom_or2_hold1 {setup_falling A 0 0.1}
+            dom_or2_hold2 {hold_rising A 1 0.1}} {
+        lassign [constraint_lane $cell $constraint 0.1 1e-10] lane
+        set judge [lindex [dict get $lane measures] 0]
+        set clock [pwl_points {*}[dict get $lane sources CLK] 1.0]
+        lappend found [expr {round([points_at $clock [dict get $judge end]])}] \
+            [expr {round([points_at $clock [dict get $judge finish]])}]
+    }
+    set found
+} -result {1 0 1 0 1 0 0 0 1 1}
 
 test char-and-leakage "an AND cell stores its held 1 from both inputs high and judges Y by the function" -body {
     set held {}

@@ -89,6 +89,106 @@ proc second_retention {case cell value {load 2e-15} {input ""}} {
     return [dict merge $figures [second_deck [file join $folder retention] second_held_retention.sp $cell $places]]
 }
 
+# CLOCK STOPPED AFTER A TRIAL
+# At ss with the first CLK slew point, a held value must stay within 10% of its rail with
+# the clock stopped low out to the cell's retention floor. The trial deck runs at the
+# corner's temperature and the stop at 125 C, so the stop continues from the trial's node state.
+proc second_stopped {case cell value load corner {previous ""} {input ""} {edge 20}} {
+    global scratch corners root
+    set tag [expr {$previous eq "" ? "" : "_from$previous"}]
+    set folder [file join $scratch [file rootname $case]_$cell$input${tag}_${corner}_${edge}ps_[format %.0f [expr {$load * 1e15}]]f_$value]
+    set state [file join $folder state.ic]
+    file delete $state
+    set places [list {{OFFSET}} ${value}p {{LOAD}} $load {{CELL}} $cell {{PREVIOUS}} $previous {{EDGE}} $edge \
+        {*}[dict get $corners $corner places]]
+    set inputs {A B}
+    if {$input ne ""} {
+        set inputs [input_nets $cell $input]
+        foreach pin [wired_pins $cell] net $inputs {
+            lappend places "{PORT_$pin}" $net
+        }
+    }
+    set trial [second_deck $folder $case $cell $places]
+    if {![file exists $state]} {
+        error "$case wrote no node state"
+    }
+
+    # Stop with A at its level at the end of the trial
+    set vdd [dict get $corners $corner vdd]
+    set floor [retention_floor [file join $root signoff hvlib.limits.toml] $cell [dict get $corners $corner name]]
+    set level [expr {round([dict get $trial a_end] / $vdd)}]
+    set places [list {{STATE}} $state {{CELL}} $cell {{LOAD}} $load {{INPUTS}} $inputs {{LEVEL}} $level \
+        {{FLOOR}} [format %g $floor] {*}[dict get $corners $corner places]]
+    set stop [second_deck [file join $folder stopped] second_clock_stopped.sp $cell $places]
+    set stretches {}
+    foreach figures [list $trial $stop] {
+        lappend stretches [list [dict get $figures y_low] [dict get $figures y_high]]
+    }
+    return [dict create trial $trial stop $stop stretches $stretches]
+}
+
+# A held 1 never below 90% of VDD and a held 0 never above 10% of it, over every stretch
+# {lowest highest} of Y
+proc stretches_kept {held stretches vdd} {
+    if {$held ni {0 1}} {
+        error "held value '$held' is neither 0 nor 1"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "VDD '$vdd' is no positive number"
+    }
+    if {[llength $stretches] == 0} {
+        error "no stretch of Y"
+    }
+    set kept 1
+    foreach stretch $stretches {
+        if {[llength $stretch] != 2} {
+            error "stretch '$stretch' is not a lowest and a highest Y"
+        }
+        foreach value $stretch {
+            if {![string is double -strict $value]} {
+                error "Y reads '$value', not a number"
+            }
+        }
+        lassign $stretch lowest highest
+        if {$held ? $lowest < 0.9 * $vdd : $highest > 0.1 * $vdd} {
+            set kept 0
+        }
+    }
+    return $kept
+}
+
+# An evaluated 1 from a held 0 and from a held 1, each kept with the clock stopped
+proc stopped_keeps {case cell offset load {input ""} {corner ss} {edge 20}} {
+    global corners
+    set vdd [dict get $corners $corner vdd]
+    set verdicts {}
+    foreach previous {0 1} {
+        set run [second_stopped $case $cell $offset $load $corner $previous $input $edge]
+        if {[stretches_kept 1 [dict get $run stretches] $vdd]} {
+            lappend verdicts 1
+            continue
+        }
+
+        # Out of the band, against a baseline whose input falls after the CLK fall
+        set base [second_stopped $case $cell 4500 $load $corner $previous $input $edge]
+        lappend verdicts [retained [stretches_lowest [dict get $run stretches]] [stretches_lowest [dict get $base stretches]] $vdd]
+    }
+    every $verdicts
+}
+
+proc stretches_lowest {stretches} {
+    tcl::mathfunc::min {*}[lmap stretch $stretches {lindex $stretch 0}]
+}
+
+# Input and hold_rising at ss's first CLK slew point: A of the two-input cells and the
+# longest input of dom_or4_hold1
+proc stopped_hold_point {cell} {
+    if {$cell eq "dom_or4_hold1"} {
+        return [slowest_input $cell hold_rising "" ss 0]
+    }
+    return [list "" [constraint_ps $cell A hold_rising "" ss 0]]
+}
+
 # A CLK slew point of a constraint, the middle one unless named, in ps
 proc constraint_ps {cell pin type {table ""} {corner tt} {index 1}} {
     global corners
@@ -125,9 +225,24 @@ proc rises {figures level baseline {vdd 3.3}} {
     expr {[dict get $figures $level] >= 0.9 * $vdd && [dict get $figures delay_ps] <= 1.1 * $baseline}
 }
 
-# A held 1 that stays within 10% of VDD with the clock stopped
+# A held 1 that rises in time against the baseline's delay and then stays within 10% of VDD
+# with the clock stopped, or where the baseline itself sags further, at most 10% of VDD under
+# the baseline's lowest and above half of VDD
 proc keeps {figures baseline} {
-    expr {[rises $figures y_after $baseline] && [dict get $figures y_retained] >= 0.9 * 3.3}
+    expr {[rises $figures y_after [dict get $baseline delay_ps]]
+        && [retained [dict get $figures y_retained] [dict get $baseline y_retained] 3.3]}
+}
+
+proc retained {lowest baseline vdd} {
+    foreach value [list $lowest $baseline $vdd] {
+        if {![string is double -strict $value]} {
+            error "Y reads '$value', not a number"
+        }
+    }
+    if {$lowest >= 0.9 * $vdd} {
+        return 1
+    }
+    expr {$baseline < 0.9 * $vdd && $lowest > 0.5 * $vdd && $lowest >= $baseline - 0.1 * $vdd}
 }
 
 proc clears {figures baseline} {
@@ -143,6 +258,30 @@ proc falls {figures baseline vdd} {
     }
     expr {![dict exists $figures y_kept] || [dict get $figures y_kept] >= [dict get $baseline y_kept] - 0.1 * $vdd}
 }
+
+test second-retained-band "a held 1 at 90.1% of VDD is kept whatever the baseline" -body {
+    retained [expr {0.901 * 3.3}] 3.3 3.3
+} -result 1
+
+test second-retained-band-past "a held 1 at 89.9% of VDD is lost where the baseline stays in the band" -body {
+    retained [expr {0.899 * 3.3}] 3.3 3.3
+} -result 0
+
+test second-retained-sag-inside "a held 1 9.9% of VDD under a sagging baseline is kept" -body {
+    retained [expr {0.601 * 3.3}] [expr {0.7 * 3.3}] 3.3
+} -result 1
+
+test second-retained-sag-past "a held 1 10.1% of VDD under a sagging baseline is lost" -body {
+    retained [expr {0.599 * 3.3}] [expr {0.7 * 3.3}] 3.3
+} -result 0
+
+test second-retained-half "a held 1 at half of VDD is lost under any baseline" -body {
+    retained [expr {0.5 * 3.3}] [expr {0.55 * 3.3}] 3.3
+} -result 0
+
+test second-retained-garbled "a level that is no number is an error" -body {
+    retained failed 3.3 3.3
+} -returnCodes error -result "Y reads 'failed', not a number"
 
 # The first grid point of the inverter's energy tables is slew 20 ps and load 2 fF
 test second-inverter-energy "inverter energy in the Liberty against ngspice's own integral" -body {
@@ -225,7 +364,7 @@ foreach cell {dom_or2_hold1 dom_or2_hold2} short {hold1 hold2} {
         set inside {}
         set outside {}
         foreach load [judged_loads $cell] {
-            set baseline [dict get [second_run second_${short}_setup_falling.sp $cell 3000 $load] delay_ps]
+            set baseline [second_retention second_${short}_setup_falling.sp $cell 3000 $load]
             lappend inside [keeps [second_retention second_${short}_setup_falling.sp $cell [expr {round($setup + 5)}] $load] $baseline]
             lappend outside [expr {![keeps [second_retention second_${short}_setup_falling.sp $cell [expr {round($setup - 30)}] $load] $baseline]}]
         }
@@ -251,7 +390,7 @@ foreach cell {dom_or2_hold1 dom_or2_hold2} short {hold1 hold2} {
         set inside {}
         set outside {}
         foreach load [judged_loads $cell] {
-            set baseline [dict get [second_run second_${short}_pulse_high.sp $cell 3000 $load] delay_ps]
+            set baseline [second_retention second_${short}_pulse_high.sp $cell 3000 $load]
             lappend inside [keeps [second_retention second_${short}_pulse_high.sp $cell [expr {round($width + 5)}] $load] $baseline]
             lappend outside [expr {![keeps [second_retention second_${short}_pulse_high.sp $cell [expr {round($width - 30)}] $load] $baseline]}]
         }
@@ -324,16 +463,15 @@ test second-or4-setup "dom_or4_hold1 drops a held 1 in time with its slowest inp
     list [every $inside] [some $outside]
 } -result {1 1}
 
-test second-or4-hold "dom_or4_hold1 keeps an evaluated 1 from a held 0 and a held 1 with its slowest input falling at hold_rising, not 30 ps sooner" -body {
-    lassign [slowest_input dom_or4_hold1 hold_rising] input hold
+# The stated value of dom_or4_hold1 is set with the clock stopped, where Y is lost 30 ps
+# short of it, while with the clock running Y still evaluates its 1 there
+test second-or4-hold "dom_or4_hold1 at tt keeps an evaluated 1 from a held 0 and a held 1 with the clock stopped after its slowest input falls at hold_rising, not 30 ps sooner" -body {
+    lassign [slowest_input dom_or4_hold1 hold_rising "" tt 0] input hold
     set inside {}
     set outside {}
     foreach load [judged_loads dom_or4_hold1] {
-        foreach offset [list [expr {round($hold)}] [expr {round($hold - 30)}]] verdicts {inside outside} {
-            set figures [second_run second_or4_hold.sp dom_or4_hold1 $offset $load tt $input]
-            set lowest [tcl::mathfunc::min [dict get $figures y_from_0] [dict get $figures y_from_1]]
-            lappend $verdicts [expr {$lowest > 0.9 * $vdd}]
-        }
+        lappend inside [stopped_keeps second_stopped_or4_hold.sp dom_or4_hold1 [expr {round($hold)}] $load $input tt]
+        lappend outside [stopped_keeps second_stopped_or4_hold.sp dom_or4_hold1 [expr {round($hold - 30)}] $load $input tt]
     }
     list [every $inside] [expr {0 in $outside}]
 } -result {1 1}
@@ -343,7 +481,7 @@ test second-or4-setup-falling "dom_or4_hold1 keeps a 1 with its slowest input ri
     set inside {}
     set outside {}
     foreach load [judged_loads dom_or4_hold1] {
-        set baseline [dict get [second_run second_or4_setup_falling.sp dom_or4_hold1 3000 $load tt $input] delay_ps]
+        set baseline [second_retention second_or4_setup_falling.sp dom_or4_hold1 3000 $load $input]
         lappend inside [keeps [second_retention second_or4_setup_falling.sp dom_or4_hold1 [expr {round($setup + 5)}] $load $input] $baseline]
         lappend outside [expr {![keeps [second_retention second_or4_setup_falling.sp dom_or4_hold1 [expr {round($setup - 30)}] $load $input] $baseline]}]
     }
@@ -355,7 +493,7 @@ test second-or4-pulse-high "dom_or4_hold1 keeps a 1 from a CLK pulse just over i
     set inside {}
     set outside {}
     foreach load [judged_loads dom_or4_hold1] {
-        set baseline [dict get [second_run second_or4_pulse_high.sp dom_or4_hold1 3000 $load tt A] delay_ps]
+        set baseline [second_retention second_or4_pulse_high.sp dom_or4_hold1 3000 $load A]
         lappend inside [keeps [second_retention second_or4_pulse_high.sp dom_or4_hold1 [expr {round($width + 5)}] $load A] $baseline]
         lappend outside [expr {![keeps [second_retention second_or4_pulse_high.sp dom_or4_hold1 [expr {round($width - 30)}] $load A] $baseline]}]
     }
@@ -438,16 +576,14 @@ test second-and2-setup "dom_and2_hold1 drops a held 1 in time with its slowest i
     list [every $inside] [some $outside]
 } -result {1 1}
 
-test second-and2-hold "dom_and2_hold1 keeps an evaluated 1 from a held 0 and a held 1 with its slowest input falling at hold_rising and the other high, not 30 ps sooner" -body {
-    lassign [slowest_input dom_and2_hold1 hold_rising] input hold
+# As in dom_or4_hold1, the stated value is set with the clock stopped
+test second-and2-hold "dom_and2_hold1 at tt keeps an evaluated 1 from a held 0 and a held 1 with the clock stopped after its slowest input falls at hold_rising and the other is high, not 30 ps sooner" -body {
+    lassign [slowest_input dom_and2_hold1 hold_rising "" tt 0] input hold
     set inside {}
     set outside {}
     foreach load [judged_loads dom_and2_hold1] {
-        foreach offset [list [expr {round($hold)}] [expr {round($hold - 30)}]] verdicts {inside outside} {
-            set figures [second_run second_and2_hold.sp dom_and2_hold1 $offset $load tt $input]
-            set lowest [tcl::mathfunc::min [dict get $figures y_from_0] [dict get $figures y_from_1]]
-            lappend $verdicts [expr {$lowest > 0.9 * $vdd}]
-        }
+        lappend inside [stopped_keeps second_stopped_and2_hold.sp dom_and2_hold1 [expr {round($hold)}] $load $input tt]
+        lappend outside [stopped_keeps second_stopped_and2_hold.sp dom_and2_hold1 [expr {round($hold - 30)}] $load $input tt]
     }
     list [every $inside] [expr {0 in $outside}]
 } -result {1 1}
@@ -457,7 +593,7 @@ test second-and2-setup-falling "dom_and2_hold1 keeps a 1 with its slowest input 
     set inside {}
     set outside {}
     foreach load [judged_loads dom_and2_hold1] {
-        set baseline [dict get [second_run second_and2_setup_falling.sp dom_and2_hold1 3000 $load tt $input] delay_ps]
+        set baseline [second_retention second_and2_setup_falling.sp dom_and2_hold1 3000 $load $input]
         lappend inside [keeps [second_retention second_and2_setup_falling.sp dom_and2_hold1 [expr {round($setup + 5)}] $load $input] $baseline]
         lappend outside [expr {![keeps [second_retention second_and2_setup_falling.sp dom_and2_hold1 [expr {round($setup - 30)}] $load $input] $baseline]}]
     }
@@ -469,7 +605,7 @@ test second-and2-pulse-high "dom_and2_hold1 keeps a 1 from a CLK pulse just over
     set inside {}
     set outside {}
     foreach load [judged_loads dom_and2_hold1] {
-        set baseline [dict get [second_run second_and2_pulse_high.sp dom_and2_hold1 3000 $load tt A] delay_ps]
+        set baseline [second_retention second_and2_pulse_high.sp dom_and2_hold1 3000 $load A]
         lappend inside [keeps [second_retention second_and2_pulse_high.sp dom_and2_hold1 [expr {round($width + 5)}] $load A] $baseline]
         lappend outside [expr {![keeps [second_retention second_and2_pulse_high.sp dom_and2_hold1 [expr {round($width - 30)}] $load A] $baseline]}]
     }
@@ -604,7 +740,8 @@ foreach corner {tt ss} {
 }
 
 # HOLD AT SS INTO 100 fF AND MAX_CAPACITANCE
-# The loads are the same point while max_capacitance is 100 fF.
+# The loads are the same point while max_capacitance is 100 fF. The value of dom_or2_hold1
+# is set with the clock stopped, so its held 1 is judged there, at the 0.1 ns CLK slew.
 foreach cell {dom_or2_std dom_or2_hold1} short {std hold1} {
     set slow_loads [lsort -unique -real [list 100e-15 [lindex [judged_loads $cell ss] 1]]]
     foreach load $slow_loads {
@@ -613,6 +750,10 @@ foreach cell {dom_or2_std dom_or2_hold1} short {std hold1} {
             set hold [constraint_ps $cell A hold_rising "" ss]
             set verdicts {}
             foreach offset [list [expr {round($hold)}] [expr {round($hold - 30)}]] {
+                if {$cell eq "dom_or2_hold1"} {
+                    lappend verdicts [stopped_keeps second_stopped_hold.sp $cell $offset $load "" ss 100]
+                    continue
+                }
                 set figures [second_run second_${short}_hold.sp $cell $offset $load ss]
                 set levels [dict values [dict filter $figures key y_*]]
                 lappend verdicts [expr {[tcl::mathfunc::min {*}$levels] > 0.9 * 3.0}]
@@ -661,134 +802,48 @@ foreach cell {hv_inv_x4 hv_buf_x2} case {second_inverter_x4_delay.sp second_buff
 }
 
 # CLOCK STOPPED AFTER A TRIAL
-# At ss with the first CLK slew point, a held value must stay within 10% of its rail with
-# the clock stopped low out to the cell's retention floor. The trial deck runs at the
-# corner's temperature and the stop at 125 C, so the stop continues from the trial's node state.
-proc second_stopped {case cell value load corner {previous ""} {input ""}} {
-    global scratch corners root
-    set tag [expr {$previous eq "" ? "" : "_from$previous"}]
-    set folder [file join $scratch [file rootname $case]_$cell$input${tag}_${corner}_[format %.0f [expr {$load * 1e15}]]f_$value]
-    set state [file join $folder state.ic]
-    file delete $state
-    set places [list {{OFFSET}} ${value}p {{LOAD}} $load {{CELL}} $cell {{PREVIOUS}} $previous {*}[dict get $corners $corner places]]
-    set inputs {A B}
-    if {$input ne ""} {
-        set inputs [input_nets $cell $input]
-        foreach pin [wired_pins $cell] net $inputs {
-            lappend places "{PORT_$pin}" $net
-        }
-    }
-    set trial [second_deck $folder $case $cell $places]
-    if {![file exists $state]} {
-        error "$case wrote no node state"
-    }
-
-    # Stop with A at its level at the end of the trial
-    set vdd [dict get $corners $corner vdd]
-    set floor [retention_floor [file join $root signoff hvlib.limits.toml] $cell [dict get $corners $corner name]]
-    set level [expr {round([dict get $trial a_end] / $vdd)}]
-    set places [list {{STATE}} $state {{CELL}} $cell {{LOAD}} $load {{INPUTS}} $inputs {{LEVEL}} $level \
-        {{FLOOR}} [format %g $floor] {*}[dict get $corners $corner places]]
-    set stop [second_deck [file join $folder stopped] second_clock_stopped.sp $cell $places]
-    set stretches {}
-    foreach figures [list $trial $stop] {
-        lappend stretches [list [dict get $figures y_low] [dict get $figures y_high]]
-    }
-    return [dict create trial $trial stop $stop stretches $stretches]
-}
-
-# A held 1 never below 90% of VDD and a held 0 never above 10% of it, over every stretch
-# {lowest highest} of Y
-proc held_kept {held stretches vdd} {
-    if {$held ni {0 1}} {
-        error "held value '$held' is neither 0 nor 1"
-    }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "VDD '$vdd' is no positive number"
-    }
-    if {[llength $stretches] == 0} {
-        error "no stretch of Y"
-    }
-    set kept 1
-    foreach stretch $stretches {
-        if {[llength $stretch] != 2} {
-            error "stretch '$stretch' is not a lowest and a highest Y"
-        }
-        foreach value $stretch {
-            if {![string is double -strict $value]} {
-                error "Y reads '$value', not a number"
-            }
-        }
-        lassign $stretch lowest highest
-        if {$held ? $lowest < 0.9 * $vdd : $highest > 0.1 * $vdd} {
-            set kept 0
-        }
-    }
-    return $kept
-}
-
-# An evaluated 1 from a held 0 and from a held 1, each kept with the clock stopped
-proc stopped_keeps {case cell offset load {input ""}} {
-    global corners
-    set verdicts {}
-    foreach previous {0 1} {
-        set run [second_stopped $case $cell $offset $load ss $previous $input]
-        lappend verdicts [held_kept 1 [dict get $run stretches] [dict get $corners ss vdd]]
-    }
-    every $verdicts
-}
-
-# Input and hold_rising at ss's first CLK slew point: A of the two-input cells and the
-# longest input of dom_or4_hold1
-proc stopped_hold_point {cell} {
-    if {$cell eq "dom_or4_hold1"} {
-        return [slowest_input $cell hold_rising "" ss 0]
-    }
-    return [list "" [constraint_ps $cell A hold_rising "" ss 0]]
-}
-
-test second-held-kept-one-within "a held 1 just above 90% of VDD in every stretch is kept" -body {
-    held_kept 1 {{2.701 3.1} {2.75 3.0}} 3.0
+test second-stretches-kept-one-within "a held 1 just above 90% of VDD in every stretch is kept" -body {
+    stretches_kept 1 {{2.701 3.1} {2.75 3.0}} 3.0
 } -result 1
 
-test second-held-kept-one-past-first "a held 1 just below 90% of VDD in the first stretch is lost" -body {
-    held_kept 1 {{2.699 3.1} {2.75 3.0}} 3.0
+test second-stretches-kept-one-past-first "a held 1 just below 90% of VDD in the first stretch is lost" -body {
+    stretches_kept 1 {{2.699 3.1} {2.75 3.0}} 3.0
 } -result 0
 
-test second-held-kept-one-past-last "a held 1 just below 90% of VDD in the last stretch is lost" -body {
-    held_kept 1 {{2.75 3.0} {2.699 3.1}} 3.0
+test second-stretches-kept-one-past-last "a held 1 just below 90% of VDD in the last stretch is lost" -body {
+    stretches_kept 1 {{2.75 3.0} {2.699 3.1}} 3.0
 } -result 0
 
-test second-held-kept-zero-within "a held 0 just under 10% of VDD in every stretch is kept" -body {
-    held_kept 0 {{-0.05 0.299} {0.0 0.1}} 3.0
+test second-stretches-kept-zero-within "a held 0 just under 10% of VDD in every stretch is kept" -body {
+    stretches_kept 0 {{-0.05 0.299} {0.0 0.1}} 3.0
 } -result 1
 
-test second-held-kept-zero-past-first "a held 0 just over 10% of VDD in the first stretch is lost" -body {
-    held_kept 0 {{0.0 0.301} {0.0 0.1}} 3.0
+test second-stretches-kept-zero-past-first "a held 0 just over 10% of VDD in the first stretch is lost" -body {
+    stretches_kept 0 {{0.0 0.301} {0.0 0.1}} 3.0
 } -result 0
 
-test second-held-kept-zero-past-last "a held 0 just over 10% of VDD in the last stretch is lost" -body {
-    held_kept 0 {{0.0 0.1} {0.0 0.301}} 3.0
+test second-stretches-kept-zero-past-last "a held 0 just over 10% of VDD in the last stretch is lost" -body {
+    stretches_kept 0 {{0.0 0.1} {0.0 0.301}} 3.0
 } -result 0
 
-test second-held-kept-no-stretch "no stretch of Y is an error" -body {
-    held_kept 1 {} 3.0
+test second-stretches-kept-no-stretch "no stretch of Y is an error" -body {
+    stretches_kept 1 {} 3.0
 } -returnCodes error -result "no stretch of Y"
 
-test second-held-kept-garbled "a Y that is no number is an error" -body {
-    held_kept 1 {{2.9 3.0} {failed 3.0}} 3.0
+test second-stretches-kept-garbled "a Y that is no number is an error" -body {
+    stretches_kept 1 {{2.9 3.0} {failed 3.0}} 3.0
 } -returnCodes error -result "Y reads 'failed', not a number"
 
-test second-held-kept-short-stretch "a stretch without its highest Y is an error" -body {
-    held_kept 1 {{2.9 3.0} {2.9}} 3.0
+test second-stretches-kept-short-stretch "a stretch without its highest Y is an error" -body {
+    stretches_kept 1 {{2.9 3.0} {2.9}} 3.0
 } -returnCodes error -result "stretch '2.9' is not a lowest and a highest Y"
 
-test second-held-kept-unknown-value "a held value that is neither 0 nor 1 is an error" -body {
-    held_kept 2 {{2.9 3.0}} 3.0
+test second-stretches-kept-unknown-value "a held value that is neither 0 nor 1 is an error" -body {
+    stretches_kept 2 {{2.9 3.0}} 3.0
 } -returnCodes error -result "held value '2' is neither 0 nor 1"
 
-test second-held-kept-no-vdd "a VDD that is no number is an error" -body {
-    held_kept 1 {{2.9 3.0}} ""
+test second-stretches-kept-no-vdd "a VDD that is no number is an error" -body {
+    stretches_kept 1 {{2.9 3.0}} ""
 } -returnCodes error -result "VDD '' is no positive number"
 
 test second-constraint-last-point "the last CLK slew point of a constraint reads as a number" -body {
@@ -836,7 +891,7 @@ test second-stopped-hold2-setup-falling "dom_or2_hold2 at ss keeps a 1 with the 
     foreach load [judged_loads dom_or2_hold2 ss] {
         foreach offset [list [expr {round($setup)}] [expr {round($setup - 30)}]] verdicts {inside outside} {
             set run [second_stopped second_stopped_hold2_setup_falling.sp dom_or2_hold2 $offset $load ss]
-            lappend $verdicts [held_kept 1 [dict get $run stretches] [dict get $corners ss vdd]]
+            lappend $verdicts [stretches_kept 1 [dict get $run stretches] [dict get $corners ss vdd]]
         }
     }
     list [every $inside] [expr {0 in $outside}]

@@ -40,15 +40,15 @@ module dom_and2_hold1 (A, B, CLK, Y);
     (posedge CLK => (Y +: 1'b1)) = (0.36958, 0.285096);
     (A => Y) = (0.340703, 0.340703);
     (B => Y) = (0.354745, 0.354745);
-    $width(posedge CLK, 0.842);
+    $width(posedge CLK, 0.998);
     $width(negedge CLK, 0.554);
     $setup(negedge A, posedge CLK, -0.026);
-    $hold(posedge CLK, negedge A, 0.462);
+    $hold(posedge CLK, negedge A, 0.552);
     $nochange(posedge CLK, negedge A, 0, 0);
-    $setup(posedge A, negedge CLK, 0.814);
+    $setup(posedge A, negedge CLK, 0.982);
     $setup(negedge B, posedge CLK, 0.01);
-    $hold(posedge CLK, negedge B, 0.438);
+    $hold(posedge CLK, negedge B, 0.554);
     $nochange(posedge CLK, negedge B, 0, 0);
-    $setup(posedge B, negedge CLK, 0.828);
+    $setup(posedge B, negedge CLK, 0.996);
   endspecify
 endmodule

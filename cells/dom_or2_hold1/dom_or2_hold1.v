@@ -39,15 +39,15 @@ module dom_or2_hold1 (A, B, CLK, Y);
     (posedge CLK => (Y +: 1'b1)) = (0.256294, 0.310315);
     (A => Y) = (0.243248, 0.243248);
     (B => Y) = (0.243402, 0.243402);
-    $width(posedge CLK, 0.596);
+    $width(posedge CLK, 0.678);
     $width(negedge CLK, 0.578);
     $setup(negedge A, posedge CLK, 0.006);
-    $hold(posedge CLK, negedge A, 0.286);
+    $hold(posedge CLK, negedge A, 0.412);
     $nochange(posedge CLK, negedge A, 0, 0);
-    $setup(posedge A, negedge CLK, 0.584);
+    $setup(posedge A, negedge CLK, 0.67);
     $setup(negedge B, posedge CLK, 0.006);
-    $hold(posedge CLK, negedge B, 0.286);
+    $hold(posedge CLK, negedge B, 0.412);
     $nochange(posedge CLK, negedge B, 0, 0);
-    $setup(posedge B, negedge CLK, 0.584);
+    $setup(posedge B, negedge CLK, 0.668);
   endspecify
 endmodule

@@ -45,11 +45,11 @@ module dom_or2_hold2 (A, B, CLK, Y);
     $hold(posedge CLK, negedge A, 0.332);
     $nochange(posedge CLK, negedge A, 0, 0);
     $hold(negedge CLK, negedge A, 0.496);
-    $setup(posedge A, negedge CLK, 0.482);
+    $setup(posedge A, negedge CLK, 0.492);
     $setup(negedge B, posedge CLK, -0.028);
     $hold(posedge CLK, negedge B, 0.33);
     $nochange(posedge CLK, negedge B, 0, 0);
     $hold(negedge CLK, negedge B, 0.496);
-    $setup(posedge B, negedge CLK, 0.482);
+    $setup(posedge B, negedge CLK, 0.492);
   endspecify
 endmodule

@@ -3,13 +3,13 @@ dom_or4_hold1 keeping a 1 with an input rising before CLK falls, second simulati
 .include {NETLIST}
 .include {OPTIONS}
 .temp 25
-* A rises two of the characteriser's phases after CLK rises, once the evaluated 0 has settled, since a later input is slower
+* CLK starts high, so that A rises late in an evaluated 0 settled at the operating point, since a later input is slower
 .param vdd=3.3 ramp={0.1n/0.6} quick={0.05n/0.6} off={OFFSET}
-.param ta={1n + 2*(1.5n + 2e4*{LOAD} + 2*ramp)}
+.param ta=1n
 .param tc={ta+off}
 .param after={tc+1.5n}
 VDD VDD 0 {vdd}
-VCLK CLK 0 PWL(0 0 {1n-quick/2} 0 {1n+quick/2} {vdd} {tc-ramp/2} {vdd} {tc+ramp/2} 0)
+VCLK CLK 0 PWL(0 {vdd} {tc-ramp/2} {vdd} {tc+ramp/2} 0)
 VA A 0 PWL(0 0 {ta-ramp/2} 0 {ta+ramp/2} {vdd})
 VB B 0 0
 X1 {PORT_A} {PORT_B} {PORT_C} {PORT_D} CLK Y VDD 0 dom_or4_hold1

@@ -3,18 +3,16 @@ dom_or2_hold2 keeping a 1 with A rising before CLK falls, then with the clock st
 .include {NETLIST}
 .include {OPTIONS}
 .temp {TEMP}
-* A rises half of the characteriser's phase after CLK rises. The stop is judged from a phase
-* after the CLK fall, where the characteriser's trial ends.
-.param vdd={VDD} edge={20p/0.6} quick={0.05n/0.6} tc=6n off={OFFSET}
+* CLK starts high, so that A rises late in an evaluated 0 settled at the operating point. The
+* stop is judged from a phase after the CLK fall, where the characteriser's trial ends.
+.param vdd={VDD} edge={{EDGE}p/0.6} off={OFFSET}
 .param phase={1.5n + 2e4*{LOAD} + 2*edge}
-.param ta={tc + 0.5*phase}
+.param ta=1n
 .param tf={ta+off} from={tf+phase} end={from+1n}
 
-* A HELD 0, ITS EVALUATION, THEN A RISING
-* The first CLK pulse evaluates a 0, because ngspice's operating point may leave Y at a held 1.
+* A RISING LATE IN AN EVALUATED 0
 VDD VDD 0 {vdd}
-VCLK CLK 0 PWL(0 0 {1n-quick/2} 0 {1n+quick/2} {vdd} {3n-quick/2} {vdd} {3n+quick/2} 0
-+ {tc-quick/2} 0 {tc+quick/2} {vdd} {tf-edge/2} {vdd} {tf+edge/2} 0)
+VCLK CLK 0 PWL(0 {vdd} {tf-edge/2} {vdd} {tf+edge/2} 0)
 VA A 0 PWL(0 0 {ta-edge/2} 0 {ta+edge/2} {vdd})
 VB B 0 0
 X1 A B CLK Y VDD 0 dom_or2_hold2

@@ -3,7 +3,7 @@ dom_or4_hold1 keeping an evaluated 1 with an input falling after CLK rises, then
 .include {NETLIST}
 .include {OPTIONS}
 .temp {TEMP}
-.param vdd={VDD} edge={20p/0.6} quick={0.05n/0.6} previous={PREVIOUS} tc=6n off={OFFSET}
+.param vdd={VDD} edge={{EDGE}p/0.6} quick={0.05n/0.6} previous={PREVIOUS} tc=6n off={OFFSET}
 .param tf={tc+4n} from={tf} end={tf+1n}
 
 * EVALUATION FROM THE PREVIOUS HELD VALUE
