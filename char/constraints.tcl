@@ -180,9 +180,9 @@ proc constraint_lane {cell constraint slew offset} {
         setup_falling {
             # The input rises late in an evaluated 0, then CLK falls. The lane starts from the
             # operating point with CLK high, which is the evaluated 0 settled for as long as an
-            # evaluation may last. At slow-hot with 0.1 pF, dom_or2_hold2 kept 2.70 V from an
-            # input 1.8 ns after a CLK rise and 2.69 V from the settled 0 with CLK falling
-            # 0.708 ns after the input. The CLK fall moves and the input stays.
+            # evaluation may last. At slow-hot with 0.1 pF and CLK falling 0.708 ns after the
+            # input, dom_or2_hold2 kept 2.70 V from an input two phases after a CLK rise and
+            # 2.69 V from the settled 0. The CLK fall moves and the input stays.
             set rise [expr {$t0 + 0.5 * $period}]
             set event [expr {$rise + $offset}]
             set clock_initial 1
@@ -239,7 +239,7 @@ proc constraint_lane {cell constraint slew offset} {
     # A held value must also last with the clock stopped (retention_run). Where the judged
     # window ends with CLK high, CLK falls after it at the trial's slew and the run goes on
     # through the precharge at the trial's short steps, because in the stop run's 100 ns
-    # steps that fall left dom_or2_hold1 a held 1 at 2.70 V where 10 ps steps gave 2.00 V.
+    # steps that fall left dom_or2_hold1 a held 1 at 2.70 V where 10 ps steps gave 1.98 V.
     # dom_or2_hold2 loses a held 1 at the CLK fall whenever its input is low by then, at any
     # offset inside the high phase, so its hold_rising is judged with the clock running only.
     set finish $end

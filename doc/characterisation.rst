@@ -286,14 +286,6 @@ inputs drop to 0 after 1 ns. Y must stay within 10% of VDD of its held rail
 all the way, so a held 1 never below 90% of VDD and a held 0 never above
 10%. A rise above VDD is the droop that the benches judge.
 
-Where the judged window of a trial ends with CLK high, CLK falls after it
-at the trial's CLK slew, and the trial runs on 1 ns past that fall at its
-own 10 ps steps. A CLK fall inside the stop run's 100 ns steps misjudged
-the charge that X keeps: dom_or2_hold1 at ss with 0.1 pF and A falling
-0.460 ns after the CLK rise kept 2.70 V that way, and 1.98 V with the fall
-in the trial (one constraint's trials run through the characteriser's own
-procedures on 2026-12-21), against 2.00 V in second-stopped-hold1-hold.
-
 .. list-table::
    :header-rows: 1
 
@@ -318,6 +310,16 @@ procedures on 2026-12-21), against 2.00 V in second-stopped-hold1-hold.
    * - min_pulse_width, fall_constraint
      - 0
      - high
+
+Where the judged window of a trial ends with CLK high, CLK falls after it
+at the trial's CLK slew, and the trial runs on 1 ns past that fall at its
+own 10 ps steps. A CLK fall inside the stop run's 100 ns steps misjudged
+the charge that X keeps: dom_or2_hold1 at ss with 0.1 pF and A falling
+0.460 ns after the CLK rise kept 2.70 V that way, and 1.98 V with the fall
+in the trial (one constraint's trials run through the characteriser's own
+procedures on 2026-12-21), against 2.00 V in the decks of
+second-stopped-hold1-hold at that offset, while 0.460 ns was the stated
+value (``tclsh tests/all.tcl -file second.test`` on 2026-12-21).
 
 The baseline of each constraint has a stop run of its own. With 2 fF on Y
 and no violation at all, the held 1 of dom_or2_hold1, dom_or4_hold1 and
@@ -612,6 +614,16 @@ so that no bisection starts from a committed value.
      - 624 s
      - 8,797
      - 1,059 s
+   * - .ci/run at 9808bee, before the clock-stopped run of every
+       constraint (2026-12-21)
+     - 641 s
+     - 8,797
+     - 1,131 s
+   * - .ci/run at d01dcbd, every constraint of the held cells judged with
+       the clock stopped (2026-12-21)
+     - 934 s
+     - 13,094
+     - 1,394 s
 
 The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
 machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
@@ -658,3 +670,14 @@ at tt and ss, and the one after the loop resized it 1,389 at tt. The
 the other cores ran only one test file for a minute, so the run count and not the time is
 over the budget. The earlier runs of the table had helpers on the other
 cores.
+
+Before the clock-stopped run of every constraint, only setup_falling and
+the high pulse of the held cells had it. That run adds one ngspice run for
+each trial that passes at Y and one for each baseline, and a trial whose
+judged window ends with CLK high runs on through the CLK fall. In the
+.ci/run at d01dcbd each of dom_or2_hold1, dom_or2_hold2 and dom_and2_hold1
+took 831 to 875 runs a corner, against 519 to 576 at 9808bee, and
+dom_or4_hold1 1,247 to 1,269, against 773 to 784. The library took 13,094
+runs and 934 s on two cores, against 8,797 runs and 641 s. Both are over
+the 5,000 runs and 15 minutes of the budget, and the item of the fast-cold
+corner makes the characteriser cheaper.
