@@ -444,6 +444,7 @@ proc run_trials {context trials baselines folder} {
 
     set judged [dict create]
     set kept {}
+    set held [dict create]
     foreach trial $trials lane $lanes outcome $outcomes result $results {
         lassign $trial constraint offset
         lassign $outcome expect measured
@@ -459,6 +460,7 @@ proc run_trials {context trials baselines folder} {
         }
         if {$retention} {
             lappend kept $trial $lane [dict get $result nodes]
+            dict set held $trial [dict get [lindex [dict get $lane measures] 0] held]
         }
     }
 
@@ -472,8 +474,7 @@ proc run_trials {context trials baselines folder} {
         if {$offset eq ""} {
             dict set judged [list $constraint baseline] stopped $range
             dict set baselines $constraint stopped $range
-            set held [dict get [lindex [dict get [lindex $lanes [lsearch -exact $trials $trial]] measures] 0] held]
-            if {![in_band $held $range $vdd]} {
+            if {![in_band [dict get $held $trial] $range $vdd]} {
                 puts "char [dict get $corner name] $cell: [join $constraint] at CLK slew [dict get $context slew] ns\
                     leaves the band without a violation, Y [format %.3f [lindex $range 0]] to [format %.3f [lindex $range 1]] V"
             }
@@ -482,8 +483,7 @@ proc run_trials {context trials baselines folder} {
     dict for {trial range} $ranges {
         lassign $trial constraint offset
         if {$offset ne ""} {
-            set held [dict get [lindex [dict get [lindex $lanes [lsearch -exact $trials $trial]] measures] 0] held]
-            dict set judged $trial [held_kept $held $range [dict get $baselines $constraint stopped] $vdd]
+            dict set judged $trial [held_kept [dict get $held $trial] $range [dict get $baselines $constraint stopped] $vdd]
         }
     }
     return $judged

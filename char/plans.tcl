@@ -80,10 +80,7 @@ proc arc_plan {cell slew load point} {
             # Data arcs with CLK high, one lane for each side state of the other inputs
             foreach pin $data {
                 foreach side [pin_sides $data $function $pin] {
-                    set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
-                    foreach other $data {
-                        dict set sources $other [expr {$other eq $pin ? [list 0 [list [list $t1 1 $s]]] : [list [expr {$other in $side}] {}]}]
-                    }
+                    set sources [data_arc_sources $data $pin $side $t0 $q $t1 $s]
                     lappend lanes [lane $cell $sources [dict create Y $load] [list \
                         [list delay "$pin rise" Y rise $t1 $point $r] \
                         [list energy "$pin rise" [expr {$t1 - $r}] $tstop $load $point]]]
@@ -134,10 +131,7 @@ proc arc_plan {cell slew load point} {
             set t1 [expr {$fork + $r / 2.0 + 0.02e-9}]
             foreach pin $data {
                 foreach side [pin_sides $data $function $pin] {
-                    set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
-                    foreach other $data {
-                        dict set sources $other [expr {$other eq $pin ? [list 0 [list [list $t1 1 $s]]] : [list [expr {$other in $side}] {}]}]
-                    }
+                    set sources [data_arc_sources $data $pin $side $t0 $q $t1 $s]
                     set rising [lane $cell $sources [dict create Y $load] [list \
                         [list delay "$pin rise" Y rise $t1 $point $r] \
                         [list energy "$pin rise" [expr {$t1 - $r}] [expr {$t1 + $period}] $load $point]]]
@@ -148,6 +142,16 @@ proc arc_plan {cell slew load point} {
         }
     }
     return [list $lanes $tstop]
+}
+
+# Sources of a data arc: CLK rises at t0, the pin at t1, and the other inputs stand in the
+# side state
+proc data_arc_sources {data pin side t0 q t1 s} {
+    set sources [dict create CLK [list 0 [list [list $t0 1 $q]]]]
+    foreach other $data {
+        dict set sources $other [expr {$other eq $pin ? [list 0 [list [list $t1 1 $s]]] : [list [expr {$other in $side}] {}]}]
+    }
+    return $sources
 }
 
 # STATIC CELLS
