@@ -672,6 +672,8 @@ to S4 are what the change itself found.
      - a CLK fall inside the stop run's 100 ns steps misjudged the charge
        left on X: dom_or2_hold1 at ss with 0.1 pF and A falling 0.460 ns
        after the CLK rise kept 2.70 V there and 1.98 V with 10 ps steps
+       (that constraint's trials through the characteriser's procedures,
+       2026-12-21)
      - high
      - a trial whose judged window ends with CLK high runs on through the
        CLK fall at its own steps, and the stop run refuses a trial that
@@ -692,7 +694,9 @@ to S4 are what the change itself found.
    * - S4
      - with 2 fF and no violation, the held 1 of hold1, dom_or4_hold1 and
        dom_and2_hold1 sags out of the 10% band within the floor at tt and
-       ff (lowest 2.16 to 2.48 V), so the band alone would fail every trial
+       ff (lowest 2.16 to 2.48 V in the characterisation of 2026-12-21 that
+       wrote the committed Liberty), so the band alone would fail every
+       trial
      - medium
      - there a trial may lie at most 10% of VDD below its baseline's lowest
        Y and never below half of VDD; the row stands in signoff/pending
