@@ -7,7 +7,8 @@ DOMINO := $(call cell_list,domino held)
 PAPER := $(call cell_list,benches paper)
 STANDBY := $(call cell_list,benches standby)
 RETENTION := $(call cell_list,benches retention)
-ifneq ($(filter FAILED,$(CELLS) $(MODELLED) $(DOMINO) $(PAPER) $(STANDBY) $(RETENTION)),)
+STOPPED := $(call cell_list,benches stopped)
+ifneq ($(filter FAILED,$(CELLS) $(MODELLED) $(DOMINO) $(PAPER) $(STANDBY) $(RETENTION) $(STOPPED)),)
 $(error char/cells.tcl could not read a cell descriptor)
 endif
 CORNERS := tt_3p30V_25C ss_3p00V_125C ff_3p60V_125C
@@ -86,10 +87,10 @@ views: $(LEF) $(LIB) $(VERILOG)
 # BENCH REPORTS
 
 leakage-slow-hot: all
-	tclsh benches/report.tcl signoff/hvlib.toml build/reports/leakage_slow_hot.md ss_3p00V_125C $(STANDBY)
+	tclsh benches/report.tcl signoff/hvlib.toml build/reports/leakage_slow_hot.md ss_3p00V_125C $(STANDBY) $(STOPPED)
 
 corners: all
-	tclsh benches/report.tcl signoff/hvlib.toml build/reports/corners.md all $(PAPER) $(STANDBY) $(RETENTION)
+	tclsh benches/report.tcl signoff/hvlib.toml build/reports/corners.md all $(PAPER) $(STANDBY) $(RETENTION) $(STOPPED)
 
 # TESTS
 # Every stage runs even when one before it fails, and each prints its time.

@@ -10,7 +10,7 @@ source [file join [file dirname [file normalize [info script]]] limits.tcl]
 
 set cell_kinds {tap fill static tie domino held}
 set pin_roles {input data clock output}
-set bench_sorts {paper standby retention}
+set bench_sorts {paper standby retention stopped}
 
 proc cell_read {path} {
     global cell_kinds pin_roles bench_sorts

@@ -26,7 +26,7 @@ A test named in a `misses:` row of signoff/pending still runs under `make test`.
 
 The cell list is the one of the locked limits file, and every tool takes from it the cells that have a folder. A new cell needs these files and nothing else:
 
-1. cells/CELL/cell.tcl, its descriptor: `kind` (tap, fill, static, tie, domino, held), `pins` with their roles (input, data, clock, output) in port order, the Liberty `function` (an OR or an AND of the data pins for a held cell, whose side states the characteriser and the loop take from it), the `benches` it has (paper, standby, retention), and for domino and held cells the output `stage` (std, hold1, hold2). A cell may add `clock_limit`, `load_limit` or `hold_falling`.
+1. cells/CELL/cell.tcl, its descriptor: `kind` (tap, fill, static, tie, domino, held), `pins` with their roles (input, data, clock, output) in port order, the Liberty `function` (an OR or an AND of the data pins for a held cell, whose side states the characteriser and the loop take from it), the `benches` it has (paper, standby, retention, stopped), and for domino and held cells the output `stage` (std, hold1, hold2). A cell may add `clock_limit`, `load_limit` or `hold_falling`.
 2. cells/CELL/CELL.cdl, the schematic by hand.
 3. cells/CELL/CELL.tcl, the Magic generator, and for logic cells cells/CELL/sizes.tcl.
 4. cells/CELL/CELL.v, the Verilog model, for every kind but tap and fill. `make views` adds its specify block.
@@ -42,7 +42,7 @@ After `make`, two targets run the benches of doc/benches.rst through `signoff si
 
 | command | what it does |
 |---|---|
-| `make leakage-slow-hot` | the standby benches at ss_3p00V_125C, into build/reports/leakage_slow_hot.md |
+| `make leakage-slow-hot` | the standby and stopped benches at ss_3p00V_125C, into build/reports/leakage_slow_hot.md |
 | `make corners` | every bench at every corner and at the temperatures of its rows, into build/reports/corners.md |
 
 ## Sizing loop
