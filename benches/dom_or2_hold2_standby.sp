@@ -45,9 +45,9 @@ VSS VSS 0 0
 * HELD 0
 * The foot node has two operating points with the inputs low. Lanes 1 to 4
 * start it at 0, as a false evaluation leaves it, and lanes 5 to 8 at VDD,
-* where MFK latches it once it has leaked up. With the foot high M6 is off
-* and X floats, so sources pin X at VDD and Y at 0. M7B is off with Y low,
-* so nothing fights the pin on X.
+* where MFK latches it after an input has risen with the clock stopped.
+* With the foot high M6 is off and X floats, so sources pin X at VDD and Y
+* at 0. M7B is off with Y low, so nothing fights the pin on X.
 .nodeset v(x1.foot)=0 v(x2.foot)=0 v(x3.foot)=0 v(x4.foot)=0
 .nodeset v(x5.foot)={vdd} v(x6.foot)={vdd} v(x7.foot)={vdd} v(x8.foot)={vdd}
 VX1 x1.x 0 {vdd}

@@ -8,8 +8,7 @@ dom_or2_hold2 stopped bench, supply of a held 0 with the clock stopped low after
 * CLOCK AND DATA
 * One evaluation with A and B low, CLK high from 2.5 to 5 ns with 10 ps edges,
 * then CLK stays low for the span. The span is long enough that the energy of
-* the CLK fall adds under 1 pW to the mean at tt_3p30V_25C, and the largest
-* step of 1 us still follows the foot node through the foot inverter.
+* the CLK fall adds under 1 pW to the mean at tt_3p30V_25C.
 .param edge=10p stop=5n span=100m
 VCLK CLK 0 PWL(0 0 {2.5n - edge/2} 0 {2.5n + edge/2} {vdd} {stop - edge/2} {vdd} {stop + edge/2} 0)
 X1 0 0 CLK Y VDDC VSS dom_or2_hold2

@@ -117,7 +117,7 @@ proc bench_rows {rows bench corner} {
 # Table lines for the figures of one bench run
 proc report_lines {rows bench corner temp figures} {
     set lines {}
-    set cell [regsub {_(paper|standby|retention)$} $bench ""]
+    set cell [regsub {_(paper|standby|retention|stopped)$} $bench ""]
     foreach row [bench_rows $rows $bench $corner] {
         if {[dict get $row samples] > 0} {
             continue

@@ -90,12 +90,12 @@ proc arc_plan {cell slew load point} {
         }
         held {
             # Clock and data lanes start from states that one walk at the lightest load reaches
-            # by the fork time, whatever the table point: a held 0 with the side inputs high,
-            # or a 0 evaluated with CLK still high. The operating point with CLK low may hold
-            # a 1, which the walk's first evaluation sheds.
+            # by the fork time, whatever the table point: a held 0 with the side inputs high
+            # for the settle time, or a 0 evaluated with CLK still high. The operating point
+            # with CLK low may hold a 1, which the walk's first evaluation sheds.
             set data [dict get $cells($cell) data]
             set function [dict get $cells($cell) function]
-            set fork [expr {$t0 + 4.0 * $lead}]
+            set fork [expr {$t0 + 3.25 * $lead + [ns $tables(settle)]}]
             set t2 [expr {$fork + $r / 2.0 + 0.02e-9}]
             set t4 [expr {$t2 + $period + 2.0 * $lead}]
             set tstop [expr {$t4 + $period}]

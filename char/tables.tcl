@@ -25,3 +25,8 @@ set tables(trial_step_ps) 10
 # between them last the lead time, in ns, whatever the load.
 set tables(quick) 0.05
 set tables(lead) 1.0
+
+# A held cell's side inputs rise in precharge this long, in ns, before the CLK rise of its
+# clock lanes. dom_or2_hold2's long foot keeper takes a few ns to pull the foot node up its
+# last volt, and its CLK to Y rise is slowest once it has.
+set tables(settle) 10.0

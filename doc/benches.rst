@@ -29,9 +29,14 @@ options that the characteriser shares, and prints its figures as
      - CELL_retention, CELL_retention_typical, CELL_retention_mismatch (the
        hold1 cells), dom_or2_hold2_retention0 and
        dom_or2_hold2_retention0_typical
+   * - dom_or2_hold2_stopped
+     - dom_or2_hold2
+     - mean_pw
+     - dom_or2_hold2_stopped_standby, dom_or2_hold2_stopped_standby_typical
 
 The retention0 rows are the project's own, in signoff/hvlib.toml, with the
-floors of the locked rows of a held 1. So are the glitch rows, which are
+floors of the locked rows of a held 1. So are the stopped rows, with the
+ceilings of the locked standby rows. So are the glitch rows, which are
 printed and gate nothing (design review of the bench change, D2).
 
 Paper bench
@@ -260,7 +265,10 @@ lane of each held value.
      - as dom_or2_hold1
      - as dom_or2_hold1
 
-In every run the foot node of hold2 settled at VDD from either start. Each of
+hold2's held 0 has two operating points with the inputs low. From a foot
+node started at 0 it settles near 0.1 V, as a false evaluation leaves it
+(doc/held_cells.rst), and from VDD it stays at VDD, as an input that rose
+while the clock was stopped leaves it. Each of
 the 32 lanes of dom_or4_hold1 has its own supply, and one source drives all
 the high inputs of a lane, so its input power is counted once. Its lanes'
 powers are node voltages of B sources, and the deck prints only held0_pw,
@@ -324,6 +332,29 @@ held side of VDD/2 after CLK falls. retention_us is the least of lanes 1 to
 its held side at 1 ms reads 1000, the lower bound, and a lane that never
 reaches the held state reads 0. Under mismatch each lane of a deck is a cell
 with its own draw, so one sample of the deck holds four cells.
+
+Stopped bench
+-------------
+
+The stopped bench judges the supply of hold2's held 0 after a false
+evaluation, a state with no DC operating point until the foot node has
+settled. One cell evaluates with A and B low, CLK high from 2.5 to 5 ns with
+10 ps edges, and then CLK stays low for 100 ms with the inputs low. Y drives
+one hv_inv_x1 input on a supply of its own, so the cell's supply feeds the
+cell alone.
+
+- Two capacitors integrate while Y stays under VDD/2 after the CLK fall,
+  one the time in microseconds and one the supply's power. mean_pw is
+  their ratio, the mean supply over the time that the held 0 lasts, up to
+  the end of the run.
+- The deck solves with gmin and abstol at 1e-18 and chgtol at 1e-20,
+  because the foot node moves by femtoamperes at tt_3p30V_25C, and takes
+  a largest step of 1 us.
+- The cell draws 15 fJ in the first microsecond after the CLK fall at
+  tt_3p30V_25C (the same deck with a 1 us span in ngspice, 2026-12-22),
+  which adds 0.15 pW to the mean over the 100 ms span.
+- It runs at each corner's own temperature, as the standby bench does. It
+  also prints the supply and the foot node at the end of the run.
 
 CLK timing of the benches
 -------------------------
@@ -416,25 +447,25 @@ worst value of each row is in bold where it misses.
      - 60.5, least of 20 samples 34.4
    * - dom_or2_hold2
      - tt_3p30V_25C
-     - 715
-     - 134.9
-     - 8.0
-     - 2.79
+     - 726
+     - 137.5
+     - 9.08
+     - 4.67
      - 1000, held 0 1000
    * - dom_or2_hold2
      - ss_3p00V_125C
-     - 1196
-     - 108.2
-     - 6.5
-     - 331
+     - 1192
+     - 109.9
+     - 7.81
+     - 373
      - 1000, held 0 1000
    * - dom_or2_hold2
      - ff_3p60V_125C
-     - 694
-     - 172.9
-     - 7.9
-     - 4800
-     - 1000, held 0 255
+     - 706
+     - 175.4
+     - 9.61
+     - 4913
+     - 1000, held 0 248
    * - hv_inv_x1
      - tt_3p30V_25C
      -
@@ -479,19 +510,24 @@ off. In hv_buf_x2 A low is the worse state at every corner.
      - 3388
 
 glitch_pct, printed beside the rows and gating nothing, is 14.3, 13.0 and
-16.9% for hold1 and 5.1, 5.5 and 4.7% for hold2 at tt, ss and ff, from the
+16.9% for hold1 and 8.6, 10.4 and 7.7% for hold2 at tt, ss and ff, from the
 lanes with one hv_inv_x1 input.
+
+hold2's rows and glitch come from ``tclsh benches/report.tcl`` on its four
+benches on 2026-12-22, on the sizes of the loop's fourth run for the cell
+with the long foot keeper (doc/loop.rst). The stopped bench gave a mean
+supply of 3.49, 371 and 3877 pW at tt, ss and ff.
 
 The worst delay of each held cell is its CLK to Y fall, and that of
 dom_or2_std its CLK to Y rise. hold1 draws 0.67 of std's power at tt (96.4
 against 144.1 uW, budget 0.75), because its Y does not fall and rise again
-in every precharge. hold2 draws 0.94. The kit's thin-oxide sg13g2_or2_1
+in every precharge. hold2 draws 0.95. The kit's thin-oxide sg13g2_or2_1
 leaks 114.9 pW at typ_1p20V_25C and 522.7 pW at slow_1p08V_125C
-(cell_leakage_power, the mean over its states), against 1.0 to 2.8 pW and
-121 to 331 pW for the worst state of our domino cells at tt_3p30V_25C and
-ss_3p00V_125C. hold2's 4800 pW at ff_3p60V_125C is within 4% of its
-5000 pW ceiling, because its foot node sits at VDD in every idle state and
-the footer carries the full supply (change review C4).
+(cell_leakage_power, the mean over its states), against 1.0 to 4.7 pW and
+121 to 373 pW for the worst state of our domino cells at tt_3p30V_25C and
+ss_3p00V_125C. hold2's 4913 pW at ff_3p60V_125C is within 2% of its
+5000 pW ceiling, in a held 0 with the foot node at VDD, where the footer
+carries the full supply (change review C4).
 
 The figures before the loop (``signoff run`` at 3c619ad) differ for
 dom_or2_std (454, 674 and 446 ps, 152.6 to 185.1 uW, 2.12 to 3309 pW) and

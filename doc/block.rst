@@ -301,9 +301,8 @@ data, so the SDC moves the check of the held cells' inputs on by one cycle,
 with the hold check kept in its own cycle. The clock is propagated through
 the routed parasitics.
 
-OpenSTA (``make block`` on 2026-12-21, with the Liberty of the
-clock-stopped constraints and typical RC from the kit's OpenRCX rules)
-gives:
+OpenSTA (``make block`` on 2026-12-22, with the Liberty of dom_or2_hold2's
+long foot keeper and typical RC from the kit's OpenRCX rules) gives:
 
 .. list-table::
    :header-rows: 1
@@ -315,24 +314,24 @@ gives:
      - 1.32 ns
      - 1.46 ns
    * - worst hold slack of the block (u_urgent, hold_falling)
-     - 0.71 ns
-     - 0.29 ns
+     - 0.78 ns
+     - 0.40 ns
    * - worst hold slack to CLK rising (u_wake, hold_rising)
      - 2.09 ns
-     - 1.95 ns
+     - 1.96 ns
    * - hold slack of u_fault (dom_or2_hold1, hold_rising)
      - 3.30 ns
      - 3.01 ns
    * - outputs, setup at 1.0 ns before CLK rises
-     - 3.25 ns
-     - 2.88 ns
+     - 3.22 ns
+     - 2.81 ns
 
 A hand calculation of the hold of u_urgent/A at tt agrees with OpenSTA.
 CLK falls at 2.5 ns and reaches u_urgent/CLK 0.34 ns later. hold_falling of
-dom_or2_hold2 is 0.436 and 0.496 ns at the 0.02 and 0.1 ns CLK slews, so at
-the pin's 0.039 ns it is 0.450 ns. The requests arrive at 4.0 ns, which
-leaves 0.71 ns, as OpenSTA gives. Without the tree's delay the slack would be 1.05 ns, and from
-hold_rising (0.332 ns at the 0.1 ns slew) 0.82 ns.
+dom_or2_hold2 is 0.368 and 0.442 ns at the 0.02 and 0.1 ns CLK slews, so at
+the pin's 0.036 ns it is 0.383 ns. The requests arrive at 4.0 ns, which
+leaves 0.78 ns, as OpenSTA gives. Without the tree's delay the slack would be 1.12 ns, and from
+hold_rising (0.314 ns at the 0.1 ns slew) 0.84 ns.
 
 The hold_rising values grew with the judgement at 0.1 pF (for
 dom_or2_hold1 from 0.15 to 0.29 ns at tt and from 0.19 to 0.41 ns at ss),
@@ -341,8 +340,8 @@ the fastest CLK slew, dom_or2_hold1 from 0.266 to 0.362 ns at tt and from
 0.382 to 0.492 ns at ss, dom_or4_hold1 from 0.532 to 0.642 ns at ss).
 The dom_or2_std outputs that reach u_wake fall only with CLK, and the
 requests change 1.5 ns after CLK falls, so every hold slack to CLK rising
-stays above 1.9 ns. The worst hold of the block is still hold_falling of
-u_urgent, which did not change.
+stays above 1.9 ns. The worst hold of the block is hold_falling of
+u_urgent.
 
 The hold of u_fault/A at tt adds up as follows. The clock reaches
 u_fault/CLK 0.329 ns after the port, and OpenSTA takes a library hold time

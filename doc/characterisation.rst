@@ -158,6 +158,10 @@ and data lanes of a held cell start from the node voltages of one walk per
 corner at the lightest load, which reaches a held 0 with the side inputs
 high, or a 0 evaluated with CLK still high, since the operating point with
 CLK low may hold a 1 that a heavy load would take a whole phase to shed.
+The side inputs rise 10 ns before the CLK rise of the clock lanes
+(tables(settle) in char/tables.tcl). dom_or2_hold2's long foot keeper pulls
+the foot node up its last volt in a few ns, and the CLK to Y rise that
+follows is slowest once the foot node is at VDD.
 
 A static cell's input rises and then falls once per table point. Which
 edge of Y each input edge makes, and so the timing sense, follows from the
@@ -351,8 +355,8 @@ retention item raises the cells' retention.
 dom_or2_hold2's hold_rising is judged with the clock running only. An input
 of that cell that falls while CLK is high loses a held 1 at the next CLK
 fall, at any offset, because the foot node stays low and M6 stays on. In
-second-stopped-hold2-hold (``tclsh tests/all.tcl -file second.test`` on
-2026-12-21), at ss with 100 fF and A falling at the stated 0.450 ns, Y ends
+second-stopped-hold2-hold (``make test`` on 2026-12-22), at ss with
+100 fF and A falling at the stated 0.422 ns, Y ends
 at 0 V with the clock stopped, from a held 0 and from a held 1. No
 hold_rising value inside the high phase keeps it. The model reports an input that falls while
 CLK is high, the block changes hold2's inputs only in precharge, and

@@ -618,7 +618,7 @@ saw the statement of work, the plan with its updates and the earlier
 findings, while a probe on the extracted cells of a3e1ef1 ran beside it.
 The plan already judges every constraint of a held cell with the clock
 stopped, so this change follows it and no new reviewer was asked. Rows S1
-to S4 are what the change itself found.
+to S4 are what the change itself found, and S5 a later bench.
 
 .. list-table::
    :header-rows: 1
@@ -705,3 +705,11 @@ to S4 are what the change itself found.
        second-retained tests and the stop runs of second-or4-hold and
        second-and2-hold at tt in tests/second.test
      - open
+   * - S5
+     - after a false evaluation with the clock stopped, hold2's floating
+       foot node rose through the foot inverter's threshold, a mean supply
+       of 588 nW at ff
+     - high
+     - MFK 2.00 um and MFN 0.56 um long
+     - the stopped bench's rows
+     - fixed

@@ -80,9 +80,12 @@ Devices
      -
      - yes
 
-Widths are in cells/CELL/sizes.tcl and the CDL, and the sizing loop chooses
-them later. The layouts are 12 sites (dom_or2_std), 14 sites (dom_or2_hold1)
-and 22 sites (dom_or2_hold2) wide. ``signoff run signoff/hvlib.toml`` on
+Widths and lengths are in cells/CELL/sizes.tcl and the CDL, and the sizing
+loop chooses the widths (doc/loop.rst). hold2's MFK is 2.00 um long and its
+MFN 0.56 um (Held 0 of hold2 with the clock stopped, below). MFK takes six
+columns of the PMOS strip after MK, with the foot node on its far contact.
+The layouts are 12 sites (dom_or2_std), 14 sites (dom_or2_hold1) and 22
+sites (dom_or2_hold2) wide. ``signoff run signoff/hvlib.toml`` on
 2026-12-20 gave a hold1 to std area ratio of 1.1667 (goal at most 1.35).
 
 Normal operation
@@ -104,6 +107,58 @@ and M5 form the usual output inverter.
   and foot) hold X at 0, so M5 stays off and Y floats at VDD. After a false
   evaluation the foot stays low, M6 stays on, X follows the precharged
   dynamic node and M5 holds Y at 0.
+
+Held 0 of hold2 with the clock stopped
+--------------------------------------
+
+After a false evaluation the foot node floats, as M3 is off with CLK low and
+MA and MB are off. The off currents of MA, MB and MFK charge it and that of
+M3 discharges it. MFK is long so that its off current stays under M3's,
+and the foot node settles where MA and MB, with their sources lifted, pass
+what M3 takes. MA, MB and M3 then form a stack, and the foot inverter
+sees a low input.
+
+- MFK's narrow 0.30 um channel leaks as much as a wide one, so it is made
+  long, not narrow. A 0.40 um long MFK leaks 3.4 times as much as a 1.40 um
+  M3 at ff_3p60V_125C.
+- MFN's gate sits at the settled foot voltage while VDD lies across it.
+  At 0.56 um long it leaks a quarter of what it leaks at 0.45 um at
+  ff_3p60V_125C.
+- The foot node settles near 0.1 V. Above it M3 wins up to the point
+  where the foot inverter starts to turn MFK on, and from there MFK
+  latches the foot node at VDD.
+
+DC sweeps of the foot node on the extracted cell, with CLK, A and B low, X
+at VDD and Y at 0 (ngspice, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled foot node (V)
+     - MFK against M3 at 0.4 V (pA)
+     - foot node from which it latches high (V)
+   * - tt_3p30V_25C
+     - 0.14
+     - 0.011 against 0.030
+     - 0.92
+   * - ss_3p00V_125C
+     - 0.14
+     - 2.69 against 3.96
+     - 0.88
+   * - ff_3p60V_125C
+     - 0.08
+     - 8.1 against 70.7
+     - 1.02
+
+The margin is least at ss_3p00V_125C, where most of MFK's off current does
+not fall with length. A 0.30 um PMOS 10 um long still leaks 1.9 pA there.
+
+The stopped bench (doc/benches.rst) judges the mean supply of this state
+against the standby ceilings. The held 0 then lasts as long as the clock
+is stopped. An input that rises while the clock is stopped charges the foot
+node through the dynamic node, and the held 0 then lasts the retention0
+time.
 
 Special cases
 -------------
@@ -146,9 +201,8 @@ Special cases
 - With its first sizes, hold2's CLK to Y fall at ss_3p00V_125C with 100 fF
   was 1.70 ns on the paper bench (``signoff run`` at 3c619ad), so Y was
   still at 0.45 V when the next precharge started, which the paper bench
-  counted as 15.1% droop of a held 0. The loop's sizes (wider M3, M5, M6
-  and foot inverter, doc/loop.rst) bring the fall to 1196 ps and the droop
-  to 6.5% at ss (``signoff run signoff/hvlib.toml``, 2026-12-20).
+  counted as 15.1% droop of a held 0. The loop's sizes (doc/loop.rst)
+  bring the fall to 1192 ps and the droop to 7.8% at ss.
 
 Wiring of Y and the dynamic node
 --------------------------------
@@ -161,9 +215,9 @@ jumper carried Y to M7B along row 4 over that wire.
 
 - dom_or2_std and dom_or2_hold2. Y leaves the output column upward and runs
   on Metal2 just under the VDD rail, above the PMOS devices. It lands on
-  the keeper gate, contacted above MK, and in hold2 on a Metal1 riser down
-  to the gate of M7B. In the gap, Y is then only the output column, which
-  the dynamic node's poly crosses at right angles.
+  the keeper gate, contacted above MK, and in hold2 on the gate of M7B,
+  whose poly rises past MFK's drain to meet it. In the gap, Y is then only
+  the output column, which the dynamic node's poly crosses at right angles.
 - dom_or2_hold1. The keeper wire moved to gap row 2 and the CLK poly to M6
   to row 1. This halves Y to the dynamic node but doubles CLK to Y, as the
   wire passes 0.18 um above the CLK pin bar (finding G1 of the design
@@ -386,7 +440,8 @@ Bench figures
 doc/benches.rst gives every figure of the paper, standby and retention
 benches at the three corners. For the held outputs, ``signoff run
 signoff/hvlib.toml`` on 2026-12-21 at 9946ee4 with the loop's sizes gave
-these on the extracted cells.
+these on the extracted cells, and for hold2 ``tclsh benches/report.tcl`` on
+2026-12-22 on the sizes of the loop's fourth run (doc/loop.rst).
 
 .. list-table::
    :header-rows: 1
@@ -410,11 +465,15 @@ these on the extracted cells.
    * - retention of a held 0 at 125 C, least corner (us)
      - dom_or2_hold2_retention
      -
-     - 250 at ff
+     - 248 at ff
    * - droop, worst corner (% of VDD)
      - CELL_paper
      - 8.4 at tt
-     - 9.7 at tt
+     - 9.6 at ff
+   * - mean supply of a held 0 with the clock stopped, worst corner (pW)
+     - dom_or2_hold2_stopped
+     -
+     - 3877 at ff
 
 With its new sizes, hold1's retention at ff fell from 60.5 to 48.6 us and
 its least mismatch sample from 34.4 to 25.2 us, against the 20 us floor.

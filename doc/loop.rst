@@ -229,8 +229,8 @@ exceeds 81 points.
        precharge length
      - MK, M3, M6, M4 with M5, MFN with MFP, M1, M1 length
      - 0.30 0.40 0.60; 0.80 1.20 1.60; 0.70 1.00 1.30;
-       2.40/1.40 3.20/1.50 4.00/1.60; 0.80/0.80 1.00/1.00 1.40/1.60;
-       0.35 0.60 1.00; 0.40 0.50 0.58
+       2.40/1.40 3.20/1.50 4.00/1.60; 1.00/0.80 1.30/0.80 1.60/1.00;
+       0.35 0.60 1.00; 0.40 0.46 0.52
    * - dom_or4_hold1
      - keeper, footer, pass, output PMOS, output NMOS, precharge width,
        precharge length
@@ -336,11 +336,14 @@ and then ran again.
   abstol. The loop's standby decks now solve to 1e-16 A (leak_pw above).
 - The second run, with that fix, kept hold1's sizes (p000, the first run's
   p007). dom_or2_hold1's committed table is this run's.
-- The third run, on the Metal2 route of Y, gave the committed tables of
-  dom_or2_std and dom_or2_hold2. For hold1 it chose p028 (M1 1.00 by 0.46,
+- The third run, on the Metal2 route of Y, gave the committed table of
+  dom_or2_std. For hold1 it chose p028 (M1 1.00 by 0.46,
   MK 0.40, M6 0.30), whose setup_falling the characteriser could not
   bracket at the 0.4 ns CLK slew point at ff_3p60V_125C ("the far end
   1438 ps fails"), so hold1 stays on the second run's drawing and sizes.
+- A fourth run of dom_or2_hold2 alone, on the drawing with the long foot
+  keeper and the foot inverter axis above, gave its committed table
+  (``tclsh loop/loop.tcl dom_or2_hold2`` on 8 workers, 2026-12-22, 114 s).
 
 dom_or4_hold1 ran twice on 2026-12-21 with ``taskset -c 4-7 tclsh
 loop/loop.tcl dom_or4_hold1 -j 4`` after ``make build/extracted/done
@@ -393,13 +396,13 @@ gave the committed table and kept p006's sizes as its present point.
      - 14
      - p000, the first run's p007
    * - dom_or2_hold2
-     - third
-     - 109 (81, 27)
-     - 54
-     - 18
-     - 22
-     - 12
-     - p094
+     - fourth
+     - 101 (81, 19)
+     - 40
+     - 10
+     - 17
+     - 4
+     - p082
    * - dom_or4_hold1
      - third
      - 108 (81, 26)
@@ -479,30 +482,30 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
      - 2404
      - 6.79
      - 0.578
-   * - dom_or2_hold2 p094
-     - M1 0.60 by 0.52, MK 0.60, M3 1.40, M4 3.20, M5 1.50, M6 1.00, MFN 0.80, MFP 0.80
+   * - dom_or2_hold2 p082
+     - M1 0.60 by 0.40, MK 0.50, M3 1.20, M4 4.00, M5 1.60, M6 0.70, MFN 1.00 by 0.56, MFP 0.80, MFK 0.30 by 2.00
      - tt_3p30V_25C
-     - 679
-     - 132.4
-     - 2.66
-     - 9.66
-     - 0.593
+     - 726
+     - 137.5
+     - 4.67
+     - 9.08
+     - 0.518
    * -
      -
      - ss_3p00V_125C
-     - 1132
-     - 106.6
-     - 299
-     - 7.94
-     - 0.929
+     - 1192
+     - 109.9
+     - 373
+     - 7.81
+     - 0.793
    * -
      -
      - ff_3p60V_125C
-     - 657
-     - 168.8
-     - 4663
-     - 9.31
-     - 0.632
+     - 706
+     - 175.5
+     - 4913
+     - 9.61
+     - 0.531
    * - dom_or4_hold1 p000
      - M1 0.30 by 0.46, MK 0.30, M3 0.60, M4 2.00, M5 1.10, M6 0.60
      - tt_3p30V_25C
@@ -554,7 +557,9 @@ precharge is the loop's own figure, judged at ss_3p00V_125C only.
 
 The data devices of the OR cells (MA and MB, and MC and MD in
 dom_or4_hold1) stay at 1.00 um, and the devices of hold2's X discharge and
-foot keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
+foot keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl). hold2's MFK
+is 2.00 um long and its MFN 0.56 um, which no axis moves
+(doc/held_cells.rst).
 
 - dom_or2_std. The present sizes keep the least leakage among the points
   that pass every corner, so its M1 stays at 1.00 by 0.40 um.
@@ -562,11 +567,11 @@ foot keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
   (0.84 ns at ss), brings the droop under 10% at every corner on the gap
   row 2 drawing. With the smaller output PMOS (2.40 um), the ss delay of
   1195 ps leaves 5 ps to the 1200 ps row.
-- dom_or2_hold2. M1 grows from 0.50 by 0.40 to 0.60 by 0.52 um and the
-  footer from 1.00 to 1.40 um, the output pair narrows to 3.20 and 1.50 um.
-  The ss delay is 1132 ps, the droop 9.66% at tt leaves 0.34 points to the
-  row, and the ff leakage falls from 4800 to 4663 pW. Two of its points
-  were refused by the precharge limit (1.33 and 1.48 ns at ss).
+- dom_or2_hold2. On the drawing with the long foot keeper the output pair
+  widens to 4.00 and 1.60 um, M6 narrows to 0.70 um, M3 to 1.20 um and MK
+  to 0.50 um, and M1 is 0.60 by 0.40 um. The ss delay of 1192 ps leaves
+  8 ps to the row, the droop of 9.61% at ff leaves 0.39 points, and the ff
+  leakage of 4913 pW leaves 87 pW to the ceiling.
 - dom_or4_hold1. The footer and the output PMOS set the leakage, and the
   17 points with M3 at 0.60 and M4 at 2.00 um that pass every corner lie
   within 2% of the least (1.252 to 1.256 pW at tt, 2166 pW at ff). Their
@@ -588,7 +593,7 @@ foot keeper (M7, M7B, MFK) at 0.30 um (cells/CELL/sizes.tcl).
 
 Against dom_or2_std's chosen point at tt, dom_or2_hold1 draws 90.7 against
 142.4 uW (ratio 0.64, goal 0.75) on 42.3 against 36.3 um2 (ratio 1.17,
-goal 1.35). dom_or2_hold2 draws 132.4 uW (0.93) on 66.5 um2 (1.83).
+goal 1.35). dom_or2_hold2 draws 137.5 uW (0.97) on 66.5 um2 (1.83).
 
 Hold2 study
 -----------
@@ -618,22 +623,23 @@ dom_or2_hold2``.
        0.60, M3 0.80, M6 1.00, M4 4.00, M5 1.60, MFN 0.80, MFP 0.75), gives
        1219 ps at ss with 4680 pW at ff. Points under 1200 ps at ss leak
        5220 to 5250 pW at ff (p072 and p081, 1159 and 1166 ps)
-   * - second, committed
+   * - second
      - M6 0.70 1.00 1.30; M4/M5 2.40/1.40 3.20/1.50 4.00/1.60; MFN/MFP
        0.80/0.80 1.00/1.00 1.40/1.60; MK and M3 as before
      - 89 points, three pass every corner. p083 (M3 1.00, MFP 0.80) gives
-       1196 ps at ss with 4800 pW at ff. Two later runs of this grid, the
-       last of which gave the committed table, chose the same point with
-       the same figures
+       1196 ps at ss with 4800 pW at ff. Two later runs of this grid chose
+       the same point with the same figures
 
 In the second grid the 27 points with M6 at 1.30 um fail Magic's Metal1
 spacing rule (M1.b) in the generator and stand in the table as infeasible,
 so the widest M6 that the present hold2 drawing holds lies between 1.15 and
 1.30 um. Of the other points, 10 miss the droop row at tt.
 
-So hold2 meets delay at ss_3p00V_125C together with droop (6.5% at ss, 8.0%
-at tt), with 4 ps of delay margin at ss and 200 pW of leakage margin at
-ff. The retention rows are judged by signoff on the characterised cell.
+The committed sizes come from the fourth run (Results), on the drawing
+with the long foot keeper, where the foot inverter axis moves MFN at
+0.56 um long. They meet delay at ss_3p00V_125C with 8 ps to spare and
+leakage at ff_3p60V_125C with 87 pW. The retention rows are judged by
+signoff on the characterised cell.
 
 dom_or4_hold1 study
 -------------------

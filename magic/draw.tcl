@@ -4,6 +4,7 @@ source [file join $draw_root template numbers.tcl]
 # KIT RULES USED BY THE DRAWING
 set rule(cont) 0.16
 set rule(cont_in_activ) 0.07
+set rule(cont_to_gate) 0.11
 set rule(gate_endcap) 0.18
 set rule(poly_over_cont) 0.07
 set rule(metal1_endcap) 0.05
@@ -148,7 +149,8 @@ proc lef_add_cuts {path cuts} {
 # DEVICES
 # A strip of devices of one kind: contacts on columns first, first+2, ...
 # and one gate between each pair of contacts. A device is its width, or
-# {width length} for a gate longer than the row's.
+# {width length} for a gate longer than the row's. A gate too long for two
+# columns takes four or more, with its contacts that far apart.
 proc devices {kind first devices} {
     global rule
     if {$kind eq "n"} {
@@ -166,21 +168,34 @@ proc devices {kind first devices} {
         if {$length eq ""} {
             set length $row_length
         }
-        dict set strip gate_length [expr {$index + 1}] $length
+        set span [gate_span $length]
+        set middle [expr {$index + $span / 2}]
+        set far [expr {$index + $span}]
+        dict set strip gate_length $middle $length
         lassign [band $kind $width] bottom top
-        rect $diffusion [expr {[column $index] - $outer}] $bottom [expr {[column [expr {$index + 2}]] + $outer}] $top
-        set gate [column [expr {$index + 1}]]
+        rect $diffusion [expr {[column $index] - $outer}] $bottom [expr {[column $far] + $outer}] $top
+        set gate [column $middle]
         set half [expr {$length / 2.0}]
         rect poly [expr {$gate - $half}] [expr {$bottom - $rule(gate_endcap)}] \
             [expr {$gate + $half}] [expr {$top + $rule(gate_endcap)}]
-        dict set strip gate [expr {$index + 1}] $width
-        foreach side [list $index [expr {$index + 2}]] {
+        dict set strip gate $middle $width
+        foreach side [list $index $far] {
             set old [expr {[dict exists $strip contact $side] ? [dict get $strip contact $side] : 0}]
             dict set strip contact $side [expr {max($old, $width)}]
         }
-        incr index 2
+        set index $far
     }
     return $strip
+}
+
+# Columns between the two contacts of a gate of this length, an even number
+proc gate_span {length} {
+    global rule
+    set span 2
+    while {[column $span] - $rule(cont) - 2 * $rule(cont_to_gate) < $length - 1e-9} {
+        incr span 2
+    }
+    return $span
 }
 
 proc gate_length {strip index} {

@@ -682,6 +682,25 @@ test char-and-clock-lanes "an AND cell's clock lanes evaluate a 1, then a 0 in e
     }
 } -result {{1 0} {0 1} {0 0}}
 
+test char-held-settle "a held cell's side inputs rise the settle time before the CLK rise of its clock lanes" -body {
+    global tables
+    set ports(dom_or2_hold2) {A B CLK Y VDD VSS}
+    lassign [arc_plan dom_or2_hold2 0.02 0.002 {0 0}] lanes
+    set clocked [lsearch -all -inline -glob $lanes "*CLK rise*CLK fall*"]
+    set gaps {}
+    foreach lane $clocked {
+        set rise [lindex [dict get $lane measures] 0 4]
+        foreach pin {A B} {
+            foreach edge [lindex [dict get $lane sources $pin] 1] {
+                if {[lindex $edge 0] < $rise} {
+                    lappend gaps [expr {($rise - [lindex $edge 0]) * 1e9 >= $tables(settle)}]
+                }
+            }
+        }
+    }
+    list [llength $clocked] $gaps
+} -result {3 {1 1 1 1}}
+
 test char-and-data-lanes "an AND cell's data arcs hold the other input high" -body {
     lassign [arc_plan dom_and2_hold1 0.02 0.002 {0 0}] lanes
     lmap pin {A B} {

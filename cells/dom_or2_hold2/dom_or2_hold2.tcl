@@ -11,10 +11,10 @@ nwell
 
 # DEVICES
 set finger [expr {[width M4] / 2.0}]
-set pmos [devices p 1 [list $finger $finger [sized $size M1] [width MK]]]
+set pmos [devices p 1 [list $finger $finger [sized $size M1] [width MK] [sized $size MFK]]]
 set nmos [devices n 3 [list [width M5] [width M3] [width MA] [width MB]]]
-set side_n [devices n 13 [list [width M6] [width M7B] [width M7] [width MFN]]]
-set side_p [devices p 17 [list [width MFK] [width MFP]]]
+set side_n [devices n 13 [list [width M6] [width M7B] [width M7] [sized $size MFN]]]
+set side_p [devices p 19 [list [width MFP]]]
 foreach index {1 5 9} {
     to_rail $pmos $index
 }
@@ -23,6 +23,7 @@ to_rail $side_n 19
 to_rail $side_p 19
 
 # FOOT
+# The long foot keeper MFK ends the PMOS strip, with the foot on its far contact
 strap_below $nmos {7 11}
 bottom_wire 11 18
 gate_to_bottom $side_n 18
@@ -33,8 +34,8 @@ gate_to $side_p 20 4
 poly_contact 20 0
 poly_contact 20 4
 wire 0 18 20
-to_gap $side_p 17 4
-wire 4 17 20
+to_gap $pmos 15 4
+wire 4 15 20
 
 # DYNAMIC NODE
 to_gap $nmos 9 4
@@ -54,12 +55,14 @@ poly_contact 4 0
 jumper 0 4 15
 
 # FOOT INVERTER OUTPUT
+# The keeper gate reaches G through a neck inside its own right edge, down to M6's gate contact
 to_gap $side_n 21 2
 to_gap $side_p 21 2
 gate_to $side_n 14 2
 poly_contact 14 2
-gate_to $side_p 18 2
-poly_contact 18 2
+set edge [expr {[column 12] + [gate_length $pmos 12] / 2.0}]
+set pad [expr {$rule(cont) / 2.0 + $rule(poly_over_cont)}]
+rect poly [expr {$edge - [row_value gate_pmos] / 2.0}] [expr {[gap_row 2] - $pad}] $edge [row_value pmos_bottom]
 wire 2 14 21
 
 # CLOCK
@@ -82,12 +85,12 @@ output_bar Y $nmos $pmos 3 -1
 
 # Y TO THE KEEPER AND M7B
 # Y runs on Metal2 above the PMOS devices, away from the dynamic node's wiring
-# in the gap, and lands on the keeper gate above MK and on a riser to M7B.
+# in the gap, and lands on the keeper gate above MK and on M7B's gate, whose
+# poly rises past the foot keeper's drain so that the foot wire keeps gap row 4.
 set top [output_to_keeper 3 8]
-gate_to $side_n 16 4
-poly_contact 16 4
-set half [expr {$rule(cont) / 2.0}]
-rect metal1 [expr {[column 16] - $half}] [gap_row 4] [expr {[column 16] + $half}] $top
+set half [expr {[gate_length $side_n 16] / 2.0}]
+rect poly [expr {[column 16] - $half}] [row_value nmos_top] [expr {[column 16] + $half}] $top
+poly_contact_at [column 16] $top
 jumper_at $top {3 8 16}
 
 cell_write
