@@ -32,7 +32,8 @@ options that the characteriser shares, and prints its figures as
    * - dom_or2_hold2_stopped
      - dom_or2_hold2
      - mean_pw
-     - dom_or2_hold2_stopped_standby, dom_or2_hold2_stopped_standby_typical
+     - dom_or2_hold2_stopped_standby, dom_or2_hold2_stopped_standby_typical,
+       dom_or2_hold2_stopped_standby_mismatch (20 samples at ss_3p00V_125C)
 
 The retention0 rows are the project's own, in signoff/hvlib.toml, with the
 floors of the locked rows of a held 1. So are the stopped rows, with the

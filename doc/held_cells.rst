@@ -153,6 +153,12 @@ at VDD and Y at 0 (ngspice, 2026-12-22):
 
 The margin is least at ss_3p00V_125C, where most of MFK's off current does
 not fall with length. A 0.30 um PMOS 10 um long still leaks 1.9 pA there.
+With 20 samples of local mismatch at ss_3p00V_125C the foot node of two
+samples settled at 0.31 and 0.41 V, and their mean supply was 5098 and
+49297 pW against the 5000 pW ceiling, while the others drew 322 to
+1097 pW (``signoff sim signoff/hvlib.toml dom_or2_hold2_stopped --corner
+ss_3p00V_125C --samples 20``, 2026-12-22). The row
+dom_or2_hold2_stopped_standby_mismatch stands open in signoff/pending.
 
 The stopped bench (doc/benches.rst) judges the mean supply of this state
 against the standby ceilings. The held 0 then lasts as long as the clock
