@@ -85,10 +85,10 @@ proc characterise_arcs {cell corner folder} {
                 expr {[dict exists $lane walk] ? [dict replace $lane ic [dict get $walked [dict get $lane walk]]] : $lane}
             }]
 
-            # Fast output edges at light loads need short steps for their slews
+            # trtol 1 keeps the truncation error small at the 20% and 80% crossings of every
+            # output edge, at every load
             set maxstep [expr {min(50e-12, 20e-12 + 200e-12 * $load)}]
-            set trtol [expr {$load <= 0.01 ? 1 : ""}]
-            set options [dict create maxstep $maxstep trtol $trtol]
+            set options [dict create maxstep $maxstep trtol 1]
             set stops [lmap lane $lanes {expr {$tstop - ([dict exists $lane start] ? [dict get $lane start] : 0.0)}}]
             set results [run_grouped [file join $folder arc_${i}_$j] $corner $lanes $stops $options]
             foreach lane $lanes result $results {

@@ -133,7 +133,11 @@ edge time, so that the side states of a table point simulate together. Lanes
 with edges at other times run in decks of their own, because every edge
 forces short steps on every lane of its deck. A delay or slew entry is the
 worst (largest) over the side states that make the arc, which char/plans.tcl
-finds from the function in the cell's descriptor.
+finds from the function in the cell's descriptor. Arc decks solve with
+trtol at 1 at every load, and a largest step of 20 ps plus 200 ps for each
+pF of load, at most 50 ps. liberty-transitions-grid in tests/second.test
+compares every transition of hv_inv_x1, hv_inv_x4 and hv_buf_x2 at every
+grid point and corner with a simulation at a 1 ps step.
 
 - CLK to Y rise takes each least state that makes the function true, and
   all inputs high. That is each input alone and all together in an OR, and

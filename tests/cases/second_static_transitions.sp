@@ -8,7 +8,7 @@ VDD VDD 0 {vdd}
 VA A 0 PWL(0 0 {1n-ramp/2} 0 {1n+ramp/2} {vdd} {4n-ramp/2} {vdd} {4n+ramp/2} 0)
 X1 A Y VDD 0 {CELL}
 C1 Y 0 {LOAD}
-.tran 0.1p 7n 0 1p
+.tran 1p 7n 0 2p
 .meas tran first_low_s WHEN v(Y)={0.2*vdd} CROSS=1
 .meas tran first_high_s WHEN v(Y)={0.8*vdd} CROSS=1
 .meas tran second_low_s WHEN v(Y)={0.2*vdd} CROSS=2
