@@ -86,7 +86,8 @@ Ports
    * - wake
      - output
      - any of req0 to req3, urgent0 and urgent1 at the last evaluation, held
-       while CLK is low
+       while CLK is low, for the retention time of its cell once the clock
+       stops (doc/held_cells.rst)
    * - fault
      - input
      - fault request, changed only while CLK is low
@@ -95,13 +96,23 @@ Ports
      - arms the trip, changed only while CLK is low
    * - urgent
      - output
-     - either urgent request at the last evaluation, held while CLK is low
+     - either urgent request at the last evaluation, held while CLK is low,
+       for the retention time of its cell once the clock stops
+       (doc/held_cells.rst)
    * - alarm
      - output
-     - the fault request at the last evaluation, held while CLK is low
+     - the fault request at the last evaluation, held while CLK is low, for
+       the retention time of its cell once the clock stops
+       (doc/held_cells.rst)
    * - trip
      - output
-     - fault and arm together at the last evaluation, held while CLK is low
+     - fault and arm together at the last evaluation, held while CLK is low,
+       for the retention time of its cell once the clock stops
+       (doc/held_cells.rst)
+
+With the clock stopped for longer than that, a 1 on wake, alarm or trip
+falls to 0, slowly through mid-rail, so a raised flag is lost, while a 0
+on them and either value of urgent stay.
 
 Netlist rules
 -------------

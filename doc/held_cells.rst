@@ -108,6 +108,12 @@ and M5 form the usual output inverter.
   evaluation the foot stays low, M6 stays on, X follows the precharged
   dynamic node and M5 holds Y at 0.
 
+With the clock stopped, a held 1 of dom_or2_hold1, dom_or4_hold1 and
+dom_and2_hold1 lasts the retention time and then falls slowly through
+mid-rail while its fanout conducts from rail to rail, so the Liberty
+leakage of a held 1 holds only within the retention time. A held 1 of dom_or2_hold2 settles below VDD, which raises
+its fanout's leakage.
+
 Held 0 of hold2 with the clock stopped
 --------------------------------------
 
