@@ -632,6 +632,11 @@ so that no bisection starts from a committed value.
      - 934 s
      - 13,094
      - 1,394 s
+   * - .ci/run at 6635dfd, arc decks at trtol 1 at every load, the held
+       cells' settle time and hold2's long foot keeper (2026-12-22)
+     - 1,122 s
+     - 13,155
+     - 2,278 s
 
 The .ci/run rows at 25bebc1 and 7150341 differ only in the load on the
 machine. At ef5a092 the signoff stage took 320 s of the 707 s, as it now runs
@@ -689,3 +694,10 @@ dom_or4_hold1 1,247 to 1,269, against 773 to 784. The library took 13,094
 runs and 934 s on two cores, against 8,797 runs and 641 s. Both are over
 the 5,000 runs and 15 minutes of the budget, and the item of the fast-cold
 corner makes the characteriser cheaper.
+
+At 6635dfd the arc decks solve at trtol 1 at every load, and the clock
+lanes of the held cells fork after the 10 ns settle time. The library took
+13,155 runs and 1,122 s, and the whole .ci/run 2,278 s, of which the unit
+tests took 228 s (the second simulation of the static cells' transitions
+among them) and signoff 713 s (with 20 mismatch samples of hold2's stopped
+bench).

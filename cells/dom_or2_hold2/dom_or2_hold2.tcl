@@ -12,6 +12,9 @@ nwell
 # DEVICES
 set finger [expr {[width M4] / 2.0}]
 set pmos [devices p 1 [list $finger $finger [sized $size M1] [width MK] [sized $size MFK]]]
+set keeper_span [gate_span [lindex [sized $size MFK] 1]]
+set keeper_gate [expr {9 + $keeper_span / 2}]
+set keeper_foot [expr {9 + $keeper_span}]
 set nmos [devices n 3 [list [width M5] [width M3] [width MA] [width MB]]]
 set side_n [devices n 13 [list [width M6] [width M7B] [width M7] [sized $size MFN]]]
 set side_p [devices p 19 [list [width MFP]]]
@@ -34,8 +37,8 @@ gate_to $side_p 20 4
 poly_contact 20 0
 poly_contact 20 4
 wire 0 18 20
-to_gap $pmos 15 4
-wire 4 15 20
+to_gap $pmos $keeper_foot 4
+wire 4 $keeper_foot 20
 
 # DYNAMIC NODE
 to_gap $nmos 9 4
@@ -60,7 +63,7 @@ to_gap $side_n 21 2
 to_gap $side_p 21 2
 gate_to $side_n 14 2
 poly_contact 14 2
-set edge [expr {[column 12] + [gate_length $pmos 12] / 2.0}]
+set edge [expr {[column $keeper_gate] + [gate_length $pmos $keeper_gate] / 2.0}]
 set pad [expr {$rule(cont) / 2.0 + $rule(poly_over_cont)}]
 rect poly [expr {$edge - [row_value gate_pmos] / 2.0}] [expr {[gap_row 2] - $pad}] $edge [row_value pmos_bottom]
 wire 2 14 21
