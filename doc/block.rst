@@ -111,8 +111,11 @@ Ports
        (doc/held_cells.rst)
 
 With the clock stopped for longer than that, a 1 on wake, alarm or trip
-falls to 0, slowly through mid-rail, so a raised flag is lost, while a 0
-on them and either value of urgent stay.
+falls to 0, slowly through mid-rail, so a raised flag is lost. A 0 on them
+stays, and so does a 1 on urgent. A 0 on urgent stays only while urgent0
+and urgent1 stay low. An urgent request that rises while the clock is stopped
+turns urgent to 1 after the retention0 time of dom_or2_hold2
+(doc/held_cells.rst), although no evaluation raised it.
 
 Netlist rules
 -------------

@@ -618,7 +618,8 @@ saw the statement of work, the plan with its updates and the earlier
 findings, while a probe on the extracted cells of a3e1ef1 ran beside it.
 The plan already judges every constraint of a held cell with the clock
 stopped, so this change follows it and no new reviewer was asked. Rows S1
-to S4 are what the change itself found, and S5 a later bench.
+to S4 are what the change itself found, S5 a later bench and S6 a later
+fault of the block note.
 
 .. list-table::
    :header-rows: 1
@@ -712,4 +713,11 @@ to S4 are what the change itself found, and S5 a later bench.
      - high
      - MFK 2.00 um and MFN 0.56 um long
      - the stopped bench's rows
+     - fixed
+   * - S6
+     - the block note said a 0 on urgent stays with the clock stopped, but
+       an urgent request rising then turns it to 1
+     - medium
+     - the note narrows the claim
+     - doc/block.rst, Ports
      - fixed
