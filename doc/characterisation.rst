@@ -695,9 +695,6 @@ runs and 934 s on two cores, against 8,797 runs and 641 s. Both are over
 the 5,000 runs and 15 minutes of the budget, and the item of the fast-cold
 corner makes the characteriser cheaper.
 
-At 6635dfd the arc decks solve at trtol 1 at every load, and the clock
-lanes of the held cells fork after the 10 ns settle time. The library took
-13,155 runs and 1,122 s, and the whole .ci/run 2,278 s, of which the unit
-tests took 228 s (the second simulation of the static cells' transitions
-among them) and signoff 713 s (with 20 mismatch samples of hold2's stopped
-bench).
+In the .ci/run at 6635dfd the unit tests took 228 s, with the second
+simulation of the static cells' transitions among them, and signoff 713 s,
+with 20 mismatch samples of hold2's stopped bench.
