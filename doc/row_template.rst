@@ -25,6 +25,10 @@ Row and site
    * - Metal1 rails
      - 0.44 um, centred on the bottom (VSS) and top (VDD) edges, full width
      - as wide as the kit's CoreSite rails
+   * - Metal1 side clearance
+     - 0.11 um from each side edge, for all Metal1 but the rails
+     - half of M1.e (0.22), so two cells abut clean whatever the width and
+       run of their Metal1
    * - device columns
      - contacts and gates alternate every 0.48 um
      - a contact centre lies at least 0.08 + 0.11 + 0.225 = 0.415 um from a
@@ -109,10 +113,16 @@ Pins
 ----
 
 Metal2 tracks cross a cell at x = 0.24 + 0.48 k. Every signal pin is a Metal1
-bar at least 0.29 um wide around one track and at least 0.50 um tall, which
-holds a Via1 (V1.a 0.19) with its endcap enclosure (V1.c1 0.05). Gate columns
-fall between tracks, so an input bar reaches from its poly contact to the
-nearer free track.
+bar around one track, at least 0.50 um tall. It reaches 0.145 um to each side
+of the track, which holds a Via1 (V1.a 0.19) with its endcap enclosure (V1.c1
+0.05) across the bar. Gate columns fall between tracks, so an input bar
+reaches from its poly contact to the nearer free track.
+
+A bar that would come nearer a side edge than the side clearance stops at the
+clearance. The generator fails if the bar then holds no Via1 with its endcaps
+along the bar, which needs 0.105 um each side of the track (half of V1.a plus
+V1.c 0.01). Y of hv_inv_x1 is the only such bar. It is 0.45 um wide and
+reaches 0.13 um right of its track.
 
 Taps
 ----
@@ -210,6 +220,16 @@ Magic and netgen LVS, LEF and abutment checks through ``signoff run`` on
 hv_inv_x1, hv_tap and dom_or2_std (2026-12-20), with no violation. The
 abutment check placed every pair of these cells side by side in every flip,
 in rows that share rails.
+
+The kit's M1.e check, as signoff runs it, marks no space between two wide
+lines that face each other, such as Y of hv_inv_x1 beside a mirrored
+hv_inv_x1, because KLayout runs the separation shielded by default. So on
+2026-12-24, at the commit that set the side clearance, we placed the twelve
+row cells in an array that holds every pair side by side in both flips, and
+stacked on a shared VDD or VSS rail in both flips (1,728 junctions). A one-off KLayout script, not
+kept in the repository, ran the deck's M1.e expression on it in KLayout's
+transparent mode and marked nothing. The kit's back-end deck with the options
+that signoff uses marked nothing either.
 
 hv_inv_x4 and hv_buf_x2 were checked on 2026-12-21 by ``signoff run
 signoff/hvlib.toml`` on the commit that added them. drc, abutment, lvs (two and four

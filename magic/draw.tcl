@@ -387,22 +387,34 @@ proc pin_bar {name index side first last class} {
     set x [column $index]
     set track [expr {$x + $side * [row_value track_pitch] / 2.0}]
     set half [expr {$rule(cont) / 2.0}]
-    set x1 [expr {min($x - $half, $track - $rule(pin_half))}]
-    set x2 [expr {max($x + $half, $track + $rule(pin_half))}]
+    lassign [bar_span $name $x $track] x1 x2
     pin $name $x1 [expr {[gap_row $first] - $half}] $x2 [expr {[gap_row $last] + $half}] $class signal
 }
 
 # Output bar joining an NMOS and a PMOS contact on one column
 proc output_bar {name nmos pmos index side} {
-    global rule
     lassign [contact $nmos $index] x1 y1
     lassign [contact $pmos $index] - - - y2
     set x [column $index]
     set track [expr {$x + $side * [row_value track_pitch] / 2.0}]
-    set half [expr {$rule(cont) / 2.0}]
-    set x1 [expr {min($x - $half, $track - $rule(pin_half))}]
-    set x2 [expr {max($x + $half, $track + $rule(pin_half))}]
+    lassign [bar_span $name $x $track] x1 x2
     pin $name $x1 $y1 $x2 $y2 output signal
+}
+
+# Left and right of a pin bar from a contact column to a track. The bar stops
+# metal1_side short of a side edge, so that two cells abut clean under M1.e,
+# and must still hold a Via1 with its endcaps along the bar there.
+proc bar_span {name x track} {
+    global rule cell
+    set half [expr {$rule(cont) / 2.0}]
+    set side [row_value metal1_side]
+    set x1 [expr {max(min($x - $half, $track - $rule(pin_half)), $side)}]
+    set x2 [expr {min(max($x + $half, $track + $rule(pin_half)), $cell(width) - $side)}]
+    set landing [expr {$rule(via) / 2.0 + $rule(via_side)}]
+    if {$track - $landing < $x1 - 1e-9 || $track + $landing > $x2 + 1e-9} {
+        error "$cell(name): pin $name on the track at $track holds no Via1 inside the side clearance"
+    }
+    return [list $x1 $x2]
 }
 
 # Metal1 joining an NMOS and a PMOS contact on one column, for a net with no pin there

@@ -4,6 +4,7 @@ set row(height) 6.30
 set row(rail_width) 0.44
 set row(track_offset) 0.24
 set row(track_pitch) 0.48
+set row(metal1_side) 0.11
 
 # DEVICE BANDS
 set row(nmos_bottom) 0.40

@@ -8,6 +8,13 @@ proc build {cell out sizes} {
     return [list $status $output]
 }
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc finish {template raw lef} {
     global root scratch
     set status [catch {exec $::env(PYTHON) [file join $root finish finish.py] $template $raw $lef \
@@ -30,6 +37,43 @@ test build-contact-short "a device too narrow for its contacts stops the generat
 test build-contact-fits "the narrowest device that holds its contacts builds" -body {
     build hv_inv_x1 [file join $scratch fits] [file join $cases sizes_contact_fits.tcl]
 } -result {0 {}}
+
+# SIDE CLEARANCE
+# A tree of its own with the template's side clearance replaced, because the
+# generators read the template beside magic/draw.tcl
+proc build_with_side {name side} {
+    global root scratch
+    set tree [file join $scratch $name]
+    file delete -force $tree
+    file mkdir [file join $tree magic] [file join $tree template] [file join $tree cells]
+    file copy [file join $root magic draw.tcl] [file join $root magic build.sh] [file join $tree magic]
+    file copy [file join $root template numbers.tcl] [file join $tree template]
+    file copy [file join $root cells hv_inv_x1] [file join $tree cells]
+    set template [read_text [file join $root template row.tcl]]
+    if {![regsub -line {^set row\(metal1_side\) .*$} $template "set row(metal1_side) $side" template]} {
+        error "template/row.tcl has no metal1_side"
+    }
+    set channel [open [file join $tree template row.tcl] w]
+    puts -nonewline $channel $template
+    close $channel
+    set status [catch {exec sh [file join $tree magic build.sh] hv_inv_x1 [file join $tree out] 2>@1} output]
+    return [list $status $output]
+}
+
+test build-output-side "Y of hv_inv_x1 stops at the side clearance" -body {
+    lassign [build hv_inv_x1 [file join $scratch side] ""] status
+    set lef [read_text [file join $scratch side hv_inv_x1.lef]]
+    regexp {PIN Y\n.*?RECT ([0-9.]+) [0-9.]+ ([0-9.]+) [0-9.]+ ;} $lef -> left right
+    list $status $left $right
+} -result {0 1.360 1.810}
+
+test build-side-landing "a side clearance that leaves a Via1 with its endcaps on Y builds" -body {
+    lindex [build_with_side side_fits 0.135] 0
+} -result 0
+
+test build-side-past "a side clearance that leaves no Via1 on Y stops the generator" -body {
+    build_with_side side_past 0.14
+} -match glob -result "1 *pin Y on the track at 1.68 holds no Via1 inside the side clearance*"
 
 test finish-missing-template "the finishing step fails without a template" -body {
     finish [file join $cases no_such_row.tcl] [file join $scratch fits hv_inv_x1.gds] [file join $scratch fits hv_inv_x1.lef]
@@ -60,13 +104,6 @@ test site-lef "the site LEF carries the template's site and height" -body {
 } -result {{SIZE 0.48 BY 6.30}}
 
 # FILL CELLS
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 test build-fill-class "a fill cell's LEF has the spacer class" -body {
     lassign [build hv_fill1 [file join $scratch fill] ""] status
     list $status [regexp -inline {CLASS [A-Z ]+;} [read_text [file join $scratch fill hv_fill1.lef]]]
